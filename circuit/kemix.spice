@@ -1,0 +1,28 @@
+* kemix receiver front end, top level
+
+.include core.spice
+.include gm_cell.spice
+.include tia.spice
+.include bias.spice
+
+.subckt kemix rf clk hold force0 force1 force2 force3 force4 force5 force6 force7
++ bbpi_p bbpi_n bbpq_p bbpq_n bbsi_p bbsi_n bbsq_p bbsq_n vdd vss
+
+* LO generator and both switch quads
+xcore clk hold force0 force1 force2 force3 force4 force5 force6 force7 rf gmo
++ bbp0 bbp1 bbp2 bbp3 bbs0 bbs1 bbs2 bbs3 vdd vss core
+
+* RF node bias, 20 kohm keeps the node at vcm with no switch on
+xrbias rf vcm vss sky130_fd_pr__res_high_po w=0.69 l=40
+
+* secondary path transconductor, servo senses its own output
+xgm rf gmo gmo vcm ibias_gm vdd vss gm_cell
+
+* baseband TIAs
+xtiapi bbp0 bbp2 bbpi_p bbpi_n hold vcm ibias_tia0 vdd vss tia
+xtiapq bbp1 bbp3 bbpq_p bbpq_n hold vcm ibias_tia1 vdd vss tia
+xtiasi bbs0 bbs2 bbsi_p bbsi_n hold vcm ibias_tia2 vdd vss tia
+xtiasq bbs1 bbs3 bbsq_p bbsq_n hold vcm ibias_tia3 vdd vss tia
+
+xbias ibias_tia0 ibias_tia1 ibias_tia2 ibias_tia3 ibias_gm vcm vdd vss bias
+.ends kemix

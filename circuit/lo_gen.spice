@@ -1,0 +1,4 @@
+* lo probe
+.subckt lo_gen a b
+R1 a b 2k
+.ends

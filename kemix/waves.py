@@ -1,0 +1,105 @@
+"""Reading ngspice wrdata files and taking tones out of transient waveforms."""
+
+import math
+
+import numpy as np
+
+
+class MeasurementError(RuntimeError):
+    """A waveform or report that cannot be measured."""
+
+
+def read_wrdata(path, required=()):
+    """Read a file written by wrdata with wr_singlescale and wr_vecnames set.
+
+    Returns a dict of numpy arrays keyed by vector name. Every name in
+    required must be present, and every row must hold one number per column.
+    """
+    try:
+        with open(path) as handle:
+            lines = [line for line in handle if line.strip()]
+    except OSError as error:
+        raise MeasurementError(f"cannot read {path}: {error}") from error
+    if len(lines) < 3:
+        raise MeasurementError(f"{path} holds no data")
+
+    names = lines[0].split()
+    rows = []
+    for number, line in enumerate(lines[1:], start=2):
+        fields = line.split()
+        if len(fields) != len(names):
+            raise MeasurementError(f"{path}:{number}: {len(fields)} fields, expected {len(names)}")
+        try:
+            rows.append([float(field) for field in fields])
+        except ValueError as error:
+            raise MeasurementError(f"{path}:{number}: {error}") from error
+
+    data = np.array(rows)
+    if not np.all(np.isfinite(data)):
+        raise MeasurementError(f"{path} holds a value that is not finite")
+    table = {name.lower(): data[:, column] for column, name in enumerate(names)}
+    missing = [name for name in required if name.lower() not in table]
+    if missing:
+        raise MeasurementError(f"{path} lacks {', '.join(missing)}")
+    return table
+
+
+def window(time, start, stop):
+    """Index mask of samples from start to stop, which must both lie in the record."""
+    if start < time[0] - 1e-15 or stop > time[-1] + 1e-15 or stop <= start:
+        raise MeasurementError(f"window {start:g} to {stop:g} s is outside the record "
+                               f"{time[0]:g} to {time[-1]:g} s")
+    mask = (time >= start - 1e-15) & (time <= stop + 1e-15)
+    if np.count_nonzero(mask) < 16:
+        raise MeasurementError("too few samples in the window")
+    return mask
+
+
+def phasor(time, value, frequency, start, stop):
+    """Complex amplitude A of value ~ Re{A exp(j 2 pi f t)} over [start, stop].
+
+    The window should hold whole periods of every tone present. Samples may be
+    unevenly spaced (ngspice's own time steps), so the integral is trapezoidal.
+    """
+    mask = window(time, start, stop)
+    t = time[mask]
+    v = value[mask]
+    kernel = np.exp(-2j * math.pi * frequency * t)
+    span = t[-1] - t[0]
+    return 2.0 * np.trapezoid(v * kernel, t) / span
+
+
+def mean(time, value, start, stop):
+    """Time average over [start, stop] of an unevenly sampled waveform."""
+    mask = window(time, start, stop)
+    t = time[mask]
+    return float(np.trapezoid(value[mask], t) / (t[-1] - t[0]))
+
+
+def image_rejection_db(i_phasor, q_phasor):
+    """Image rejection of I+jQ, with the wanted tone at the negative frequency.
+
+    For I = Re{a e^{jwt}} and Q = Re{b e^{jwt}}, the complex output I + jQ holds
+    (a + jb)/2 at +w and (conj(a) + j conj(b))/2 at -w.
+    """
+    wanted = abs(np.conj(i_phasor) + 1j * np.conj(q_phasor))
+    image = abs(i_phasor + 1j * q_phasor)
+    if wanted == 0.0:
+        raise MeasurementError("no wanted tone in I+jQ")
+    if image == 0.0:
+        return math.inf
+    return 20.0 * math.log10(wanted / image)
+
+
+def worst(values, kind):
+    """The worst of several figures: the smallest for kind 'min', the largest for 'max'."""
+    values = list(values)
+    if not values:
+        raise MeasurementError("no figure to pick from")
+    if any(not math.isfinite(value) for value in values):
+        raise MeasurementError("a figure is not finite")
+    if kind == "min":
+        return min(values)
+    if kind == "max":
+        return max(values)
+    raise ValueError(f"unknown kind {kind!r}")
