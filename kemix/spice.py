@@ -1,0 +1,72 @@
+"""Writing and running ngspice decks for command benches."""
+
+import os
+import re
+import subprocess
+
+from kemix.waves import MeasurementError
+
+ROOT = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
+
+
+def top_level():
+    """circuit/kemix.spice without its .include lines, for decks that get the leaf
+    cells from signoff's netlist."""
+    with open(os.path.join(ROOT, "circuit", "kemix.spice")) as handle:
+        return "".join(line for line in handle if not line.lower().startswith(".include"))
+
+
+def environment():
+    """The corner's header, netlist, supply, temperature and run folder from signoff."""
+    try:
+        return {
+            "header": os.environ["SIGNOFF_HEADER"],
+            "netlist": os.environ["SIGNOFF_NETLIST"],
+            "folder": os.environ["SIGNOFF_DIR"],
+            "vdd": float(os.environ["SIGNOFF_VDD"]),
+            "temp": float(os.environ["SIGNOFF_TEMP"]),
+            "corner": os.environ.get("SIGNOFF_CORNER", ""),
+        }
+    except KeyError as error:
+        raise MeasurementError(f"not run by signoff: {error} is not set") from error
+
+
+def deck_from_bench(bench, env):
+    """A bench deck with its .include of the circuit replaced by the corner's models,
+    the cells and the top level."""
+    with open(os.path.join(ROOT, bench)) as handle:
+        text = handle.read()
+    lines = text.splitlines(keepends=True)
+    body = []
+    replaced = False
+    for line in lines[1:]:
+        if re.match(r"\.include\s+circuit/", line, re.IGNORECASE):
+            if not replaced:
+                body.append(f".include {env['header']}\n.include {env['netlist']}\n")
+                body.append(top_level())
+                replaced = True
+            continue
+        body.append(line)
+    if not replaced:
+        raise MeasurementError(f"{bench} includes no circuit")
+    text = lines[0] + "".join(body)
+    return text
+
+
+def run(deck_text, name, folder):
+    """Run one deck in batch mode in folder. A simulation error is fatal."""
+    path = os.path.join(folder, f"{name}.sp")
+    with open(path, "w") as handle:
+        handle.write(deck_text)
+    log = os.path.join(folder, f"{name}.log")
+    with open(log, "w") as handle:
+        result = subprocess.run(["ngspice", "-b", path], cwd=folder, stdout=handle,
+                                stderr=subprocess.STDOUT)
+    with open(log) as handle:
+        text = handle.read()
+    problems = [line for line in text.splitlines()
+                if re.search(r"\berror\b|simulation interrupted|aborted|singular", line, re.IGNORECASE)]
+    if result.returncode != 0 or problems:
+        detail = "; ".join(problems[:3]) or f"exit {result.returncode}"
+        raise MeasurementError(f"ngspice failed on {name}: {detail} (see {log})")
+    return text

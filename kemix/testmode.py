@@ -1,0 +1,237 @@
+"""Production test mode: cs magnitudes and the secondary-to-primary ratio from the
+eight forced-switch readings, checked against the ratio with an RF tone."""
+
+import math
+import os
+import subprocess
+import sys
+from dataclasses import dataclass
+
+import numpy as np
+
+from kemix import receiver, spice, waves
+from kemix.report import figure, note
+
+TONE_HZ = 1e6
+TONE_EMF = 0.632e-3          # -60 dBm available from 50 ohm
+PHASES = ["p0", "p90", "p180", "p270", "s0", "s90", "s180", "s270"]
+PAIR_OF_PHASE = {"p0": "primary I", "p180": "primary I", "p90": "primary Q", "p270": "primary Q",
+                 "s0": "secondary I", "s180": "secondary I", "s90": "secondary Q", "s270": "secondary Q"}
+PAIR_NODES = {name: nodes for name, nodes in receiver.PAIRS.items()}
+FUNDAMENTAL = math.sin(math.pi / 4) / math.pi      # first Fourier coefficient of a 25% window
+GAMMA = 4 * FUNDAMENTAL ** 2                        # 2 / pi^2
+
+
+@dataclass(frozen=True)
+class Design:
+    """Fixed design constants of the derivation (never values simulated at the corner)."""
+
+    rs: float = 50.0                 # antenna source resistance
+    rsw: float = 10.0                # switch on-resistance as designed
+    zbb_secondary: float = 80.0      # secondary TIA input impedance, normal operation
+    gm_rout: float = 1500.0          # Gm cell output resistance
+    gm_ratio: float = 1.0            # |Gm(410 MHz)| / |Gm(1 MHz)|
+
+
+def primary_phase(open_voltage, port_voltage, output, design):
+    """Switch-plus-TIA impedance, baseband impedance and transimpedance of one forced
+    primary switch. With the input-sensing CMFB a forced input presents Zbb / 2."""
+    current = (open_voltage - port_voltage) / design.rs
+    branch = port_voltage / current
+    return {
+        "current": current,
+        "branch_ohm": branch,
+        "zbb_ohm": 2 * (branch - design.rsw),
+        "zt_ohm": output / current,
+    }
+
+
+def secondary_phase(port_voltage, output):
+    """Gain of one forced secondary switch from the RF node to its pair's output."""
+    return {"transfer": output / port_voltage}
+
+
+def rf_node_share(zbb, design):
+    """RF node voltage over the source EMF at the LO fundamental, in normal operation,
+    from the switched-resistor model of the mixer-first input."""
+    series = design.rs + design.rsw
+    current = (1 - GAMMA * zbb / (series + zbb / 4)) / series
+    return 1 - design.rs * current
+
+
+def current_share(zbb_forced, zbb_normal, design):
+    """Gm output current reaching the baseband, normal operation over test mode."""
+    normal = design.gm_rout / (design.gm_rout + design.rsw + zbb_normal / 4)
+    forced = design.gm_rout / (design.gm_rout + design.rsw + zbb_forced)
+    return normal / forced
+
+
+def derive(readings, open_voltage, design=Design()):
+    """cs magnitudes of the eight phases and the predicted pair gains.
+
+    readings maps each phase to (port voltage, addressed pair output), 1 MHz phasors.
+    cs is given as each phase's share of its pair's gain against the available voltage.
+    """
+    missing = [phase for phase in PHASES if phase not in readings]
+    if missing:
+        raise waves.MeasurementError(f"no reading for {', '.join(missing)}")
+
+    primary = {phase: primary_phase(open_voltage, *readings[phase], design) for phase in PHASES[:4]}
+    zbb = np.mean([value["zbb_ohm"] for value in primary.values()])
+    cs = {}
+    for phase, value in primary.items():
+        cs[phase] = 2 * FUNDAMENTAL * abs(value["zt_ohm"]) / abs(design.rs + design.rsw + zbb / 4)
+
+    share = abs(rf_node_share(zbb, design))
+    division = current_share(design.zbb_secondary / 2, design.zbb_secondary, design)
+    secondary = {phase: secondary_phase(*readings[phase]) for phase in PHASES[4:]}
+    for phase, value in secondary.items():
+        cs[phase] = 2 * FUNDAMENTAL * share * division * design.gm_ratio * abs(value["transfer"])
+
+    gains = {}
+    for phase, value in cs.items():
+        gains[PAIR_OF_PHASE[phase]] = gains.get(PAIR_OF_PHASE[phase], 0.0) + value
+    ratio_db = {
+        "I": 20 * math.log10(gains["secondary I"] / gains["primary I"]),
+        "Q": 20 * math.log10(gains["secondary Q"] / gains["primary Q"]),
+    }
+    return {"primary": primary, "secondary": secondary, "cs": cs, "pair_gain": gains,
+            "ratio_db": ratio_db, "zbb_ohm": zbb}
+
+
+def dwell(time, force, vdd):
+    """Rise and fall times of the one interval in which a force line is above vdd/2."""
+    high = force > vdd / 2
+    rises = np.flatnonzero(~high[:-1] & high[1:])
+    falls = np.flatnonzero(high[:-1] & ~high[1:])
+    if len(rises) != 1 or len(falls) != 1 or falls[0] < rises[0]:
+        raise waves.MeasurementError(f"expected one dwell, saw {len(rises)} rises, {len(falls)} falls")
+    return time[rises[0] + 1], time[falls[0]]
+
+
+def readings_from_record(table, vdd, length=1e-6):
+    """The eight 1 MHz readings over the last `length` of each dwell, and the open-port
+    voltage over the same length just before the first dwell."""
+    time = table["time"]
+    readings = {}
+    first_rise = None
+    for index, phase in enumerate(PHASES):
+        rise, fall = dwell(time, table[f"v(force{index})"], vdd)
+        if fall - rise < length:
+            raise waves.MeasurementError(f"{phase} dwell is shorter than the reading window")
+        first_rise = rise if first_rise is None else min(first_rise, rise)
+        positive, negative = PAIR_NODES[PAIR_OF_PHASE[phase]]
+        port = waves.phasor(time, table["v(port)"], TONE_HZ, fall - length, fall)
+        output = waves.phasor(time, table[positive] - table[negative], TONE_HZ, fall - length, fall)
+        readings[phase] = (port, output)
+
+    hold = np.flatnonzero(table["v(hold)"] > vdd / 2)
+    if len(hold) == 0 or time[hold[0]] > first_rise - length:
+        raise waves.MeasurementError("no whole reading window with hold high and every switch open")
+    open_voltage = waves.phasor(time, table["v(port)"], TONE_HZ, first_rise - length, first_rise)
+    return readings, open_voltage
+
+
+TEST_DECK = """kemix test mode, sequencer in d_cosim, clock stopped
+.include {header}
+.include {netlist}
+{top}
+vsupply vdd 0 {vdd}
+vclk clksrc 0 0
+rclk clksrc clk 50
+
+vrf emf 0 sin(0 {emf} {tone})
+rsource emf port 50
+cblock port portdc 100n
+vport portdc rf 0
+
+xdut rf clk hold force0 force1 force2 force3 force4 force5 force6 force7
++ bbpi_p bbpi_n bbpq_p bbpq_n bbsi_p bbsi_n bbsq_p bbsq_n vdd 0 kemix
+cbbpip bbpi_p 0 1p
+cbbpin bbpi_n 0 1p
+cbbpqp bbpq_p 0 1p
+cbbpqn bbpq_n 0 1p
+cbbsip bbsi_p 0 1p
+cbbsin bbsi_n 0 1p
+cbbsqp bbsq_p 0 1p
+cbbsqn bbsq_n 0 1p
+
+vtclk tclk 0 pulse(0 {vdd} 0 1n 1n 61.5n 125n)
+vreset reset 0 pwl(0 0 100n 0 101n {vdd})
+venable enable 0 pwl(0 0 {enable} 0 {enable_edge} {vdd})
+aadc [tclk reset enable] [dtclk dreset denable] adc
+.model adc adc_bridge(in_low={half} in_high={half})
+aseq [dtclk dreset denable] [dhold dforce0 dforce1 dforce2 dforce3 dforce4 dforce5 dforce6 dforce7 ddone] sequencer
+.model sequencer d_cosim simulation="ivlng" sim_args=["sequencer.vvp"]
+adac [dhold dforce0 dforce1 dforce2 dforce3 dforce4 dforce5 dforce6 dforce7] [hold force0 force1 force2 force3 force4 force5 force6 force7] dac
+.model dac dac_bridge(out_low=0 out_high={vdd} t_rise=100p t_fall=100p)
+
+.control
+set num_threads=1
+save v(port) v(hold) v(force0) v(force1) v(force2) v(force3) v(force4) v(force5) v(force6) v(force7)
++ v(bbpi_p) v(bbpi_n) v(bbpq_p) v(bbpq_n) v(bbsi_p) v(bbsi_n) v(bbsq_p) v(bbsq_n)
+tran 2n {stop} 0 2n
+set wr_singlescale
+set wr_vecnames
+wrdata testmode.dat v(port) v(hold) v(force0) v(force1) v(force2) v(force3) v(force4) v(force5) v(force6) v(force7) v(bbpi_p) v(bbpi_n) v(bbpq_p) v(bbpq_n) v(bbsi_p) v(bbsi_n) v(bbsq_p) v(bbsq_n)
+.endc
+.end
+"""
+
+TEST_COLUMNS = ["time", "v(port)", "v(hold)"] + [f"v(force{k})" for k in range(8)] + [
+    node for pair in receiver.PAIRS.values() for node in pair]
+
+
+def compile_sequencer(folder):
+    sources = [os.path.join(spice.ROOT, "rtl", "test_sequencer.sv"),
+               os.path.join(spice.ROOT, "bench", "sequencer_cosim.sv")]
+    result = subprocess.run(["iverilog", "-g2012", "-o", os.path.join(folder, "sequencer.vvp"),
+                             *sources], capture_output=True, text=True)
+    if result.returncode != 0:
+        raise waves.MeasurementError(f"iverilog failed: {result.stderr.strip()}")
+
+
+def run_test_mode(env):
+    folder = env["folder"]
+    compile_sequencer(folder)
+    enable = 300e-9
+    deck = TEST_DECK.format(header=env["header"], netlist=env["netlist"], top=spice.top_level(),
+                            vdd=env["vdd"], half=env["vdd"] / 2, emf=TONE_EMF, tone=TONE_HZ,
+                            enable=enable, enable_edge=enable + 1e-9, stop=28.8e-6)
+    spice.run(deck, "testmode", folder)
+    table = waves.read_wrdata(os.path.join(folder, "testmode.dat"), TEST_COLUMNS)
+    return readings_from_record(table, env["vdd"])
+
+
+def run_rf_tone(env):
+    folder = env["folder"]
+    deck = spice.deck_from_bench("bench/receiver.sp", env)
+    spice.run(deck, "rftone", folder)
+    table = waves.read_wrdata(os.path.join(folder, "receiver.dat"), receiver.COLUMNS)
+    return receiver.measure(table, env["vdd"])
+
+
+def main():
+    env = spice.environment()
+    readings, open_voltage = run_test_mode(env)
+    derived = derive(readings, open_voltage)
+    for phase in PHASES:
+        port, output = readings[phase]
+        note(f"{phase}: port {abs(port) * 1e3:.4f} mV, output {abs(output) * 1e3:.3f} mV, "
+             f"cs magnitude {derived['cs'][phase]:.2f}")
+    note(f"open port {abs(open_voltage) * 1e3:.4f} mV, Zbb from the primary readings "
+         f"{derived['zbb_ohm'].real:.0f} {derived['zbb_ohm'].imag:+.0f}j ohm")
+
+    measured = run_rf_tone(env)
+    gains = measured["gain_db"]
+    for branch in ("I", "Q"):
+        actual = gains[f"secondary {branch}"] - gains[f"primary {branch}"]
+        predicted = derived["ratio_db"][branch]
+        note(f"{branch}: secondary over primary {actual:.2f} dB with the RF tone, "
+             f"{predicted:.2f} dB predicted by the test mode")
+        figure("ratio_error_db", abs(predicted - actual))
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())
