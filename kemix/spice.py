@@ -70,3 +70,14 @@ def run(deck_text, name, folder):
         detail = "; ".join(problems[:3]) or f"exit {result.returncode}"
         raise MeasurementError(f"ngspice failed on {name}: {detail} (see {log})")
     return text
+
+
+def instance_parameters(instance):
+    """The parameter assignments that circuit/kemix.spice passes to one instance."""
+    with open(os.path.join(ROOT, "circuit", "kemix.spice")) as handle:
+        text = handle.read().replace("\n+", " ")
+    for line in text.splitlines():
+        fields = line.split()
+        if fields and fields[0].lower() == instance.lower():
+            return " ".join(field for field in fields if "=" in field)
+    raise MeasurementError(f"no instance {instance} in circuit/kemix.spice")

@@ -12,15 +12,17 @@ class MeasurementError(RuntimeError):
 def read_wrdata(path, required=()):
     """Read a file written by wrdata with wr_singlescale and wr_vecnames set.
 
-    Returns a dict of numpy arrays keyed by vector name. Every name in
-    required must be present, and every row must hold one number per column.
+    Returns a dict of numpy arrays keyed by vector name. A complex vector (from .ac)
+    is written as two columns of the same name, real then imaginary, and is returned
+    complex. Every name in required must be present, and every row must hold one
+    number per column.
     """
     try:
         with open(path) as handle:
             lines = [line for line in handle if line.strip()]
     except OSError as error:
         raise MeasurementError(f"cannot read {path}: {error}") from error
-    if len(lines) < 3:
+    if len(lines) < 2:
         raise MeasurementError(f"{path} holds no data")
 
     names = lines[0].split()
@@ -37,7 +39,16 @@ def read_wrdata(path, required=()):
     data = np.array(rows)
     if not np.all(np.isfinite(data)):
         raise MeasurementError(f"{path} holds a value that is not finite")
-    table = {name.lower(): data[:, column] for column, name in enumerate(names)}
+    table = {}
+    column = 0
+    while column < len(names):
+        name = names[column].lower()
+        if column + 1 < len(names) and names[column + 1].lower() == name:
+            table[name] = data[:, column] + 1j * data[:, column + 1]
+            column += 2
+        else:
+            table[name] = data[:, column]
+            column += 1
     missing = [name for name in required if name.lower() not in table]
     if missing:
         raise MeasurementError(f"{path} lacks {', '.join(missing)}")

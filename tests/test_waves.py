@@ -111,3 +111,10 @@ def test_read_wrdata_not_finite(tmp_path):
     path = write(tmp_path / "a.dat", "time v(a)\n0 1\n1 nan\n2 3\n")
     with pytest.raises(waves.MeasurementError):
         waves.read_wrdata(path)
+
+
+def test_read_wrdata_complex_columns(tmp_path):
+    path = write(tmp_path / "ac.dat", "frequency v(b) v(b) v(c)\n1e6 0.5 -0.25 3\n")
+    table = waves.read_wrdata(path, ["v(b)"])
+    assert table["v(b)"][0] == pytest.approx(0.5 - 0.25j)
+    assert table["v(c)"][0] == 3
