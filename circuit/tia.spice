@@ -10,15 +10,15 @@ XMB2 pbias pbias vdd vdd sky130_fd_pr__pfet_01v8 w=8 l=0.5 ad=2.32 as=2.32 pd=16
 XMT tail pbias vdd vdd sky130_fd_pr__pfet_01v8 w=80 l=0.5 ad=23.2 as=23.2 pd=160.58 ps=160.58
 XMIP first_p inp tail tail sky130_fd_pr__pfet_01v8_lvt w=80 l=0.35 ad=23.2 as=23.2 pd=160.58 ps=160.58
 XMIN first_n inn tail tail sky130_fd_pr__pfet_01v8_lvt w=80 l=0.35 ad=23.2 as=23.2 pd=160.58 ps=160.58
-XR1P first_p load_common vss sky130_fd_pr__res_high_po w=1.41 l=4.0
-XR1N first_n load_common vss sky130_fd_pr__res_high_po w=1.41 l=4.0
-XMD load_common load_common vss vss sky130_fd_pr__nfet_01v8 w=40 l=0.3 ad=11.6 as=11.6 pd=80.58 ps=80.58
-XMK load_common pbias vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=0.5 ad=1.16 as=1.16 pd=8.58 ps=8.58
+XMLA first_p first_cm vss vss sky130_fd_pr__nfet_01v8 w=30 l=0.3 ad=8.7 as=8.7 pd=60.58 ps=60.58
+XMLB first_n first_cm vss vss sky130_fd_pr__nfet_01v8 w=30 l=0.3 ad=8.7 as=8.7 pd=60.58 ps=60.58
+XR1P first_p first_cm vss sky130_fd_pr__res_high_po w=1.41 l=6.2
+XR1N first_n first_cm vss sky130_fd_pr__res_high_po w=1.41 l=6.2
+XMK first_cm pbias vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=0.5 ad=1.16 as=1.16 pd=8.58 ps=8.58
 
 * second stage
-XM2N outn first_p second_source vss sky130_fd_pr__nfet_01v8 w=57 l=0.3 ad=16.53 as=16.53 pd=114.58 ps=114.58
-XM2P outp first_n second_source vss sky130_fd_pr__nfet_01v8 w=57 l=0.3 ad=16.53 as=16.53 pd=114.58 ps=114.58
-XRS second_source vss vss sky130_fd_pr__res_high_po w=5.73 l=2.25
+XM2N outn first_p vss vss sky130_fd_pr__nfet_01v8 w=90 l=0.3 ad=26.1 as=26.1 pd=180.58 ps=180.58
+XM2P outp first_n vss vss sky130_fd_pr__nfet_01v8 w=90 l=0.3 ad=26.1 as=26.1 pd=180.58 ps=180.58
 XMLN outn pload vdd vdd sky130_fd_pr__pfet_01v8 w=36 l=0.35 ad=10.44 as=10.44 pd=72.58 ps=72.58
 XMLP outp pload vdd vdd sky130_fd_pr__pfet_01v8 w=36 l=0.35 ad=10.44 as=10.44 pd=72.58 ps=72.58
 
@@ -37,8 +37,8 @@ XCIP inp vss sky130_fd_pr__cap_mim_m3_1 w=86 l=86
 XCIN inn vss sky130_fd_pr__cap_mim_m3_1 w=86 l=86
 
 * common-mode sensing
-XRSOP outp sense_out vss sky130_fd_pr__res_high_po w=0.69 l=20.1
-XRSON outn sense_out vss sky130_fd_pr__res_high_po w=0.69 l=20.1
+XRSOP outp sense_out vss sky130_fd_pr__res_high_po w=1.41 l=9
+XRSON outn sense_out vss sky130_fd_pr__res_high_po w=1.41 l=9
 XRSIP inp sense_in vss sky130_fd_pr__res_high_po w=0.35 l=49.3
 XRSIN inn sense_in vss sky130_fd_pr__res_high_po w=0.35 l=49.3
 XINVN holdb hold vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 ad=0.145 as=0.145 pd=1.58 ps=1.58
