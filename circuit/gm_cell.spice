@@ -2,38 +2,40 @@
 .subckt gm_cell in out sense vcm ibias vdd vss
 
 * transconductor
-XMN out gn vss vss sky130_fd_pr__nfet_01v8 w=218 l=0.18 ad=63.2 as=63.2 pd=436.6 ps=436.6
-XMP out gp vdd vdd sky130_fd_pr__pfet_01v8 w=242 l=0.18 ad=70.2 as=70.2 pd=484.6 ps=484.6
-XCN in gn sky130_fd_pr__cap_mim_m3_1 w=44 l=44
-XCP in gp sky130_fd_pr__cap_mim_m3_1 w=44 l=44
-XRN ibias gn vss sky130_fd_pr__res_high_po w=0.35 l=2000
-XRP pbias gp vss sky130_fd_pr__res_high_po w=0.35 l=2000
+XMN out gn vss vss sky130_fd_pr__nfet_01v8 w=245 l=0.18 ad=71.1 as=71.1 pd=490.6 ps=490.6 $ 35x nref, 3.3 mA at gm/Id near 12
+XMP out gp vdd vdd sky130_fd_pr__pfet_01v8 w=200 l=0.18 ad=58 as=58 pd=400.6 ps=400.6 $ 3.3 mA near 1.05 V Vsg, 0.6 pF input budget
+XCN in gn sky130_fd_pr__cap_mim_m3_1 w=44 l=44 $ 4 pF, about 5% loss into the gate
+XCP in gp sky130_fd_pr__cap_mim_m3_1 w=44 l=44 $ 4 pF, about 5% loss into the gate
+XRN nref gn vss sky130_fd_pr__res_high_po w=0.35 l=1000 $ 1 Mohm, input high-pass near 40 kHz
+XRP pbias gp vss sky130_fd_pr__res_high_po w=0.35 l=1000 $ 1 Mohm, input high-pass near 40 kHz
 
 * NMOS gate reference
-XMD ibias ibias vss vss sky130_fd_pr__nfet_01v8 w=1.2 l=0.18 ad=0.35 as=0.35 pd=2.98 ps=2.98
+XMD ibias ibias vss vss sky130_fd_pr__nfet_01v8 w=5 l=1 ad=1.45 as=1.45 pd=10.58 ps=10.58 $ sinks ibias near 0.75 V
+XMM pn ibias vss vss sky130_fd_pr__nfet_01v8 w=25 l=1 ad=7.25 as=7.25 pd=50.58 ps=50.58 $ 5x ibias
+XMPN pn pn vdd vdd sky130_fd_pr__pfet_01v8 w=25 l=0.5 ad=7.25 as=7.25 pd=50.58 ps=50.58 $ 100 uA, 1:1 mirror
+XMPC nref pn vdd vdd sky130_fd_pr__pfet_01v8 w=25 l=0.5 ad=7.25 as=7.25 pd=50.58 ps=50.58 $ 100 uA, 1:1 mirror
+XMDN nref nref vss vss sky130_fd_pr__nfet_01v8 w=7 l=0.18 ad=2.03 as=2.03 pd=14.58 ps=14.58 $ same model bin as XMN
 
-* PMOS replica, fixed and trimmed halves
-XMR pbias pbias vdd vdd sky130_fd_pr__pfet_01v8 w=1.6 l=0.18 ad=0.46 as=0.46 pd=3.78 ps=3.78
-XMF pbias ibias vss vss sky130_fd_pr__nfet_01v8 w=0.96 l=0.18 ad=0.28 as=0.28 pd=2.5 ps=2.5
-XMS pbias trim strim vss sky130_fd_pr__nfet_01v8 w=1 l=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
-XRS strim vss vss sky130_fd_pr__res_high_po w=0.35 l=25
+* PMOS replica, fixed and servo-trimmed currents
+XMR pbias pbias vdd vdd sky130_fd_pr__pfet_01v8 w=1.08 l=0.18 ad=0.31 as=0.31 pd=2.74 ps=2.74 $ XMP/185
+XMF pbias ibias vss vss sky130_fd_pr__nfet_01v8 w=3.75 l=1 ad=1.09 as=1.09 pd=8.08 ps=8.08 $ 15 uA fixed, 75% of the replica
+XMS pbias trim strim vss sky130_fd_pr__nfet_01v8 w=40 l=0.5 ad=11.6 as=11.6 pd=80.58 ps=80.58 $ trim 0 to 15 uA near 0.5 V Vgs
+XRS strim vss vss sky130_fd_pr__res_high_po w=0.35 l=30 $ 30 kohm sets the trim gain
 
 * servo amplifier bias
-XMB pref ibias vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.18 ad=0.12 as=0.12 pd=1.42 ps=1.42
-XMPD pref pref vdd vdd sky130_fd_pr__pfet_01v8 w=14 l=2 ad=4.06 as=4.06 pd=28.58 ps=28.58
-XMT1 s1 pref vdd vdd sky130_fd_pr__pfet_01v8 w=0.5 l=2 ad=0.15 as=0.15 pd=1.58 ps=1.58
-XMT2 s2 pref vdd vdd sky130_fd_pr__pfet_01v8 w=0.5 l=2 ad=0.15 as=0.15 pd=1.58 ps=1.58
+XMB pref ibias vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=4 ad=0.12 as=0.12 pd=1.42 ps=1.42 $ about 0.5 uA
+XMPD pref pref vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=1 ad=0.12 as=0.12 pd=1.42 ps=1.42 $ 10:1 into the tail
+XMT tail pref vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=10 ad=0.12 as=0.12 pd=1.42 ps=1.42 $ 50 nA tail, low gm
 
 * servo amplifier
-XRD s1 s2 vss sky130_fd_pr__res_high_po w=0.35 l=3000
-XM1 mir vcm s1 s1 sky130_fd_pr__pfet_01v8 w=2 l=2 ad=0.58 as=0.58 pd=4.58 ps=4.58
-XM2 trim filt s2 s2 sky130_fd_pr__pfet_01v8 w=2 l=2 ad=0.58 as=0.58 pd=4.58 ps=4.58
-XN1 mir mir vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=4 ad=0.15 as=0.15 pd=1.58 ps=1.58
-XN2 trim mir vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=4 ad=0.15 as=0.15 pd=1.58 ps=1.58
-XCA trim vss sky130_fd_pr__cap_mim_m3_1 w=98 l=98
+XM1 mir vcm tail tail sky130_fd_pr__pfet_01v8 w=20 l=0.5 ad=5.8 as=5.8 pd=40.58 ps=40.58 $ 2.5 mV offset sigma, tail fits at ss
+XM2 trim filt tail tail sky130_fd_pr__pfet_01v8 w=20 l=0.5 ad=5.8 as=5.8 pd=40.58 ps=40.58 $ 2.5 mV offset sigma, tail fits at ss
+XN1 mir mir vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=4 ad=0.15 as=0.15 pd=1.58 ps=1.58 $ high output resistance
+XN2 trim mir vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=4 ad=0.15 as=0.15 pd=1.58 ps=1.58 $ high output resistance
+XCA trim vss sky130_fd_pr__cap_mim_m3_1 w=125 l=125 $ 32 pF, crossover under 5 kHz
 
 * sense filter
-XRF sense filt vss sky130_fd_pr__res_high_po w=0.35 l=1000
-XCF filt vss sky130_fd_pr__cap_mim_m3_1 w=50 l=50
+XRF sense filt vss sky130_fd_pr__res_high_po w=0.35 l=1000 $ 1 Mohm
+XCF filt vss sky130_fd_pr__cap_mim_m3_1 w=38 l=38 $ 3 pF, 50 kHz corner
 
 .ends gm_cell

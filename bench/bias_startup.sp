@@ -1,0 +1,77 @@
+bias_startup: bias start-up for a supply ramp of {ramp} seconds
+.include circuit/bias.spice
+
+Vdd vdd 0 dc 0 pwl(0 0 {ramp} {vdd})
+
+XDUT ibias_tia0 ibias_tia1 ibias_tia2 ibias_tia3 ibias_gm vcm vdd 0 bias
+
+* receiving diodes, each behind a current probe
+Vm0 ibias_tia0 d0 0
+Vm1 ibias_tia1 d1 0
+Vm2 ibias_tia2 d2 0
+Vm3 ibias_tia3 d3 0
+Vm4 ibias_gm d4 0
+XD0 d0 d0 0 0 sky130_fd_pr__nfet_01v8 w=5 l=1 ad=1.45 as=1.45 pd=10.58 ps=10.58
+XD1 d1 d1 0 0 sky130_fd_pr__nfet_01v8 w=5 l=1 ad=1.45 as=1.45 pd=10.58 ps=10.58
+XD2 d2 d2 0 0 sky130_fd_pr__nfet_01v8 w=5 l=1 ad=1.45 as=1.45 pd=10.58 ps=10.58
+XD3 d3 d3 0 0 sky130_fd_pr__nfet_01v8 w=5 l=1 ad=1.45 as=1.45 pd=10.58 ps=10.58
+XD4 d4 d4 0 0 sky130_fd_pr__nfet_01v8 w=5 l=1 ad=1.45 as=1.45 pd=10.58 ps=10.58
+
+* the ramp time, readable from the control block
+Vramp ramp_value 0 {ramp}
+
+.control
+set num_threads=1
+save vcm vdd ramp_value i(vm0) i(vm1) i(vm2) i(vm3) i(vm4) i(vdd)
+op
+let ramp = v(ramp_value)
+let tstop = ramp + 30u
+let tstep = tstop/20000
+set tstop = "$&tstop"
+set tstep = "$&tstep"
+destroy all
+tran $tstep $tstop
+
+* settled when every current is within 5% and vcm within 10 mV of its final value
+let n = length(time)
+let ramp = v(ramp_value)[0]
+let last = n - 1
+let i0 = i(vm0)
+let i1 = i(vm1)
+let i2 = i(vm2)
+let i3 = i(vm3)
+let i4 = i(vm4)
+let v0 = v(vcm)
+let f0 = i0[last]
+let f1 = i1[last]
+let f2 = i2[last]
+let f3 = i3[last]
+let f4 = i4[last]
+let fv = v0[last]
+let outside = (abs(i0 - f0) gt 0.05*abs(f0)) + (abs(i1 - f1) gt 0.05*abs(f1))
+let outside = outside + (abs(i2 - f2) gt 0.05*abs(f2)) + (abs(i3 - f3) gt 0.05*abs(f3))
+let outside = outside + (abs(i4 - f4) gt 0.05*abs(f4)) + (abs(v0 - fv) gt 0.01)
+let settled_at = vecmax(time*(outside gt 0))
+let start = 1e6*(settled_at - ramp)
+if start < 0
+  let start = 0
+end
+
+* a reference that never started or is still moving fails
+let weakest = vecmin(vecmin(f0, f1), vecmin(f2, f3))
+if f4 < weakest
+  let weakest = f4
+end
+if weakest < 5u
+  let start = 1000
+end
+if settled_at > time[last] - 10u
+  let start = 1000
+end
+
+let ibias = 1e6*f4
+echo "start_us = $&start"
+echo "ibias_ua = $&ibias"
+echo "vcm_v = $&fv"
+.endc
+.end
