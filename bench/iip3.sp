@@ -8,7 +8,6 @@ kemix out-of-band IIP3, tones at 490 and 570 MHz, reference at 390 MHz
 * -20 dBm for each tone, -50 dBm for the reference
 .param emftone=63.2e-3
 .param emfref=2e-3
-.param tstop=400n
 
 * supply and control lines held in normal operation
 vsupply vdd 0 {vdd}
@@ -40,12 +39,15 @@ cbbsin bbsi_n 0 1p
 cbbsqp bbsq_p 0 1p
 cbbsqn bbsq_n 0 1p
 
+* divider starts with lop0 next
+.ic v(xdut.xcore.xlo.s)=0 v(xdut.xcore.xlo.sb)={vdd} v(xdut.xcore.xlo.m)={vdd} v(xdut.xcore.xlo.mb)=0
+
 
 .control
 set num_threads=1
 save v(port) v(bbpi_p) v(bbpi_n) v(bbpq_p) v(bbpq_n)
 + v(bbsi_p) v(bbsi_n) v(bbsq_p) v(bbsq_n)
-tran 5p 400n 0 10p
+tran 5p 200n 0 10p
 set wr_singlescale
 set wr_vecnames
 wrdata iip3.dat v(port) v(bbpi_p) v(bbpi_n) v(bbpq_p) v(bbpq_n) v(bbsi_p) v(bbsi_n) v(bbsq_p) v(bbsq_n)

@@ -36,16 +36,16 @@ set num_threads=1
 save v(clk) v(xdut.lop0) v(xdut.lop1) v(xdut.lop2) v(xdut.lop3) v(xdut.los0) v(xdut.los1) v(xdut.los2) v(xdut.los3) i(vdd)
 tran 2p $&tstop 0 2p
 
-* one LO period after three settling periods
+* phases of one LO period after three settling periods, each secondary after its primary
 meas tran tref when v(clk)=$&hv rise=7
 meas tran tp0 when v(xdut.lop0)=$&hv rise=1 td=$&tref
-meas tran tp1 when v(xdut.lop1)=$&hv rise=1 td=$&tref
-meas tran tp2 when v(xdut.lop2)=$&hv rise=1 td=$&tref
-meas tran tp3 when v(xdut.lop3)=$&hv rise=1 td=$&tref
-meas tran ts0 when v(xdut.los0)=$&hv rise=1 td=$&tref
-meas tran ts1 when v(xdut.los1)=$&hv rise=1 td=$&tref
-meas tran ts2 when v(xdut.los2)=$&hv rise=1 td=$&tref
-meas tran ts3 when v(xdut.los3)=$&hv rise=1 td=$&tref
+meas tran tp1 when v(xdut.lop1)=$&hv rise=1 td=$&tp0
+meas tran tp2 when v(xdut.lop2)=$&hv rise=1 td=$&tp0
+meas tran tp3 when v(xdut.lop3)=$&hv rise=1 td=$&tp0
+meas tran ts0 when v(xdut.los0)=$&hv rise=1 td=$&tp0
+meas tran ts1 when v(xdut.los1)=$&hv rise=1 td=$&tp1
+meas tran ts2 when v(xdut.los2)=$&hv rise=1 td=$&tp2
+meas tran ts3 when v(xdut.los3)=$&hv rise=1 td=$&tp3
 
 * offsets
 let offset_deg = (ts0 - tp0) * flo * 360

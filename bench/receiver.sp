@@ -4,7 +4,6 @@ kemix receiver, 400 MHz LO, -50 dBm at 410 MHz
 .param flo=400e6
 .param frf=410e6
 .param emf=2e-3
-.param tstop=400n
 
 * supply and control lines held in normal operation
 vsupply vdd 0 {vdd}
@@ -34,12 +33,15 @@ cbbsin bbsi_n 0 1p
 cbbsqp bbsq_p 0 1p
 cbbsqn bbsq_n 0 1p
 
+* divider starts with lop0 next
+.ic v(xdut.xcore.xlo.s)=0 v(xdut.xcore.xlo.sb)={vdd} v(xdut.xcore.xlo.m)={vdd} v(xdut.xcore.xlo.mb)=0
+
 
 .control
 set num_threads=1
 save v(emf) v(port) i(vport) i(vsupply) v(bbpi_p) v(bbpi_n) v(bbpq_p) v(bbpq_n)
 + v(bbsi_p) v(bbsi_n) v(bbsq_p) v(bbsq_n) v(xdut.gmo) v(xdut.vcm)
-tran 5p 400n 0 10p
+tran 5p 200n 0 10p
 set wr_singlescale
 set wr_vecnames
 wrdata receiver.dat v(emf) v(port) i(vport) i(vsupply) v(bbpi_p) v(bbpi_n) v(bbpq_p) v(bbpq_n) v(bbsi_p) v(bbsi_n) v(bbsq_p) v(bbsq_n) v(xdut.gmo) v(xdut.vcm)

@@ -1,12 +1,206 @@
-* tia loop gain
+* TIA loop gain, common-mode loop and input impedance
 .include circuit/tia.spice
+
+* Every port of the TIA is held at AC by a 1 F capacitor from its own AC
+* source, so the port currents give the cell's Y matrix at the operating
+* point of the real loop. The 1 MH inductor keeps the DC path of the source
+* resistance (open inputs use 1 Tohm) without loading the ports at AC.
+.subckt port_probe vdd vss vcm hold rsource=250 rf_length=19.2 cf_side=28 cin_side=62
++ drive_inp=0 drive_inn=0 drive_outp=0 drive_outn=0 drive_sense=0
+ibias vdd ibias dc 20u
+xtia inp inn outp outn hold vcm ibias vdd vss tia rf_length={rf_length} cf_side={cf_side} cin_side={cin_side}
+
+rsp inp source_p {rsource}
+rsn inn source_n {rsource}
+lsp source_p vcm 1e6
+lsn source_n vcm 1e6
+
+vinp drive_inp vss dc 0 ac {drive_inp}
+vinn drive_inn vss dc 0 ac {drive_inn}
+voutp drive_outp vss dc 0 ac {drive_outp}
+voutn drive_outn vss dc 0 ac {drive_outn}
+vsense drive_sense vss dc 0 ac {drive_sense}
+cinp drive_inp inp 1
+cinn drive_inn inn 1
+coutp drive_outp outp 1
+coutn drive_outn outn 1
+csense drive_sense xtia.sense 1
+.ends port_probe
+
+* closed loop with a differential test current at the inputs
+.subckt closed_loop inp inn vdd vss vcm hold rsource=250 rf_length=19.2 cf_side=28 cin_side=62
+ibias vdd ibias dc 20u
+xtia inp inn outp outn hold vcm ibias vdd vss tia rf_length={rf_length} cf_side={cf_side} cin_side={cin_side}
+rsp inp source_p {rsource}
+rsn inn source_n {rsource}
+lsp source_p vcm 1e6
+lsn source_n vcm 1e6
+itestp vcm inp dc 0 ac 1
+itestn vcm inn dc 0 ac -1
+cloadp outp vss 1p
+cloadn outn vss 1p
+.ends closed_loop
+
 vdd vdd 0 {vdd}
-X1 a b c d 0 vcm ib vdd 0 tia
+vprimary vdd_primary 0 {vdd}
 vcm vcm 0 0.5
+vholdhigh hold_high 0 {vdd}
+
+* primary: normal source, then open inputs, then hold high with open inputs
+xpdi vdd 0 vcm 0 port_probe rsource=250 drive_inp=1 drive_inn=-1
+xpdo vdd 0 vcm 0 port_probe rsource=250 drive_outp=1 drive_outn=-1
+xpci vdd 0 vcm 0 port_probe rsource=250 drive_inp=1 drive_inn=1
+xpco vdd 0 vcm 0 port_probe rsource=250 drive_outp=1 drive_outn=1
+xpcs vdd 0 vcm 0 port_probe rsource=250 drive_sense=1
+xpdio vdd 0 vcm 0 port_probe rsource=1e12 drive_inp=1 drive_inn=-1
+xpdoo vdd 0 vcm 0 port_probe rsource=1e12 drive_outp=1 drive_outn=-1
+xphi vdd 0 vcm hold_high port_probe rsource=1e12 drive_inp=1 drive_inn=1
+xpho vdd 0 vcm hold_high port_probe rsource=1e12 drive_outp=1 drive_outn=1
+xphs vdd 0 vcm hold_high port_probe rsource=1e12 drive_sense=1
+
+* secondary: the same with its own feedback and a 1 kohm source
+xsdi vdd 0 vcm 0 port_probe rsource=1000 rf_length=5.74 cf_side=31 cin_side=100 drive_inp=1 drive_inn=-1
+xsdo vdd 0 vcm 0 port_probe rsource=1000 rf_length=5.74 cf_side=31 cin_side=100 drive_outp=1 drive_outn=-1
+xsci vdd 0 vcm 0 port_probe rsource=1000 rf_length=5.74 cf_side=31 cin_side=100 drive_inp=1 drive_inn=1
+xsco vdd 0 vcm 0 port_probe rsource=1000 rf_length=5.74 cf_side=31 cin_side=100 drive_outp=1 drive_outn=1
+xscs vdd 0 vcm 0 port_probe rsource=1000 rf_length=5.74 cf_side=31 cin_side=100 drive_sense=1
+xsdio vdd 0 vcm 0 port_probe rsource=1e12 rf_length=5.74 cf_side=31 cin_side=100 drive_inp=1 drive_inn=-1
+xsdoo vdd 0 vcm 0 port_probe rsource=1e12 rf_length=5.74 cf_side=31 cin_side=100 drive_outp=1 drive_outn=-1
+xshi vdd 0 vcm hold_high port_probe rsource=1e12 rf_length=5.74 cf_side=31 cin_side=100 drive_inp=1 drive_inn=1
+xsho vdd 0 vcm hold_high port_probe rsource=1e12 rf_length=5.74 cf_side=31 cin_side=100 drive_outp=1 drive_outn=1
+xshs vdd 0 vcm hold_high port_probe rsource=1e12 rf_length=5.74 cf_side=31 cin_side=100 drive_sense=1
+
+* input impedance and supply power
+xpz zp_p zp_n vdd_primary 0 vcm 0 closed_loop rsource=250
+xsz zs_p zs_n vdd 0 vcm 0 closed_loop rsource=1000 rf_length=5.74 cf_side=31 cin_side=100
+
 .control
 set num_threads=1
-op
-print v(vdd)
-echo "pm_deg = 0"
+save i(v.xpdi.vinp) i(v.xpdi.voutp) i(v.xpdo.vinp) i(v.xpdo.voutp)
+save i(v.xpdio.vinp) i(v.xpdio.voutp) i(v.xpdoo.vinp) i(v.xpdoo.voutp)
+save i(v.xsdi.vinp) i(v.xsdi.voutp) i(v.xsdo.vinp) i(v.xsdo.voutp)
+save i(v.xsdio.vinp) i(v.xsdio.voutp) i(v.xsdoo.vinp) i(v.xsdoo.voutp)
+save i(v.xpci.vinp) i(v.xpci.vinn) i(v.xpci.voutp) i(v.xpci.voutn) i(v.xpci.vsense)
+save i(v.xpco.vinp) i(v.xpco.vinn) i(v.xpco.voutp) i(v.xpco.voutn) i(v.xpco.vsense)
+save i(v.xpcs.vinp) i(v.xpcs.vinn) i(v.xpcs.voutp) i(v.xpcs.voutn) i(v.xpcs.vsense)
+save i(v.xphi.vinp) i(v.xphi.vinn) i(v.xphi.voutp) i(v.xphi.voutn) i(v.xphi.vsense)
+save i(v.xpho.vinp) i(v.xpho.vinn) i(v.xpho.voutp) i(v.xpho.voutn) i(v.xpho.vsense)
+save i(v.xphs.vinp) i(v.xphs.vinn) i(v.xphs.voutp) i(v.xphs.voutn) i(v.xphs.vsense)
+save i(v.xsci.vinp) i(v.xsci.vinn) i(v.xsci.voutp) i(v.xsci.voutn) i(v.xsci.vsense)
+save i(v.xsco.vinp) i(v.xsco.vinn) i(v.xsco.voutp) i(v.xsco.voutn) i(v.xsco.vsense)
+save i(v.xscs.vinp) i(v.xscs.vinn) i(v.xscs.voutp) i(v.xscs.voutn) i(v.xscs.vsense)
+save i(v.xshi.vinp) i(v.xshi.vinn) i(v.xshi.voutp) i(v.xshi.voutn) i(v.xshi.vsense)
+save i(v.xsho.vinp) i(v.xsho.vinn) i(v.xsho.voutp) i(v.xsho.voutn) i(v.xsho.vsense)
+save i(v.xshs.vinp) i(v.xshs.vinn) i(v.xshs.voutp) i(v.xshs.voutn) i(v.xshs.vsense)
+save zp_p zs_p i(vprimary)
+
+ac dec 20 1k 10g
+let s = j(2*pi*frequency)
+let yload = s*1e-12
+
+* differential two-port per side, loop gain as the return ratio of the
+* amplifier's forward transfer (Y21 replaced by the reciprocal Y12)
+define dmloop(y11, y12, y21, y22, ys) -y12*(y21-y12)/((y11+ys)*(y22+yload)-y12*y12)
+let loop_p = dmloop(-i(v.xpdi.vinp), -i(v.xpdo.vinp), -i(v.xpdi.voutp), -i(v.xpdo.voutp), 1/250)
+let loop_po = dmloop(-i(v.xpdio.vinp), -i(v.xpdoo.vinp), -i(v.xpdio.voutp), -i(v.xpdoo.voutp), 0)
+let loop_s = dmloop(-i(v.xsdi.vinp), -i(v.xsdo.vinp), -i(v.xsdi.voutp), -i(v.xsdo.voutp), 1/1000)
+let loop_so = dmloop(-i(v.xsdio.vinp), -i(v.xsdoo.vinp), -i(v.xsdio.voutp), -i(v.xsdoo.voutp), 0)
+
+* open-loop gain of the primary, loaded as in the loop
+let y11 = -i(v.xpdi.vinp)
+let y12 = -i(v.xpdo.vinp)
+let y21 = -i(v.xpdi.voutp)
+let y22 = -i(v.xpdo.voutp)
+let gain_ol = -(y21-y12)/(y22+yload-y12*y12/(y11+1/250))
+
+* common-mode three-port (inputs, outputs, sense), summed over both sides;
+* the CMFB return ratio replaces the forward sense-to-output term by its
+* reciprocal
+define det3(a11, a12, a13, a21, a22, a23, a31, a32, a33) a11*(a22*a33-a23*a32)-a12*(a21*a33-a23*a31)+a13*(a21*a32-a22*a31)
+let source_pc = 2/250
+let source_ph = 0
+let source_sc = 2/1000
+let source_sh = 0
+foreach mode pc ph sc sh
+  set drive = x{$mode}i
+  let a11 = -i(v.{$drive}.vinp)-i(v.{$drive}.vinn)+source_$mode
+  let a21 = -i(v.{$drive}.voutp)-i(v.{$drive}.voutn)
+  let a31 = -i(v.{$drive}.vsense)
+  set drive = x{$mode}o
+  let a12 = -i(v.{$drive}.vinp)-i(v.{$drive}.vinn)
+  let a22 = -i(v.{$drive}.voutp)-i(v.{$drive}.voutn)+2*yload
+  let a32 = -i(v.{$drive}.vsense)
+  set drive = x{$mode}s
+  let a13 = -i(v.{$drive}.vinp)-i(v.{$drive}.vinn)
+  let a23 = -i(v.{$drive}.voutp)-i(v.{$drive}.voutn)
+  let a33 = -i(v.{$drive}.vsense)
+  let loop_$mode = det3(a11, a12, a13, a21, a22, a23, a31, a32, a33)/det3(a11, a12, a13, a21, a22, a32, a31, a32, a33) - 1
+end
+
+* phase margin at the last unity crossing; none gives 0
+let logf = ln(real(frequency))
+let last = length(logf) - 2
+foreach name loop_p loop_po loop_s loop_so loop_pc loop_ph loop_sc loop_sh
+  let logmag = ln(mag($name))
+  let phase = cph($name)*180/pi
+  let margin = 0
+  let k = last
+  while k >= 0
+    if logmag[k] >= 0
+      if logmag[k+1] < 0
+        let share = logmag[k]/(logmag[k]-logmag[k+1])
+        let margin = 180 + phase[k] + share*(phase[k+1]-phase[k])
+        break
+      end
+    end
+    let k = k - 1
+  end
+  let margin_$name = margin
+  let p0 = phase[0]
+  let m0 = logmag[0]
+  echo "debug $name low phase $&p0 low mag $&m0 margin $&margin"
+end
+echo "pm_deg = $&margin_loop_p"
+echo "pm_deg = $&margin_loop_po"
+echo "pm_deg = $&margin_loop_s"
+echo "pm_deg = $&margin_loop_so"
+echo "cmfb_pm_deg = $&margin_loop_pc"
+echo "cmfb_pm_deg = $&margin_loop_ph"
+echo "cmfb_pm_deg = $&margin_loop_sc"
+echo "cmfb_pm_deg = $&margin_loop_sh"
+
+* dominant pole of the open-loop gain
+let gain_mag = mag(gain_ol)
+let corner = gain_mag[0]/sqrt(2)
+let dominant = 0
+let k = 0
+while k <= last
+  if gain_mag[k+1] < corner
+    let share = (ln(gain_mag[k])-ln(corner))/(ln(gain_mag[k])-ln(gain_mag[k+1]))
+    let dominant = exp(logf[k] + share*(logf[k+1]-logf[k]))/1e6
+    break
+  end
+  let k = k + 1
+end
+let gain_db = db(gain_mag[0])
+echo "gain_ol_db = $&gain_db"
+echo "f_dominant_mhz = $&dominant"
+
+ac lin 1 10meg 10meg
+let zbb_p = v(zp_p)
+let zbb_s = v(zs_p)
+let zbb_mag = mag(zbb_p)
+let zbb_phase = cph(zbb_p)*180/pi
+echo "zbb_ohm = $&zbb_mag"
+echo "zbb_deg = $&zbb_phase"
+let zbb_mag = mag(zbb_s)
+let zbb_phase = cph(zbb_s)*180/pi
+echo "zbb_ohm = $&zbb_mag"
+echo "zbb_deg = $&zbb_phase"
+
+tran 1n 300n
+meas tran supply_current avg i(vprimary) from=200n to=300n
+let power = -supply_current*{vdd}*1e3
+echo "tia_power_mw = $&power"
 .endc
 .end

@@ -24,70 +24,75 @@ XMPB y b vdd vdd sky130_fd_pr__pfet_01v8 w={wp} l=0.15 ad={0.29*wp} as={0.29*wp}
 XMPC y c vdd vdd sky130_fd_pr__pfet_01v8 w={wp} l=0.15 ad={0.29*wp} as={0.29*wp} pd={2*wp+0.58} ps={2*wp+0.58} $ size from instance
 .ends lo_nand3
 
-* always-on transmission gate
-.subckt lo_pass a y vdd vss wn=1 wp=2
-XMN a vdd y vss sky130_fd_pr__nfet_01v8 w={wn} l=0.15 ad={0.29*wn} as={0.29*wn} pd={2*wn+0.58} ps={2*wn+0.58} $ size from instance
-XMP a vss y vdd sky130_fd_pr__pfet_01v8 w={wp} l=0.15 ad={0.29*wp} as={0.29*wp} pd={2*wp+0.58} ps={2*wp+0.58} $ size from instance
-.ends lo_pass
-
-* one phase: AND of rise and fall inputs with holdb, OR with force, switch driver
+* one phase and its switch driver
+* The input rise sets the rising edge and fall the falling edge. The path is sized to fall
+* faster than it rises, so that adjacent pulses leave a gap at every corner.
 .subckt lo_phase rise fall holdb forceb lo vdd vss
-XAND rise fall holdb x vdd vss lo_nand3 wn=4 wp=2 $ 0.5 ps sigma, rise slower than fall for a gap
-XOR x forceb y vdd vss lo_nand2 wn=2 wp=3 $ drives 16 fF at about 25 ps
-XDRA y z vdd vss lo_inv wn=3 wp=7 $ fanout 4 into the last stage
-XDRB z lo vdd vss lo_inv wn=12 wp=28 $ 250 fF switch gate in about 40 ps
+XAND rise fall holdb x vdd vss lo_nand3 wn=4 wp=5 $ 12 um stack area for matching
+XOR x forceb y vdd vss lo_nand2 wn=3 wp=3 $ drives the 11.5 um first driver
+XDRA y z vdd vss lo_inv wn=2.5 wp=9 $ fanout 4, rises faster than it falls
+XDRB z lo vdd vss lo_inv wn=12 wp=28 $ 260 fF switch gate and wire
 .ends lo_phase
 
-* four matched inverter stages
+* four stages of the secondary delay
 .subckt lo_delay a y vdd vss
-X1 a n1 vdd vss lo_inv wn=2 wp=4 $ 27 ps a stage, 0.3 ps sigma
-X2 n1 n2 vdd vss lo_inv wn=2 wp=4 $ 27 ps a stage, 0.3 ps sigma
-X3 n2 n3 vdd vss lo_inv wn=2 wp=4 $ 27 ps a stage, 0.3 ps sigma
-X4 n3 y vdd vss lo_inv wn=2 wp=4 $ 27 ps a stage, 0.3 ps sigma
+X1 a n1 vdd vss lo_inv wn=2 wp=4 $ 28 ps a stage at fanout 1, 0.6 um2 for matching
+X2 n1 n2 vdd vss lo_inv wn=2 wp=4 $ 28 ps a stage at fanout 1, 0.6 um2 for matching
+X3 n2 n3 vdd vss lo_inv wn=2 wp=4 $ 28 ps a stage at fanout 1, 0.6 um2 for matching
+X4 n3 y vdd vss lo_inv wn=2 wp=4 $ 28 ps a stage at fanout 1, 0.6 um2 for matching
 .ends lo_delay
 
 .subckt lo_gen clk hold force0 force1 force2 force3 force4 force5 force6 force7
 + lop0 lop1 lop2 lop3 los0 los1 los2 los3 vdd vss
 
 * control inputs
-XIH hold holdb vdd vss lo_inv wn=1 wp=2 $ static level, 100 ps edges
-XIF0 force0 forceb0 vdd vss lo_inv wn=1 wp=2 $ static level, 100 ps edges
-XIF1 force1 forceb1 vdd vss lo_inv wn=1 wp=2 $ static level, 100 ps edges
-XIF2 force2 forceb2 vdd vss lo_inv wn=1 wp=2 $ static level, 100 ps edges
-XIF3 force3 forceb3 vdd vss lo_inv wn=1 wp=2 $ static level, 100 ps edges
-XIF4 force4 forceb4 vdd vss lo_inv wn=1 wp=2 $ static level, 100 ps edges
-XIF5 force5 forceb5 vdd vss lo_inv wn=1 wp=2 $ static level, 100 ps edges
-XIF6 force6 forceb6 vdd vss lo_inv wn=1 wp=2 $ static level, 100 ps edges
-XIF7 force7 forceb7 vdd vss lo_inv wn=1 wp=2 $ static level, 100 ps edges
+XIH hold holdb vdd vss lo_inv wn=1 wp=2 $ static level, off the timing path
+XIF0 force0 forceb0 vdd vss lo_inv wn=1 wp=2 $ static level, off the timing path
+XIF1 force1 forceb1 vdd vss lo_inv wn=1 wp=2 $ static level, off the timing path
+XIF2 force2 forceb2 vdd vss lo_inv wn=1 wp=2 $ static level, off the timing path
+XIF3 force3 forceb3 vdd vss lo_inv wn=1 wp=2 $ static level, off the timing path
+XIF4 force4 forceb4 vdd vss lo_inv wn=1 wp=2 $ static level, off the timing path
+XIF5 force5 forceb5 vdd vss lo_inv wn=1 wp=2 $ static level, off the timing path
+XIF6 force6 forceb6 vdd vss lo_inv wn=1 wp=2 $ static level, off the timing path
+XIF7 force7 forceb7 vdd vss lo_inv wn=1 wp=2 $ static level, off the timing path
 
-* clock buffer and split
-XCB clk clkx vdd vss lo_inv wn=4 wp=9 $ 0.3 ps sigma, balanced edges
-XCP clkx clkp vdd vss lo_inv wn=3 wp=7 $ 0.3 ps sigma, balanced edges
-XCN clkx clkn vdd vss lo_pass wn=3 wp=7 $ delay matched to XCP
+* clock buffer
+XCB1 clk clkx vdd vss lo_inv wn=4 wp=9 $ light load on clk, balanced edges
+XCB2 clkx clkt vdd vss lo_inv wn=4 wp=9 $ balanced edges into the gate
 
-* clock gate
-XGP clkp holdb ckbar vdd vss lo_nand2 wn=4 wp=4 $ 0.3 ps sigma
-XGN clkn holdb ckbbar vdd vss lo_nand2 wn=4 wp=4 $ 0.3 ps sigma
-XKP ckbar ck vdd vss lo_inv wn=4 wp=9 $ drives one latch tail
-XKN ckbbar ckb vdd vss lo_inv wn=4 wp=9 $ drives one latch tail
+* clock gate and split
+* ckb takes one stage more than ck. The cross-coupled pair pulls the two crossings together,
+* and the stage sizes leave p90 within 1.2 degrees of quadrature at every corner.
+XGT clkt holdb ckg vdd vss lo_nand2 wn=6 wp=8 $ wider pfet evens the duty cycle
+XKP ckg ck vdd vss lo_inv wn=3 wp=7 $ drives both latches, sized for skew
+XKA ckg ckn vdd vss lo_inv wn=3 wp=7 $ extra stage for ckb, sized for skew
+XKB ckn ckb vdd vss lo_inv wn=5 wp=11 $ drives both latches, sized for skew
+XKX1 ck ckb vdd vss lo_inv wn=1.5 wp=3.5 $ a third of the drivers
+XKX2 ckb ck vdd vss lo_inv wn=1.5 wp=3.5 $ a third of the drivers
 
 * master latch, transparent while ckb is high
-XM1 m s tm vss sky130_fd_pr__nfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ overrides the keeper at ss
-XM2 mb sb tm vss sky130_fd_pr__nfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ overrides the keeper at ss
-XM3 tm ckb vss vss sky130_fd_pr__nfet_01v8 w=8 l=0.15 ad=2.32 as=2.32 pd=16.58 ps=16.58 $ tail for both sides
-XM4 m mb vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ keeper
-XM5 m mb vdd vdd sky130_fd_pr__pfet_01v8 w=1.5 l=0.15 ad=0.44 as=0.44 pd=3.58 ps=3.58 $ keeper, weaker than the stack
-XM6 mb m vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ keeper
-XM7 mb m vdd vdd sky130_fd_pr__pfet_01v8 w=1.5 l=0.15 ad=0.44 as=0.44 pd=3.58 ps=3.58 $ keeper, weaker than the stack
+XM1 m ckb m1 vss sky130_fd_pr__nfet_01v8 w=3 l=0.15 ad=0.87 as=0.87 pd=6.58 ps=6.58 $ 60 ps into 50 fF, 0.45 um2
+XM2 m1 s vss vss sky130_fd_pr__nfet_01v8 w=3 l=0.15 ad=0.87 as=0.87 pd=6.58 ps=6.58 $ 60 ps into 50 fF, 0.45 um2
+XM3 m ck m2 vdd sky130_fd_pr__pfet_01v8 w=8 l=0.15 ad=2.32 as=2.32 pd=16.58 ps=16.58 $ near the nfet pair's drive
+XM4 m2 s vdd vdd sky130_fd_pr__pfet_01v8 w=8 l=0.15 ad=2.32 as=2.32 pd=16.58 ps=16.58 $ near the nfet pair's drive
+XM5 mb ckb m3 vss sky130_fd_pr__nfet_01v8 w=3 l=0.15 ad=0.87 as=0.87 pd=6.58 ps=6.58 $ 60 ps into 50 fF, 0.45 um2
+XM6 m3 sb vss vss sky130_fd_pr__nfet_01v8 w=3 l=0.15 ad=0.87 as=0.87 pd=6.58 ps=6.58 $ 60 ps into 50 fF, 0.45 um2
+XM7 mb ck m4 vdd sky130_fd_pr__pfet_01v8 w=8 l=0.15 ad=2.32 as=2.32 pd=16.58 ps=16.58 $ near the nfet pair's drive
+XM8 m4 sb vdd vdd sky130_fd_pr__pfet_01v8 w=8 l=0.15 ad=2.32 as=2.32 pd=16.58 ps=16.58 $ near the nfet pair's drive
+XMK1 m mb vdd vss lo_inv wn=0.5 wp=0.7 $ weak, the clocked side wins
+XMK2 mb m vdd vss lo_inv wn=0.5 wp=0.7 $ weak, the clocked side wins
 
 * slave latch, transparent while ck is high
-XS1 sb m ts vss sky130_fd_pr__nfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ overrides the keeper at ss
-XS2 s mb ts vss sky130_fd_pr__nfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ overrides the keeper at ss
-XS3 ts ck vss vss sky130_fd_pr__nfet_01v8 w=8 l=0.15 ad=2.32 as=2.32 pd=16.58 ps=16.58 $ tail for both sides
-XS4 s sb vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ keeper
-XS5 s sb vdd vdd sky130_fd_pr__pfet_01v8 w=1.5 l=0.15 ad=0.44 as=0.44 pd=3.58 ps=3.58 $ keeper, weaker than the stack
-XS6 sb s vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ keeper
-XS7 sb s vdd vdd sky130_fd_pr__pfet_01v8 w=1.5 l=0.15 ad=0.44 as=0.44 pd=3.58 ps=3.58 $ keeper, weaker than the stack
+XS1 s ck s1 vss sky130_fd_pr__nfet_01v8 w=3 l=0.15 ad=0.87 as=0.87 pd=6.58 ps=6.58 $ 60 ps into 50 fF, 0.45 um2
+XS2 s1 mb vss vss sky130_fd_pr__nfet_01v8 w=3 l=0.15 ad=0.87 as=0.87 pd=6.58 ps=6.58 $ 60 ps into 50 fF, 0.45 um2
+XS3 s ckb s2 vdd sky130_fd_pr__pfet_01v8 w=8 l=0.15 ad=2.32 as=2.32 pd=16.58 ps=16.58 $ near the nfet pair's drive
+XS4 s2 mb vdd vdd sky130_fd_pr__pfet_01v8 w=8 l=0.15 ad=2.32 as=2.32 pd=16.58 ps=16.58 $ near the nfet pair's drive
+XS5 sb ck s3 vss sky130_fd_pr__nfet_01v8 w=3 l=0.15 ad=0.87 as=0.87 pd=6.58 ps=6.58 $ 60 ps into 50 fF, 0.45 um2
+XS6 s3 m vss vss sky130_fd_pr__nfet_01v8 w=3 l=0.15 ad=0.87 as=0.87 pd=6.58 ps=6.58 $ 60 ps into 50 fF, 0.45 um2
+XS7 sb ckb s4 vdd sky130_fd_pr__pfet_01v8 w=8 l=0.15 ad=2.32 as=2.32 pd=16.58 ps=16.58 $ near the nfet pair's drive
+XS8 s4 m vdd vdd sky130_fd_pr__pfet_01v8 w=8 l=0.15 ad=2.32 as=2.32 pd=16.58 ps=16.58 $ near the nfet pair's drive
+XSK1 s sb vdd vss lo_inv wn=0.5 wp=0.7 $ weak, the clocked side wins
+XSK2 sb s vdd vss lo_inv wn=0.5 wp=0.7 $ weak, the clocked side wins
 
 * primary phases
 XP0 s m holdb forceb0 lop0 vdd vss lo_phase
@@ -95,7 +100,7 @@ XP1 mb s holdb forceb1 lop1 vdd vss lo_phase
 XP2 sb mb holdb forceb2 lop2 vdd vss lo_phase
 XP3 m sb holdb forceb3 lop3 vdd vss lo_phase
 
-* secondary delay, two sections a chain
+* secondary delay, 221 ps at tt
 XDS1 s sd1 vdd vss lo_delay
 XDS2 sd1 sd vdd vss lo_delay
 XDSB1 sb sbd1 vdd vss lo_delay

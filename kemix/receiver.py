@@ -9,7 +9,7 @@ from kemix.report import figure, note
 LO_HZ = 400e6
 RF_HZ = 410e6
 IF_HZ = abs(RF_HZ - LO_HZ)
-WINDOW = (200e-9, 400e-9)
+WINDOW = (100e-9, 200e-9)
 
 PAIRS = {
     "primary I": ("v(bbpi_p)", "v(bbpi_n)"),

@@ -24,7 +24,7 @@ def test_gain_against_half_emf():
 
 
 def synthetic_record(gain_db=30.0, zin=(60 - 10j), power_w=0.03, image=0.0):
-    time = np.linspace(0, 400e-9, 160001)
+    time = np.linspace(0, 200e-9, 80001)
     emf = 2e-3
     w_rf = 2 * math.pi * receiver.RF_HZ
     w_if = 2 * math.pi * receiver.IF_HZ

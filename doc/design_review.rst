@@ -1,0 +1,83 @@
+Design review
+=============
+
+The plan was reviewed before any design work by readers who had only the specification
+and the plan. Each finding below was shown with a failing case, and the plan was changed
+before the blocks were drawn up. A second reading of the plan added cases 10 to 14, and
+the changes made while building the first cut (listed in the architecture notes,
+"Changes to the plan") were reviewed again in the same way (cases 15 onwards).
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 8 30 28
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - 1
+     - A TIA whose loop gain has rolled off at 10 MHz makes Zbb inductive (about
+       16 + j234 ohm), so Rin is about 21 + j45 ohm and S11 only -4 to -5 dB. The gain
+       estimate was also 1.5 to 2 dB high because the harmonic shunt takes 16% of the
+       current at match.
+     - high
+     - Flat, real loop gain through 10 MHz: open-loop gain about 19 with its dominant
+       pole at 40 MHz or above. Zbb at 10 MHz between 170 and 320 ohm and within 30
+       degrees of real. Gain taken as 0.38 \|Zt\|/Rs.
+     - s11 and conversion_gain (receiver bench); the tia_loop bench prints zbb_ohm and
+       zbb_deg at every corner
+   * - 2
+     - The first 230 ps delay target becomes about 440 ps at ss, 78 to 80 degrees at
+       500 MHz.
+     - high
+     - Aim at 210 ps at tt; RC-loaded stages if the margin at either end is under 4%.
+     - lo_offset at 300, 400 and 500 MHz at every corner
+   * - 3
+     - The secondary phases' sigma budget added to 4.3 ps against 4.63 ps, so with the
+       16% scatter of a 20-sample sigma one of the four rows most likely fails.
+     - high
+     - Every phase designed to 3.4 ps; no pfet_01v8_lvt on the timing path.
+     - lo_timing_p0 to lo_timing_s270 (20 samples); ``make lo-mismatch`` (200 samples)
+       is a recorded target outside CI
+   * - 4
+     - A forced switch drives one TIA input, half of it in common mode. With output
+       sensing the input looks like 2.5 kohm and the prediction misses by about 1 dB.
+     - high
+     - A forced input is the same virtual ground as in normal operation; the derivation
+       uses the RF-port voltage sensed in each dwell.
+     - testmode_ratio; cmfb_stability in both modes (tia_loop)
+   * - 5
+     - With no switch closed in hold, the TIA runs at full feedback and its phase margin
+       falls to 32 degrees or less.
+     - medium
+     - The TIA is compensated for full feedback and its bench prints that case.
+     - tia_stability (open-input lines of pm_deg)
+   * - 6
+     - A replica cannot hold the Gm cell's 160 to 340 uA imbalance, which lifts the
+       secondary TIA inputs and saturates a forced secondary reading.
+     - medium
+     - A slow servo sets the Gm cell's PMOS gate bias.
+     - servo_stability (gm_loop); the receiver bench prints gmo_offset_mv
+   * - 7
+     - One .noise run at 10 MHz sees the RF node wrongly, counts flicker noise that the
+       quad moves to fLO and misses noise folded from 3 fLO and 5 fLO.
+     - medium
+     - NF assembled from block runs at the frequencies each block sees, mapped by the LO
+       windows into a 4 x 4 noise matrix and combined by noise-only MMSE weights.
+     - nf_dsb and nf_typical (noise bench); ``test_folding_floor_primary_alone``
+   * - 8
+     - The image side of I+jQ was stated backwards; an IRR script written to it reads
+       about -35 dB.
+     - medium
+     - The wanted 410 MHz tone lies at -10 MHz in I+jQ.
+     - function_typical and function_corners; ``test_image_rejection_sign_and_value``
+       (both orders)
+   * - 9
+     - The hrr bench, with one ngspice process per analysis, costs 2.5 minutes a sample
+       and pushes CI past 30 minutes.
+     - medium
+     - One ngspice process a sample; the model-moving fault is judged on its own short
+       command.
+     - not built yet (the hrr bench is on the pending list); CI time is stated in the
+       README

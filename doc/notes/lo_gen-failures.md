@@ -1,0 +1,21 @@
+# LO generator: what failed and how it was fixed
+
+## Ratioed divider latch
+
+The first divider used latches with clocked nfet stacks pulling one side of a cross-coupled inverter pair low. The falling output was fast, but the rising one had to wait for the weak keeper pfet and lagged by 150 ps at tt. The 25% pulses then lost 87 ps to a gap, and clock to p0 took 500 ps. Each latch is now a pair of clocked inverters with a weak keeper, so both outputs are driven and the lag is under 20 ps at tt (about 45 ps at ss).
+
+## Overlap after the AND gates
+
+With the driven latch, adjacent pulses overlapped by about 60 ps. The falling edge of each phase went through the NAND3's narrow pfets and was slower than the rising edge through the nfet stack. We widened the NAND3 pfets and skewed the first driver so that it rises faster than it falls. The gap is now 39 ps at tt, 83 ps at ss and 27 ps at ff, and it never closes.
+
+## Quadrature of the odd phases
+
+A pass gate first made ckb from the gated clock, to match the inverter that makes ck. It did not track, and p90 came 5 degrees late at tt and 10 degrees late at ss, enough to cost the image rejection. ckb now takes an extra inverter, a cross-coupled pair pulls the ck and ckb crossings together, and the stage sizes were set for equal skew. p90 now sits 90.7, 91.2 and 90.0 degrees after p0 at tt, ss and ff.
+
+## Phase crossings measured in the wrong period
+
+At 400 and 500 MHz the bench at first took the first crossing of every phase after the reference clock edge. The late phases of the previous LO period (p270 and the secondary phases) cross just after that edge, so one offset read -329 degrees. Each primary phase is now taken after p0, and each secondary phase after its own primary.
+
+## Delay target
+
+The delay chain was aimed at 210 ps from chained inverter ratios of 1.9 at ss and 0.70 at ff. This chain measures 1.43 and 0.80 instead, so any delay between about 175 and 290 ps at tt meets 15 to 75 degrees. We kept 221 ps, which lands near the middle (19.1 degrees at ff and 300 MHz, 56.9 degrees at ss and 500 MHz), and no resistor-capacitor section is needed.
