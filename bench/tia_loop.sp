@@ -92,7 +92,7 @@ save i(v.xscs.vinp) i(v.xscs.vinn) i(v.xscs.voutp) i(v.xscs.voutn) i(v.xscs.vsen
 save i(v.xshi.vinp) i(v.xshi.vinn) i(v.xshi.voutp) i(v.xshi.voutn) i(v.xshi.vsense)
 save i(v.xsho.vinp) i(v.xsho.vinn) i(v.xsho.voutp) i(v.xsho.voutn) i(v.xsho.vsense)
 save i(v.xshs.vinp) i(v.xshs.vinn) i(v.xshs.voutp) i(v.xshs.voutn) i(v.xshs.vsense)
-save zp_p zs_p i(vprimary)
+save zp_p zs_p i(vprimary) vdd_primary
 
 ac dec 20 1k 10g
 let s = j(2*pi*frequency)
@@ -156,9 +156,6 @@ foreach name loop_p loop_po loop_s loop_so loop_pc loop_ph loop_sc loop_sh
     let k = k - 1
   end
   let margin_$name = margin
-  let p0 = phase[0]
-  let m0 = logmag[0]
-  echo "debug $name low phase $&p0 low mag $&m0 margin $&margin"
 end
 echo "pm_deg = $&margin_loop_p"
 echo "pm_deg = $&margin_loop_po"
@@ -198,9 +195,18 @@ let zbb_phase = cph(zbb_s)*180/pi
 echo "zbb_ohm = $&zbb_mag"
 echo "zbb_deg = $&zbb_phase"
 
+* supply power from a transient, with the probes' coupling elements made
+* negligible first because the 1 F and 1 MH parts stall the time step
+foreach probe xpdi xpdo xpci xpco xpcs xpdio xpdoo xphi xpho xphs xsdi xsdo xsci xsco xscs xsdio xsdoo xshi xsho xshs
+  foreach port inp inn outp outn sense
+    alter @c.{$probe}.c{$port}[capacitance] = 1e-15
+  end
+  alter @l.{$probe}.lsp[inductance] = 1e-9
+  alter @l.{$probe}.lsn[inductance] = 1e-9
+end
 tran 1n 300n
 meas tran supply_current avg i(vprimary) from=200n to=300n
-let power = -supply_current*{vdd}*1e3
+let power = -supply_current*v(vdd_primary)[0]*1e3
 echo "tia_power_mw = $&power"
 .endc
 .end
