@@ -1,5 +1,6 @@
-bias_startup: bias start-up for a supply ramp of {ramp} seconds
+bias_startup: bias and TIA start-up for a supply ramp of {ramp} seconds
 .include circuit/bias.spice
+.include circuit/tia.spice
 
 Vdd vdd 0 dc 0 pwl(0 0 {ramp} {vdd})
 
@@ -11,18 +12,36 @@ Vm1 ibias_tia1 d1 0
 Vm2 ibias_tia2 d2 0
 Vm3 ibias_tia3 d3 0
 Vm4 ibias_gm d4 0
-XD0 d0 d0 0 0 sky130_fd_pr__nfet_01v8 w=5 l=1 ad=1.45 as=1.45 pd=10.58 ps=10.58
-XD1 d1 d1 0 0 sky130_fd_pr__nfet_01v8 w=5 l=1 ad=1.45 as=1.45 pd=10.58 ps=10.58
-XD2 d2 d2 0 0 sky130_fd_pr__nfet_01v8 w=5 l=1 ad=1.45 as=1.45 pd=10.58 ps=10.58
-XD3 d3 d3 0 0 sky130_fd_pr__nfet_01v8 w=5 l=1 ad=1.45 as=1.45 pd=10.58 ps=10.58
 XD4 d4 d4 0 0 sky130_fd_pr__nfet_01v8 w=5 l=1 ad=1.45 as=1.45 pd=10.58 ps=10.58
+
+* the four TIAs ramp with the bias, inputs held near vcm by the mixer's source resistance
+XT0 a0 b0 op0 on0 0 vcm d0 vdd 0 tia
+XT1 a1 b1 op1 on1 0 vcm d1 vdd 0 tia
+XT2 a2 b2 op2 on2 0 vcm d2 vdd 0 tia rf_length=5.74 cf_side=31 cin_side=100
+XT3 a3 b3 op3 on3 0 vcm d3 vdd 0 tia rf_length=5.74 cf_side=31 cin_side=100
+RA0 a0 vcm 250
+RB0 b0 vcm 250
+RA1 a1 vcm 250
+RB1 b1 vcm 250
+RA2 a2 vcm 1k
+RB2 b2 vcm 1k
+RA3 a3 vcm 1k
+RB3 b3 vcm 1k
+CP0 op0 0 1p
+CN0 on0 0 1p
+CP1 op1 0 1p
+CN1 on1 0 1p
+CP2 op2 0 1p
+CN2 on2 0 1p
+CP3 op3 0 1p
+CN3 on3 0 1p
 
 * the ramp time, readable from the control block
 Vramp ramp_value 0 {ramp}
 
 .control
 set num_threads=1
-save vcm vdd ramp_value i(vm0) i(vm1) i(vm2) i(vm3) i(vm4) i(vdd)
+save vcm vdd ramp_value v(op0) v(on0) v(op1) v(on1) v(op2) v(on2) v(op3) v(on3) i(vm0) i(vm1) i(vm2) i(vm3) i(vm4) i(vdd)
 op
 let ramp = v(ramp_value)
 let tstop = ramp + 30u
@@ -51,6 +70,12 @@ let fv = v0[last]
 let outside = (abs(i0 - f0) gt 0.05*abs(f0)) + (abs(i1 - f1) gt 0.05*abs(f1))
 let outside = outside + (abs(i2 - f2) gt 0.05*abs(f2)) + (abs(i3 - f3) gt 0.05*abs(f3))
 let outside = outside + (abs(i4 - f4) gt 0.05*abs(f4)) + (abs(v0 - fv) gt 0.01)
+
+* and every TIA output within 20 mV of vcm
+let outside = outside + (abs(v(op0) - fv) gt 0.02) + (abs(v(on0) - fv) gt 0.02)
+let outside = outside + (abs(v(op1) - fv) gt 0.02) + (abs(v(on1) - fv) gt 0.02)
+let outside = outside + (abs(v(op2) - fv) gt 0.02) + (abs(v(on2) - fv) gt 0.02)
+let outside = outside + (abs(v(op3) - fv) gt 0.02) + (abs(v(on3) - fv) gt 0.02)
 let settled_at = vecmax(time*(outside gt 0))
 let start = 1e6*(settled_at - ramp)
 if start < 0
@@ -69,6 +94,21 @@ if settled_at > time[last] - 10u
   let start = 1000
 end
 
+* a TIA whose outputs end away from vcm is latched
+let tia_final = vector(8)
+let tia_final[0] = v(op0)[last]
+let tia_final[1] = v(on0)[last]
+let tia_final[2] = v(op1)[last]
+let tia_final[3] = v(on1)[last]
+let tia_final[4] = v(op2)[last]
+let tia_final[5] = v(on2)[last]
+let tia_final[6] = v(op3)[last]
+let tia_final[7] = v(on3)[last]
+let tia_offset_mv = 1e3*vecmax(abs(tia_final - fv))
+if tia_offset_mv > 50
+  let start = 1000
+end
+echo "tia_offset_mv = $&tia_offset_mv"
 let ibias = 1e6*f4
 echo "start_us = $&start"
 echo "ibias_ua = $&ibias"
