@@ -27,6 +27,26 @@ coutn drive_outn outn 1
 csense drive_sense xtia.sense 1
 .ends port_probe
 
+* hold high, a test current into inp and inn left open, as when one
+* switch is forced in test mode
+.subckt forced_input vdd vss vcm hold rf_length=19.2 cf_side=28 cin_side=62
+ibias vdd ibias dc 20u
+xtia inp inn outp outn hold vcm ibias vdd vss tia rf_length={rf_length} cf_side={cf_side} cin_side={cin_side}
+iforce vss inp dc 0 ac 1
+cloadp outp vss 1p
+cloadn outn vss 1p
+.ends forced_input
+
+* inputs to vcm through noiseless 240 ohm, unit EMF on the inp side
+.subckt noise_source vdd vss vcm emf rf_length=19.2 cf_side=28 cin_side=62
+ibias vdd ibias dc 20u
+xtia inp inn outp outn vss vcm ibias vdd vss tia rf_length={rf_length} cf_side={cf_side} cin_side={cin_side}
+rsp inp emf 240 noisy=0
+rsn inn vcm 240 noisy=0
+cloadp outp vss 1p
+cloadn outn vss 1p
+.ends noise_source
+
 * closed loop with a differential test current at the inputs
 .subckt closed_loop inp inn vdd vss vcm hold rsource=250 rf_length=19.2 cf_side=28 cin_side=62
 ibias vdd ibias dc 20u
@@ -74,6 +94,16 @@ xshs vdd 0 vcm hold_high port_probe rsource=1e12 rf_length=5.74 cf_side=31 cin_s
 xpz zp_p zp_n vdd_primary 0 vcm 0 closed_loop rsource=250
 xsz zs_p zs_n vdd 0 vcm 0 closed_loop rsource=1000 rf_length=5.74 cf_side=31 cin_side=100
 
+* test-mode input impedance
+xpf vdd 0 vcm hold_high forced_input
+xsf vdd 0 vcm hold_high forced_input rf_length=5.74 cf_side=31 cin_side=100
+
+* input-referred noise
+vemfp emf_primary vcm dc 0 ac 1
+vemfs emf_secondary vcm dc 0 ac 1
+xpn vdd 0 vcm emf_primary noise_source
+xsn vdd 0 vcm emf_secondary noise_source rf_length=5.74 cf_side=31 cin_side=100
+
 .control
 set num_threads=1
 save i(v.xpdi.vinp) i(v.xpdi.voutp) i(v.xpdo.vinp) i(v.xpdo.voutp)
@@ -92,7 +122,8 @@ save i(v.xscs.vinp) i(v.xscs.vinn) i(v.xscs.voutp) i(v.xscs.voutn) i(v.xscs.vsen
 save i(v.xshi.vinp) i(v.xshi.vinn) i(v.xshi.voutp) i(v.xshi.voutn) i(v.xshi.vsense)
 save i(v.xsho.vinp) i(v.xsho.vinn) i(v.xsho.voutp) i(v.xsho.voutn) i(v.xsho.vsense)
 save i(v.xshs.vinp) i(v.xshs.vinn) i(v.xshs.voutp) i(v.xshs.voutn) i(v.xshs.vsense)
-save zp_p zs_p i(vprimary) vdd_primary
+save zp_p zs_p i(vprimary) vdd_primary xpf.inp xsf.inp
+save xpn.outp xpn.outn xsn.outp xsn.outn onoise_spectrum inoise_spectrum
 
 ac dec 20 1k 10g
 let s = j(2*pi*frequency)
@@ -101,17 +132,63 @@ let yload = s*1e-12
 * differential two-port per side, loop gain as the return ratio of the
 * amplifier's forward transfer (Y21 replaced by the reciprocal Y12)
 define dmloop(y11, y12, y21, y22, ys) -y12*(y21-y12)/((y11+ys)*(y22+yload)-y12*y12)
-let loop_p = dmloop(-i(v.xpdi.vinp), -i(v.xpdo.vinp), -i(v.xpdi.voutp), -i(v.xpdo.voutp), 1/250)
 let loop_po = dmloop(-i(v.xpdio.vinp), -i(v.xpdoo.vinp), -i(v.xpdio.voutp), -i(v.xpdoo.voutp), 0)
-let loop_s = dmloop(-i(v.xsdi.vinp), -i(v.xsdo.vinp), -i(v.xsdi.voutp), -i(v.xsdo.voutp), 1/1000)
 let loop_so = dmloop(-i(v.xsdio.vinp), -i(v.xsdoo.vinp), -i(v.xsdio.voutp), -i(v.xsdoo.voutp), 0)
 
+* With the normal source the loop gain sits near unity over a wide band
+* (about rsource/Zbb for a matched input), so its unity crossing comes and
+* goes with small shifts. We print instead the least margin over sources
+* from the normal one up to open, in steps of 3 dB. A source whose loop
+* never reaches unity is stable by the small-gain argument and is skipped.
+let y11_p = -i(v.xpdi.vinp)
+let y12_p = -i(v.xpdo.vinp)
+let y21_p = -i(v.xpdi.voutp)
+let y22_p = -i(v.xpdo.voutp)
+let y11_s = -i(v.xsdi.vinp)
+let y12_s = -i(v.xsdo.vinp)
+let y21_s = -i(v.xsdi.voutp)
+let y22_s = -i(v.xsdo.voutp)
+let normal_p = 250
+let normal_s = 1000
+
 * open-loop gain of the primary, loaded as in the loop
-let y11 = -i(v.xpdi.vinp)
-let y12 = -i(v.xpdo.vinp)
-let y21 = -i(v.xpdi.voutp)
-let y22 = -i(v.xpdo.voutp)
-let gain_ol = -(y21-y12)/(y22+yload-y12*y12/(y11+1/250))
+let gain_ol = -(y21_p-y12_p)/(y22_p+yload-y12_p*y12_p/(y11_p+1/normal_p))
+let logf = ln(real(frequency))
+let last = length(logf) - 2
+foreach side p s
+  let least = 1000
+  let rsource = normal_$side
+  let step = 0
+  while step <= 14
+    if step < 14
+      let loop = dmloop(y11_$side, y12_$side, y21_$side, y22_$side, 1/rsource)
+    else
+      let loop = dmloop(y11_$side, y12_$side, y21_$side, y22_$side, 0)
+    end
+    let logmag = ln(mag(loop))
+    let phase = cph(loop)*180/pi
+    let k = last
+    while k >= 0
+      if logmag[k] >= 0
+        if logmag[k+1] < 0
+          let share = logmag[k]/(logmag[k]-logmag[k+1])
+          let margin = 180 + phase[k] + share*(phase[k+1]-phase[k])
+          if margin < least
+            let least = margin
+          end
+          break
+        end
+      end
+      let k = k - 1
+    end
+    let rsource = rsource*sqrt(2)
+    let step = step + 1
+  end
+  if least > 360
+    let least = 0
+  end
+  let least_$side = least
+end
 
 * common-mode three-port (inputs, outputs, sense), summed over both sides;
 * the CMFB return ratio replaces the forward sense-to-output term by its
@@ -138,9 +215,7 @@ foreach mode pc ph sc sh
 end
 
 * phase margin at the last unity crossing; none gives 0
-let logf = ln(real(frequency))
-let last = length(logf) - 2
-foreach name loop_p loop_po loop_s loop_so loop_pc loop_ph loop_sc loop_sh
+foreach name loop_po loop_so loop_pc loop_ph loop_sc loop_sh
   let logmag = ln(mag($name))
   let phase = cph($name)*180/pi
   let margin = 0
@@ -157,9 +232,9 @@ foreach name loop_p loop_po loop_s loop_so loop_pc loop_ph loop_sc loop_sh
   end
   let margin_$name = margin
 end
-echo "pm_deg = $&margin_loop_p"
+echo "pm_deg = $&least_p"
 echo "pm_deg = $&margin_loop_po"
-echo "pm_deg = $&margin_loop_s"
+echo "pm_deg = $&least_s"
 echo "pm_deg = $&margin_loop_so"
 echo "cmfb_pm_deg = $&margin_loop_pc"
 echo "cmfb_pm_deg = $&margin_loop_ph"
@@ -190,10 +265,31 @@ let zbb_mag = mag(zbb_p)
 let zbb_phase = cph(zbb_p)*180/pi
 echo "zbb_ohm = $&zbb_mag"
 echo "zbb_deg = $&zbb_phase"
+set zbb_primary = $&zbb_mag
 let zbb_mag = mag(zbb_s)
 let zbb_phase = cph(zbb_s)*180/pi
 echo "zbb_ohm = $&zbb_mag"
 echo "zbb_deg = $&zbb_phase"
+set zbb_secondary = $&zbb_mag
+
+* forced input against half of Zbb
+ac lin 1 1meg 1meg
+let zforced = mag(v(xpf.inp))
+let ratio = zforced/($zbb_primary/2)
+echo "zforced_ohm = $&zforced"
+echo "zforced_ratio = $&ratio"
+let zforced = mag(v(xsf.inp))
+let ratio = zforced/($zbb_secondary/2)
+echo "zforced_ohm = $&zforced"
+echo "zforced_ratio = $&ratio"
+
+* differential output noise over the gain from the EMF
+noise v(xpn.outp, xpn.outn) vemfp lin 1 10meg 10meg
+let density = inoise_spectrum*1e9
+echo "noise_in_nv = $&density"
+noise v(xsn.outp, xsn.outn) vemfs lin 1 10meg 10meg
+let density = inoise_spectrum*1e9
+echo "noise_in_nv = $&density"
 
 * supply power from a transient, with the probes' coupling elements made
 * negligible first because the 1 F and 1 MH parts stall the time step

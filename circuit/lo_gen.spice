@@ -29,9 +29,9 @@ XMPC y c vdd vdd sky130_fd_pr__pfet_01v8 w={wp} l=0.15 ad={0.29*wp} as={0.29*wp}
 * faster than it rises, so that adjacent pulses leave a gap at every corner.
 .subckt lo_phase rise fall holdb forceb lo vdd vss
 XAND rise fall holdb x vdd vss lo_nand3 wn=4 wp=5 $ 12 um stack area for matching
-XOR x forceb y vdd vss lo_nand2 wn=3 wp=3 $ drives the 11.5 um first driver
-XDRA y z vdd vss lo_inv wn=2.5 wp=9 $ fanout 4, rises faster than it falls
-XDRB z lo vdd vss lo_inv wn=12 wp=28 $ 260 fF switch gate and wire
+XOR x forceb y vdd vss lo_nand2 wn=4 wp=4 $ drives the 15.5 um first driver
+XDRA y z vdd vss lo_inv wn=3.5 wp=12 $ fanout 4, rises faster than it falls
+XDRB z lo vdd vss lo_inv wn=15 wp=40 $ 260 fF switch gate and wire in 60 ps
 .ends lo_phase
 
 * four stages of the secondary delay
@@ -100,7 +100,7 @@ XP1 mb s holdb forceb1 lop1 vdd vss lo_phase
 XP2 sb mb holdb forceb2 lop2 vdd vss lo_phase
 XP3 m sb holdb forceb3 lop3 vdd vss lo_phase
 
-* secondary delay, 221 ps at tt
+* secondary delay, 220 ps at tt
 XDS1 s sd1 vdd vss lo_delay
 XDS2 sd1 sd vdd vss lo_delay
 XDSB1 sb sbd1 vdd vss lo_delay

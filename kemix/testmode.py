@@ -28,7 +28,7 @@ class Design:
 
     rs: float = 50.0                 # antenna source resistance
     rsw: float = 10.0                # switch on-resistance as designed
-    zbb_secondary: float = 80.0      # secondary TIA input impedance, normal operation
+    zbb_secondary: float = 115.0     # secondary TIA input impedance, normal operation
     gm_rout: float = 1500.0          # Gm cell output resistance
     gm_ratio: float = 1.0            # |Gm(410 MHz)| / |Gm(1 MHz)|
 
@@ -125,8 +125,9 @@ def readings_from_record(table, vdd, length=1e-6):
         output = waves.phasor(time, table[positive] - table[negative], TONE_HZ, fall - length, fall)
         readings[phase] = (port, output)
 
+    # hold and the first force rise on tclk edges exactly 8 cycles apart, so allow their skew
     hold = np.flatnonzero(table["v(hold)"] > vdd / 2)
-    if len(hold) == 0 or time[hold[0]] > first_rise - length:
+    if len(hold) == 0 or time[hold[0]] > first_rise - length + 2e-9:
         raise waves.MeasurementError("no whole reading window with hold high and every switch open")
     open_voltage = waves.phasor(time, table["v(port)"], TONE_HZ, first_rise - length, first_rise)
     return readings, open_voltage

@@ -6,7 +6,7 @@ The first divider used latches with clocked nfet stacks pulling one side of a cr
 
 ## Overlap after the AND gates
 
-With the driven latch, adjacent pulses overlapped by about 60 ps. The falling edge of each phase went through the NAND3's narrow pfets and was slower than the rising edge through the nfet stack. We widened the NAND3 pfets and skewed the first driver so that it rises faster than it falls. The gap is now 39 ps at tt, 83 ps at ss and 27 ps at ff, and it never closes.
+With the driven latch, adjacent pulses overlapped by about 60 ps. The falling edge of each phase went through the NAND3's narrow pfets and was slower than the rising edge through the nfet stack. We widened the NAND3 pfets and skewed the first driver so that it rises faster than it falls. The gap is now 33 ps at tt, 72 ps at ss and 20 ps at ff, and it never closes.
 
 ## Quadrature of the odd phases
 
@@ -18,4 +18,8 @@ At 400 and 500 MHz the bench at first took the first crossing of every phase aft
 
 ## Delay target
 
-The delay chain was aimed at 210 ps from chained inverter ratios of 1.9 at ss and 0.70 at ff. This chain measures 1.43 and 0.80 instead, so any delay between about 175 and 290 ps at tt meets 15 to 75 degrees. We kept 221 ps, which lands near the middle (19.1 degrees at ff and 300 MHz, 56.9 degrees at ss and 500 MHz), and no resistor-capacitor section is needed.
+The delay chain was aimed at 210 ps from chained inverter ratios of 1.9 at ss and 0.70 at ff. This chain measures 1.43 and 0.80 instead, so any delay between about 175 and 290 ps at tt meets 15 to 75 degrees. We kept 220 ps, which lands near the middle (19.1 degrees at ff and 300 MHz, 56.8 degrees at ss and 500 MHz), and no resistor-capacitor section is needed.
+
+## Slow switch gate edges
+
+The first switch driver (12/28 um last stage) gave an 84 ps rising edge at the switch gate at tt and 105 ps at ss. We enlarged the last stage to 15/40 um and the stages before it in proportion. The rise is now 66 ps at tt and 81 ps at ss, for 0.4 mW more.
