@@ -96,16 +96,14 @@ ac lin 1 {flo} {flo}
 wrdata switch.dat v(swin)
 ac lin 1 {fif} {fif}
 wrdata tia.dat v(tdp) v(tdn) v(tdop) v(tdon) v(tcp) v(sdp) v(sdn) v(sdop) v(sdon) v(scp)
-noise v(tnop,tnon) vcm lin 1 {fif} {fif}
-setplot noise1
+noise v(tnop,tnon) itdp lin 1 {fif} {fif}
 wrdata tia_noise_primary.dat onoise_spectrum
-noise v(snop,snon) vcm lin 1 {fif} {fif}
-setplot noise2
+noise v(snop,snon) isdp lin 1 {fif} {fif}
 wrdata tia_noise_secondary.dat onoise_spectrum
 ac dec 20 100meg 20g
 wrdata gm.dat v(gin) v(gout,gshort) v(grout)
 noise v(gout,gshort) vgin dec 20 100meg 20g
-setplot noise3
+setplot previous
 wrdata gm_noise.dat onoise_spectrum
 .endc
 .end
