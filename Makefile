@@ -2,6 +2,7 @@
 
 PYTHON ?= python3
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
+JOBS ?= $(shell nproc)
 SIM := signoff sim signoff/kemix.toml
 RUNS := build/signoff/kemix.sim
 
@@ -17,7 +18,7 @@ pytest:
 signoff:
 	@for config in $(CONFIGS); do \
 		echo "signoff run $$config"; \
-		signoff run $$config || exit 1; \
+		signoff run -j $(JOBS) $$config || exit 1; \
 	done
 
 typical:

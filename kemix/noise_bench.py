@@ -212,7 +212,7 @@ def main():
     env = spice.environment()
     folder = env["folder"]
     design_rsw = 10.0
-    design_rout = 1500.0
+    design_rout = 330.0
     deck = DECK.format(header=env["header"], netlist=env["netlist"], vdd=env["vdd"],
                        flo=FLO, fif=FIF,
                        primary=spice.instance_parameters("xtiapi"),

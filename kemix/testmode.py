@@ -29,7 +29,7 @@ class Design:
     rs: float = 50.0                 # antenna source resistance
     rsw: float = 10.0                # switch on-resistance as designed
     zbb_secondary: float = 115.0     # secondary TIA input impedance, normal operation
-    gm_rout: float = 1500.0          # Gm cell output resistance
+    gm_rout: float = 330.0           # Gm cell output resistance
     gm_ratio: float = 1.0            # |Gm(410 MHz)| / |Gm(1 MHz)|
 
 
