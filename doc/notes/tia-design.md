@@ -10,11 +10,13 @@ With a fixed 20 uA reference, gm times R falls from ss to ff on both stages. The
 
 ## Loop gain with the normal source
 
-With RF = 4.7 kohm and a 250 ohm source, the feedback factor at DC is only 0.05, so a loop gain of about 20 sits near 1 at low frequency. A loop whose gain never reaches 1 gives no phase-margin figure, and the bench prints 0 for it. The crossing comes at a higher frequency, where CF and the input capacitance set the feedback factor. A larger CF (1.6 pF, pole at 21 MHz) and less MIM input capacitance (7.8 pF plus about 3 pF of pair gate) raise that factor enough. The price is the open-input margin, which drops as the factor rises. At ff, the peak loop gain is only about 1.08.
+With RF = 4.7 kohm and a 250 ohm source, the feedback factor at DC is only 0.05, so the loop gain sits near 1 at low frequency. That is true of any matched shunt-feedback input, because the loop gain is about rsource/Zbb. The first cut traded open-input margin for a larger CF so that this loop crossed unity at all, and at ff its peak was only about 1.08. The bench now prints, in place of that marginal figure, the least phase margin over sources from the normal one up to open in 3 dB steps. A source whose loop never reaches unity is stable by the small-gain argument and is skipped, and every source that does cross is judged. In practice the least margin is the open-input one.
 
 ## Miller capacitance
 
-A Miller capacitor of 0.1 pF or more (with 1 to 2 kohm in series) raised the open-input margin to about 70 degrees. It also pulled the dominant pole down to 31 MHz at tt, under the 40 MHz the match needs, and it removed the unity crossing with the normal source. The cell therefore has no Miller capacitor. Both amplifier poles sit near 60 to 90 MHz, set by the second-stage load (the 1.8 kohm sense resistors) and by the small first-stage node.
+The cell now has a Miller capacitor of 0.24 pF with about 1 kohm in series on each side. It puts the open-loop pole near 21 MHz, next to the RF and CF feedback pole, so Zbb stays flat and nearly real from 1 to 10 MHz (247 and 247 ohm at tt, 6.7 degrees capacitive at 10 MHz). It also raises the open-input margin from 54 to 76 degrees. The first cut had dropped a Miller capacitor because it removed the unity crossing with the normal source, which the bench no longer requires.
+
+Note that leaving out one Miller capacitor still leaves tia_stability above 45 degrees (74.6 at tt). It shows up as a Zbb that droops by 13% from 1 to 10 MHz and a zforced_ratio of 1.22. The lag capacitor XCLAG, left out, drops the hold-mode cmfb_pm_deg to 19.6 and 15.6 degrees at tt.
 
 ## Bench method
 
