@@ -1,0 +1,103 @@
+# kemix architecture notes
+
+The plan of record is the kemix architecture (blocks, ports, operating point, budgets and
+measurement definitions). This page lists where the first transistor-level cut departs
+from it, and why. Each change was reviewed the same way as the plan, and the review's
+findings are in the design review table.
+
+## Changes to the plan
+
+### Gm cell servo senses gmo
+
+The servo's sense port is wired to gmo, the Gm cell's own output, instead of the
+secondary TIAs' input common mode. In hold the secondary switches are open, so a servo
+that watched the TIA inputs would have no loop at all, and the Gm cell's imbalance would
+drift gmo to a rail before the first secondary dwell. Sensing gmo through a 1 Mohm and
+3 pF filter (50 kHz) keeps the loop closed in all three load cases of gmo: normal
+operation (about 800 ohm to vcm through the secondary TIAs' common mode), hold with every
+switch open (no DC path), and one secondary switch forced (about 60 to 120 ohm). The
+servo is a 50 nA PMOS-pair integrator on 32 pF driving an NMOS trim current into a small
+PMOS replica that sets the Gm cell's PMOS gate bias. It crosses at 1 to 5 kHz.
+
+### TIA common-mode loop changes with hold
+
+With hold low the CMFB senses the outputs through 1.8 kohm resistors. With hold high it
+senses the inputs through 50 kohm resistors, so one forced input is a virtual ground, and
+the loop gains a second stage: the PMOS load reference stops being a diode and the load
+gate node becomes high impedance, compensated by 0.45 pF Miller capacitors from each
+output. A forced input then presents (Zbb + Zcm)/2, with the common-mode impedance Zcm
+held to under a tenth of Zbb at 1 MHz, so the test-mode derivation takes a forced input
+as Rsw + Zbb/2. A lag network (12 kohm, 2.6 pF) in the input sense path raises the hold
+loop gain below 5 MHz. The CMFB error amplifier's pair is pfet_01v8_lvt, because a
+pfet_01v8 with its gate at 0.5 V has no headroom at 1.62 V.
+
+### TIA input shunt capacitors
+
+Each TIA input has a MIM capacitor to vss (7.8 pF primary, 20 pF secondary), so that
+each baseband node is nearly shorted at the LO harmonics, which the mixer-first LTI model
+assumes. In hold the capacitors are opened by 3 ohm switches, because they cost the hold
+loop its phase margin and are not needed with the LO stopped.
+
+### TIA amplifier topology
+
+The first stage is an lvt PMOS pair (320/2 um, 300 uA tail) into a diode-plus-
+cross-coupled NMOS load, whose width ratio (0.7) sets a gain of about 4 without
+resistors. The second stage is NMOS common source with CMFB-controlled PMOS loads. A
+0.24 pF Miller capacitor with 1 kohm in series on each side puts the open-loop pole near
+the 21 MHz feedback pole, so Zbb is flat from 1 to 10 MHz (247 ohm at both at tt). The
+open-loop gain is about 19 (25 dB) with its pole at 17 to 27 MHz. The feedback is 4.7
+kohm and 1.6 pF for the primary TIAs and 1.6 kohm and 1.95 pF for the secondary ones.
+
+Because the Miller capacitor left out of one TIA still leaves tia_stability met (it only
+moves Zbb's flatness), the planned TIA fault becomes the lag capacitor of the hold
+common-mode loop left out of one TIA, which cmfb_stability catches (about 20 degrees
+instead of 57).
+
+### Secondary delay from plain inverters
+
+The four delay chains are eight inverters each (220 ps at tt). The schematic measures
+1.43 times the tt delay at ss and 0.80 times at ff, not the 1.9 and 0.70 of the kit's
+tables, so the offset stays 19 to 57 degrees from 300 to 500 MHz at every corner and no
+RC-loaded stage is needed.
+
+### Test-mode derivation
+
+The tone level is read at the RF port in the last microsecond before the first dwell,
+with every switch open, and gives the test current (V_open - V_port)/Rs in each primary
+dwell. A primary dwell then gives Rsw + Zbb/2 and the transimpedance of its half of the
+TIA. A secondary dwell gives Gm times its current division times the secondary
+transimpedance. The fixed design constants are Rs = 50 ohm, Rsw = 10 ohm, the secondary
+Zbb (115 ohm), the Gm cell's output resistance (330 ohm) and the Gm ratio between
+410 MHz and 1 MHz (1.0). The ratio of secondary to primary gain follows from the
+switched-resistor model of the mixer-first input, in which the RF node carries
+1 - Rs (1 - gamma Zbb/(Rs + Rsw + Zbb/4))/(Rs + Rsw) of the source EMF at the
+fundamental, with gamma = 2/pi^2.
+
+### Noise figure definition
+
+Ns is the source's noise at fLO +/- 10 MHz only. The source's noise folded from every
+other harmonic (the grid runs to 1001 fLO), each switch's windowed noise, the Gm cell's
+output noise on the same grid, and the TIAs' output noise all go into N. The weights are
+noise-only MMSE weights, h = N^-1 cs. With noiseless switches, Gm cell and TIAs and the
+primary path alone, this gives the 0.91 dB folding floor.
+
+### Power-up of the TIAs
+
+bias_startup ramps the bias block and the four TIAs together and counts a start only
+once every TIA output lies within 20 mV of vcm. Each TIA carries two 6 uA keep-alive
+sources into its first-stage outputs, so the second stage draws current even while the
+input pair is cut off, and the CMFB owns all of the PMOS load current, so it can pull
+latched outputs back down.
+
+### Benches
+
+The receiver run is 200 ns, measured over its last 100 ns (one IF period; the outputs
+settle in under 100 ns). The IIP3 run adds a -50 dBm reference at 390 MHz, which lands at
++10 MHz in I+jQ while the third-order product of the 490 and 570 MHz tones lands at
+-10 MHz, so one run gives both. The sequencer's switch-select port is force_sw[7:0],
+because force is a reserved word in Verilog.
+
+### Bias current spread
+
+The beta multiplier gives 13.8 uA at ss and 28.8 uA at ff. The Gm cell's current follows
+it (2.2 mA at ss, 4.7 mA at ff), and so do the TIAs' tails.
