@@ -12,8 +12,10 @@
 xcore clk hold force0 force1 force2 force3 force4 force5 force6 force7 rf gmo
 + bbp0 bbp1 bbp2 bbp3 bbs0 bbs1 bbs2 bbs3 vdd vss core
 
-* RF node bias, 20 kohm keeps the node at vcm with no switch on
-xrbias rf vcm vss sky130_fd_pr__res_high_po w=0.69 l=40
+* RF node bias with no switch on. 200 kohm rather than 20 kohm, because the 1 MHz test
+* tone through 20 kohm moved vcm by a sixth of the port voltage and the TIAs' hold-mode
+* CMFB followed it, doubling a forced input's apparent impedance.
+xrbias rf vcm vss sky130_fd_pr__res_high_po w=0.35 l=214
 
 * secondary path transconductor, servo senses its own output
 xgm rf gmo gmo vcm ibias_gm vdd vss gm_cell

@@ -81,3 +81,46 @@ the changes made while building the first cut (listed in the architecture notes,
        command.
      - not built yet (the hrr bench is on the pending list); CI time is stated in the
        README
+   * - 10
+     - Slow supply ramp at ss: the TIAs' second-stage PMOS loads turn on before the first
+       stage can turn on the output NMOS, the outputs rise to vdd, the feedback resistors
+       pull the inputs up, and the PMOS pair stays cut off. No row ramped the TIAs' supply.
+     - high
+     - The CMFB owns all of the PMOS load current, and two 6 uA keep-alive sources feed
+       the first-stage outputs so the second stage always draws current. bias_startup
+       ramps the bias and the four TIAs together and counts a start only when every TIA
+       output is within 20 mV of vcm.
+     - bias_startup (0.1 us and 100 us ramps, every corner); a latch-recovery transient
+       at ss from outputs at 1.62 V is recorded in the TIA design notes
+   * - 11
+     - In hold the secondary switches are open, so a servo that senses the secondary TIAs'
+       input common mode has no loop, and a forced secondary switch meets an input held at
+       vcm by the CMFB, so it still sees no error. A 340 uA imbalance would shift a forced
+       secondary reading by about 0.5 V.
+     - high
+     - The servo senses gmo itself through its own 50 kHz filter.
+     - servo_stability (gm_loop prints the margin with gmo loaded as in normal operation,
+       in hold with every switch open, and with one switch forced); a test-mode run with a
+       Gm imbalance is not built yet and stands on the pending list
+   * - 12
+     - Rin = Rsw + Rsh || 0.203 Zbb needs each baseband node nearly shorted at the LO
+       harmonics. With CF alone there, S11 comes out near -9 dB before corners.
+     - medium
+     - A MIM shunt capacitor at each TIA input (7.8 pF primary, 20 pF secondary).
+     - s11 (receiver bench, every corner)
+   * - 13
+     - A forced input sees RF/(2(1+A)) with an ideal input-sensing CMFB but 448 ohm with
+       the opposite input tied to vcm; a derivation that reads the port voltage as
+       Rsw + Zbb then misses the ratio by more than 4 dB.
+     - high
+     - The CMFB senses the inputs in hold with a second gain stage, so a forced input
+       presents Zbb/2 within 10%, and the derivation uses Rsw + Zbb/2.
+     - testmode_ratio; the tia_loop bench prints zforced_ohm and zforced_ratio;
+       ``test_baseband_impedance_from_forced_readings``
+   * - 14
+     - NF = h^H N h / h^H Ns h with the folded source noise counted in Ns reads 0 dB for
+       noiseless blocks, and a receiver slightly above 6 dB could pass.
+     - high
+     - Ns holds the source noise at fLO +/- 10 MHz only; every other harmonic's source
+       noise goes into N. The folding-floor test uses the primary path alone.
+     - nf_dsb and nf_typical; ``test_folding_floor_primary_alone`` (0.91 dB)
