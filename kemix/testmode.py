@@ -9,7 +9,7 @@ from dataclasses import dataclass
 
 import numpy as np
 
-from kemix import receiver, spice, waves
+from kemix import receiver, spice, switched, waves
 from kemix.report import figure, note
 
 TONE_HZ = 1e6
@@ -18,23 +18,35 @@ PHASES = ["p0", "p90", "p180", "p270", "s0", "s90", "s180", "s270"]
 PAIR_OF_PHASE = {"p0": "primary I", "p180": "primary I", "p90": "primary Q", "p270": "primary Q",
                  "s0": "secondary I", "s180": "secondary I", "s90": "secondary Q", "s270": "secondary Q"}
 PAIR_NODES = {name: nodes for name, nodes in receiver.PAIRS.items()}
-FUNDAMENTAL = math.sin(math.pi / 4) / math.pi      # first Fourier coefficient of a 25% window
-GAMMA = 4 * FUNDAMENTAL ** 2                        # 2 / pi^2
+LO_HZ = receiver.LO_HZ
+IF_HZ = receiver.IF_HZ
 
 
 @dataclass(frozen=True)
 class Design:
     """Fixed design constants of the derivation (never values simulated at the corner)."""
 
-    rs: float = 50.0                 # antenna source resistance
-    rsw: float = 10.0                # switch on-resistance as designed
-    zbb_secondary: float = 115.0     # secondary TIA input impedance, normal operation
-    gm_rout: float = 330.0           # Gm cell output resistance
-    gm_ratio: float = 1.0            # |Gm(410 MHz)| / |Gm(1 MHz)|
+    rs: float = 50.0                   # antenna source resistance
+    rsw: float = 10.0                  # switch on-resistance as designed
+    c_rf: float = 1.0e-12              # RF node: primary quad, Gm gates, wiring
+    c_primary: float = 10.8e-12        # primary TIA input: shunt MIM and pair gate
+    zbb_secondary: float = 125.0       # secondary TIA input resistance, normal operation
+    c_secondary: float = 23e-12        # secondary TIA input: shunt MIM and pair gate
+    gm_rout: float = 330.0             # Gm cell output resistance
+    c_gmo: float = 0.7e-12             # gmo: secondary quad, Gm drains, wiring
+    gm_ratio: float = 1.0              # |Gm(410 MHz)| / |Gm(1 MHz)|
+    delay: float = 220e-12             # secondary offset
+    pole_primary: float = 21.2e6       # RF CF pole of the primary TIAs
+    pole_secondary: float = 51.0e6     # RF CF pole of the secondary TIAs
+
+
+def rolloff(pole, low=TONE_HZ, high=IF_HZ):
+    """A TIA's transimpedance at the IF over its value at the test tone."""
+    return abs((1 + 1j * low / pole) / (1 + 1j * high / pole))
 
 
 def primary_phase(open_voltage, port_voltage, output, design):
-    """Switch-plus-TIA impedance, baseband impedance and transimpedance of one forced
+    """Switch-plus-TIA impedance, baseband resistance and transimpedance of one forced
     primary switch. With the input-sensing CMFB a forced input presents Zbb / 2."""
     current = (open_voltage - port_voltage) / design.rs
     branch = port_voltage / current
@@ -51,46 +63,51 @@ def secondary_phase(port_voltage, output):
     return {"transfer": output / port_voltage}
 
 
-def rf_node_share(zbb, design):
-    """RF node voltage over the source EMF at the LO fundamental, in normal operation,
-    from the switched-resistor model of the mixer-first input."""
-    series = design.rs + design.rsw
-    current = (1 - GAMMA * zbb / (series + zbb / 4)) / series
-    return 1 - design.rs * current
+def normal_currents(zbb, design):
+    """IF switch currents of both quads in normal operation, per volt of EMF and per
+    siemens of Gm, from the ideal switched network with the test's Zbb."""
+    network = switched.Network(
+        rs=design.rs, rsw=design.rsw, c_rf=design.c_rf, r_primary=zbb,
+        c_primary=design.c_primary, gm=1.0, r_out=design.gm_rout, c_gmo=design.c_gmo,
+        r_secondary=design.zbb_secondary, c_secondary=design.c_secondary,
+        delay_cycles=design.delay * LO_HZ)
+    primary, secondary, _ = switched.simulate(network, flo=LO_HZ, frf=LO_HZ + IF_HZ)
+    return primary, secondary
 
 
-def current_share(zbb_forced, zbb_normal, design):
-    """Gm output current reaching the baseband, normal operation over test mode."""
-    normal = design.gm_rout / (design.gm_rout + design.rsw + zbb_normal / 4)
-    forced = design.gm_rout / (design.gm_rout + design.rsw + zbb_forced)
-    return normal / forced
-
-
-def derive(readings, open_voltage, design=Design()):
+def derive(readings, open_voltage, design=Design(), currents=None):
     """cs magnitudes of the eight phases and the predicted pair gains.
 
     readings maps each phase to (port voltage, addressed pair output), 1 MHz phasors.
-    cs is given as each phase's share of its pair's gain against the available voltage.
+    cs is each phase's contribution to its pair's gain against the available voltage.
+    currents, if given, replaces the switched-network run (for tests).
     """
     missing = [phase for phase in PHASES if phase not in readings]
     if missing:
         raise waves.MeasurementError(f"no reading for {', '.join(missing)}")
 
     primary = {phase: primary_phase(open_voltage, *readings[phase], design) for phase in PHASES[:4]}
-    zbb = np.mean([value["zbb_ohm"] for value in primary.values()])
-    cs = {}
-    for phase, value in primary.items():
-        cs[phase] = 2 * FUNDAMENTAL * abs(value["zt_ohm"]) / abs(design.rs + design.rsw + zbb / 4)
-
-    share = abs(rf_node_share(zbb, design))
-    division = current_share(design.zbb_secondary / 2, design.zbb_secondary, design)
     secondary = {phase: secondary_phase(*readings[phase]) for phase in PHASES[4:]}
-    for phase, value in secondary.items():
-        cs[phase] = 2 * FUNDAMENTAL * share * division * design.gm_ratio * abs(value["transfer"])
+    zbb = float(np.mean([value["zbb_ohm"].real for value in primary.values()]))
+    if zbb <= 0:
+        raise waves.MeasurementError(f"the primary readings give a baseband resistance of {zbb:.0f} ohm")
+    primary_current, secondary_current = currents or normal_currents(zbb, design)
 
+    # a forced secondary input presents Zbb/2 to the Gm cell's output
+    division = design.gm_rout / (design.gm_rout + design.rsw + design.zbb_secondary / 2)
+    terms = {}
+    for k, phase in enumerate(PHASES[:4]):
+        terms[phase] = primary[phase]["zt_ohm"] * primary_current[k] * rolloff(design.pole_primary)
+    for k, phase in enumerate(PHASES[4:]):
+        gain = secondary[phase]["transfer"] / division * design.gm_ratio
+        terms[phase] = gain * secondary_current[k] * rolloff(design.pole_secondary)
+
+    # against the available voltage, half the EMF
+    cs = {phase: 2 * abs(value) for phase, value in terms.items()}
     gains = {}
-    for phase, value in cs.items():
-        gains[PAIR_OF_PHASE[phase]] = gains.get(PAIR_OF_PHASE[phase], 0.0) + value
+    for pair in set(PAIR_OF_PHASE.values()):
+        members = [phase for phase in PHASES if PAIR_OF_PHASE[phase] == pair]
+        gains[pair] = 2 * abs(sum(terms[phase] for phase in members))
     ratio_db = {
         "I": 20 * math.log10(gains["secondary I"] / gains["primary I"]),
         "Q": 20 * math.log10(gains["secondary Q"] / gains["primary Q"]),
@@ -220,8 +237,8 @@ def main():
         port, output = readings[phase]
         note(f"{phase}: port {abs(port) * 1e3:.4f} mV, output {abs(output) * 1e3:.3f} mV, "
              f"cs magnitude {derived['cs'][phase]:.2f}")
-    note(f"open port {abs(open_voltage) * 1e3:.4f} mV, Zbb from the primary readings "
-         f"{derived['zbb_ohm'].real:.0f} {derived['zbb_ohm'].imag:+.0f}j ohm")
+    note(f"open port {abs(open_voltage) * 1e3:.4f} mV, baseband resistance from the primary "
+         f"readings {derived['zbb_ohm']:.0f} ohm")
 
     measured = run_rf_tone(env)
     gains = measured["gain_db"]

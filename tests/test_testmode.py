@@ -3,7 +3,7 @@ import math
 import numpy as np
 import pytest
 
-from kemix import noise, testmode, waves
+from kemix import testmode, waves
 
 DESIGN = testmode.Design()
 
@@ -23,30 +23,37 @@ def synthetic_readings(zt=(4400.0, 4500.0, 4450.0, 4350.0), zbb=235.0, rsw=DESIG
 
 def test_baseband_impedance_from_forced_readings():
     readings, open_voltage = synthetic_readings(zbb=240.0)
-    derived = testmode.derive(readings, open_voltage)
-    assert derived["zbb_ohm"].real == pytest.approx(240.0)
+    derived = testmode.derive(readings, open_voltage, currents=known_currents())
+    assert derived["zbb_ohm"] == pytest.approx(240.0)
     assert derived["primary"]["p90"]["zt_ohm"].real == pytest.approx(4500.0)
 
 
-def test_primary_gain_matches_the_harmonic_model():
-    readings, open_voltage = synthetic_readings(zt=(4470.0,) * 4)
-    derived = testmode.derive(readings, open_voltage)
-    blocks = noise.Blocks(
-        temperature_c=27, flo=400e6, fif=10e6, rs=50.0, rsw=DESIGN.rsw, zd_primary=235.0,
-        zc_primary=-800j, zt_primary=4470.0, zd_secondary=80.0, zc_secondary=-800j,
-        zt_secondary=1500.0, delay_s=0.0, gm=lambda f: 0.0, gm_noise=lambda f: 0.0,
-        gm_rout=1500.0, tia_noise_primary=0.0, tia_noise_secondary=0.0)
-    model = noise.DualPath(blocks, order=3)
-    output = model.source_transfers()[:, model.index(1)]
-    # against the available voltage, half the EMF
-    assert derived["pair_gain"]["primary I"] == pytest.approx(abs(output[0]) * 2, rel=1e-6)
+def known_currents():
+    base = 0.004
+    primary = [base * 1j ** -k for k in range(4)]
+    secondary = [0.04 * 1j ** -k * np.exp(-0.5j) for k in range(4)]
+    return primary, secondary
+
+
+def test_pair_gains_from_known_currents():
+    readings, open_voltage = synthetic_readings(zt=(4400.0, -4400.0, -4400.0, 4400.0))
+    derived = testmode.derive(readings, open_voltage, currents=known_currents())
+    rolloff = testmode.rolloff(DESIGN.pole_primary)
+    # I pair: Zt0 I0 + Zt2 I2 with opposite signs in both factors, so the halves add
+    assert derived["pair_gain"]["primary I"] == pytest.approx(2 * 2 * 4400 * 0.004 * rolloff, rel=1e-9)
+    assert derived["cs"]["p0"] == pytest.approx(2 * 4400 * 0.004 * rolloff, rel=1e-9)
+
+
+def test_rolloff():
+    assert testmode.rolloff(10e6, 0.0, 10e6) == pytest.approx(1 / math.sqrt(2))
+    assert testmode.rolloff(1e12) == pytest.approx(1.0, abs=1e-6)
 
 
 def test_ratio_moves_with_secondary_readings():
     readings, open_voltage = synthetic_readings()
-    base = testmode.derive(readings, open_voltage)["ratio_db"]
+    base = testmode.derive(readings, open_voltage, currents=known_currents())["ratio_db"]
     readings, open_voltage = synthetic_readings(transfer=(80.0, 84.0, 82.0, 78.0))
-    doubled = testmode.derive(readings, open_voltage)["ratio_db"]
+    doubled = testmode.derive(readings, open_voltage, currents=known_currents())["ratio_db"]
     assert doubled["I"] - base["I"] == pytest.approx(20 * math.log10(2), abs=1e-9)
     assert doubled["Q"] - base["Q"] == pytest.approx(20 * math.log10(2), abs=1e-9)
 
@@ -55,7 +62,7 @@ def test_missing_reading_fails():
     readings, open_voltage = synthetic_readings()
     del readings["s90"]
     with pytest.raises(waves.MeasurementError):
-        testmode.derive(readings, open_voltage)
+        testmode.derive(readings, open_voltage, currents=known_currents())
 
 
 def record(dwells, stop=30e-6, vdd=1.8):
