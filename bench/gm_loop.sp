@@ -14,9 +14,10 @@ Vprobe rf in 0
 
 XDUT in out sense vcm ibias vdd 0 gm_cell
 
-* gmo loads: switch capacitance, TIA input resistance to vcm
+* gmo loads: switch capacitance, and one secondary TIA input at a time through the
+* commutating switches (its common-mode resistance, about RF_s)
 Cload out 0 1p
-Rload out vcm 800
+Rload out vcm 1600
 Rshort out short_node 1e12
 Cshort short_node vcm 1
 
@@ -30,7 +31,7 @@ set num_threads=1
 save out sense in vdd i(vprobe) i(vdd)
 
 * loop gain in the three gmo load conditions: normal, hold, one switch forced
-foreach rl 800 1e12 120
+foreach rl 1600 1e12 60
   alter rload $rl
   ac dec 50 1 1e8
   let loop = -v(out)/v(sense)
@@ -66,7 +67,7 @@ foreach rl 800 1e12 120
 end
 
 * transconductance at 410 MHz into a small resistor, and input capacitance
-alter rload 800
+alter rload 1600
 alter rshort 1
 alter @vinj[acmag] = 0
 alter @vsrc[acmag] = 1

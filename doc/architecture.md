@@ -14,8 +14,9 @@ secondary TIAs' input common mode. In hold the secondary switches are open, so a
 that watched the TIA inputs would have no loop at all, and the Gm cell's imbalance would
 drift gmo to a rail before the first secondary dwell. Sensing gmo through a 1 Mohm and
 3 pF filter (50 kHz) keeps the loop closed in all three load cases of gmo: normal
-operation (about 800 ohm to vcm through the secondary TIAs' common mode), hold with every
-switch open (no DC path), and one secondary switch forced (about 60 to 120 ohm). The
+operation (about 1.6 kohm to vcm, the common-mode resistance of the one secondary TIA
+input that a switch connects at any instant), hold with every switch open (no DC path),
+and one secondary switch forced (about 60 ohm, Zbb_s/2). The
 servo is a 50 nA PMOS-pair integrator on 32 pF driving an NMOS trim current into a small
 PMOS replica that sets the Gm cell's PMOS gate bias. It crosses at 1 to 5 kHz.
 
