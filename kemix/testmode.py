@@ -29,20 +29,15 @@ class Design:
     rs: float = 50.0                   # antenna source resistance
     rsw: float = 10.0                  # switch on-resistance as designed
     c_rf: float = 1.0e-12              # RF node: primary quad, Gm gates, wiring
-    c_primary: float = 10.8e-12        # primary TIA input: shunt MIM and pair gate
+    c_primary: float = 7.5e-12         # primary TIA input capacitance as seen at the IF
     zbb_secondary: float = 125.0       # secondary TIA input resistance, normal operation
     c_secondary: float = 23e-12        # secondary TIA input: shunt MIM and pair gate
     gm_rout: float = 330.0             # Gm cell output resistance
     c_gmo: float = 0.7e-12             # gmo: secondary quad, Gm drains, wiring
     gm_ratio: float = 1.0              # |Gm(410 MHz)| / |Gm(1 MHz)|
     delay: float = 220e-12             # secondary offset
-    pole_primary: float = 21.2e6       # RF CF pole of the primary TIAs
-    pole_secondary: float = 51.0e6     # RF CF pole of the secondary TIAs
-
-
-def rolloff(pole, low=TONE_HZ, high=IF_HZ):
-    """A TIA's transimpedance at the IF over its value at the test tone."""
-    return abs((1 + 1j * low / pole) / (1 + 1j * high / pole))
+    zt_ratio_primary: float = 0.903    # |Zt(10 MHz) / Zt(1 MHz)|, primary TIA
+    zt_ratio_secondary: float = 1.002  # the same, secondary TIA
 
 
 def primary_phase(open_voltage, port_voltage, output, design):
@@ -97,10 +92,10 @@ def derive(readings, open_voltage, design=Design(), currents=None):
     division = design.gm_rout / (design.gm_rout + design.rsw + design.zbb_secondary / 2)
     terms = {}
     for k, phase in enumerate(PHASES[:4]):
-        terms[phase] = primary[phase]["zt_ohm"] * primary_current[k] * rolloff(design.pole_primary)
+        terms[phase] = primary[phase]["zt_ohm"] * primary_current[k] * design.zt_ratio_primary
     for k, phase in enumerate(PHASES[4:]):
         gain = secondary[phase]["transfer"] / division * design.gm_ratio
-        terms[phase] = gain * secondary_current[k] * rolloff(design.pole_secondary)
+        terms[phase] = gain * secondary_current[k] * design.zt_ratio_secondary
 
     # against the available voltage, half the EMF
     cs = {phase: 2 * abs(value) for phase, value in terms.items()}

@@ -38,15 +38,10 @@ def known_currents():
 def test_pair_gains_from_known_currents():
     readings, open_voltage = synthetic_readings(zt=(4400.0, -4400.0, -4400.0, 4400.0))
     derived = testmode.derive(readings, open_voltage, currents=known_currents())
-    rolloff = testmode.rolloff(DESIGN.pole_primary)
+    rolloff = DESIGN.zt_ratio_primary
     # I pair: Zt0 I0 + Zt2 I2 with opposite signs in both factors, so the halves add
     assert derived["pair_gain"]["primary I"] == pytest.approx(2 * 2 * 4400 * 0.004 * rolloff, rel=1e-9)
     assert derived["cs"]["p0"] == pytest.approx(2 * 4400 * 0.004 * rolloff, rel=1e-9)
-
-
-def test_rolloff():
-    assert testmode.rolloff(10e6, 0.0, 10e6) == pytest.approx(1 / math.sqrt(2))
-    assert testmode.rolloff(1e12) == pytest.approx(1.0, abs=1e-6)
 
 
 def test_ratio_moves_with_secondary_readings():

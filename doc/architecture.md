@@ -67,12 +67,26 @@ The tone level is read at the RF port in the last microsecond before the first d
 with every switch open, and gives the test current (V_open - V_port)/Rs in each primary
 dwell. A primary dwell then gives Rsw + Zbb/2 and the transimpedance of its half of the
 TIA. A secondary dwell gives Gm times its current division times the secondary
-transimpedance. The fixed design constants are Rs = 50 ohm, Rsw = 10 ohm, the secondary
-Zbb (115 ohm), the Gm cell's output resistance (330 ohm) and the Gm ratio between
-410 MHz and 1 MHz (1.0). The ratio of secondary to primary gain follows from the
-switched-resistor model of the mixer-first input, in which the RF node carries
-1 - Rs (1 - gamma Zbb/(Rs + Rsw + Zbb/4))/(Rs + Rsw) of the source EMF at the
-fundamental, with gamma = 2/pi^2.
+transimpedance, and the division in test mode is Rout/(Rout + Rsw + Zbb_s/2).
+
+The normal-operation gains are not taken from the closed-form LTI model, because its
+held-node assumption needs baseband capacitors several times larger than 7.8 pF (at
+400 MHz they are 51 ohm, not a short), which puts the closed form 0.4 to 0.9 dB off.
+Instead the derivation integrates the ideal switched network over whole LO periods: the
+antenna through Rs, the RF node's capacitance, four 25% switches of Rsw into TIA inputs
+modelled by their input resistance (from the primary readings) and capacitance, and an
+ideal Gm with Rout and the gmo capacitance steering into the secondary inputs through the
+delayed windows. The IF switch currents of that network, times the per-phase
+transimpedances and transfers read in test mode, give each phase's contribution (cs) and
+each pair's gain.
+
+The fixed design constants are Rs = 50 ohm, Rsw = 10 ohm, the RF node's 1.0 pF, the
+primary TIA's input capacitance as seen at the IF (7.5 pF), the secondary TIA's input
+resistance (125 ohm) and capacitance (23 pF), the Gm cell's Rout (330 ohm) and gmo
+capacitance (0.7 pF), the Gm ratio between 410 MHz and 1 MHz (1.0), the secondary
+delay (220 ps), and each TIA's transimpedance at 10 MHz over 1 MHz (0.903 primary,
+1.002 secondary). They come from the blocks' own simulations at tt, never from a run at
+the corner being judged.
 
 ### Noise figure definition
 
