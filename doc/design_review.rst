@@ -124,3 +124,45 @@ the changes made while building the first cut (listed in the architecture notes,
      - Ns holds the source noise at fLO +/- 10 MHz only; every other harmonic's source
        noise goes into N. The folding-floor test uses the primary path alone.
      - nf_dsb and nf_typical; ``test_folding_floor_primary_alone`` (0.91 dB)
+   * - 15
+     - The ratio is read at 1 MHz but judged at 10 MHz. The primary TIA's transimpedance
+       falls 0.87 dB over that span (4.7 kohm with 1.6 pF) and the secondary's far less,
+       so a prediction without it reads about 0.7 dB low.
+     - high
+     - The derivation carries each TIA's Zt(10 MHz)/Zt(1 MHz) from the TIA's own AC
+       response at tt (0.903 and 1.002) as a design constant.
+     - testmode_ratio at every corner
+   * - 16
+     - With 7.8 pF at a baseband node, omega_LO (Rs + Rsw) C is about 1.4, so the held-node
+       formula behind the prediction is 0.4 to 0.9 dB off in the RF node voltage and the
+       baseband currents, with the same sign as case 15.
+     - high
+     - The normal-operation gains come from the periodic steady state of the ideal
+       switched network (antenna, RF node capacitance, switches, TIA inputs, Gm with Rout
+       and the gmo capacitance).
+     - testmode_ratio; ``test_held_node_limit``, ``test_quadrature_order`` and
+       ``test_secondary_delay_shifts_its_phase`` test the network model
+   * - 17
+     - A forced input reads (Zbb + Zcm)/2. A real Zcm of a tenth of Zbb puts the derived
+       Zbb 10% high and the ratio 0.57 dB off, and Zbb's flatness from 1 to 10 MHz depends
+       on the open-loop pole tracking the feedback pole.
+     - medium
+     - The TIA bench prints zforced_ratio (1.01 to 1.08 over the corners). The derivation
+       takes the TIA input resistance from the readings, so the prediction carries the
+       residual Zcm error; its size shows in testmode_ratio.
+     - testmode_ratio; tia_loop (zforced_ohm, zforced_ratio)
+   * - 18
+     - A delay chain two stages short gives 14.3 degrees at ff and 300 MHz against the
+       15 degree limit, so the planted fault is caught by 0.7 degree, and not at all if
+       extraction adds over 5% to the chain.
+     - low
+     - The planted fault takes four stages out of one chain (9.5 degrees at ff).
+     - lo_offset; the fault is not built yet and stands on the pending list
+   * - 19
+     - The servo's normal-operation load on gmo was taken as 800 ohm. Through the
+       commutating switches gmo sees one secondary TIA input at a time, whose common-mode
+       resistance is about RF_s (1.6 kohm).
+     - low
+     - gm_loop loads gmo with 1.6 kohm in its normal case and 60 ohm (Zbb_s/2) in its forced
+       case.
+     - servo_stability (gm_loop, three load cases)
