@@ -42,8 +42,8 @@ apt-get install -y make rsync
 python3 -m pip install -r requirements.txt
 ```
 
-ngspice 45, Icarus Verilog and `signoff` come with the machine image. scikit-rf, scipy and
-matplotlib come from PyPI.
+ngspice 45, Icarus Verilog and `signoff` come with the machine image. numpy, scikit-rf
+(which brings scipy), matplotlib and pytest come from PyPI.
 
 ## Make targets
 
