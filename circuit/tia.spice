@@ -7,28 +7,31 @@ XMB1 pbias ibias bias_source vss sky130_fd_pr__nfet_01v8 w=80 l=0.5 ad=23.2 as=2
 XRB bias_source vss vss sky130_fd_pr__res_high_po w=1.41 l=16 $ about 3.9 kohm, 20 uA at tt with a weak PTAT/R trend
 XMB2 pbias pbias vdd vdd sky130_fd_pr__pfet_01v8 w=8 l=0.5 ad=2.32 as=2.32 pd=16.58 ps=16.58 $ 20 uA PMOS reference
 
-* first stage, diode and cross-coupled load
-XMT tail pbias vdd vdd sky130_fd_pr__pfet_01v8 w=120 l=0.5 ad=34.8 as=34.8 pd=240.58 ps=240.58 $ 15x, 300 uA pair tail
-XMIP first_p inp tail tail sky130_fd_pr__pfet_01v8_lvt w=320 l=2 ad=92.8 as=92.8 pd=640.58 ps=640.58 $ lvt, long and wide for weak inversion and drain headroom at ff
-XMIN first_n inn tail tail sky130_fd_pr__pfet_01v8_lvt w=320 l=2 ad=92.8 as=92.8 pd=640.58 ps=640.58 $ matched to XMIP
-XMLA first_p first_p vss vss sky130_fd_pr__nfet_01v8 w=17.6 l=0.2 ad=5.104 as=5.104 pd=35.78 ps=35.78 $ diode share of the load, 0.59 of 30 um
-XMLB first_n first_n vss vss sky130_fd_pr__nfet_01v8 w=17.6 l=0.2 ad=5.104 as=5.104 pd=35.78 ps=35.78 $ matched to XMLA
-XMXA first_p first_n vss vss sky130_fd_pr__nfet_01v8 w=12.4 l=0.2 ad=3.596 as=3.596 pd=25.38 ps=25.38 $ cross-coupled share 0.7 of the diode, first-stage gain about 4
-XMXB first_n first_p vss vss sky130_fd_pr__nfet_01v8 w=12.4 l=0.2 ad=3.596 as=3.596 pd=25.38 ps=25.38 $ matched to XMXA
+* first stage, resistive load to a common-mode node
+* The load resistors carry the pair current down to first_cm, which XMLA and
+* XMLB hold from the first-stage outputs. Their noise is common mode only, so
+* the differential noise of the load is that of the resistors alone.
+XMT tail pbias vdd vdd sky130_fd_pr__pfet_01v8 w=400 l=0.5 nf=4 ad=58 as=87 pd=401.16 ps=601.74 $ 50x, 1 mA pair tail
+XMIP first_p inp tail vdd sky130_fd_pr__pfet_01v8_lvt w=1400 l=0.35 nf=14 ad=203 as=232 pd=1404.06 ps=1604.64 $ lvt near weak inversion, 7.6 mS at 0.49 mA, bulk at vdd lifts the source for drain room at ff
+XMIN first_n inn tail vdd sky130_fd_pr__pfet_01v8_lvt w=1400 l=0.35 nf=14 ad=203 as=232 pd=1404.06 ps=1604.64 $ matched to XMIP
+XRLP first_p first_cm vss sky130_fd_pr__res_high_po w=1.41 l=2.4 $ about 840 ohm, first-stage gain about 6 and 0.4 V drop at tt
+XRLN first_n first_cm vss sky130_fd_pr__res_high_po w=1.41 l=2.4 $ matched to XRLP
+XMLA first_cm first_p vss vss sky130_fd_pr__nfet_01v8 w=250 l=0.5 nf=2 ad=36.25 as=72.5 pd=250.58 ps=501.16 $ wide, first stage sits at 0.66 V at ff below the pair source
+XMLB first_cm first_n vss vss sky130_fd_pr__nfet_01v8 w=250 l=0.5 nf=2 ad=36.25 as=72.5 pd=250.58 ps=501.16 $ matched to XMLA
 XMKP first_p pbias vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ about 6 uA keeps the second stage alive at power-up
 XMKN first_n pbias vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ matched to XMKP
 
 * second stage, loads set by the CMFB
-XM2N outn first_p vss vss sky130_fd_pr__nfet_01v8 w=100 l=0.2 ad=29.0 as=29.0 pd=200.58 ps=200.58 $ 3.3x the load, about 500 uA
-XM2P outp first_n vss vss sky130_fd_pr__nfet_01v8 w=100 l=0.2 ad=29.0 as=29.0 pd=200.58 ps=200.58 $ matched to XM2N
+XM2N outn first_p vss vss sky130_fd_pr__nfet_01v8 w=225 l=0.5 nf=2 ad=32.625 as=65.25 pd=225.58 ps=451.16 $ 0.9x XMLA at its length, about 460 uA
+XM2P outp first_n vss vss sky130_fd_pr__nfet_01v8 w=225 l=0.5 nf=2 ad=32.625 as=65.25 pd=225.58 ps=451.16 $ matched to XM2N
 XMLN outn pload vdd vdd sky130_fd_pr__pfet_01v8 w=60 l=0.35 ad=17.4 as=17.4 pd=120.58 ps=120.58 $ 5x XMPD, carries the second-stage current
 XMLP outp pload vdd vdd sky130_fd_pr__pfet_01v8 w=60 l=0.35 ad=17.4 as=17.4 pd=120.58 ps=120.58 $ matched to XMLN
 
 * Miller compensation
-XRZP outp miller_p vss sky130_fd_pr__res_high_po w=1.41 l=4 $ about 1 kohm, puts the Miller zero in the left half plane
-XRZN outn miller_n vss sky130_fd_pr__res_high_po w=1.41 l=4 $ matched to XRZP
-XCMP miller_p first_n sky130_fd_pr__cap_mim_m3_1 w=11 l=11 $ 0.24 pF, open-loop pole near the 21 MHz feedback pole so Zbb stays flat
-XCMN miller_n first_p sky130_fd_pr__cap_mim_m3_1 w=11 l=11 $ matched to XCMP
+XRZP outp miller_p vss sky130_fd_pr__res_high_po w=1.41 l=1.5 $ about 640 ohm, keeps the Miller zero in the left half plane
+XRZN outn miller_n vss sky130_fd_pr__res_high_po w=1.41 l=1.5 $ matched to XRZP
+XCMP miller_p first_n sky130_fd_pr__cap_mim_m3_1 w=25 l=25 $ 1.3 pF, open-loop pole near the 21 MHz feedback pole so Zbb stays flat
+XCMN miller_n first_p sky130_fd_pr__cap_mim_m3_1 w=25 l=25 $ matched to XCMP
 
 * feedback
 XRFP inp outp vss sky130_fd_pr__res_high_po w=1.41 l={rf_length} $ rf_length 19.2 gives 4.7 kohm
@@ -37,14 +40,14 @@ XCFP inp outp sky130_fd_pr__cap_mim_m3_1 w={cf_side} l={cf_side} $ cf_side 28 gi
 XCFN inn outn sky130_fd_pr__cap_mim_m3_1 w={cf_side} l={cf_side} $ matched to XCFP
 
 * input shunt, opened in hold to keep the input common-mode loop clear of it
-XCIP inp shunt_p sky130_fd_pr__cap_mim_m3_1 w={cin_side} l={cin_side} $ cin_side 62 gives 7.8 pF, about 11 pF with the pair gate
+XCIP inp shunt_p sky130_fd_pr__cap_mim_m3_1 w={cin_side} l={cin_side} $ cin_side 62 gives 7.8 pF, about 9 pF with the pair gate
 XCIN inn shunt_n sky130_fd_pr__cap_mim_m3_1 w={cin_side} l={cin_side} $ matched to XCIP
 XSCP shunt_p holdb vss vss sky130_fd_pr__nfet_01v8 w=200 l=0.15 ad=58 as=58 pd=400.58 ps=400.58 $ about 3 ohm on, under a tenth of the shunt at 3 fLO
 XSCN shunt_n holdb vss vss sky130_fd_pr__nfet_01v8 w=200 l=0.15 ad=58 as=58 pd=400.58 ps=400.58 $ matched to XSCP
 
 * common-mode sensing
-XRSOP outp sense_out vss sky130_fd_pr__res_high_po w=1.41 l=6.61 $ 1.8 kohm, also the output load that sets the second-stage gain
-XRSON outn sense_out vss sky130_fd_pr__res_high_po w=1.41 l=6.61 $ matched to XRSOP
+XRSOP outp sense_out vss sky130_fd_pr__res_high_po w=1.41 l=2.5 $ about 870 ohm, also the output load that sets the second-stage gain to about 3
+XRSON outn sense_out vss sky130_fd_pr__res_high_po w=1.41 l=2.5 $ matched to XRSOP
 XRSIP inp sense_in vss sky130_fd_pr__res_high_po w=0.35 l=49.3 $ 50 kohm, light load on the input
 XRSIN inn sense_in vss sky130_fd_pr__res_high_po w=0.35 l=49.3 $ matched to XRSIP
 XRLAG sense_in lag vss sky130_fd_pr__res_high_po w=0.35 l=13 $ 12 kohm, lag zero near 5 MHz
@@ -71,6 +74,6 @@ XSDN pgate holdb pload vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd
 XSRN pgate hold preplica vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ closed with hold high
 XMRO preplica cmfb_dummy vss vss sky130_fd_pr__nfet_01v8 w=8.5 l=0.5 ad=2.465 as=2.465 pd=17.58 ps=17.58 $ 2.125x XMED, 42 uA
 XMPR preplica preplica vdd vdd sky130_fd_pr__pfet_01v8 w=6 l=0.35 ad=1.74 as=1.74 pd=12.58 ps=12.58 $ half of XMPD, so XMPD carries 4.25x the vcm-side current as XMEO does
-XCCP outp pload sky130_fd_pr__cap_mim_m3_1 w=15 l=15 $ 0.45 pF, common-mode Miller for the hold loop
-XCCN outn pload sky130_fd_pr__cap_mim_m3_1 w=15 l=15 $ matched to XCCP
+XCCP outp pload sky130_fd_pr__cap_mim_m3_1 w=20 l=20 $ 0.8 pF, common-mode Miller for the hold loop against the larger XCMP load
+XCCN outn pload sky130_fd_pr__cap_mim_m3_1 w=20 l=20 $ matched to XCCP
 .ends tia

@@ -4,12 +4,12 @@ In test mode (hold high) one switch drives one TIA input and the other input is 
 
 ## Hold-mode common-mode loop
 
-In hold, XMPD stops being a diode. Its gate moves to a replica (XMRO, XMPR) of the vcm side of the error amplifier, so pload becomes a high-impedance node and the PMOS loads add a second gain stage. XCCP and XCCN (0.45 pF each, from the outputs to pload) are the Miller capacitors of that two-stage loop. The input shunt capacitors are opened by XSCP and XSCN, and a lag network (XRLAG, XCLAG) in the input sense path adds loop gain below 5 MHz. With hold low the cell is the same as before apart from the 3 ohm switches under the shunt capacitors.
+In hold, XMPD stops being a diode. Its gate moves to a replica (XMRO, XMPR) of the vcm side of the error amplifier, so pload becomes a high-impedance node and the PMOS loads add a second gain stage. XCCP and XCCN (0.8 pF each, from the outputs to pload) are the Miller capacitors of that two-stage loop. The input shunt capacitors are opened by XSCP and XSCN, and a lag network (XRLAG, XCLAG) in the input sense path adds loop gain below 5 MHz. With hold low the cell is the same as before apart from the 3 ohm switches under the shunt capacitors.
 
 | Figure (tt / ss / ff) | Primary | Secondary |
 |---|---|---|
-| hold-mode cmfb_pm_deg | 56.9 / 57.8 / 58.5 | 54.9 / 55.7 / 57.5 |
-| zforced_ratio | 1.06 / 1.07 / 1.08 | 1.02 / 1.01 / 1.06 |
+| hold-mode cmfb_pm_deg | 53.7 / 55.4 / 52.4 | 53.6 / 54.3 / 55.6 |
+| zforced_ratio | 1.02 / 1.01 / 1.04 | 0.98 / 0.96 / 1.02 |
 | input level in hold, V | 0.504 / 0.503 / 0.506 | same cell |
 
 ## Failures met
@@ -24,4 +24,4 @@ Even with Zcm at zero, the first cut would have read 1.12, because Zbb fell from
 
 ## Noise
 
-The bench prints the input-referred differential noise at 10 MHz with a noiseless 240 ohm from each input to vcm. It reads 20.1 nV/rtHz (primary) and 23.4 nV/rtHz (secondary) at tt. About 90% of the noise power is flicker and thermal noise of the first-stage NMOS loads (L = 0.2 um, 3.5 um2 each), whose gm together is 1.9 times that of an input device. The pair itself (1.36 mS each at 143 uA) gives about 5 nV/rtHz. RF alone gives 0.64 nV/rtHz, so 1 nV/rtHz is out of reach. Near 2 nV/rtHz would need about 8 mS per input device, which is roughly 300 uA per side in weak inversion with a pair several times wider, plus loads with a fraction of that gm. That is about another 1 mA, or 2 mW, per TIA. It was not done here.
+The bench prints the input-referred differential noise at 10 MHz with a noiseless 240 ohm from each input to vcm. It reads 2.49 nV/rtHz (primary) and 3.01 nV/rtHz (secondary) at tt. The TIA noise notes give the breakdown and how the first stage got there.
