@@ -41,18 +41,27 @@ loop its phase margin and are not needed with the LO stopped.
 
 ### TIA amplifier topology
 
-The first stage is an lvt PMOS pair (320/2 um, 300 uA tail) into a diode-plus-
-cross-coupled NMOS load, whose width ratio (0.7) sets a gain of about 4 without
-resistors. The second stage is NMOS common source with CMFB-controlled PMOS loads. A
-0.24 pF Miller capacitor with 1 kohm in series on each side puts the open-loop pole near
-the 21 MHz feedback pole, so Zbb is flat from 1 to 10 MHz (247 ohm at both at tt). The
-open-loop gain is about 19 (25 dB) with its pole at 17 to 27 MHz. The feedback is 4.7
-kohm and 1.6 pF for the primary TIAs and 1.6 kohm and 1.95 pF for the secondary ones.
+The plan's resistive first-stage load is kept, but its gain no longer comes from NMOS
+devices with positive feedback: in this kit an nfet_01v8 makes about 2.3 times 4kT gm of
+channel noise, and those loads were 90% of a TIA noise of 20 nV/rtHz. The first stage
+is now a pfet_01v8_lvt pair (1400/0.35 um in 14 fingers, 1 mA tail, 7.6 mS a side)
+into 840 ohm res_high_po loads that meet at a common node, which two NMOS with their
+gates on the outputs sink, so their noise is common mode only. The first-stage gain is
+about 6. The second stage is NMOS common source (225/0.5 um, mirrored from the first
+stage's sinks) with CMFB-controlled PMOS loads and 870 ohm output sense resistors, for a
+gain of about 3. A 1.3 pF Miller capacitor with 640 ohm in series on each side puts the
+open-loop pole near the 21 MHz feedback pole, so Zbb stays flat from 1 to 10 MHz. The
+open-loop gain is about 19 (25 dB) with its pole at 16 to 30 MHz. The feedback is
+4.7 kohm and 1.6 pF for the primary TIAs and 1.6 kohm and 1.95 pF for the secondary
+ones. Each TIA draws 3.8 mW at tt (2.7 mW at ss, 5.3 mW at ff), and its input-referred
+noise with 240 ohm from each input is 2.5 nV/rtHz at tt.
 
-Because the Miller capacitor left out of one TIA still leaves tia_stability met (it only
-moves Zbb's flatness), the planned TIA fault becomes the lag capacitor of the hold
-common-mode loop left out of one TIA, which cmfb_stability catches (about 20 degrees
-instead of 57).
+Because the Miller capacitor left out of one TIA still leaves tia_stability met (84
+degrees at tt; it shows only in Zbb and zforced_ratio, which have no row), the planned
+TIA fault becomes a part of the hold-mode common-mode loop left out of one TIA, to be
+caught by cmfb_stability. With the previous TIA cut, leaving out the lag capacitor took
+that margin from 57 to about 20 degrees; the fault is chosen and checked again when it is
+built.
 
 ### Secondary delay from plain inverters
 
@@ -81,11 +90,11 @@ transimpedances and transfers read in test mode, give each phase's contribution 
 each pair's gain.
 
 The fixed design constants are Rs = 50 ohm, Rsw = 10 ohm, the RF node's 1.0 pF, the
-primary TIA's input capacitance as seen at the IF (7.5 pF), the secondary TIA's input
-resistance (125 ohm) and capacitance (23 pF), the Gm cell's Rout (330 ohm) and gmo
+primary TIA's input capacitance as seen at the IF (8.4 pF), the secondary TIA's input
+resistance (115 ohm) and capacitance (23 pF), the Gm cell's Rout (330 ohm) and gmo
 capacitance (0.7 pF), the Gm ratio between 410 MHz and 1 MHz (1.0), the secondary
-delay (220 ps), and each TIA's transimpedance at 10 MHz over 1 MHz (0.903 primary,
-1.002 secondary). They come from the blocks' own simulations at tt, never from a run at
+delay (220 ps), and each TIA's transimpedance at 10 MHz over 1 MHz (0.899 primary,
+0.998 secondary). They come from the blocks' own simulations at tt, never from a run at
 the corner being judged.
 
 ### Noise figure definition
@@ -100,9 +109,8 @@ primary path alone, this gives the 0.91 dB folding floor.
 
 bias_startup ramps the bias block and the four TIAs together and counts a start only
 once every TIA output lies within 20 mV of vcm. Each TIA carries two 6 uA keep-alive
-sources into its first-stage outputs, so the second stage draws current even while the
-input pair is cut off, and the CMFB owns all of the PMOS load current, so it can pull
-latched outputs back down.
+sources, so the second stage draws current even while the input pair is cut off, and
+the CMFB owns all of the PMOS load current, so it can pull latched outputs back down.
 
 ### Benches
 
