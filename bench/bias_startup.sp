@@ -14,19 +14,25 @@ Vm3 ibias_tia3 d3 0
 Vm4 ibias_gm d4 0
 XD4 d4 d4 0 0 sky130_fd_pr__nfet_01v8 w=5 l=1 ad=1.45 as=1.45 pd=10.58 ps=10.58
 
-* the four TIAs ramp with the bias, inputs held near vcm by the mixer's source resistance
+* the four TIAs ramp with the bias. Each input sees the mixer's source resistance to a
+* node that, like the RF node, is tied to vcm only through 200 kohm, so the TIAs set
+* their own input level and draw no current from vcm.
 XT0 a0 b0 op0 on0 0 vcm d0 vdd 0 tia
 XT1 a1 b1 op1 on1 0 vcm d1 vdd 0 tia
 XT2 a2 b2 op2 on2 0 vcm d2 vdd 0 tia rf_length=5.74 cf_side=31 cin_side=100
 XT3 a3 b3 op3 on3 0 vcm d3 vdd 0 tia rf_length=5.74 cf_side=31 cin_side=100
-RA0 a0 vcm 250
-RB0 b0 vcm 250
-RA1 a1 vcm 250
-RB1 b1 vcm 250
-RA2 a2 vcm 1k
-RB2 b2 vcm 1k
-RA3 a3 vcm 1k
-RB3 b3 vcm 1k
+RA0 a0 m0 250
+RB0 b0 m0 250
+RM0 m0 vcm 200k
+RA1 a1 m1 250
+RB1 b1 m1 250
+RM1 m1 vcm 200k
+RA2 a2 m2 1k
+RB2 b2 m2 1k
+RM2 m2 vcm 200k
+RA3 a3 m3 1k
+RB3 b3 m3 1k
+RM3 m3 vcm 200k
 CP0 op0 0 1p
 CN0 on0 0 1p
 CP1 op1 0 1p

@@ -123,7 +123,7 @@ def dwell(time, force, vdd):
 
 def readings_from_record(table, vdd, length=1e-6):
     """The eight 1 MHz readings over the last `length` of each dwell, and the open-port
-    voltage over the same length just before the first dwell."""
+    voltage just before the first dwell."""
     time = table["time"]
     readings = {}
     first_rise = None
@@ -133,15 +133,18 @@ def readings_from_record(table, vdd, length=1e-6):
             raise waves.MeasurementError(f"{phase} dwell is shorter than the reading window")
         first_rise = rise if first_rise is None else min(first_rise, rise)
         positive, negative = PAIR_NODES[PAIR_OF_PHASE[phase]]
-        port = waves.phasor(time, table["v(port)"], TONE_HZ, fall - length, fall)
-        output = waves.phasor(time, table[positive] - table[negative], TONE_HZ, fall - length, fall)
+        # the DC block recharges under the tone when a switch closes, so fit the drift too
+        port = waves.tone_fit(time, table["v(port)"], TONE_HZ, fall - length, fall)
+        output = waves.tone_fit(time, table[positive] - table[negative], TONE_HZ, fall - length, fall)
         readings[phase] = (port, output)
 
-    # hold and the first force rise on tclk edges exactly 8 cycles apart, so allow their skew
+    # the open-port window skips the first 200 ns after hold rises, where the TIAs change
+    # their CMFB over and the port steps
+    open_start = first_rise - length + 200e-9
     hold = np.flatnonzero(table["v(hold)"] > vdd / 2)
-    if len(hold) == 0 or time[hold[0]] > first_rise - length + 2e-9:
-        raise waves.MeasurementError("no whole reading window with hold high and every switch open")
-    open_voltage = waves.phasor(time, table["v(port)"], TONE_HZ, first_rise - length, first_rise)
+    if len(hold) == 0 or time[hold[0]] > open_start:
+        raise waves.MeasurementError("no reading window with hold high and every switch open")
+    open_voltage = waves.tone_fit(time, table["v(port)"], TONE_HZ, open_start, first_rise)
     return readings, open_voltage
 
 

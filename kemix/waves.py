@@ -114,3 +114,19 @@ def worst(values, kind):
     if kind == "max":
         return max(values)
     raise ValueError(f"unknown kind {kind!r}")
+
+
+def tone_fit(time, value, frequency, start, stop, drift_order=2):
+    """Complex amplitude of a tone by least squares over [start, stop], fitted together
+    with a polynomial drift of the given order. Use it where a slow settling (a DC block
+    recharging, say) runs under the tone and would leak into a plain Fourier sum."""
+    mask = window(time, start, stop)
+    t = time[mask]
+    centre = (t - t[0]) / (t[-1] - t[0]) - 0.5
+    columns = [np.cos(2 * math.pi * frequency * t), np.sin(2 * math.pi * frequency * t)]
+    columns += [centre ** power for power in range(drift_order + 1)]
+    basis = np.vstack(columns).T
+    coefficients, _, rank, _ = np.linalg.lstsq(basis, value[mask], rcond=None)
+    if rank < basis.shape[1]:
+        raise MeasurementError("the tone fit is singular over this window")
+    return coefficients[0] - 1j * coefficients[1]

@@ -118,3 +118,20 @@ def test_read_wrdata_complex_columns(tmp_path):
     table = waves.read_wrdata(path, ["v(b)"])
     assert table["v(b)"][0] == pytest.approx(0.5 - 0.25j)
     assert table["v(c)"][0] == 3
+
+
+def test_tone_fit_removes_a_drift():
+    time = uneven_time(1e-6, 4000)
+    tone = 0.5e-3 * np.cos(2 * math.pi * 1e6 * time + math.radians(30))
+    drift = 10e-3 * np.exp(-time / 18e-6)
+    fitted = waves.tone_fit(time, tone + drift, 1e6, 0.0, 1e-6)
+    assert abs(fitted) == pytest.approx(0.5e-3, rel=1e-3)
+    assert math.degrees(np.angle(fitted)) == pytest.approx(30, abs=0.2)
+    # the plain Fourier sum is thrown off by the same drift
+    assert abs(abs(waves.phasor(time, tone + drift, 1e6, 0.0, 1e-6)) - 0.5e-3) > 5e-6
+
+
+def test_tone_fit_amplitude_scale():
+    time = uneven_time(1e-6, 4000)
+    fitted = waves.tone_fit(time, 2.0 * np.cos(2 * math.pi * 1e6 * time), 1e6, 0.0, 1e-6)
+    assert abs(fitted) == pytest.approx(2.0, rel=1e-4)
