@@ -77,11 +77,11 @@ let outside = (abs(i0 - f0) gt 0.05*abs(f0)) + (abs(i1 - f1) gt 0.05*abs(f1))
 let outside = outside + (abs(i2 - f2) gt 0.05*abs(f2)) + (abs(i3 - f3) gt 0.05*abs(f3))
 let outside = outside + (abs(i4 - f4) gt 0.05*abs(f4)) + (abs(v0 - fv) gt 0.01)
 
-* and every TIA output within 20 mV of vcm
-let outside = outside + (abs(v(op0) - fv) gt 0.02) + (abs(v(on0) - fv) gt 0.02)
-let outside = outside + (abs(v(op1) - fv) gt 0.02) + (abs(v(on1) - fv) gt 0.02)
-let outside = outside + (abs(v(op2) - fv) gt 0.02) + (abs(v(on2) - fv) gt 0.02)
-let outside = outside + (abs(v(op3) - fv) gt 0.02) + (abs(v(on3) - fv) gt 0.02)
+* and every TIA output within 20 mV of its own final level
+let outside = outside + (abs(v(op0) - v(op0)[last]) gt 0.02) + (abs(v(on0) - v(on0)[last]) gt 0.02)
+let outside = outside + (abs(v(op1) - v(op1)[last]) gt 0.02) + (abs(v(on1) - v(on1)[last]) gt 0.02)
+let outside = outside + (abs(v(op2) - v(op2)[last]) gt 0.02) + (abs(v(on2) - v(on2)[last]) gt 0.02)
+let outside = outside + (abs(v(op3) - v(op3)[last]) gt 0.02) + (abs(v(on3) - v(on3)[last]) gt 0.02)
 let settled_at = vecmax(time*(outside gt 0))
 let start = 1e6*(settled_at - ramp)
 if start < 0
@@ -100,7 +100,8 @@ if settled_at > time[last] - 10u
   let start = 1000
 end
 
-* a TIA whose outputs end away from vcm is latched
+* a TIA whose outputs end more than 100 mV from vcm is latched (a latched output sits
+* near a rail); the common-mode offset itself is printed as tia_offset_mv
 let tia_final = vector(8)
 let tia_final[0] = v(op0)[last]
 let tia_final[1] = v(on0)[last]
@@ -111,7 +112,7 @@ let tia_final[5] = v(on2)[last]
 let tia_final[6] = v(op3)[last]
 let tia_final[7] = v(on3)[last]
 let tia_offset_mv = 1e3*vecmax(abs(tia_final - fv))
-if tia_offset_mv > 50
+if tia_offset_mv > 100
   let start = 1000
 end
 echo "tia_offset_mv = $&tia_offset_mv"

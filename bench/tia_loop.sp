@@ -5,7 +5,7 @@
 * source, so the port currents give the cell's Y matrix at the operating
 * point of the real loop. The 1 MH inductor keeps the DC path of the source
 * resistance (open inputs use 1 Tohm) without loading the ports at AC.
-.subckt port_probe vdd vss vcm hold rsource=250 rf_length=19.2 cf_side=28 cin_side=62
+.subckt port_probe vdd vss vcm hold rsource=250 rf_length=19.2 cf_side=28 cin_side=72
 + drive_inp=0 drive_inn=0 drive_outp=0 drive_outn=0 drive_sense=0
 ibias vdd ibias dc 20u
 xtia inp inn outp outn hold vcm ibias vdd vss tia rf_length={rf_length} cf_side={cf_side} cin_side={cin_side}
@@ -29,7 +29,7 @@ csense drive_sense xtia.sense 1
 
 * hold high, a test current into inp and inn left open, as when one
 * switch is forced in test mode
-.subckt forced_input vdd vss vcm hold rf_length=19.2 cf_side=28 cin_side=62
+.subckt forced_input vdd vss vcm hold rf_length=19.2 cf_side=28 cin_side=72
 ibias vdd ibias dc 20u
 xtia inp inn outp outn hold vcm ibias vdd vss tia rf_length={rf_length} cf_side={cf_side} cin_side={cin_side}
 iforce vss inp dc 0 ac 1
@@ -38,7 +38,7 @@ cloadn outn vss 1p
 .ends forced_input
 
 * inputs to vcm through noiseless 240 ohm, unit EMF on the inp side
-.subckt noise_source vdd vss vcm emf rf_length=19.2 cf_side=28 cin_side=62
+.subckt noise_source vdd vss vcm emf rf_length=19.2 cf_side=28 cin_side=72
 ibias vdd ibias dc 20u
 xtia inp inn outp outn vss vcm ibias vdd vss tia rf_length={rf_length} cf_side={cf_side} cin_side={cin_side}
 rsp inp emf 240 noisy=0
@@ -48,7 +48,7 @@ cloadn outn vss 1p
 .ends noise_source
 
 * closed loop with a differential test current at the inputs
-.subckt closed_loop inp inn vdd vss vcm hold rsource=250 rf_length=19.2 cf_side=28 cin_side=62
+.subckt closed_loop inp inn vdd vss vcm hold rsource=250 rf_length=19.2 cf_side=28 cin_side=72
 ibias vdd ibias dc 20u
 xtia inp inn outp outn hold vcm ibias vdd vss tia rf_length={rf_length} cf_side={cf_side} cin_side={cin_side}
 rsp inp source_p {rsource}

@@ -1,5 +1,5 @@
 * baseband TIA, two stages with resistive-sensing CMFB
-.subckt tia inp inn outp outn hold vcm ibias vdd vss rf_length=19.2 cf_side=28 cin_side=62
+.subckt tia inp inn outp outn hold vcm ibias vdd vss rf_length=19.2 cf_side=28 cin_side=72
 
 * bias
 XMB0 ibias ibias vss vss sky130_fd_pr__nfet_01v8 w=10 l=0.5 ad=2.9 as=2.9 pd=20.58 ps=20.58 $ 20 uA in weak inversion, pin at 0.64 to 0.74 V
@@ -40,7 +40,7 @@ XCFP inp outp sky130_fd_pr__cap_mim_m3_1 w={cf_side} l={cf_side} $ cf_side 28 gi
 XCFN inn outn sky130_fd_pr__cap_mim_m3_1 w={cf_side} l={cf_side} $ matched to XCFP
 
 * input shunt, opened in hold to keep the input common-mode loop clear of it
-XCIP inp shunt_p sky130_fd_pr__cap_mim_m3_1 w={cin_side} l={cin_side} $ cin_side 62 gives 7.8 pF, about 9 pF with the pair gate
+XCIP inp shunt_p sky130_fd_pr__cap_mim_m3_1 w={cin_side} l={cin_side} $ cin_side 72 gives 10.4 pF, which holds S11 under -9 dB at ss
 XCIN inn shunt_n sky130_fd_pr__cap_mim_m3_1 w={cin_side} l={cin_side} $ matched to XCIP
 XSCP shunt_p holdb vss vss sky130_fd_pr__nfet_01v8 w=200 l=0.15 ad=58 as=58 pd=400.58 ps=400.58 $ about 3 ohm on, under a tenth of the shunt at 3 fLO
 XSCN shunt_n holdb vss vss sky130_fd_pr__nfet_01v8 w=200 l=0.15 ad=58 as=58 pd=400.58 ps=400.58 $ matched to XSCP

@@ -34,7 +34,7 @@ pfet_01v8 with its gate at 0.5 V has no headroom at 1.62 V.
 
 ### TIA input shunt capacitors
 
-Each TIA input has a MIM capacitor to vss (7.8 pF primary, 20 pF secondary), so that
+Each TIA input has a MIM capacitor to vss (10.4 pF primary, 20 pF secondary), so that
 each baseband node is nearly shorted at the LO harmonics, which the mixer-first LTI model
 assumes. In hold the capacitors are opened by 3 ohm switches, because they cost the hold
 loop its phase margin and are not needed with the LO stopped.
@@ -79,8 +79,9 @@ TIA. A secondary dwell gives Gm times its current division times the secondary
 transimpedance, and the division in test mode is Rout/(Rout + Rsw + Zbb_s/2).
 
 The normal-operation gains are not taken from the closed-form LTI model, because its
-held-node assumption needs baseband capacitors several times larger than 7.8 pF (at
-400 MHz they are 51 ohm, not a short), which puts the closed form 0.4 to 0.9 dB off.
+held-node assumption needs baseband capacitors several times larger than the 10 pF or so
+used here (at 400 MHz that is 40 ohm, not a short), which puts the closed form 0.4 to
+0.9 dB off.
 Instead the derivation integrates the ideal switched network over whole LO periods: the
 antenna through Rs, the RF node's capacitance, four 25% switches of Rsw into TIA inputs
 modelled by their input resistance (from the primary readings) and capacitance, and an
@@ -90,10 +91,10 @@ transimpedances and transfers read in test mode, give each phase's contribution 
 each pair's gain.
 
 The fixed design constants are Rs = 50 ohm, Rsw = 10 ohm, the RF node's 1.0 pF, the
-primary TIA's input capacitance as seen at the IF (8.4 pF), the secondary TIA's input
+primary TIA's input capacitance as seen at the IF (11.1 pF), the secondary TIA's input
 resistance (115 ohm) and capacitance (23 pF), the Gm cell's Rout (330 ohm) and gmo
 capacitance (0.7 pF), the Gm ratio between 410 MHz and 1 MHz (1.0), the secondary
-delay (220 ps), and each TIA's transimpedance at 10 MHz over 1 MHz (0.899 primary,
+delay (220 ps), and each TIA's transimpedance at 10 MHz over 1 MHz (0.893 primary,
 0.998 secondary). They come from the blocks' own simulations at tt, never from a run at
 the corner being judged.
 
