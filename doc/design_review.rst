@@ -106,7 +106,7 @@ the changes made while building the first cut (listed in the architecture notes,
      - Rin = Rsw + Rsh || 0.203 Zbb needs each baseband node nearly shorted at the LO
        harmonics. With CF alone there, S11 comes out near -9 dB before corners.
      - medium
-     - A MIM shunt capacitor at each TIA input (7.8 pF primary, 20 pF secondary).
+     - A MIM shunt capacitor at each TIA input (10.4 pF primary, 20 pF secondary).
      - s11 (receiver bench, every corner)
    * - 13
      - A forced input sees RF/(2(1+A)) with an ideal input-sensing CMFB but 448 ohm with

@@ -33,7 +33,37 @@ Every figure below comes from the schematic (no layout is drawn yet), from the r
 in the last column. NF is an estimate from .ac and .noise on time-invariant block
 equivalents, because ngspice has no periodic noise analysis.
 
-RESULTS_TABLE
+| Row | Limit | tt | ss | ff | Run |
+|---|---|---|---|---|---|
+| conversion_gain (dB, worst pair) | at least 24 | 28.7 | 27.8 | 26.8 | R |
+| s11 at 410 MHz (dB) | at most -9 | -11.2 | -9.08 | -9.9 | R |
+| power (mW) | at most 50 at tt | 27.0 | 16.9 | 41.7 | R |
+| function_typical, image rejection (dB, worst path) | at least 30 at tt | 39.0 | | | R |
+| function_corners, image rejection (dB, worst path) | at least 25 | 39.0 | 38.5 | 48.4 | R |
+| nf_dsb, estimate (dB) | at most 6 | 3.40 | 3.33 | 3.70 | F |
+| nf_typical, estimate (dB, stretch) | at most 4 at tt | 3.40 | | | F |
+| lo_offset, 300 to 500 MHz (deg) | 15 to 75 | 23.8 to 39.7 | 34.0 to 56.8 | 19.1 to 31.8 | L |
+| lo_timing, sigma of the eight phases (deg, 20 samples) | at most 0.6666 | 0.18 to 0.32 | | | M |
+| testmode_ratio (dB, I / Q) | at most 0.5 | 0.55 / 0.67 | 1.92 / 1.99 | 1.27 / 1.34 | F, unmet |
+| tia_stability, least phase margin (deg) | at least 45 | 71.2 | 70.2 | 75.2 | T |
+| cmfb_stability, least phase margin (deg) | at least 45 | 53.6 | 54.3 | 52.4 | T |
+| servo_stability, least phase margin (deg) | at least 45 | 76.1 | 73.2 | 81.3 | G |
+| bias_startup, slowest start after the ramp (us) | at most 10 | 0.48 | 0.68 | 0.36 | T |
+| oob_iip3 (dBm, stretch, worst path) | at least 5 at tt | 0.0 | | | F, unmet |
+| hrr3, hrr5, model_agreement | | not built | | | |
+| sequencer_bench, sequencer_reset, flow rows | | not built | | | |
+
+Runs, all with `signoff sim signoff/kemix.toml` from the project's root:
+- R: `receiver --corner ss,tt,ff --out build/cin72`
+- F: `noise testmode iip3 --corner tt,ss,ff --out build/final` (oob_iip3 is judged at tt only)
+- L: `lo_offset --corner tt,ss,ff`
+- M: `lo_timing --corner tt --samples 20`
+- T: `tia_loop bias_startup --corner tt,ss,ff --out build/tiacheck`
+- G: `gm_loop --corner tt,ss,ff --out build/gmloop`
+
+The receiver draws 16.9 to 41.7 mW over the corners because the bias block's current
+runs from 13.8 uA at ss to 28.8 uA at ff and every block's current follows it. The
+open items, with their reasons, are on signoff/pending.
 
 ## Set-up
 
@@ -62,4 +92,4 @@ rows in signoff/kemix.limits.toml. Its last line is the verdict, and only SIGNOF
 signed off. SIGNOFF OPEN means every failing item stands on signoff/pending with its
 reason, which CI prints in full.
 
-CI_TIME
+CI on this machine (8 cores) takes CI_MINUTES minutes, measured on a clean clone.
