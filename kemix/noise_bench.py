@@ -31,46 +31,8 @@ vswout swout 0 0.5
 vswoff swoff 0 0.5
 iswitch 0 swin dc 0 ac 1m
 
-* primary TIA: differential and common-mode drive, and a noise copy
-xtiad tdp tdn tdop tdon 0 vcm tdbias vdd 0 tia {primary}
-itdp 0 tdp dc 0 ac 1
-itdn 0 tdn dc 0 ac 1 180
-itdbias vdd tdbias 20u
-xtiac tcp tcn tcop tcon 0 vcm tcbias vdd 0 tia {primary}
-itcp 0 tcp dc 0 ac 1
-itcn 0 tcn dc 0 ac 1
-itcbias vdd tcbias 20u
-xtian tnp tnn tnop tnon 0 vcm tnbias vdd 0 tia {primary}
-rtnp tnp vcm {primary_source} noisy=0
-rtnn tnn vcm {primary_source} noisy=0
-itnbias vdd tnbias 20u
-ctnop tnop 0 1p
-ctnon tnon 0 1p
-ctdop tdop 0 1p
-ctdon tdon 0 1p
-ctcop tcop 0 1p
-ctcon tcon 0 1p
-
-* secondary TIA, the same three copies
-xtisd sdp sdn sdop sdon 0 vcm sdbias vdd 0 tia {secondary}
-isdp 0 sdp dc 0 ac 1
-isdn 0 sdn dc 0 ac 1 180
-isdbias vdd sdbias 20u
-xtisc scp scn scop scon 0 vcm scbias vdd 0 tia {secondary}
-iscp 0 scp dc 0 ac 1
-iscn 0 scn dc 0 ac 1
-iscbias vdd scbias 20u
-xtisn snp snn snop snon 0 vcm snbias vdd 0 tia {secondary}
-rsnp snp vcm {secondary_source} noisy=0
-rsnn snn vcm {secondary_source} noisy=0
-isnbias vdd snbias 20u
-csnop snop 0 1p
-csnon snon 0 1p
-csdop sdop 0 1p
-csdon sdon 0 1p
-cscop scop 0 1p
-cscon scon 0 1p
-
+{primary_copies}
+{secondary_copies}
 * Gm cell: output AC-shorted through a noiseless 1 ohm sense, DC held through the TIA load
 xgm gin gout gout vcm gbias vdd 0 gm_cell
 igbias vdd gbias 20u
@@ -107,6 +69,27 @@ setplot previous
 wrdata gm_noise.dat onoise_spectrum
 .endc
 .end
+"""
+
+TIA_COPIES = """* {name} TIA: differential and common-mode drive, and a noise copy
+xtia{p}d {p}dp {p}dn {p}dop {p}don 0 vcm {p}dbias vdd 0 tia {parameters}
+i{p}dp 0 {p}dp dc 0 ac 1
+i{p}dn 0 {p}dn dc 0 ac 1 180
+i{p}dbias vdd {p}dbias 20u
+xtia{p}c {p}cp {p}cn {p}cop {p}con 0 vcm {p}cbias vdd 0 tia {parameters}
+i{p}cp 0 {p}cp dc 0 ac 1
+i{p}cn 0 {p}cn dc 0 ac 1
+i{p}cbias vdd {p}cbias 20u
+xtia{p}n {p}np {p}nn {p}nop {p}non 0 vcm {p}nbias vdd 0 tia {parameters}
+r{p}np {p}np vcm {source} noisy=0
+r{p}nn {p}nn vcm {source} noisy=0
+i{p}nbias vdd {p}nbias 20u
+c{p}nop {p}nop 0 1p
+c{p}non {p}non 0 1p
+c{p}dop {p}dop 0 1p
+c{p}don {p}don 0 1p
+c{p}cop {p}cop 0 1p
+c{p}con {p}con 0 1p
 """
 
 LO_DECK = """kemix noise bench LO offset
@@ -213,12 +196,12 @@ def main():
     folder = env["folder"]
     design_rsw = 10.0
     design_rout = 330.0
+    primary = TIA_COPIES.format(name="primary", p="t", source=4 * (RS + design_rsw),
+                                parameters=spice.instance_parameters("xtiapi"))
+    secondary = TIA_COPIES.format(name="secondary", p="s", source=4 * (design_rout + design_rsw),
+                                  parameters=spice.instance_parameters("xtiasi"))
     deck = DECK.format(header=env["header"], netlist=env["netlist"], vdd=env["vdd"],
-                       flo=FLO, fif=FIF,
-                       primary=spice.instance_parameters("xtiapi"),
-                       secondary=spice.instance_parameters("xtiasi"),
-                       primary_source=4 * (RS + design_rsw),
-                       secondary_source=4 * (design_rout + design_rsw))
+                       flo=FLO, fif=FIF, primary_copies=primary, secondary_copies=secondary)
     spice.run(deck, "blocks", folder)
     delay = lo_offset(env)
     blocks = blocks_from_runs(folder, env["temp"], delay)
