@@ -14,7 +14,7 @@ forces one switch at a time with the LO stopped, so every path's gain can be rea
 ```
  rf (50 ohm, DC block off chip) --+-------------------------------+
                                   |                               |
-                          rbias 20 kohm to vcm              gm_cell, servo on gmo
+                          rbias 200 kohm to vcm             gm_cell, servo on gmo
                                   |                               | gmo
                       switch_quad (primary, lop0..3)   switch_quad (secondary, los0..3)
                           |              |                  |              |
