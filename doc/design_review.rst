@@ -5,7 +5,8 @@ The plan was reviewed before any design work by readers who had only the specifi
 and the plan. Each finding below was shown with a failing case, and the plan was changed
 before the blocks were drawn up. A second reading of the plan added cases 10 to 14, and
 the changes made while building the first cut (listed in the architecture notes,
-"Changes to the plan") were reviewed again in the same way (cases 15 onwards).
+"Changes to the plan") were reviewed again in the same way (cases 15 onwards). The changes
+made after that review are not yet reviewed.
 
 .. list-table::
    :header-rows: 1

@@ -2,8 +2,15 @@
 
 The plan of record is the kemix architecture (blocks, ports, operating point, budgets and
 measurement definitions). This page lists where the first transistor-level cut departs
-from it, and why. Each change was reviewed the same way as the plan, and the review's
-findings are in the design review table.
+from it, and why. Figures here come from the schematic, from the runs named in the
+README's results table.
+
+The changes to the servo, the TIA's common-mode loop and shunt capacitors, the delay
+chains, the test-mode derivation, the noise-figure definition, power-up and the benches
+were reviewed the same way as the plan, and the findings are in the design review table
+(cases 15 to 19). Three changes came after that review and have not had one yet: the
+low-noise TIA topology, rbias at 200 kohm, and the primary shunt capacitor at 10.4 pF.
+They stand on the pending list until they are reviewed.
 
 ## Changes to the plan
 
