@@ -9,21 +9,12 @@ import math
 import os
 import sys
 
-import numpy as np
-
 from kemix import receiver, waves
 from kemix.report import figure, note
 
 TONE_DBM = -20.0
 REFERENCE_DBM = -50.0
 COLUMNS = ["time", "v(port)"] + [node for pair in receiver.PAIRS.values() for node in pair]
-
-
-def sidebands(i_phasor, q_phasor):
-    """Amplitudes of I+jQ at -f and +f, for I = Re{a e^{jwt}}, Q = Re{b e^{jwt}}."""
-    negative = abs(np.conj(i_phasor) + 1j * np.conj(q_phasor)) / 2
-    positive = abs(i_phasor + 1j * q_phasor) / 2
-    return negative, positive
 
 
 def iip3_dbm(product, reference, tone_dbm=TONE_DBM, reference_dbm=REFERENCE_DBM):
@@ -44,7 +35,7 @@ def measure(table, window=receiver.WINDOW):
             positive, negative = receiver.PAIRS[name]
             phasors.append(waves.phasor(time, table[positive] - table[negative],
                                         receiver.IF_HZ, start, stop))
-        product, reference = sidebands(*phasors)
+        product, reference = waves.sidebands(*phasors)
         results[path] = iip3_dbm(product, reference)
     return results
 

@@ -30,9 +30,9 @@ class Network:
     delay_cycles: float = 0.0         # secondary offset as a fraction of the LO period
 
 
-def windows(phase):
-    """Index of the switch that conducts at each phase (fraction of a period, 0 to 1)."""
-    return np.floor((phase % 1.0) * 4).astype(int) % 4
+def conducting(phase):
+    """Index of the switch that conducts at a phase, in periods."""
+    return int(math.floor((phase % 1.0) * 4)) % 4
 
 
 def simulate(network, flo=400e6, frf=410e6, steps_per_period=400, settle_periods=40):
@@ -86,8 +86,8 @@ def simulate(network, flo=400e6, frf=410e6, steps_per_period=400, settle_periods
     for index in range(1, total + 1):
         time = index * step
         phase = time * flo
-        primary = int(windows(np.array([phase - 0.5 / steps_per_period]))[0])
-        secondary = int(windows(np.array([phase - network.delay_cycles - 0.5 / steps_per_period]))[0])
+        primary = conducting(phase - 0.5 / steps_per_period)
+        secondary = conducting(phase - network.delay_cycles - 0.5 / steps_per_period)
         source = np.zeros(count)
         source[0] = math.cos(2 * math.pi * frf * time) / network.rs
         voltage = solver(primary, secondary) @ (source + capacitance / step * voltage)

@@ -17,7 +17,6 @@ TONE_EMF = 0.632e-3          # -60 dBm available from 50 ohm
 PHASES = ["p0", "p90", "p180", "p270", "s0", "s90", "s180", "s270"]
 PAIR_OF_PHASE = {"p0": "primary I", "p180": "primary I", "p90": "primary Q", "p270": "primary Q",
                  "s0": "secondary I", "s180": "secondary I", "s90": "secondary Q", "s270": "secondary Q"}
-PAIR_NODES = {name: nodes for name, nodes in receiver.PAIRS.items()}
 LO_HZ = receiver.LO_HZ
 IF_HZ = receiver.IF_HZ
 
@@ -132,7 +131,7 @@ def readings_from_record(table, vdd, length=1e-6):
         if fall - rise < length:
             raise waves.MeasurementError(f"{phase} dwell is shorter than the reading window")
         first_rise = rise if first_rise is None else min(first_rise, rise)
-        positive, negative = PAIR_NODES[PAIR_OF_PHASE[phase]]
+        positive, negative = receiver.PAIRS[PAIR_OF_PHASE[phase]]
         # the DC block recharges under the tone when a switch closes, so fit the drift too
         port = waves.tone_fit(time, table["v(port)"], TONE_HZ, fall - length, fall)
         output = waves.tone_fit(time, table[positive] - table[negative], TONE_HZ, fall - length, fall)

@@ -87,14 +87,20 @@ def mean(time, value, start, stop):
     return float(np.trapezoid(value[mask], t) / (t[-1] - t[0]))
 
 
-def image_rejection_db(i_phasor, q_phasor):
-    """Image rejection of I+jQ, with the wanted tone at the negative frequency.
+def sidebands(i_phasor, q_phasor):
+    """Amplitudes of I+jQ at -w and +w.
 
     For I = Re{a e^{jwt}} and Q = Re{b e^{jwt}}, the complex output I + jQ holds
-    (a + jb)/2 at +w and (conj(a) + j conj(b))/2 at -w.
+    (conj(a) + j conj(b))/2 at -w and (a + jb)/2 at +w.
     """
-    wanted = abs(np.conj(i_phasor) + 1j * np.conj(q_phasor))
-    image = abs(i_phasor + 1j * q_phasor)
+    negative = abs(np.conj(i_phasor) + 1j * np.conj(q_phasor)) / 2
+    positive = abs(i_phasor + 1j * q_phasor) / 2
+    return negative, positive
+
+
+def image_rejection_db(i_phasor, q_phasor):
+    """Image rejection of I+jQ, with the wanted tone at the negative frequency."""
+    wanted, image = sidebands(i_phasor, q_phasor)
     if wanted == 0.0:
         raise MeasurementError("no wanted tone in I+jQ")
     if image == 0.0:
