@@ -4,6 +4,8 @@ The reference is an NMOS beta multiplier (K = 4, 5.6 um of res_high_po in the so
 
 vcm is a resistive mix of vdd (6%) and an NMOS diode voltage (62%) with the rest of the conductance to ground. The diode voltage rises at ss where vdd falls, so the two cancel over the corners. The source resistance is about 10 kohm, so a 10 pF MIM bypass is placed on vcm.
 
+The table comes from `signoff sim signoff/kemix.toml bias_startup --corner tt|ss|ff` with the bias block and five diode loads alone, before the four TIAs joined that bench.
+
 | Figure (bias_startup, schematic) | tt | ss | ff |
 |---|---|---|---|
 | output current (uA) | 20.2 | 13.8 | 28.8 |

@@ -39,7 +39,7 @@ Above core, prefix the path with the instances that lead to it (for example v(xt
 
 ## Results
 
-The lo_offset bench runs at 300, 400 and 500 MHz and lo_timing at 400 MHz. Positions are the switch gate's rising vdd/2 crossing after the clock input's rising crossing, in degrees of a 400 MHz LO.
+The figures are from the schematic, made by `signoff sim signoff/kemix.toml lo_offset --corner tt,ss,ff` and `lo_timing --corner tt,ss,ff --samples 0` (positions), and `lo_timing --corner tt --samples 20` (sigmas). The lo_offset bench runs at 300, 400 and 500 MHz and lo_timing at 400 MHz. Positions are the switch gate's rising vdd/2 crossing after the clock input's rising crossing, in degrees of a 400 MHz LO.
 
 | Figure | tt | ss | ff |
 |---|---|---|---|

@@ -21,7 +21,7 @@ The pair now runs at 1 mA and is wide enough to sit near weak inversion (7.6 mS 
 
 ## Results
 
-The figures below are from `signoff sim signoff/kemix.toml tia_loop` and `noise` at each corner.
+The figures below are from the schematic, made by `signoff sim signoff/kemix.toml tia_loop` and `noise` at each corner, with 7.8 pF of primary shunt MIM (now 10.4 pF; see the note on S11).
 
 | Corner | noise_in_nv primary / secondary | nf_dsb_db | TIA power, mW |
 |---|---|---|---|

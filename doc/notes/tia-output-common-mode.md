@@ -8,6 +8,11 @@ and the outputs settle within 0.4 us after a 0.1 us ramp.
 
 The bench now counts a start when every output is within 20 mV of its own final level,
 fails a start whose outputs end more than 100 mV from vcm, and prints the offset itself
-as tia_offset_mv (7.7 mV at tt, 1.4 mV at ss, 47 mV at ff). The offset is not fixed: it
+as tia_offset_mv (7.7 mV at tt, 1.4 mV at ss, 47 mV at ff, schematic, from `signoff sim signoff/kemix.toml tia_loop bias_startup --corner tt,ss,ff --out build/tiacheck`). The offset is not fixed: it
 follows the bias spread, and the same remedy (a bias current that holds over the corners,
 or more CMFB gain) applies.
+
+An earlier version of the same bench tied every TIA input to vcm through the mixer's
+source resistance, and vcm then sagged to 0.22 V at ff: the TIAs' input currents loaded
+the bias block's 10 kohm vcm source. In the receiver the inputs reach vcm only through
+rbias, so the bench now ties them to vcm through 200 kohm, as at the RF node.

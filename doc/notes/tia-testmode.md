@@ -6,6 +6,8 @@ In test mode (hold high) one switch drives one TIA input and the other input is 
 
 In hold, XMPD stops being a diode. Its gate moves to a replica (XMRO, XMPR) of the vcm side of the error amplifier, so pload becomes a high-impedance node and the PMOS loads add a second gain stage. XCCP and XCCN (0.8 pF each, from the outputs to pload) are the Miller capacitors of that two-stage loop. The input shunt capacitors are opened by XSCP and XSCN, and a lag network (XRLAG, XCLAG) in the input sense path adds loop gain below 5 MHz. With hold low the cell is the same as before apart from the 3 ohm switches under the shunt capacitors.
 
+The table comes from the schematic, from `signoff sim signoff/kemix.toml tia_loop --corner tt|ss|ff`, with 7.8 pF of primary shunt MIM.
+
 | Figure (tt / ss / ff) | Primary | Secondary |
 |---|---|---|
 | hold-mode cmfb_pm_deg | 53.7 / 55.4 / 52.4 | 53.6 / 54.3 / 55.6 |
