@@ -33,5 +33,22 @@ testmode:
 lo-mismatch:
 	$(SIM) lo_timing --corner tt --samples 200
 
+# drawn core: Magic with the PDK's device generators, then a PNG of the GDS for the docs
+MAGIC ?= magic
+MAGICRC := $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
+CORE_DIR := build/core
+PYTHON_EXE ?= python3
+
+.PHONY: core core-png
+
+core:
+	@mkdir -p build
+	$(MAGIC) -dnull -noconsole -rcfile $(MAGICRC) layout/core.tcl $(CORE_DIR) < /dev/null > build/core.log 2>&1
+	@! grep -E 'Error|clash' build/core.log
+	@test -s $(CORE_DIR)/core.gds
+
+core-png: core
+	$(PYTHON_EXE) layout/core_png.py $(CORE_DIR)/core.gds doc/core_layout.png
+
 clean:
 	rm -rf build
