@@ -1,6 +1,7 @@
 bias_startup: bias and TIA start-up for a supply ramp of {ramp} seconds
 .include circuit/bias.spice
 .include circuit/tia.spice
+.include circuit/gm_cell.spice
 
 Vdd vdd 0 dc 0 pwl(0 0 {ramp} {vdd})
 
@@ -12,7 +13,11 @@ Vm1 ibias_tia1 d1 0
 Vm2 ibias_tia2 d2 0
 Vm3 ibias_tia3 d3 0
 Vm4 ibias_gm d4 0
-XD4 d4 d4 0 0 sky130_fd_pr__nfet_01v8 w=5 l=1 ad=1.45 as=1.45 pd=10.58 ps=10.58
+
+* the Gm cell on an RF node held by rbias, gmo on the secondary switches' capacitance
+XGM rf gmo gmo vcm d4 vdd 0 gm_cell
+XRB rf vcm 0 sky130_fd_pr__res_high_po w=0.35 l=214
+CGMO gmo 0 1p
 
 * the four TIAs ramp with the bias. Each input sees the mixer's source resistance to a
 * node that, like the RF node, is tied to vcm only through 200 kohm, so the TIAs set

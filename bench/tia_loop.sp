@@ -1,19 +1,23 @@
 * TIA loop gain, common-mode loop and input impedance
+.include circuit/bias.spice
 .include circuit/tia.spice
 
 * Every port of the TIA is held at AC by a 1 F capacitor from its own AC
 * source, so the port currents give the cell's Y matrix at the operating
 * point of the real loop. The 1 MH inductor keeps the DC path of the source
-* resistance (open inputs use 1 Tohm) without loading the ports at AC.
-.subckt port_probe vdd vss vcm hold rsource=250 rf_length=19.2 cf_side=28 cin_side=72
+* resistance (open inputs use 1 Tohm) without loading the ports at AC. The
+* source returns to vcm through 200 kohm, as the RF node does through rbias,
+* so the TIA sets its own input level and draws no current from vcm.
+.subckt port_probe vdd vdd_bias vss hold rsource=250 rf_length=19.2 cf_side=28 cin_side=84
 + drive_inp=0 drive_inn=0 drive_outp=0 drive_outn=0 drive_sense=0
-ibias vdd ibias dc 20u
 xtia inp inn outp outn hold vcm ibias vdd vss tia rf_length={rf_length} cf_side={cf_side} cin_side={cin_side}
+xreference ibias vcm vdd_bias vss reference
 
 rsp inp source_p {rsource}
 rsn inn source_n {rsource}
-lsp source_p vcm 1e6
-lsn source_n vcm 1e6
+lsp source_p return 1e6
+lsn source_n return 1e6
+rreturn return vcm 200k
 
 vinp drive_inp vss dc 0 ac {drive_inp}
 vinn drive_inn vss dc 0 ac {drive_inn}
@@ -29,80 +33,96 @@ csense drive_sense xtia.sense 1
 
 * hold high, a test current into inp and inn left open, as when one
 * switch is forced in test mode
-.subckt forced_input vdd vss vcm hold rf_length=19.2 cf_side=28 cin_side=72
-ibias vdd ibias dc 20u
+.subckt forced_input vdd vdd_bias vss hold rf_length=19.2 cf_side=28 cin_side=84
 xtia inp inn outp outn hold vcm ibias vdd vss tia rf_length={rf_length} cf_side={cf_side} cin_side={cin_side}
+xreference ibias vcm vdd_bias vss reference
 iforce vss inp dc 0 ac 1
 cloadp outp vss 1p
 cloadn outn vss 1p
 .ends forced_input
 
-* inputs to vcm through noiseless 240 ohm, unit EMF on the inp side
-.subckt noise_source vdd vss vcm emf rf_length=19.2 cf_side=28 cin_side=72
-ibias vdd ibias dc 20u
+* inputs through noiseless 240 ohm to a return node at the TIA's own input
+* level, unit EMF on the inp side
+.subckt noise_source vdd vdd_bias vss rf_length=19.2 cf_side=28 cin_side=84
 xtia inp inn outp outn vss vcm ibias vdd vss tia rf_length={rf_length} cf_side={cf_side} cin_side={cin_side}
+xreference ibias vcm vdd_bias vss reference
 rsp inp emf 240 noisy=0
-rsn inn vcm 240 noisy=0
+rsn inn return 240 noisy=0
+vemf emf return dc 0 ac 1
+rreturn return vcm 200k noisy=0
 cloadp outp vss 1p
 cloadn outn vss 1p
 .ends noise_source
 
 * closed loop with a differential test current at the inputs
-.subckt closed_loop inp inn vdd vss vcm hold rsource=250 rf_length=19.2 cf_side=28 cin_side=72
-ibias vdd ibias dc 20u
+.subckt closed_loop inp inn vdd vdd_bias vss hold rsource=250 rf_length=19.2 cf_side=28 cin_side=84
 xtia inp inn outp outn hold vcm ibias vdd vss tia rf_length={rf_length} cf_side={cf_side} cin_side={cin_side}
+xreference ibias vcm vdd_bias vss reference
 rsp inp source_p {rsource}
 rsn inn source_n {rsource}
-lsp source_p vcm 1e6
-lsn source_n vcm 1e6
-itestp vcm inp dc 0 ac 1
-itestn vcm inn dc 0 ac -1
+lsp source_p return 1e6
+lsn source_n return 1e6
+rreturn return vcm 200k
+itestp vss inp dc 0 ac 1
+itestn vss inn dc 0 ac -1
 cloadp outp vss 1p
 cloadn outn vss 1p
 .ends closed_loop
 
+* Every TIA has a bias block of its own, because all the probes are driven at
+* once and a shared vcm would carry one probe's drive into another. The other
+* outputs go into the diodes that take them in the receiver.
+.subckt reference ibias vcm vdd vss
+xbias ibias spare1 spare2 spare3 ibias_gm vcm vdd vss bias
+xdiode1 spare1 spare1 vss vss sky130_fd_pr__nfet_01v8 w=10 l=0.5 ad=2.9 as=2.9 pd=20.58 ps=20.58
+xdiode2 spare2 spare2 vss vss sky130_fd_pr__nfet_01v8 w=10 l=0.5 ad=2.9 as=2.9 pd=20.58 ps=20.58
+xdiode3 spare3 spare3 vss vss sky130_fd_pr__nfet_01v8 w=10 l=0.5 ad=2.9 as=2.9 pd=20.58 ps=20.58
+xgmdiode ibias_gm ibias_gm vss vss sky130_fd_pr__nfet_01v8 w=5 l=1 ad=1.45 as=1.45 pd=10.58 ps=10.58
+.ends reference
+
 vdd vdd 0 {vdd}
 vprimary vdd_primary 0 {vdd}
-vcm vcm 0 0.5
 vholdhigh hold_high 0 {vdd}
 
 * primary: normal source, then open inputs, then hold high with open inputs
-xpdi vdd 0 vcm 0 port_probe rsource=250 drive_inp=1 drive_inn=-1
-xpdo vdd 0 vcm 0 port_probe rsource=250 drive_outp=1 drive_outn=-1
-xpci vdd 0 vcm 0 port_probe rsource=250 drive_inp=1 drive_inn=1
-xpco vdd 0 vcm 0 port_probe rsource=250 drive_outp=1 drive_outn=1
-xpcs vdd 0 vcm 0 port_probe rsource=250 drive_sense=1
-xpdio vdd 0 vcm 0 port_probe rsource=1e12 drive_inp=1 drive_inn=-1
-xpdoo vdd 0 vcm 0 port_probe rsource=1e12 drive_outp=1 drive_outn=-1
-xphi vdd 0 vcm hold_high port_probe rsource=1e12 drive_inp=1 drive_inn=1
-xpho vdd 0 vcm hold_high port_probe rsource=1e12 drive_outp=1 drive_outn=1
-xphs vdd 0 vcm hold_high port_probe rsource=1e12 drive_sense=1
+xpdi vdd vdd 0 0 port_probe rsource=250 drive_inp=1 drive_inn=-1
+xpdo vdd vdd 0 0 port_probe rsource=250 drive_outp=1 drive_outn=-1
+xpci vdd vdd 0 0 port_probe rsource=250 drive_inp=1 drive_inn=1
+xpco vdd vdd 0 0 port_probe rsource=250 drive_outp=1 drive_outn=1
+xpcs vdd vdd 0 0 port_probe rsource=250 drive_sense=1
+xpdio vdd vdd 0 0 port_probe rsource=1e12 drive_inp=1 drive_inn=-1
+xpdoo vdd vdd 0 0 port_probe rsource=1e12 drive_outp=1 drive_outn=-1
+xphi vdd vdd 0 hold_high port_probe rsource=1e12 drive_inp=1 drive_inn=1
+xpho vdd vdd 0 hold_high port_probe rsource=1e12 drive_outp=1 drive_outn=1
+xphs vdd vdd 0 hold_high port_probe rsource=1e12 drive_sense=1
 
 * secondary: the same with its own feedback and a 1 kohm source
-xsdi vdd 0 vcm 0 port_probe rsource=1000 rf_length=5.74 cf_side=31 cin_side=100 drive_inp=1 drive_inn=-1
-xsdo vdd 0 vcm 0 port_probe rsource=1000 rf_length=5.74 cf_side=31 cin_side=100 drive_outp=1 drive_outn=-1
-xsci vdd 0 vcm 0 port_probe rsource=1000 rf_length=5.74 cf_side=31 cin_side=100 drive_inp=1 drive_inn=1
-xsco vdd 0 vcm 0 port_probe rsource=1000 rf_length=5.74 cf_side=31 cin_side=100 drive_outp=1 drive_outn=1
-xscs vdd 0 vcm 0 port_probe rsource=1000 rf_length=5.74 cf_side=31 cin_side=100 drive_sense=1
-xsdio vdd 0 vcm 0 port_probe rsource=1e12 rf_length=5.74 cf_side=31 cin_side=100 drive_inp=1 drive_inn=-1
-xsdoo vdd 0 vcm 0 port_probe rsource=1e12 rf_length=5.74 cf_side=31 cin_side=100 drive_outp=1 drive_outn=-1
-xshi vdd 0 vcm hold_high port_probe rsource=1e12 rf_length=5.74 cf_side=31 cin_side=100 drive_inp=1 drive_inn=1
-xsho vdd 0 vcm hold_high port_probe rsource=1e12 rf_length=5.74 cf_side=31 cin_side=100 drive_outp=1 drive_outn=1
-xshs vdd 0 vcm hold_high port_probe rsource=1e12 rf_length=5.74 cf_side=31 cin_side=100 drive_sense=1
+xsdi vdd vdd 0 0 port_probe rsource=1000 rf_length=5.74 cf_side=31 cin_side=100 drive_inp=1 drive_inn=-1
+xsdo vdd vdd 0 0 port_probe rsource=1000 rf_length=5.74 cf_side=31 cin_side=100 drive_outp=1 drive_outn=-1
+xsci vdd vdd 0 0 port_probe rsource=1000 rf_length=5.74 cf_side=31 cin_side=100 drive_inp=1 drive_inn=1
+xsco vdd vdd 0 0 port_probe rsource=1000 rf_length=5.74 cf_side=31 cin_side=100 drive_outp=1 drive_outn=1
+xscs vdd vdd 0 0 port_probe rsource=1000 rf_length=5.74 cf_side=31 cin_side=100 drive_sense=1
+xsdio vdd vdd 0 0 port_probe rsource=1e12 rf_length=5.74 cf_side=31 cin_side=100 drive_inp=1 drive_inn=-1
+xsdoo vdd vdd 0 0 port_probe rsource=1e12 rf_length=5.74 cf_side=31 cin_side=100 drive_outp=1 drive_outn=-1
+xshi vdd vdd 0 hold_high port_probe rsource=1e12 rf_length=5.74 cf_side=31 cin_side=100 drive_inp=1 drive_inn=1
+xsho vdd vdd 0 hold_high port_probe rsource=1e12 rf_length=5.74 cf_side=31 cin_side=100 drive_outp=1 drive_outn=1
+xshs vdd vdd 0 hold_high port_probe rsource=1e12 rf_length=5.74 cf_side=31 cin_side=100 drive_sense=1
 
 * input impedance and supply power
-xpz zp_p zp_n vdd_primary 0 vcm 0 closed_loop rsource=250
-xsz zs_p zs_n vdd 0 vcm 0 closed_loop rsource=1000 rf_length=5.74 cf_side=31 cin_side=100
+xpz zp_p zp_n vdd_primary vdd 0 0 closed_loop rsource=250
+xsz zs_p zs_n vdd vdd 0 0 closed_loop rsource=1000 rf_length=5.74 cf_side=31 cin_side=100
+
+* transimpedance from a current drive alone, for the test-mode derivation
+xpt zt_p zt_n vdd vdd 0 0 closed_loop rsource=1e12
+xst zts_p zts_n vdd vdd 0 0 closed_loop rsource=1e12 rf_length=5.74 cf_side=31 cin_side=100
 
 * test-mode input impedance
-xpf vdd 0 vcm hold_high forced_input
-xsf vdd 0 vcm hold_high forced_input rf_length=5.74 cf_side=31 cin_side=100
+xpf vdd vdd 0 hold_high forced_input
+xsf vdd vdd 0 hold_high forced_input rf_length=5.74 cf_side=31 cin_side=100
 
 * input-referred noise
-vemfp emf_primary vcm dc 0 ac 1
-vemfs emf_secondary vcm dc 0 ac 1
-xpn vdd 0 vcm emf_primary noise_source
-xsn vdd 0 vcm emf_secondary noise_source rf_length=5.74 cf_side=31 cin_side=100
+xpn vdd vdd 0 noise_source
+xsn vdd vdd 0 noise_source rf_length=5.74 cf_side=31 cin_side=100
 
 .control
 set num_threads=1
@@ -122,7 +142,7 @@ save i(v.xscs.vinp) i(v.xscs.vinn) i(v.xscs.voutp) i(v.xscs.voutn) i(v.xscs.vsen
 save i(v.xshi.vinp) i(v.xshi.vinn) i(v.xshi.voutp) i(v.xshi.voutn) i(v.xshi.vsense)
 save i(v.xsho.vinp) i(v.xsho.vinn) i(v.xsho.voutp) i(v.xsho.voutn) i(v.xsho.vsense)
 save i(v.xshs.vinp) i(v.xshs.vinn) i(v.xshs.voutp) i(v.xshs.voutn) i(v.xshs.vsense)
-save zp_p zs_p i(vprimary) vdd_primary xpf.inp xsf.inp
+save zp_p zs_p i(vprimary) vdd_primary xpf.inp xsf.inp xpt.outp xpt.outn xst.outp xst.outn
 save xpn.outp xpn.outn xsn.outp xsn.outn onoise_spectrum inoise_spectrum
 
 ac dec 20 1k 10g
@@ -271,6 +291,10 @@ let zbb_phase = cph(zbb_s)*180/pi
 echo "zbb_ohm = $&zbb_mag"
 echo "zbb_deg = $&zbb_phase"
 set zbb_secondary = $&zbb_mag
+let zt_primary_10 = mag(v(xpt.outp) - v(xpt.outn))
+let zt_secondary_10 = mag(v(xst.outp) - v(xst.outn))
+set zt_primary_10 = $&zt_primary_10
+set zt_secondary_10 = $&zt_secondary_10
 
 * forced input against half of Zbb
 ac lin 1 1meg 1meg
@@ -283,11 +307,17 @@ let ratio = zforced/($zbb_secondary/2)
 echo "zforced_ohm = $&zforced"
 echo "zforced_ratio = $&ratio"
 
+* transimpedance at 10 MHz over 1 MHz
+let zt_ratio = $zt_primary_10/mag(v(xpt.outp) - v(xpt.outn))
+echo "zt_ratio = $&zt_ratio"
+let zt_ratio = $zt_secondary_10/mag(v(xst.outp) - v(xst.outn))
+echo "zt_ratio = $&zt_ratio"
+
 * differential output noise over the gain from the EMF
-noise v(xpn.outp, xpn.outn) vemfp lin 1 10meg 10meg
+noise v(xpn.outp, xpn.outn) v.xpn.vemf lin 1 10meg 10meg
 let density = inoise_spectrum*1e9
 echo "noise_in_nv = $&density"
-noise v(xsn.outp, xsn.outn) vemfs lin 1 10meg 10meg
+noise v(xsn.outp, xsn.outn) v.xsn.vemf lin 1 10meg 10meg
 let density = inoise_spectrum*1e9
 echo "noise_in_nv = $&density"
 

@@ -1,5 +1,5 @@
 * baseband TIA, two stages with resistive-sensing CMFB
-.subckt tia inp inn outp outn hold vcm ibias vdd vss rf_length=19.2 cf_side=28 cin_side=72
+.subckt tia inp inn outp outn hold vcm ibias vdd vss rf_length=19.2 cf_side=28 cin_side=84
 
 * bias
 XMB0 ibias ibias vss vss sky130_fd_pr__nfet_01v8 w=10 l=0.5 ad=2.9 as=2.9 pd=20.58 ps=20.58 $ 20 uA in weak inversion, pin at 0.64 to 0.74 V
@@ -40,7 +40,7 @@ XCFP inp outp sky130_fd_pr__cap_mim_m3_1 w={cf_side} l={cf_side} $ cf_side 28 gi
 XCFN inn outn sky130_fd_pr__cap_mim_m3_1 w={cf_side} l={cf_side} $ matched to XCFP
 
 * input shunt, opened in hold to keep the input common-mode loop clear of it
-XCIP inp shunt_p sky130_fd_pr__cap_mim_m3_1 w={cin_side} l={cin_side} $ cin_side 72 gives 10.4 pF, which holds S11 under -9 dB at ss
+XCIP inp shunt_p sky130_fd_pr__cap_mim_m3_1 w={cin_side} l={cin_side} $ cin_side 84 gives 14.2 pF, which holds S11 under -9 dB at ss
 XCIN inn shunt_n sky130_fd_pr__cap_mim_m3_1 w={cin_side} l={cin_side} $ matched to XCIP
 XSCP shunt_p holdb vss vss sky130_fd_pr__nfet_01v8 w=200 l=0.15 ad=58 as=58 pd=400.58 ps=400.58 $ about 3 ohm on, under a tenth of the shunt at 3 fLO
 XSCN shunt_n holdb vss vss sky130_fd_pr__nfet_01v8 w=200 l=0.15 ad=58 as=58 pd=400.58 ps=400.58 $ matched to XSCP
@@ -65,15 +65,15 @@ XMEA cmfb_mirror sense cmfb_tail cmfb_tail sky130_fd_pr__pfet_01v8_lvt w=16 l=0.
 XMEB cmfb_dummy vcm cmfb_tail cmfb_tail sky130_fd_pr__pfet_01v8_lvt w=16 l=0.5 ad=4.64 as=4.64 pd=32.58 ps=32.58 $ matched to XMEA
 XMEM cmfb_mirror cmfb_mirror vss vss sky130_fd_pr__nfet_01v8 w=4 l=0.5 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ about 20 uA diode
 XMED cmfb_dummy cmfb_dummy vss vss sky130_fd_pr__nfet_01v8 w=4 l=0.5 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ matched to XMEM
-XMEO pload cmfb_mirror vss vss sky130_fd_pr__nfet_01v8 w=17 l=0.5 ad=4.93 as=4.93 pd=34.58 ps=34.58 $ 4.25x, about 90 uA into the load reference
+XMEO pload cmfb_mirror vss vss sky130_fd_pr__nfet_01v8 w=18.5 l=0.5 ad=5.365 as=5.365 pd=37.58 ps=37.58 $ 4.6x, about 90 uA into the load reference, centres the output level between ss and ff
 * In hold XMPD becomes a current source set by a replica of the vcm side,
 * so pload is a high-impedance node and the load devices add a second gain
 * stage to the input common-mode loop.
 XMPD pload pgate vdd vdd sky130_fd_pr__pfet_01v8 w=12 l=0.35 ad=3.48 as=3.48 pd=24.58 ps=24.58 $ one fifth of XMLN
 XSDN pgate holdb pload vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ closed with hold low, gate at 0.6 V
 XSRN pgate hold preplica vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ closed with hold high
-XMRO preplica cmfb_dummy vss vss sky130_fd_pr__nfet_01v8 w=8.5 l=0.5 ad=2.465 as=2.465 pd=17.58 ps=17.58 $ 2.125x XMED, 42 uA
-XMPR preplica preplica vdd vdd sky130_fd_pr__pfet_01v8 w=6 l=0.35 ad=1.74 as=1.74 pd=12.58 ps=12.58 $ half of XMPD, so XMPD carries 4.25x the vcm-side current as XMEO does
+XMRO preplica cmfb_dummy vss vss sky130_fd_pr__nfet_01v8 w=9.25 l=0.5 ad=2.68 as=2.68 pd=19.08 ps=19.08 $ 2.3x XMED, 46 uA
+XMPR preplica preplica vdd vdd sky130_fd_pr__pfet_01v8 w=6 l=0.35 ad=1.74 as=1.74 pd=12.58 ps=12.58 $ half of XMPD, so XMPD carries 4.6x the vcm-side current as XMEO does
 XCCP outp pload sky130_fd_pr__cap_mim_m3_1 w=20 l=20 $ 0.8 pF, common-mode Miller for the hold loop against the larger XCMP load
 XCCN outn pload sky130_fd_pr__cap_mim_m3_1 w=20 l=20 $ matched to XCCP
 .ends tia

@@ -11,118 +11,15 @@ import sys
 
 import numpy as np
 
-from kemix import noise, spice, waves
+from kemix import decks, noise, spice, waves
 from kemix.report import figure, note
 
 FLO = 400e6
 FIF = 10e6
 RS = 50.0
 
-DECK = """kemix noise bench blocks
-.include {header}
-.include {netlist}
-
-vsupply vdd 0 {vdd}
-vcm vcm 0 0.5
-
-* one switch on, at vcm
-xswitch swin vdd 0 0 0 swout swoff swoff swoff vdd 0 switch_quad
-vswout swout 0 0.5
-vswoff swoff 0 0.5
-iswitch 0 swin dc 0 ac 1m
-
-{primary_copies}
-{secondary_copies}
-* Gm cell: output AC-shorted through a noiseless 1 ohm sense, DC held through the TIA load
-xgm gin gout gout vcm gbias vdd 0 gm_cell
-igbias vdd gbias 20u
-vgin gsrc 0 dc 0 ac 1
-rgin gsrc gin 25 noisy=0
-rgsense gout gshort 1 noisy=0
-rgload gshort vcm 800 noisy=0
-cgshort gshort 0 1u
-
-* Gm cell output resistance
-xgr grin grout grout vcm grbias vdd 0 gm_cell
-igrbias vdd grbias 20u
-rgrin grin 0 25 noisy=0
-rgrload grout vcm 800 noisy=0
-igrout 0 grout dc 0 ac 1m
-
-.control
-set num_threads=1
-set wr_singlescale
-set wr_vecnames
-op
-ac lin 1 {flo} {flo}
-wrdata switch.dat v(swin)
-ac lin 1 {fif} {fif}
-wrdata tia.dat v(tdp) v(tdn) v(tdop) v(tdon) v(tcp) v(sdp) v(sdn) v(sdop) v(sdon) v(scp)
-noise v(tnop,tnon) itdp lin 1 {fif} {fif}
-wrdata tia_noise_primary.dat onoise_spectrum
-noise v(snop,snon) isdp lin 1 {fif} {fif}
-wrdata tia_noise_secondary.dat onoise_spectrum
-ac dec 20 100meg 20g
-wrdata gm.dat v(gin) v(gout,gshort) v(grout)
-noise v(gout,gshort) vgin dec 20 100meg 20g
-setplot previous
-wrdata gm_noise.dat onoise_spectrum
-.endc
-.end
-"""
-
-TIA_COPIES = """* {name} TIA: differential and common-mode drive, and a noise copy
-xtia{p}d {p}dp {p}dn {p}dop {p}don 0 vcm {p}dbias vdd 0 tia {parameters}
-i{p}dp 0 {p}dp dc 0 ac 1
-i{p}dn 0 {p}dn dc 0 ac 1 180
-i{p}dbias vdd {p}dbias 20u
-xtia{p}c {p}cp {p}cn {p}cop {p}con 0 vcm {p}cbias vdd 0 tia {parameters}
-i{p}cp 0 {p}cp dc 0 ac 1
-i{p}cn 0 {p}cn dc 0 ac 1
-i{p}cbias vdd {p}cbias 20u
-xtia{p}n {p}np {p}nn {p}nop {p}non 0 vcm {p}nbias vdd 0 tia {parameters}
-r{p}np {p}np vcm {source} noisy=0
-r{p}nn {p}nn vcm {source} noisy=0
-i{p}nbias vdd {p}nbias 20u
-c{p}nop {p}nop 0 1p
-c{p}non {p}non 0 1p
-c{p}dop {p}dop 0 1p
-c{p}don {p}don 0 1p
-c{p}cop {p}cop 0 1p
-c{p}con {p}con 0 1p
-"""
-
-LO_DECK = """kemix noise bench LO offset
-.include {header}
-.include {netlist}
-vsupply vdd 0 {vdd}
-vclk clksrc 0 pulse(0 {vdd} 0 50p 50p {half_period} {period})
-rclk clksrc clk 50
-vquiet quiet 0 0
-xcore clk quiet quiet quiet quiet quiet quiet quiet quiet quiet rf gmo
-+ bbp0 bbp1 bbp2 bbp3 bbs0 bbs1 bbs2 bbs3 vdd 0 core
-rrf rf vcm 50
-rgmo gmo vcm 250
-rbp0 bbp0 vcm 250
-rbp1 bbp1 vcm 250
-rbp2 bbp2 vcm 250
-rbp3 bbp3 vcm 250
-rbs0 bbs0 vcm 250
-rbs1 bbs1 vcm 250
-rbs2 bbs2 vcm 250
-rbs3 bbs3 vcm 250
-vcm vcm 0 0.5
-.control
-set num_threads=1
-save v(xcore.lop0) v(xcore.los0)
-tran 2p 20n 0 5p
-meas tran primary when v(xcore.lop0)={threshold} rise=3
-meas tran secondary when v(xcore.los0)={threshold} rise=3
-print secondary - primary
-echo "lo_offset_s = $&secondary $&primary"
-.endc
-.end
-"""
+BLOCK_DECK = "bench/noise_blocks.sp"
+LO_DECK = "bench/noise_lo.sp"
 
 
 def interpolator(frequency, values):
@@ -180,9 +77,9 @@ def blocks_from_runs(folder, temperature, delay):
 def lo_offset(env):
     """Secondary delay from a short LO transient at 400 MHz."""
     period = 1 / (2 * FLO)
-    deck = LO_DECK.format(header=env["header"], netlist=env["netlist"], vdd=env["vdd"],
-                          period=period, half_period=period / 2 - 50e-12,
-                          threshold=env["vdd"] / 2)
+    deck = decks.load(LO_DECK, {
+        "header": env["header"], "netlist": env["netlist"], "vdd": env["vdd"],
+        "period": period, "half_period": period / 2 - 50e-12, "threshold": env["vdd"] / 2})
     log = spice.run(deck, "lo_offset", env["folder"])
     for line in log.splitlines():
         if line.startswith("lo_offset_s ="):
@@ -191,17 +88,24 @@ def lo_offset(env):
     raise waves.MeasurementError("the LO transient printed no offset")
 
 
+def block_deck(env, design_rsw, design_rout):
+    """The block deck for one corner. Each TIA's noise copy sees the source resistance
+    that the mixer presents to it, 4 (R + Rsw) with R the antenna's or the Gm cell's."""
+    return decks.load(BLOCK_DECK, {
+        "header": env["header"], "netlist": env["netlist"], "vdd": env["vdd"],
+        "flo": FLO, "fif": FIF,
+        "primary_source": 4 * (RS + design_rsw),
+        "primary_parameters": spice.instance_parameters("xtiapi"),
+        "secondary_source": 4 * (design_rout + design_rsw),
+        "secondary_parameters": spice.instance_parameters("xtiasi")})
+
+
 def main():
     env = spice.environment()
     folder = env["folder"]
     design_rsw = 10.0
-    design_rout = 330.0
-    primary = TIA_COPIES.format(name="primary", p="t", source=4 * (RS + design_rsw),
-                                parameters=spice.instance_parameters("xtiapi"))
-    secondary = TIA_COPIES.format(name="secondary", p="s", source=4 * (design_rout + design_rsw),
-                                  parameters=spice.instance_parameters("xtiasi"))
-    deck = DECK.format(header=env["header"], netlist=env["netlist"], vdd=env["vdd"],
-                       flo=FLO, fif=FIF, primary_copies=primary, secondary_copies=secondary)
+    design_rout = 324.0
+    deck = block_deck(env, design_rsw, design_rout)
     spice.run(deck, "blocks", folder)
     delay = lo_offset(env)
     blocks = blocks_from_runs(folder, env["temp"], delay)

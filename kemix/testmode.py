@@ -9,7 +9,7 @@ from dataclasses import dataclass
 
 import numpy as np
 
-from kemix import receiver, spice, switched, waves
+from kemix import decks, receiver, spice, switched, waves
 from kemix.report import figure, note
 
 TONE_HZ = 1e6
@@ -28,15 +28,15 @@ class Design:
     rs: float = 50.0                   # antenna source resistance
     rsw: float = 10.0                  # switch on-resistance as designed
     c_rf: float = 1.0e-12              # RF node: primary quad, Gm gates, wiring
-    c_primary: float = 11.1e-12        # primary TIA input capacitance as seen at the IF
-    zbb_secondary: float = 115.0       # secondary TIA input resistance, normal operation
+    c_primary: float = 14.5e-12        # primary TIA input capacitance as seen at the IF
+    zbb_secondary: float = 113.0       # secondary TIA input resistance, normal operation
     c_secondary: float = 23e-12        # secondary TIA input: shunt MIM and pair gate
-    gm_rout: float = 330.0             # Gm cell output resistance
+    gm_rout: float = 324.0             # Gm cell output resistance
     c_gmo: float = 0.7e-12             # gmo: secondary quad, Gm drains, wiring
     gm_ratio: float = 1.0              # |Gm(410 MHz)| / |Gm(1 MHz)|
     delay: float = 220e-12             # secondary offset
-    zt_ratio_primary: float = 0.893    # |Zt(10 MHz) / Zt(1 MHz)|, primary TIA
-    zt_ratio_secondary: float = 0.998  # the same, secondary TIA
+    zt_ratio_primary: float = 0.885    # |Zt(10 MHz) / Zt(1 MHz)|, primary TIA
+    zt_ratio_secondary: float = 0.999  # the same, secondary TIA
 
 
 def primary_phase(open_voltage, port_voltage, output, design):
@@ -147,51 +147,7 @@ def readings_from_record(table, vdd, length=1e-6):
     return readings, open_voltage
 
 
-TEST_DECK = """kemix test mode, sequencer in d_cosim, clock stopped
-.include {header}
-.include {netlist}
-{top}
-vsupply vdd 0 {vdd}
-vclk clksrc 0 0
-rclk clksrc clk 50
-
-vrf emf 0 sin(0 {emf} {tone})
-rsource emf port 50
-cblock port portdc 100n
-vport portdc rf 0
-
-xdut rf clk hold force0 force1 force2 force3 force4 force5 force6 force7
-+ bbpi_p bbpi_n bbpq_p bbpq_n bbsi_p bbsi_n bbsq_p bbsq_n vdd 0 kemix
-cbbpip bbpi_p 0 1p
-cbbpin bbpi_n 0 1p
-cbbpqp bbpq_p 0 1p
-cbbpqn bbpq_n 0 1p
-cbbsip bbsi_p 0 1p
-cbbsin bbsi_n 0 1p
-cbbsqp bbsq_p 0 1p
-cbbsqn bbsq_n 0 1p
-
-vtclk tclk 0 pulse(0 {vdd} 0 1n 1n 61.5n 125n)
-vreset reset 0 pwl(0 0 100n 0 101n {vdd})
-venable enable 0 pwl(0 0 {enable} 0 {enable_edge} {vdd})
-aadc [tclk reset enable] [dtclk dreset denable] adc
-.model adc adc_bridge(in_low={half} in_high={half})
-aseq [dtclk dreset denable] [dhold dforce0 dforce1 dforce2 dforce3 dforce4 dforce5 dforce6 dforce7 ddone] sequencer
-.model sequencer d_cosim simulation="ivlng" sim_args=["sequencer.vvp"]
-adac [dhold dforce0 dforce1 dforce2 dforce3 dforce4 dforce5 dforce6 dforce7] [hold force0 force1 force2 force3 force4 force5 force6 force7] dac
-.model dac dac_bridge(out_low=0 out_high={vdd} t_rise=100p t_fall=100p)
-
-.control
-set num_threads=1
-save v(port) v(hold) v(force0) v(force1) v(force2) v(force3) v(force4) v(force5) v(force6) v(force7)
-+ v(bbpi_p) v(bbpi_n) v(bbpq_p) v(bbpq_n) v(bbsi_p) v(bbsi_n) v(bbsq_p) v(bbsq_n)
-tran 2n {stop} 0 2n
-set wr_singlescale
-set wr_vecnames
-wrdata testmode.dat v(port) v(hold) v(force0) v(force1) v(force2) v(force3) v(force4) v(force5) v(force6) v(force7) v(bbpi_p) v(bbpi_n) v(bbpq_p) v(bbpq_n) v(bbsi_p) v(bbsi_n) v(bbsq_p) v(bbsq_n)
-.endc
-.end
-"""
+TEST_DECK = "bench/testmode.sp"
 
 TEST_COLUMNS = ["time", "v(port)", "v(hold)"] + [f"v(force{k})" for k in range(8)] + [
     node for pair in receiver.PAIRS.values() for node in pair]
@@ -210,9 +166,10 @@ def run_test_mode(env):
     folder = env["folder"]
     compile_sequencer(folder)
     enable = 300e-9
-    deck = TEST_DECK.format(header=env["header"], netlist=env["netlist"], top=spice.top_level(),
-                            vdd=env["vdd"], half=env["vdd"] / 2, emf=TONE_EMF, tone=TONE_HZ,
-                            enable=enable, enable_edge=enable + 1e-9, stop=28.8e-6)
+    deck = decks.load(TEST_DECK, {
+        "header": env["header"], "netlist": env["netlist"], "top": spice.top_level(),
+        "vdd": env["vdd"], "half": env["vdd"] / 2, "emf": TONE_EMF, "tone": TONE_HZ,
+        "enable": enable, "enable_edge": enable + 1e-9, "stop": 28.8e-6})
     spice.run(deck, "testmode", folder)
     table = waves.read_wrdata(os.path.join(folder, "testmode.dat"), TEST_COLUMNS)
     return readings_from_record(table, env["vdd"])

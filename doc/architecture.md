@@ -9,7 +9,7 @@ The changes to the servo, the TIA's common-mode loop and shunt capacitors, the d
 chains, the test-mode derivation, the noise-figure definition, power-up and the benches
 were reviewed the same way as the plan, and the findings are in the design review table
 (cases 15 to 19). Three changes came after that review and have not had one yet: the
-low-noise TIA topology, rbias at 200 kohm, and the primary shunt capacitor at 10.4 pF.
+low-noise TIA topology, rbias at 200 kohm, and the primary shunt capacitor (now 14.2 pF).
 They stand on the pending list until they are reviewed.
 
 ## Changes to the plan
@@ -41,7 +41,7 @@ pfet_01v8 with its gate at 0.5 V has no headroom at 1.62 V.
 
 ### TIA input shunt capacitors
 
-Each TIA input has a MIM capacitor to vss (10.4 pF primary, 20 pF secondary), so that
+Each TIA input has a MIM capacitor to vss (14.2 pF primary, 20 pF secondary), so that
 each baseband node is nearly shorted at the LO harmonics, which the mixer-first LTI model
 assumes. In hold the capacitors are opened by 3 ohm switches, because they cost the hold
 loop its phase margin and are not needed with the LO stopped.
@@ -98,12 +98,15 @@ transimpedances and transfers read in test mode, give each phase's contribution 
 each pair's gain.
 
 The fixed design constants are Rs = 50 ohm, Rsw = 10 ohm, the RF node's 1.0 pF, the
-primary TIA's input capacitance as seen at the IF (11.1 pF), the secondary TIA's input
-resistance (115 ohm) and capacitance (23 pF), the Gm cell's Rout (330 ohm) and gmo
+primary TIA's input capacitance as seen at the IF (14.5 pF), the secondary TIA's input
+resistance (113 ohm) and capacitance (23 pF), the Gm cell's Rout (324 ohm) and gmo
 capacitance (0.7 pF), the Gm ratio between 410 MHz and 1 MHz (1.0), the secondary
-delay (220 ps), and each TIA's transimpedance at 10 MHz over 1 MHz (0.893 primary,
-0.998 secondary). They come from the blocks' own simulations at tt, never from a run at
-the corner being judged.
+delay (220 ps), and each TIA's transimpedance at 10 MHz over 1 MHz (0.885 primary,
+0.999 secondary). They come from the blocks' own simulations at tt with the bias
+block's current, never from a run at the corner being judged. The TIA figures are
+tia_loop's at tt (the input capacitance and resistance from zbb_ohm and zbb_deg, the
+ratios from zt_ratio, run `--out build/analog/tl4_tt`), and Rout is the noise bench's
+at tt (run `--out build/analog/nz1_tt`).
 
 ### Noise figure definition
 
@@ -131,4 +134,17 @@ because force is a reserved word in Verilog.
 ### Bias current spread
 
 The beta multiplier gives 13.8 uA at ss and 28.8 uA at ff. The Gm cell's current follows
-it (2.2 mA at ss, 4.7 mA at ff), and so do the TIAs' tails.
+it (2.2 mA at ss, 4.7 mA at ff), and so do the TIAs' tails. This spread is the
+resistor's (res_high_po reads 1.17 and 0.84 times tt at ss and ff), so a weak-inversion
+delta-Vgs reference, which was tried, spreads as much. What has to hold is the TIA's
+loop gain. Its input pair is in weak inversion behind the TIA's own delta-Vgs mirror, so
+its gm goes as 1/R like its loads. The gain loss at ff came from the pair's drain room
+instead, and the CMFB's neutral current (XMEO, 4.6 times its diode) now keeps the input
+level within 14 mV of vcm at every corner.
+
+### Benches take the bias block's outputs
+
+Every block bench biases its block from the bias block at the corner, with no ideal
+current or vcm source, and the noise and test-mode decks are plain deck files under
+bench/ that the commands fill in. A bench that drives several copies at once gives each
+copy its own bias block, because a shared vcm would couple them.

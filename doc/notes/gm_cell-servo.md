@@ -28,3 +28,28 @@ Note that the cell's current follows ibias. With the bias block's own current (1
 **Loop break left in the transient.** The 1 GH inductor and 1 F capacitor that break the loop for the AC runs also held sense during the settling transient, so gmo drifted to 0.27 V. The testbench shorts the break before the transient.
 
 **Crossover too close to the input high-pass.** The first amplifier (degenerated pair at 0.5 uA, 25 pF) crossed at 7.7 kHz in hold with 53 degrees of margin, because the 18 kHz gate high-pass and the sense filter sat close above it. A lower-gm amplifier, a 1 Mohm gate resistor (40 kHz high-pass), a 50 kHz sense filter and 32 pF brought the hold crossover to 5 kHz with 73 degrees or more at every corner.
+
+## With the bias block and a real secondary TIA
+
+gm_loop now biases the cell from the bias block and loads gmo with one secondary TIA
+input through a secondary-size switch: on in normal operation, off in hold, and on with
+the TIA in hold for a forced switch. That input is a lower resistance than the 1.6 kohm
+the bench used before, so the normal crossover fell to about 0.7 kHz.
+
+| Figure (gm_loop, schematic) | tt | ss | ff |
+|---|---|---|---|
+| least phase margin (deg) | 76.1 | 72.6 | 80.4 |
+| crossovers (kHz) | 0.71 to 4.9 | 0.74 to 5.1 | 0.86 to 4.4 |
+| Gm at 410 MHz (mS) | 55.9 | 48.7 | 62.0 |
+| input capacitance (pF) | 0.58 | 0.59 | 0.58 |
+| gmo offset against vcm (mV) | -3.2 | -2.9 | -2.3 |
+| power (mW) | 6.39 | 3.76 | 9.95 |
+
+Runs: `signoff sim signoff/kemix.toml gm_loop --corner C --out build/analog/gl1_C`.
+
+The output resistance is left as it was (324 ohm at tt from the noise bench, run
+`signoff sim signoff/kemix.toml noise --corner tt --out build/analog/nz1_tt`). A PMOS
+cascode would fit in the 1.12 V above gmo at 1.62 V, but the NMOS side has only the
+0.5 V of gmo, so a cascode there leaves under 0.25 V for each device. Longer channels
+add input capacitance at the RF node, where the match has no margin at ss. Neither was
+tried; the test-mode derivation takes the Rout at tt as its constant.

@@ -11,6 +11,7 @@ at 0.5 dB. Each attempt below names the run that gave its figure.
 | 4 | The low-noise TIA (constants 8.4 pF, 0.899, 0.998, 115 ohm from its AC response at tt), judged at all three corners | tt 0.39 / 0.50 dB, ss 1.69 / 1.75 dB, ff 2.55 / 3.08 dB | `signoff sim signoff/kemix.toml ... testmode --corner tt,ss,ff --out build/corners` |
 | 5 | As 4, with each reading a least-squares tone fit with a quadratic drift (the 100 nF DC block recharges under the tone when a switch closes, 10 mV at ff), and the open-port window clear of the hold edge | tt 0.35 / 0.23 dB, ss 1.63 / 1.56 dB, ff 1.45 / 1.37 dB | offline, `kemix.testmode` on the records of run 4 |
 | 6 | The final first cut: 10.4 pF of shunt MIM at each primary TIA input for S11 at ss, and the constants taken again from that TIA at tt (11.1 pF, 0.893) | tt 0.55 / 0.67 dB, ss 1.92 / 1.99 dB, ff 1.27 / 1.34 dB | `signoff sim signoff/kemix.toml noise testmode iip3 --corner tt,ss,ff --out build/final` |
+| 7 | Benches fed by the bias block; TIA CMFB neutral current at 4.6 times its diode, which keeps the ff input level within 10 mV of vcm; 14.2 pF primary shunt; the constants taken again from tia_loop and the noise bench at tt (14.5 pF, 113 ohm, 324 ohm, 0.885, 0.999) | tt 0.81 / 0.70 dB, ss 2.29 / 2.23 dB, ff 0.58 / 0.58 dB | `signoff sim signoff/kemix.toml testmode --corner tt,ss,ff -j 3 --out build/analog/tm` |
 
 The first failure came from two causes. The 1 MHz tone reached vcm through rbias (see the
 note on rbias), and the held-node formula is 0.4 to 0.9 dB off with 7.8 pF at each
@@ -27,3 +28,15 @@ parts of up to 300 ohm, which points at the hold-mode common-mode loop running a
 times its design current. The next steps are a bias whose current holds within a few
 percent over the corners, and a hold-mode loop checked with the bias block's own current
 rather than an ideal 20 uA.
+
+Attempt 7 moved the ff error from 1.3 to 0.58 dB, because the TIA's gain no longer falls
+at ff, but left ss at 2.3 dB and tt at 0.7 to 0.8 dB. The RF-tone ratio reads 2.40, 3.74
+and 2.81 dB at tt, ss and ff, while the prediction reads 1.59, 1.46 and 2.23 dB. Two
+causes remain. At tt the derivation's switched-network model is 0.7 dB off with the
+14.2 pF shunt, where it was 0.55 to 0.67 dB off with 11.1 pF, so the held-node error
+grows with the primary input capacitance. At ss the primary TIA's Zt(10 MHz)/Zt(1 MHz)
+is 0.838 against the 0.885 constant (0.5 dB), and the forced primary readings give
+Zbb = 288 ohm against 248 ohm at tt, because RF and the TIA's poles move with
+res_high_po (1.17 times tt) and the MIM corner. A primary TIA whose poles sit well above
+the 10 MHz IF, as the secondary's do (its ratio reads 0.999 to 1.000 at every corner),
+is the next step.

@@ -16,3 +16,9 @@ An earlier version of the same bench tied every TIA input to vcm through the mix
 source resistance, and vcm then sagged to 0.22 V at ff: the TIAs' input currents loaded
 the bias block's 10 kohm vcm source. In the receiver the inputs reach vcm only through
 rbias, so the bench now ties them to vcm through 200 kohm, as at the RF node.
+
+The offset has since been fixed at its cause. The normal-mode CMFB's neutral current was
+short of the second stage's current at ff; with XMEO at 4.6 times its diode the offset
+reads 8.7, 10.1 and 12.8 mV at tt, ss and ff (schematic, `signoff sim
+signoff/kemix.toml bias_startup --corner tt,ss,ff -j 1 --out build/analog/bs1`). The note
+on the TIA over the corners has the details.

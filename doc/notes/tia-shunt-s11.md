@@ -11,3 +11,32 @@ Fix: 10.4 pF of shunt MIM (cin_side 72). The receiver then reads -9.08 dB at ss,
 ss,tt,ff --out build/cin72`). The margin at ss is under 0.1 dB. A bias current that
 holds over the corners would widen it, because the spread of the TIAs' loop gain is
 what moves Zbb.
+
+## Larger shunt with the bias-fed benches
+
+The primary shunt is now 14.2 pF (cin_side 84). The switched-network model of the
+test-mode derivation, with Zbb 275 ohm and Rsw 14 ohm as at ss, put the gain from
+11.1 to 14.2 pF at about 0.5 dB of S11. The receiver, with the TIA's CMFB change (the
+note on the TIA over the corners) and the 14.2 pF shunt, reads:
+
+| Figure (receiver, schematic) | tt | ss | ff |
+|---|---|---|---|
+| S11, XMEO 4.25x and 10.4 pF, first cut (dB) | -11.2 | -9.08 | -9.9 |
+| S11, XMEO 4.6x and 10.4 pF (dB) | -11.28 | -8.99 | -10.66 |
+| S11, XMEO 4.6x and 14.2 pF (dB) | -11.55 | -9.08 | -11.05 |
+| input impedance, last row (ohm) | 52.1 - 27.9j | 69.8 - 39.7j | 49.2 - 29.0j |
+| worst conversion gain, last row (dB) | 28.75 | 27.74 | 27.70 |
+
+Runs: `signoff sim signoff/kemix.toml receiver --corner C --out build/analog/rx1_C`
+(middle row) and `--out build/analog/rx2_C` (last row); the first cut's row is the
+README's run R.
+
+The aim of -10 dB is met at tt and ff but not at ss. The CMFB change raised the ss input
+level by 13 mV, which costs the switches gate drive there, and the larger shunt won that
+back and no more. At ss the real part is 18 ohm above tt. About 4 ohm of that is Zbb,
+which moves with res_high_po (+17% at ss); the rest comes from the switch and the LO
+edges at 1.62 V, outside the TIA. The capacitive part (-40 ohm at ss) is the larger
+cost. A Zbb made inductive at 10 MHz would cancel it (the switched-network model gives
+-25 to -16 ohm for a 20 degree inductive Zbb), but the attempt with a smaller feedback
+capacitor cost the hold-mode CMFB its margin (attempt 3 in the note on the TIA over the
+corners).
