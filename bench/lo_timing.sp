@@ -1,31 +1,63 @@
-kemix lo_timing: position of each LO phase against the clock input
+kemix lo_timing: position and width of each LO phase against the clock input
 .include circuit/core.spice
+.include circuit/bias.spice
+.include circuit/gm_cell.spice
 
 .param flo=400e6
 .csparam flo={flo}
 .csparam hv={vdd/2}
-.csparam tstop={0.1n+4.6/flo}
+.csparam tstop={0.1n+5.1/flo}
 
 * supply and 2x clock behind 50 ohm
 Vdd vdd 0 {vdd}
 Vclk clkin 0 pulse(0 {vdd} 0.1n 50p 50p {0.25/flo-50p} {0.5/flo})
 Rclk clkin clk 50
 
-* switch terminals held near vcm
-Vcm cm 0 0.5
-Rrf rf cm 50
-Rgm gmo cm 200
-Rbp0 bbp0 cm 100
-Rbp1 bbp1 cm 100
-Rbp2 bbp2 cm 100
-Rbp3 bbp3 cm 100
-Rbs0 bbs0 cm 100
-Rbs1 bbs1 cm 100
-Rbs2 bbs2 cm 100
-Rbs3 bbs3 cm 100
+* LO generator current probe
+Vlo vdd vddlo 0
+
+* bias cell, with a diode for each TIA current it sends out
+Xbias ibias_tia0 ibias_tia1 ibias_tia2 ibias_tia3 ibias_gm vcm vdd 0 bias
+XDT0 ibias_tia0 ibias_tia0 0 0 sky130_fd_pr__nfet_01v8 w=5 l=1 ad=1.45 as=1.45 pd=10.58 ps=10.58
+XDT1 ibias_tia1 ibias_tia1 0 0 sky130_fd_pr__nfet_01v8 w=5 l=1 ad=1.45 as=1.45 pd=10.58 ps=10.58
+XDT2 ibias_tia2 ibias_tia2 0 0 sky130_fd_pr__nfet_01v8 w=5 l=1 ad=1.45 as=1.45 pd=10.58 ps=10.58
+XDT3 ibias_tia3 ibias_tia3 0 0 sky130_fd_pr__nfet_01v8 w=5 l=1 ad=1.45 as=1.45 pd=10.58 ps=10.58
+
+* antenna behind the board's DC block, and the top level's rbias
+Rant rf_port 0 50
+Cblock rf_port rf 100n
+XRB rf vcm 0 sky130_fd_pr__res_high_po w=0.35 l=214
+
+* Gm cell drives gmo, as at the top level
+Xgm rf gmo gmo vcm ibias_gm vdd 0 gm_cell
+
+* TIA inputs: shunt MIM to vss (10.4 pF primary, 20 pF secondary) and half of the 245 ohm
+* Zbb from each input to its pair's midpoint. Plain R and kit C stand in for the TIA.
+* The midpoints reach vcm only through 200 kohm, because a TIA sets its own input level,
+* and 120 ohm straight to vcm let the Gm servo's offset pull vcm down to 0.33 V.
+Rbp0 bbp0 mpi 120
+Rbp2 bbp2 mpi 120
+Rbp1 bbp1 mpq 120
+Rbp3 bbp3 mpq 120
+Rbs0 bbs0 msi 120
+Rbs2 bbs2 msi 120
+Rbs1 bbs1 msq 120
+Rbs3 bbs3 msq 120
+Rmpi mpi vcm 200k
+Rmpq mpq vcm 200k
+Rmsi msi vcm 200k
+Rmsq msq vcm 200k
+XCbp0 bbp0 0 sky130_fd_pr__cap_mim_m3_1 w=72 l=72
+XCbp1 bbp1 0 sky130_fd_pr__cap_mim_m3_1 w=72 l=72
+XCbp2 bbp2 0 sky130_fd_pr__cap_mim_m3_1 w=72 l=72
+XCbp3 bbp3 0 sky130_fd_pr__cap_mim_m3_1 w=72 l=72
+XCbs0 bbs0 0 sky130_fd_pr__cap_mim_m3_1 w=100 l=100
+XCbs1 bbs1 0 sky130_fd_pr__cap_mim_m3_1 w=100 l=100
+XCbs2 bbs2 0 sky130_fd_pr__cap_mim_m3_1 w=100 l=100
+XCbs3 bbs3 0 sky130_fd_pr__cap_mim_m3_1 w=100 l=100
 
 * hold and force low
-Xdut clk 0 0 0 0 0 0 0 0 0 rf gmo bbp0 bbp1 bbp2 bbp3 bbs0 bbs1 bbs2 bbs3 vdd 0 core
+Xdut clk 0 0 0 0 0 0 0 0 0 rf gmo bbp0 bbp1 bbp2 bbp3 bbs0 bbs1 bbs2 bbs3 vddlo 0 core
 
 * divider start, so that lop0 follows the first clock edge
 .ic v(xdut.xlo.s)=0 v(xdut.xlo.sb)={vdd} v(xdut.xlo.m)={vdd} v(xdut.xlo.mb)=0
@@ -35,26 +67,63 @@ set num_threads=1
 save v(clk) v(xdut.lop0) v(xdut.lop1) v(xdut.lop2) v(xdut.lop3) v(xdut.los0) v(xdut.los1) v(xdut.los2) v(xdut.los3)
 tran 2p $&tstop 0 2p
 
-* rising crossings in the LO period after three settling periods
+* one LO period after three settling periods, each pulse from its rise to its fall
 meas tran tref when v(clk)=$&hv rise=7
-meas tran tp0 when v(xdut.lop0)=$&hv rise=1 td=$&tref
-meas tran tp1 when v(xdut.lop1)=$&hv rise=1 td=$&tp0
-meas tran tp2 when v(xdut.lop2)=$&hv rise=1 td=$&tp0
-meas tran tp3 when v(xdut.lop3)=$&hv rise=1 td=$&tp0
-meas tran ts0 when v(xdut.los0)=$&hv rise=1 td=$&tp0
-meas tran ts1 when v(xdut.los1)=$&hv rise=1 td=$&tp1
-meas tran ts2 when v(xdut.los2)=$&hv rise=1 td=$&tp2
-meas tran ts3 when v(xdut.los3)=$&hv rise=1 td=$&tp3
+meas tran rp0 when v(xdut.lop0)=$&hv rise=1 td=$&tref
+meas tran rp1 when v(xdut.lop1)=$&hv rise=1 td=$&rp0
+meas tran rp2 when v(xdut.lop2)=$&hv rise=1 td=$&rp0
+meas tran rp3 when v(xdut.lop3)=$&hv rise=1 td=$&rp0
+meas tran rs0 when v(xdut.los0)=$&hv rise=1 td=$&rp0
+meas tran rs1 when v(xdut.los1)=$&hv rise=1 td=$&rp1
+meas tran rs2 when v(xdut.los2)=$&hv rise=1 td=$&rp2
+meas tran rs3 when v(xdut.los3)=$&hv rise=1 td=$&rp3
+meas tran fp0 when v(xdut.lop0)=$&hv fall=1 td=$&rp0
+meas tran fp1 when v(xdut.lop1)=$&hv fall=1 td=$&rp1
+meas tran fp2 when v(xdut.lop2)=$&hv fall=1 td=$&rp2
+meas tran fp3 when v(xdut.lop3)=$&hv fall=1 td=$&rp3
+meas tran fs0 when v(xdut.los0)=$&hv fall=1 td=$&rs0
+meas tran fs1 when v(xdut.los1)=$&hv fall=1 td=$&rs1
+meas tran fs2 when v(xdut.los2)=$&hv fall=1 td=$&rs2
+meas tran fs3 when v(xdut.los3)=$&hv fall=1 td=$&rs3
+meas tran rp0next when v(xdut.lop0)=$&hv rise=1 td=$&rp3
+meas tran rs0next when v(xdut.los0)=$&hv rise=1 td=$&rs3
 
-* positions in degrees of the LO
-let p0_deg = (tp0 - tref) * flo * 360
-let p90_deg = (tp1 - tref) * flo * 360
-let p180_deg = (tp2 - tref) * flo * 360
-let p270_deg = (tp3 - tref) * flo * 360
-let s0_deg = (ts0 - tref) * flo * 360
-let s90_deg = (ts1 - tref) * flo * 360
-let s180_deg = (ts2 - tref) * flo * 360
-let s270_deg = (ts3 - tref) * flo * 360
+* The phase of a 25% pulse's harmonics follows its centre, and the falling edge has its
+* own mismatch, so each phase is placed by the mean of its two crossings.
+let deg = flo * 360
+let p0_deg = ((rp0 + fp0) / 2 - tref) * deg
+let p90_deg = ((rp1 + fp1) / 2 - tref) * deg
+let p180_deg = ((rp2 + fp2) / 2 - tref) * deg
+let p270_deg = ((rp3 + fp3) / 2 - tref) * deg
+let s0_deg = ((rs0 + fs0) / 2 - tref) * deg
+let s90_deg = ((rs1 + fs1) / 2 - tref) * deg
+let s180_deg = ((rs2 + fs2) / 2 - tref) * deg
+let s270_deg = ((rs3 + fs3) / 2 - tref) * deg
 print p0_deg p90_deg p180_deg p270_deg s0_deg s90_deg s180_deg s270_deg
+
+* widths
+let width_p0_deg = (fp0 - rp0) * deg
+let width_p90_deg = (fp1 - rp1) * deg
+let width_p180_deg = (fp2 - rp2) * deg
+let width_p270_deg = (fp3 - rp3) * deg
+let width_s0_deg = (fs0 - rs0) * deg
+let width_s90_deg = (fs1 - rs1) * deg
+let width_s180_deg = (fs2 - rs2) * deg
+let width_s270_deg = (fs3 - rs3) * deg
+print width_p0_deg width_p90_deg width_p180_deg width_p270_deg
+print width_s0_deg width_s90_deg width_s180_deg width_s270_deg
+
+* least gap from a fall to the next phase's rise in each set, negative when they overlap
+let gaps = vector(8)
+let gaps[0] = rp1 - fp0
+let gaps[1] = rp2 - fp1
+let gaps[2] = rp3 - fp2
+let gaps[3] = rp0next - fp3
+let gaps[4] = rs1 - fs0
+let gaps[5] = rs2 - fs1
+let gaps[6] = rs3 - fs2
+let gaps[7] = rs0next - fs3
+let gap_min_deg = vecmin(gaps) * deg
+print gap_min_deg
 .endc
 .end

@@ -37,19 +37,51 @@ A bench must start the divider so that lop0 follows the first rising clock edge.
 
 Above core, prefix the path with the instances that lead to it (for example v(xtop.xcore.xlo.s) for a core named xcore inside a kemix named xtop).
 
+## Benches
+
+lo_timing and lo_offset drive the core from a 2x clock through 50 ohm with 50 ps edges, and load it as the receiver does. The bias cell supplies vcm and the Gm cell's current, and the Gm cell drives gmo from the RF node, which is tied to vcm through the top level's 200 kohm rbias and to a 50 ohm antenna through the board's DC block. Each baseband node carries a TIA's input shunt capacitor to vss (cap_mim_m3_1, 10.4 pF primary and 20 pF secondary) and 120 ohm, half of the TIA's Zbb, to its pair's midpoint. The midpoints reach vcm through 200 kohm only, as the TIAs' inputs do in the receiver. The LO generator draws its supply through its own probe, so lo_power_mw leaves out the bias and Gm cells.
+
+A phase is placed by the centre of its pulse, the mean of its rising and falling vdd/2 crossings at the switch gate. The phase of a 25% pulse's fundamental and harmonics follows the centre, and the falling edge has its own delay and mismatch. Positions are taken against the clock input's rising crossing, in degrees of the LO. Both benches also print each pulse's width between its two crossings and the least gap from a falling crossing to the next phase's rising crossing in the same set (negative for an overlap). A measure that fails voids the run, because every measure feeds a figure.
+
 ## Results
 
-The figures are from the schematic, made by `signoff sim signoff/kemix.toml lo_offset --corner tt,ss,ff` and `lo_timing --corner tt,ss,ff --samples 0` (positions), and `lo_timing --corner tt --samples 20` (sigmas). The lo_offset bench runs at 300, 400 and 500 MHz and lo_timing at 400 MHz. Positions are the switch gate's rising vdd/2 crossing after the clock input's rising crossing, in degrees of a 400 MHz LO.
+The figures are from the schematic with the earlier delay chains of eight 2/4 um stages, made by `signoff sim signoff/kemix.toml lo_offset --corner tt,ss,ff --out build/lo/offset3` at 300, 400 and 500 MHz. Positions and widths are at 400 MHz. The mismatch runs and the crossed corners below used the same chains.
 
 | Figure | tt | ss | ff |
 |---|---|---|---|
-| Secondary offset, 300 / 500 MHz (deg) | 23.8 / 39.7 | 34.0 / 56.8 | 19.1 / 31.8 |
-| Largest overlap of adjacent primary phases (ps) | -33 | -72 | -20 |
-| LO generator power at 400 MHz (mW) | 4.9 | 3.7 | 6.3 |
-| p0 position (deg) | 65.3 | 93.2 | 52.8 |
-| p90 after p0 (deg) | 90.7 | 91.2 | 90.0 |
-| Switch gate rise / fall, 10 to 90% (ps) | 66 / 50 | 81 / 55 | 61 / 50 |
+| Secondary offset, 300 / 500 MHz (deg) | 23.1 / 38.6 | 32.8 / 54.7 | 18.5 / 30.9 |
+| p0 centre after the clock input (deg) | 108.4 | 133.7 | 96.5 |
+| p90 centre after p0 centre (deg) | 89.76 | 89.79 | 89.69 |
+| Width of p0 / p90 (deg) | 86.0 / 84.1 | 80.8 / 78.0 | 87.2 / 86.7 |
+| Width of s0 / s90 (deg) | 84.2 / 82.3 | 77.4 / 74.7 | 85.9 / 85.4 |
+| Least gap, primary / secondary (ps) | 32.2 / 44.8 | 71.6 / 95.2 | 18.9 / 28.0 |
+| LO generator power at 400 MHz (mW) | 4.9 | 3.7 | 6.4 |
 
-The offset limit of 15 to 75 degrees leaves at least 21% margin at both ends. The chain measures 1.43 times its tt delay at ss and 0.80 times at ff, so the whole 220 ps comes from plain inverters.
+The offset limit of 15 to 75 degrees leaves at least 23% margin at the locked corners. The crossed corners leave less at the low end, 16.96 degrees at ff with 1.98 V and -40 C (see the crossed corner notes). The even phases (p0, p180) are about 2 degrees wider than the odd ones at tt and 3 degrees at ss. p0 and p180 rise from the slave outputs and fall from the master's, and p90 and p270 the other way round, so the two latches' unequal delays show up as this width difference. The centres stay within 0.31 degree of quadrature, but the fundamental of the I pair's pulses comes out about 2% (tt) to 3% (ss) stronger than the Q pair's. From that alone the image rejection would be about 41 dB at tt and 37 dB at ss, an estimate from the widths that the receiver bench has not been checked against. The switch gate edges (66 / 50 ps rise and fall at tt, 81 / 55 ps at ss, 10 to 90%) were measured with the earlier bench, which held the switch terminals at an ideal 0.5 V, and have not been rerun with the new loads.
 
-Over 20 mismatch samples at tt the eight positions have sigmas of 0.18 to 0.32 degree (1.3 to 2.2 ps), against 0.6666 degree.
+With the six stages of 2.5/5 um that the drawn core now uses, the schematic alone gives offsets of 16.92 to 28.23 degrees at tt, 23.97 to 40.02 at ss and 13.50 to 22.53 at ff (the same command, run on a copy of the project, its run folder copied to build/lo/offset6). It misses 15 degrees at ff and 300 MHz, because the schematic carries no wiring on the stage nodes, which on the drawn core adds about half of the chain's delay. The extracted core meets the limit (see the notes on lo_offset on the drawn core), so the offset row must be judged on the extracted core.
+
+Over 20 mismatch samples at tt (`signoff sim signoff/kemix.toml lo_timing --corner tt --samples 20 --out build/lo/timing20`) the centres have sigmas of 0.11 to 0.16 degree for the primary phases and 0.16 to 0.21 degree for the secondary ones, against 0.6666 degree. The widths spread more, 0.25 to 0.31 degree (primary) and 0.38 to 0.49 degree (secondary), because the rising and falling edges of a pulse pass different gates and devices.
+
+## Mismatch over 200 samples
+
+`make lo-mismatch` runs lo_timing at tt with 200 fixed-seed mismatch samples and is not part of CI. It was run once on the schematic, into build/lo/mismatch200 (`make lo-mismatch SIM="signoff sim signoff/kemix.toml -j 2 --out build/lo/mismatch200"`, 68 minutes on two cores). signoff gives the sigmas of the centres. The width sigmas were taken from the same 200 run logs with the same sample sigma, which reproduces signoff's centre figures to four digits.
+
+| Phase | Centre sigma (deg) | Width sigma (deg) | Mean width (deg) |
+|---|---|---|---|
+| p0 | 0.151 | 0.302 | 86.00 |
+| p90 | 0.145 | 0.294 | 84.13 |
+| p180 | 0.138 | 0.297 | 85.99 |
+| p270 | 0.144 | 0.315 | 84.13 |
+| s0 | 0.179 | 0.395 | 84.20 |
+| s90 | 0.223 | 0.410 | 82.34 |
+| s180 | 0.170 | 0.410 | 84.24 |
+| s270 | 0.202 | 0.428 | 82.32 |
+
+Every centre stays below a third of the 0.6666 degree limit, and the largest, s90 at 0.223 degree (1.55 ps at 400 MHz), is within the 3.4 ps design target of the LO timing plan. The least gap between adjacent pulses over all 200 samples is 4.0 degrees (28 ps), so no sample overlaps.
+
+## Delay chain fault
+
+The planted fault for the delay chain takes XDS2 and XDS3 out of the LO generator, so the chain on s keeps two of its six stages and sd arrives four stages early. los0 rises from sd and los1 falls from it, so each of their centres moves by half of the four stages' delay. On a patched copy of the project, `signoff sim signoff/kemix.toml lo_offset --corner tt,ss,ff` (schematic, run folder copied to build/lo/fault6) reads los0 and los1 below 15 degrees at tt and 300 MHz (11.77) and at ff and 300 and 400 MHz (9.38 and 12.51). The clean schematic reads 16.92, 13.50 and 18.01 there (build/lo/offset6), so only tt and 300 MHz and ff and 400 MHz turn from a pass into a miss. ss passes with the fault (16.72 at 300 MHz, least). The fault also makes los0 overlap los3 by 41 to 50 ps at every corner (gap_secondary_ps from -41.0 to -50.2 ps), which no locked row reads.
+
+With the earlier eight-stage chain the same four stages were caught at ff and 300 MHz only, by 0.65 degree (14.35 against 15).

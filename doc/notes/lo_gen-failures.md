@@ -23,3 +23,7 @@ The delay chain was aimed at 210 ps from chained inverter ratios of 1.9 at ss an
 ## Slow switch gate edges
 
 The first switch driver (12/28 um last stage) gave an 84 ps rising edge at the switch gate at tt and 105 ps at ss. We enlarged the last stage to 15/40 um and the stages before it in proportion. The rise is now 66 ps at tt and 81 ps at ss, for 0.4 mW more.
+
+## Bench vcm pulled down by the TIA loads
+
+When the LO benches first took vcm from the bias cell, each baseband node went to vcm through 120 ohm. vcm then sat at 0.32 V at tt instead of 0.50 V (`signoff sim signoff/kemix.toml lo_offset --corner tt --out build/lo/o1`, schematic). The Gm servo holds gmo a couple of millivolts below vcm, and through a closed switch and 120 ohm that offset draws about 16 uA, which the bias cell's 10 kohm vcm source cannot supply. The servo then follows vcm down. In the receiver the TIAs set their own input level and draw nothing from vcm, so the bench now ties each TIA's two inputs to a midpoint through 120 ohm each and the midpoint to vcm through 200 kohm. vcm reads 0.501 V at tt, 0.503 V at ss and 0.504 V at ff (build/lo/offset3).
