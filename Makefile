@@ -15,7 +15,8 @@ test: pytest signoff
 pytest:
 	$(PYTHON) -m pytest -q tests
 
-signoff:
+# the drawn core is built from its script before the configurations that use its layout
+signoff: core
 	@for config in $(CONFIGS); do \
 		echo "signoff run $$config"; \
 		signoff run -j $(JOBS) $$config || exit 1; \

@@ -36,9 +36,12 @@ adac [dhold dforce0 dforce1 dforce2 dforce3 dforce4 dforce5 dforce6 dforce7] [ho
 set num_threads=1
 save v(port) v(hold) v(force0) v(force1) v(force2) v(force3) v(force4) v(force5) v(force6) v(force7)
 + v(bbpi_p) v(bbpi_n) v(bbpq_p) v(bbpq_n) v(bbsi_p) v(bbsi_n) v(bbsq_p) v(bbsq_n)
++ v(xdut.gmo) v(xdut.vcm)
+{{imbalance}}
 tran 2n {{stop}} 0 2n
 set wr_singlescale
 set wr_vecnames
 wrdata testmode.dat v(port) v(hold) v(force0) v(force1) v(force2) v(force3) v(force4) v(force5) v(force6) v(force7) v(bbpi_p) v(bbpi_n) v(bbpq_p) v(bbpq_n) v(bbsi_p) v(bbsi_n) v(bbsq_p) v(bbsq_n)
+wrdata gmo.dat v(xdut.gmo) v(xdut.vcm)
 .endc
 .end

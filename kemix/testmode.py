@@ -162,17 +162,19 @@ def compile_sequencer(folder):
         raise waves.MeasurementError(f"iverilog failed: {result.stderr.strip()}")
 
 
-def run_test_mode(env):
+def run_test_mode(env, imbalance=""):
+    """The test-mode transient. imbalance is a control line run before it (a device
+    parameter change standing for a mismatch draw), or empty."""
     folder = env["folder"]
     compile_sequencer(folder)
     enable = 300e-9
     deck = decks.load(TEST_DECK, {
         "header": env["header"], "netlist": env["netlist"], "top": spice.top_level(),
         "vdd": env["vdd"], "half": env["vdd"] / 2, "emf": TONE_EMF, "tone": TONE_HZ,
-        "enable": enable, "enable_edge": enable + 1e-9, "stop": 28.8e-6})
+        "enable": enable, "enable_edge": enable + 1e-9, "stop": 28.8e-6,
+        "imbalance": imbalance})
     spice.run(deck, "testmode", folder)
-    table = waves.read_wrdata(os.path.join(folder, "testmode.dat"), TEST_COLUMNS)
-    return readings_from_record(table, env["vdd"])
+    return waves.read_wrdata(os.path.join(folder, "testmode.dat"), TEST_COLUMNS)
 
 
 def run_rf_tone(env):
@@ -185,7 +187,7 @@ def run_rf_tone(env):
 
 def main():
     env = spice.environment()
-    readings, open_voltage = run_test_mode(env)
+    readings, open_voltage = readings_from_record(run_test_mode(env), env["vdd"])
     derived = derive(readings, open_voltage)
     for phase in PHASES:
         port, output = readings[phase]
