@@ -34,12 +34,12 @@ XDRA y z vdd vss lo_inv wn=3.5 wp=12 $ fanout 4, rises faster than it falls
 XDRB z lo vdd vss lo_inv wn=15 wp=40 $ 260 fF switch gate and wire in 60 ps
 .ends lo_phase
 
-* four stages of the secondary delay
+* two stages of the secondary delay, three to a chain
+* Six stages, not eight: on the drawn core each stage node carries about 3 fF of wiring and
+* each chain output about 20 fF, and eight stages missed 75 degrees at ss and 500 MHz.
 .subckt lo_delay a y vdd vss
-X1 a n1 vdd vss lo_inv wn=2 wp=4 $ 28 ps a stage at fanout 1, 0.6 um2 for matching
-X2 n1 n2 vdd vss lo_inv wn=2 wp=4 $ 28 ps a stage at fanout 1, 0.6 um2 for matching
-X3 n2 n3 vdd vss lo_inv wn=2 wp=4 $ 28 ps a stage at fanout 1, 0.6 um2 for matching
-X4 n3 y vdd vss lo_inv wn=2 wp=4 $ 28 ps a stage at fanout 1, 0.6 um2 for matching
+X1 a n1 vdd vss lo_inv wn=2.5 wp=5 $ 2.5/5 um puts six stages and their wiring near 220 ps at tt
+X2 n1 y vdd vss lo_inv wn=2.5 wp=5 $ 2.5/5 um puts six stages and their wiring near 220 ps at tt
 .ends lo_delay
 
 .subckt lo_gen clk hold force0 force1 force2 force3 force4 force5 force6 force7
@@ -100,33 +100,37 @@ XP1 mb s holdb forceb1 lop1 vdd vss lo_phase
 XP2 sb mb holdb forceb2 lop2 vdd vss lo_phase
 XP3 m sb holdb forceb3 lop3 vdd vss lo_phase
 
-* secondary delay, 220 ps at tt
+* secondary delay, 218 ps at tt on the drawn core
 XDS1 s sd1 vdd vss lo_delay
-XDS2 sd1 sd vdd vss lo_delay
+XDS2 sd1 sd2 vdd vss lo_delay
+XDS3 sd2 sd vdd vss lo_delay
 XDSB1 sb sbd1 vdd vss lo_delay
-XDSB2 sbd1 sbd vdd vss lo_delay
+XDSB2 sbd1 sbd2 vdd vss lo_delay
+XDSB3 sbd2 sbd vdd vss lo_delay
 XDM1 m md1 vdd vss lo_delay
-XDM2 md1 md vdd vss lo_delay
+XDM2 md1 md2 vdd vss lo_delay
+XDM3 md2 md vdd vss lo_delay
 XDMB1 mb mbd1 vdd vss lo_delay
-XDMB2 mbd1 mbd vdd vss lo_delay
+XDMB2 mbd1 mbd2 vdd vss lo_delay
+XDMB3 mbd2 mbd vdd vss lo_delay
 
 * dummies at both ends of each delay chain, shorted to their rails
-XDUN1 vss vss vss vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ same size as a delay stage
-XDUN2 vss vss vss vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ same size as a delay stage
-XDUN3 vss vss vss vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ same size as a delay stage
-XDUN4 vss vss vss vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ same size as a delay stage
-XDUN5 vss vss vss vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ same size as a delay stage
-XDUN6 vss vss vss vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ same size as a delay stage
-XDUN7 vss vss vss vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ same size as a delay stage
-XDUN8 vss vss vss vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ same size as a delay stage
-XDUP1 vdd vdd vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ same size as a delay stage
-XDUP2 vdd vdd vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ same size as a delay stage
-XDUP3 vdd vdd vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ same size as a delay stage
-XDUP4 vdd vdd vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ same size as a delay stage
-XDUP5 vdd vdd vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ same size as a delay stage
-XDUP6 vdd vdd vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ same size as a delay stage
-XDUP7 vdd vdd vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ same size as a delay stage
-XDUP8 vdd vdd vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ same size as a delay stage
+XDUN1 vss vss vss vss sky130_fd_pr__nfet_01v8 w=2.5 l=0.15 ad=0.725 as=0.725 pd=5.58 ps=5.58 $ same size as a delay stage
+XDUN2 vss vss vss vss sky130_fd_pr__nfet_01v8 w=2.5 l=0.15 ad=0.725 as=0.725 pd=5.58 ps=5.58 $ same size as a delay stage
+XDUN3 vss vss vss vss sky130_fd_pr__nfet_01v8 w=2.5 l=0.15 ad=0.725 as=0.725 pd=5.58 ps=5.58 $ same size as a delay stage
+XDUN4 vss vss vss vss sky130_fd_pr__nfet_01v8 w=2.5 l=0.15 ad=0.725 as=0.725 pd=5.58 ps=5.58 $ same size as a delay stage
+XDUN5 vss vss vss vss sky130_fd_pr__nfet_01v8 w=2.5 l=0.15 ad=0.725 as=0.725 pd=5.58 ps=5.58 $ same size as a delay stage
+XDUN6 vss vss vss vss sky130_fd_pr__nfet_01v8 w=2.5 l=0.15 ad=0.725 as=0.725 pd=5.58 ps=5.58 $ same size as a delay stage
+XDUN7 vss vss vss vss sky130_fd_pr__nfet_01v8 w=2.5 l=0.15 ad=0.725 as=0.725 pd=5.58 ps=5.58 $ same size as a delay stage
+XDUN8 vss vss vss vss sky130_fd_pr__nfet_01v8 w=2.5 l=0.15 ad=0.725 as=0.725 pd=5.58 ps=5.58 $ same size as a delay stage
+XDUP1 vdd vdd vdd vdd sky130_fd_pr__pfet_01v8 w=5 l=0.15 ad=1.45 as=1.45 pd=10.58 ps=10.58 $ same size as a delay stage
+XDUP2 vdd vdd vdd vdd sky130_fd_pr__pfet_01v8 w=5 l=0.15 ad=1.45 as=1.45 pd=10.58 ps=10.58 $ same size as a delay stage
+XDUP3 vdd vdd vdd vdd sky130_fd_pr__pfet_01v8 w=5 l=0.15 ad=1.45 as=1.45 pd=10.58 ps=10.58 $ same size as a delay stage
+XDUP4 vdd vdd vdd vdd sky130_fd_pr__pfet_01v8 w=5 l=0.15 ad=1.45 as=1.45 pd=10.58 ps=10.58 $ same size as a delay stage
+XDUP5 vdd vdd vdd vdd sky130_fd_pr__pfet_01v8 w=5 l=0.15 ad=1.45 as=1.45 pd=10.58 ps=10.58 $ same size as a delay stage
+XDUP6 vdd vdd vdd vdd sky130_fd_pr__pfet_01v8 w=5 l=0.15 ad=1.45 as=1.45 pd=10.58 ps=10.58 $ same size as a delay stage
+XDUP7 vdd vdd vdd vdd sky130_fd_pr__pfet_01v8 w=5 l=0.15 ad=1.45 as=1.45 pd=10.58 ps=10.58 $ same size as a delay stage
+XDUP8 vdd vdd vdd vdd sky130_fd_pr__pfet_01v8 w=5 l=0.15 ad=1.45 as=1.45 pd=10.58 ps=10.58 $ same size as a delay stage
 
 * secondary phases
 XQ0 sd md holdb forceb4 los0 vdd vss lo_phase

@@ -289,6 +289,29 @@ proc track {row k keys {extra {}}} {
     rect m3 $x0 [expr {$y - 0.17}] $x1 [expr {$y + 0.17}]
 }
 
+# spans {x0 x1} widened to their union
+proc union {spans} {
+    set a [lindex $spans 0 0]
+    set b [lindex $spans 0 1]
+    foreach s $spans {set a [expr {min($a, [lindex $s 0])}]; set b [expr {max($b, [lindex $s 1])}]}
+    return [lrepeat [llength $spans] [list $a $b]]
+}
+
+# tracks of a row widened to one span; each must hold a single net
+proc balance {row ks} {
+    global R
+    set spans {}
+    foreach k $ks {
+        if {[llength $R($row,used$k)] != 1} {error "track $k of $row holds more than one net"}
+        lappend spans [lrange [lindex $R($row,used$k) 0] 0 1]
+    }
+    foreach k $ks s [union $spans] {
+        lassign $s x0 x1
+        set y $R($row,t$k)
+        rect m3 $x0 [expr {$y - 0.17}] $x1 [expr {$y + 0.17}]
+    }
+}
+
 # vertical met4, kept in a list for the spacing check at the end
 set risers {}
 proc riser {net x y0 y1 {ends {0 1}}} {
@@ -448,15 +471,41 @@ box position [expr {2 * [u $axis] - $hx1}] $hy0
 getcell core_half h
 proc mirror {x} {global axis; expr {2 * $axis - $x}}
 
-# global channel between the halves and the upper row
-set gnets {holdb s sb m mb sd sbd md mbd forceb0 forceb1 forceb2 forceb3 forceb4 forceb5 forceb6 forceb7}
+# global channel between the halves and the delay row
+# The divider and chain outputs sit two pitches apart ("-" is an empty track), which
+# halves their coupling to each other; the divider would not toggle at ss with them
+# one pitch apart.
+set gnets {holdb - s - sb - m - mb - shield0 - sd - sbd - md - mbd - shield1 forceb0 forceb1 forceb2 forceb3 forceb4 forceb5 forceb6 forceb7}
 set gy0 [expr {$halftop + 1.0}]
 set k 0
 foreach net $gnets {set G($net) [expr {$gy0 + 0.7 * $k}]; incr k}
+set gnets [lsearch -all -inline -not -exact $gnets -]
+set gtracks $k
 set right [mirror 0]
 
-# upper row: test-mode inputs, clock path, divider, then the four delay chains
-row up [expr {$gy0 + 0.7 * [llength $gnets] + 0.6}] 6 8 11
+# Left end of the delay chains. Further right shortens the chain output tracks, which
+# load the weak last stage, and lengthens the divider output tracks.
+set dlx0 60
+
+# delay row: the four chains alone, so that each stage node is a short lane and column
+row dl [expr {$gy0 + 0.7 * $gtracks + 0.6}] 2.5 5 1
+set chains {sb s m mb}
+set x $dlx0
+foreach start $chains {
+    set x [dummy dl $x 2.5 5]
+    set net $start
+    for {set k 1} {$k <= 6} {incr k} {
+        set next [expr {$k < 6 ? "${start}_$k" : "${start}d"}]
+        set x [inv dl $x $net $next 2.5 5]
+        if {$k > 1} {track dl 0 [list $net]}
+        set net $next
+    }
+    set x [dummy dl $x 2.5 5]
+}
+rails dl 0 $right
+
+# upper row: test-mode inputs, clock path and divider
+row up [expr {$R(dl,top) + 0.6}] 6 8 14
 set x 0.5
 for {set i 0} {$i < 4} {incr i} {set x [inv up $x force$i forceb$i 1 2]}
 set x [inv up $x hold holdb 1 2]
@@ -478,52 +527,42 @@ set x [inv up $x s sb 0.5 0.7]
 set x [inv up $x sb s 0.5 0.7]
 for {set i 4} {$i < 8} {incr i} {set x [inv up $x force$i forceb$i 1 2]}
 
-# delay chains side by side, one orientation, a dummy at each end
-set x [expr {$x + 1.0}]
-foreach start {s sb m mb} {
-    set x [dummy up $x 2 4]
-    set net $start
-    for {set k 1} {$k <= 8} {incr k} {
-        set next [expr {$k < 8 ? "${start}_$k" : "${start}d"}]
-        set x [inv up $x $net $next 2 4]
-        if {$k > 1} {track up 0 [list $net]}
-        set net $next
-    }
-    set x [dummy up $x 2 4]
-}
-set upx1 $x
-
-# upper row channel
+# upper row channel, the divider outputs two pitches apart in the global channel's order
 foreach net {clkx clkt ckg ckn} {track up 0 [list $net]}
 track up 1 {holdb}
 track up 2 {ck ck/L}
 track up 3 {ckb ckb/L}
 track up 4 {ck ck/H}
 track up 5 {ckb ckb/H}
-track up 6 {m}
-track up 7 {mb}
-track up 8 {s}
-track up 9 {sb}
+track up 6 {s}
+track up 8 {sb}
+track up 10 {m}
+track up 12 {mb}
+balance up {6 8 10 12}
 
 # risers down to the global channel
-foreach net {holdb m mb s sb} k {1 6 7 8 9} {
+foreach net {holdb s sb m mb} k {1 6 8 10 12} {
     set lane [lindex [lsearch -inline -all -index 0 $PIN(up,$net) out] end 1]
     riser $net $lane $R(up,t$k) $G($net)
 }
 for {set i 0} {$i < 8} {incr i} {
-    set x [stack up [onlypin up forceb$i] 10]
-    riser forceb$i $x $R(up,t10) $G(forceb$i)
+    set x [stack up [onlypin up forceb$i] 13]
+    riser forceb$i $x $R(up,t13) $G(forceb$i)
 }
-foreach net {sd sbd md mbd} {
-    set x [stack up [onlypin up $net] 10]
-    riser $net $x $R(up,t10) $G($net)
+
+# chain ends: input from the global track, output down to it
+foreach start $chains {
+    set x [stack dl [onlypin dl $start] 0]
+    riser $start $x $R(dl,t0) $G($start)
+    set x [stack dl [onlypin dl ${start}d] 0]
+    riser ${start}d $x $R(dl,t0) $G(${start}d)
 }
 
 # inputs up to the top edge
 set ytop [expr {$R(up,top) + 2.0}]
 foreach net {clk hold force0 force1 force2 force3 force4 force5 force6 force7} {
-    set x [stack up [onlypin up $net] 10]
-    riser $net $x $R(up,t10) $ytop 0
+    set x [stack up [onlypin up $net] 13]
+    riser $net $x $R(up,t13) $ytop 0
     label_at $net m4 $x [expr {$ytop - 0.2}]
 }
 
@@ -548,26 +587,46 @@ foreach half {primary secondary} {
         crect m4 $x $halftop 0.165 0.2
     }
 }
-foreach net $gnets {
+set signals [lsearch -all -inline -not -glob $gnets shield*]
+foreach net $signals {
     set xs {}
     foreach r $risers {if {[lindex $r 0] eq $net} {lappend xs [lindex $r 1]}}
-    rect m3 [expr {[tcl::mathfunc::min {*}$xs] - 0.25}] [expr {$G($net) - 0.17}] \
-        [expr {[tcl::mathfunc::max {*}$xs] + 0.25}] [expr {$G($net) + 0.17}]
+    set span($net) [list [expr {[tcl::mathfunc::min {*}$xs] - 0.25}] [expr {[tcl::mathfunc::max {*}$xs] + 0.25}]]
 }
 
-# supplies: straps on both outer sides, rails of the upper row across
+# The divider outputs share one span, and so do the chain outputs, with a vss shield
+# above each group, so that every one of them has the same neighbours over its whole
+# length (holdb below s is static). The shields reach the vss straps at the sides.
+foreach group {{s sb m mb} {sd sbd md mbd}} {
+    set spans {}
+    foreach net $group {lappend spans $span($net)}
+    foreach net $group s [union $spans] {set span($net) $s}
+}
+set span(shield0) [list -2.3 [expr {max([lindex $span(s) 1], [lindex $span(sd) 1])}]]
+set span(shield1) [list [lindex $span(sd) 0] [mirror -2.3]]
+foreach net $gnets {
+    lassign $span($net) x0 x1
+    puts "global $net: $x0 to $x1"
+    rect m3 $x0 [expr {$G($net) - 0.17}] $x1 [expr {$G($net) + 0.17}]
+}
+via2 -2.0 $G(shield0)
+via2 [mirror -2.0] $G(shield1)
+
+# supplies: straps on both outer sides, rails of the delay and upper rows across
 rails up 0 $right
 foreach side {1 -1} {
     set vssx [expr {$side > 0 ? -2.0 : [mirror -2.0]}]
     set vddx [expr {$side > 0 ? -4.0 : [mirror -4.0]}]
     rect m2 [expr {$vssx - 0.5}] [expr {$ysw - 3.6}] [expr {$vssx + 0.5}] [expr {$R(up,vss) + 0.3}]
     rect m2 [expr {$vddx - 0.5}] [expr {$ysw - 0.35}] [expr {$vddx + 0.5}] [expr {$R(up,vdd) + 0.3}]
-    rect m1 [expr {$vssx - 0.5}] [expr {$R(up,vss) - 0.3}] [expr {$vssx + 0.5}] [expr {$R(up,vss) + 0.3}]
-    rect m1 [expr {$vddx - 0.5}] [expr {$R(up,vdd) - 0.3}] [expr {$vddx + 0.5}] [expr {$R(up,vdd) + 0.3}]
-    rect m1 [expr {min($vddx, 0)}] [expr {$R(up,vdd) - 0.3}] [expr {max($vddx, $right)}] [expr {$R(up,vdd) + 0.3}]
-    rect m1 [expr {min($vssx, 0)}] [expr {$R(up,vss) - 0.3}] [expr {max($vssx, $right)}] [expr {$R(up,vss) + 0.3}]
-    crect via1 $vssx $R(up,vss) 0.37 0.17
-    crect via1 $vddx $R(up,vdd) 0.37 0.17
+    foreach row {dl up} {
+        rect m1 [expr {$vssx - 0.5}] [expr {$R($row,vss) - 0.3}] [expr {$vssx + 0.5}] [expr {$R($row,vss) + 0.3}]
+        rect m1 [expr {$vddx - 0.5}] [expr {$R($row,vdd) - 0.3}] [expr {$vddx + 0.5}] [expr {$R($row,vdd) + 0.3}]
+        rect m1 [expr {min($vddx, 0)}] [expr {$R($row,vdd) - 0.3}] [expr {max($vddx, $right)}] [expr {$R($row,vdd) + 0.3}]
+        rect m1 [expr {min($vssx, 0)}] [expr {$R($row,vss) - 0.3}] [expr {max($vssx, $right)}] [expr {$R($row,vss) + 0.3}]
+        crect via1 $vssx $R($row,vss) 0.37 0.17
+        crect via1 $vddx $R($row,vdd) 0.37 0.17
+    }
 }
 label_at vss m2 -2.0 [expr {$R(up,vss) - 2.0}]
 label_at vdd m2 -4.0 [expr {$R(up,vdd) - 2.0}]

@@ -31,3 +31,7 @@ The met4 risers from the phase inputs (going up) and from the upper row (going d
 ## Ideal capacitors in the schematic
 
 The core's schematic carries the wire estimates as ideal capacitors, which LVS refuses ("the schematic holds ideal elements"). LVS therefore fails on circuit/core.spice as it stands. With those capacitor lines taken out of a copy of the schematic, LVS matches. The capacitors go when the extracted core replaces the schematic in the whole-receiver configuration.
+
+## Divider stopped at ss
+
+Once the four delay chains moved to a row of their own, their inputs came from the global channel, and the divider outputs s, sb, m and mb were given one shared span there (119 um) so that their wiring would match. At one track pitch each carried 50.6 to 52.7 fF, mostly coupling to its neighbours, and at ss with a 1 GHz clock the divider stopped after three LO periods (run build/layout2/v2_ss500, no phase found). Those tracks now sit two pitches apart in the global channel and in the upper row, and the chains start further left so the span is 107 um. The wiring is 40.6 to 42.0 fF and the divider runs at ss and 500 MHz.

@@ -1,14 +1,42 @@
 # lo_offset on the drawn core
 
-The specification's limit is 15 to 75 degrees at every corner from 300 to 500 MHz. On the extracted layout the first cut misses it at ss and 500 MHz.
+The specification's limit is 15 to 75 degrees at every corner from 300 to 500 MHz, which is a delay of 139 to 417 ps. The chain's delay at ss is about 1.85 times its delay at ff, so we aim for the geometric centre of the window, where ss at 500 MHz and ff at 300 MHz sit equally far inside their limits (about 325 ps at ss and 175 ps at ff). Each end should stay more than 10% inside its limit, which means at most 67.5 degrees at ss and 500 MHz and at least 16.5 degrees at ff and 300 MHz.
 
-| Attempt | tt | ss | ff | Source |
+## Result
+
+The drawn core now uses six inverters of 2.5/5 um in each chain, in a row of its own. On the extracted layout:
+
+| Corner | 300 MHz | 400 MHz | 500 MHz | Run |
 |---|---|---|---|---|
-| Schematic with wire estimates | 23.1 to 38.6 | | | schematic (`--schematic`) |
-| First cut of the layout | 33.9 to 58.1 | 49.1 to 83.9, above 75 at 500 MHz | 26.8 to 45.9 | extracted layout |
+| tt | 23.52 to 23.64 | 31.37 to 31.54 | 39.20 to 39.46 | build/layout2/v4_tt |
+| ss | 33.63 to 33.86 | 44.88 to 45.22 | 56.17 to 56.93 | build/layout2/v4_ss |
+| ff | 18.63 to 18.68 | 24.84 to 24.92 | 31.04 to 31.16 | build/layout2/v4_ff |
 
-Each figure comes from `signoff sim CONFIG lo_offset --corner C` at one corner, where CONFIG is signoff/core.toml with its schematic pointed at a copy of circuit/core.spice without the wire-estimate capacitors (the LVS match needs that). The runs are build/layout/off_tt, off_ss, off_ff and off_tt_sch. The missed point also reads 83.9 degrees with the committed configuration, from `signoff sim signoff/core.toml lo_offset --corner ss --at flo=5e8` (run build/layout/off_ss500).
+Each range covers the four phases. The two ends sit 24% inside their limits (56.93 against 75 at ss and 500 MHz, 18.63 against 15 at ff and 300 MHz). Every figure comes from `signoff sim signoff/core.toml lo_offset --corner C -j 2 --out RUN` on the extracted layout of the final layout/core.tcl.
 
-The offset grows by about half from schematic to layout, and the delay chains explain most of it: the primary and secondary phase gates carry the same wiring (for example 7.64 fF on x of both p1 and q1). Every delay stage sits in the upper row, whose channel holds eleven tracks, so each stage drives an 8 um met2 output lane and the next stage's 8 um met1 input column besides its short track. The extraction gives 4.2 to 4.5 fF of wiring on every stage node of the four chains, where the schematic has none.
+The extracted core behind these runs is the same netlist as the final layout's (`signoff extract signoff/core.toml core`). The schematic alone, which now carries no wiring, reads 13.50 to 13.52 degrees at ff and 300 MHz (`signoff sim signoff/core.toml lo_offset --corner ff --at flo=3e8 --schematic --out build/layout2/sch_ff300`), below the limit, because the chain is sized for the drawn wiring. The row is therefore met only where the core's layout is simulated. At the crossed corner ff_hv_cold (ff, 1.98 V, -40 C) the extracted core reads 17.30 degrees at 300 MHz, and at ss_lv_hot (ss, 1.62 V, 85 C) 55.40 degrees at 500 MHz (a copy of the crossed-corner configuration with the core's layout, runs build/layout2/crossed_ffhc300 and crossed_sslh500).
 
-The fix planned next is a row of its own for the four delay chains, with a channel of two tracks (the chain track and the riser stacks). The chains then take their inputs from the s, sb, m and mb tracks of the global channel through met4 risers, as the phase slices do, and each stage's lane and input column shrink to about 2 um.
+## Attempts
+
+| Attempt | tt | ss | ff | Source and run |
+|---|---|---|---|---|
+| Schematic with wire estimates, eight stages of 2/4 um | 23.1 to 38.6 | | | schematic, build/layout/off_tt_sch |
+| First cut of the layout, eight stages in the upper row | 33.9 to 58.1 | 49.1 to 83.9 | 26.8 to 45.9 | extracted layout, build/layout/off_tt, off_ss, off_ff |
+| Delay row of its own with a one-track channel, eight stages of 2/4 um | | 77.12 at 500 MHz | 25.20 at 300 MHz | extracted layout, build/layout2/v1_ss500, v1_ff300 |
+| Six stages of 2.5/5 um, divider outputs on one shared span with vss shields | | no value at 500 MHz (the divider stopped) | 18.97 at 300 MHz | extracted layout, build/layout2/v2_ss500, v2_ff300 |
+| As above, with the divider and chain outputs two pitches apart and the chains moved left | | 56.90 at 500 MHz | | extracted layout, build/layout2/v3_ss500 |
+| As above, with the divider outputs also two pitches apart in the upper row (final) | see the result | | | extracted layout, build/layout2/v4_tt, v4_ss, v4_ff |
+
+## Why the layout alone was not enough
+
+The first cut placed every delay stage in the upper row, whose channel holds eleven tracks, so each stage drove an 8 um output lane and the next stage's 8 um input column, 4.2 to 4.5 fF in all. A row of its own with a one-track channel brings this down to 2.9 fF, and the miss at ss and 500 MHz shrank from 83.9 to 77.1 degrees only.
+
+We then simulated one chain alone, with the kit's devices and the extracted loads as lumped capacitors (2.9 fF on each stage node, 19.4 fF of wiring and two NAND3 inputs on the output). This chain-only deck (build/layout2/chain, not part of the project) tracked the bench to within 6 ps at ss. With those loads, eight stages of 2/4 um give 298 ps at tt, and even with no wiring on the stage nodes they give 256 ps, against the 225 ps or so that centres the window. Wider stages help slowly, because the wiring is only part of each stage's load. Eight stages of 4/8 um gave 366 ps at ss and 196 ps at ff (65.9 and 21.2 degrees at the two ends), just inside the 10% margin at ss, for twice the chain's gate area and power. Six stages of 2.5/5 um, with the 22 fF output wiring of the final floorplan, gave 330 ps at ss and 175 ps at ff, which is the centre.
+
+## Change of architecture
+
+Each delay chain now has six inverters instead of the plan's eight. This is a change to the design's architecture, made because on the drawn core the wiring of each stage node and of each chain output adds about half of the schematic's delay, and eight stages of any practical size missed the centre of the window. The chain is built from three two-stage sections (lo_delay), so a section can still be taken out as a whole and the output keeps its polarity.
+
+## Divider at ss
+
+With the divider outputs s, sb, m and mb on one shared 119 um span at one track pitch, each carried 50.6 to 52.7 fF of wiring, and at ss with a 1 GHz clock the divider stopped toggling after three periods, so the bench found no phase to measure. Spacing those tracks two pitches apart, and moving the chains left so that the span is 107 um, brought the wiring to 40.6 to 42.0 fF, and the divider runs at ss and 500 MHz.
