@@ -5,9 +5,10 @@ kemix receiver, 400 MHz LO, -50 dBm at 410 MHz
 .param frf=410e6
 .param emf=2e-3
 
-* supply and control lines held in normal operation
+* supply, hold high for the first 3 ns to start the divider, force low
 vsupply vdd 0 {vdd}
-vhold hold 0 0
+vhold holdsrc 0 pwl(0 {vdd} 3n {vdd} 3.05n 0)
+rhold holdsrc hold 50
 vforce force 0 0
 
 * 800 MHz bench clock, 50 ps edges through 50 ohm
@@ -32,10 +33,6 @@ cbbsip bbsi_p 0 1p
 cbbsin bbsi_n 0 1p
 cbbsqp bbsq_p 0 1p
 cbbsqn bbsq_n 0 1p
-
-* divider starts with lop0 next
-.ic v(xdut.xcore.xlo.s)=0 v(xdut.xcore.xlo.sb)={vdd} v(xdut.xcore.xlo.m)={vdd} v(xdut.xcore.xlo.mb)=0
-
 
 .control
 set num_threads=1

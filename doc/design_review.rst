@@ -5,8 +5,14 @@ The plan was reviewed before any design work by readers who had only the specifi
 and the plan. Each finding below was shown with a failing case, and the plan was changed
 before the blocks were drawn up. A second reading of the plan added cases 10 to 14, and
 the changes made while building the first cut (listed in the architecture notes,
-"Changes to the plan") were reviewed again in the same way (cases 15 onwards). The changes
-made after that review are not yet reviewed.
+"Changes to the plan") were reviewed again in the same way (cases 15 to 19). The later
+changes (the low-noise TIA, rbias at 200 kohm, the 14.2 pF primary shunt, the TIA's
+common-mode neutral current, the bias argument, the six-stage delay chains, phases placed
+by pulse centres, the divider start and pulse widths, and the drawn core) had a third
+reading of the same kind, by a reader given only the specification and the changed plan
+(cases 20 to 23). That reader did not check the hold-mode common-mode impedance against
+Zbb/10 at 1 MHz, the divider's start on hold, the combined noise figure, or anything that
+needs the circuits themselves (mismatch, pulse widths, S11, stability).
 
 .. list-table::
    :header-rows: 1
@@ -167,3 +173,45 @@ made after that review are not yet reviewed.
      - gm_loop loads gmo with 1.6 kohm in its normal case and 60 ohm (Zbb_s/2) in its forced
        case.
      - servo_stability (gm_loop, three load cases)
+   * - 20
+     - The derivation fixes the primary TIA's Zt(10 MHz)/Zt(1 MHz) at its tt value
+       (0.885), but that roll-off is set by resistor and capacitor products. With every
+       time constant 1.17 to 1.31 times tt at ss the ratio is 0.853 to 0.826, so the true
+       primary gain lies 0.33 to 0.61 dB under the prediction (0.28 to 0.43 dB over it at
+       ff). The secondary TIA's ratio (0.999) barely moves, so the error goes straight into
+       the predicted ratio, and the 0.3 dB budget has no term for it.
+     - medium
+     - Not fixed yet. The candidates are a primary TIA whose poles lie well above 10 MHz,
+       as the secondary's do, or a secondary TIA with the same normalised response, so the
+       two ratios cancel. The row stays on the pending list with its attempts.
+     - testmode_ratio at every corner (unmet, pending); tia_loop prints zt_ratio at every
+       corner and at the crossed corners
+   * - 21
+     - A forced switch closing onto a TIA input at another DC level leaves a step that
+       decays through the 100 nF DC block in about 17.7 us, a ramp over the 1 us reading
+       window. With a plain tone sum, a 14 mV input error gives 0.37 V of differential DC
+       and a -3.7 dB reading.
+     - medium
+     - Each reading is a least-squares fit of the tone together with a quadratic drift,
+       which takes out the recharge to well under 0.02 dB.
+     - ``test_tone_fit_under_a_dc_block_recharge`` (0.026, 0.08 and 0.37 V steps, tone
+       phases 0 and 90 degrees, within 0.02 dB); ``test_tone_fit_removes_a_drift``
+   * - 22
+     - The delay chain is faster cold at 1.98 V, so fast transistors at 1.98 V and -40 C
+       give a shorter offset than the locked ff corner (a bare six-stage chain is 11%
+       faster there), and the low end's margin is about 11%, not 24%.
+     - low
+     - The crossed corners are run outside CI. The drawn core reads 17.3 degrees at 300 MHz
+       at fast transistors, 1.98 V and -40 C, 15% inside the limit; the architecture notes
+       state that margin.
+     - lo_offset at the crossed corner ff_hv_cold (bench/crossed.toml, recorded in the
+       crossed-corner note)
+   * - 23
+     - The hrr bench is planned at 1.5 CPU minutes a sample, but each sample includes the
+       test-mode transient, which alone takes about 3.5 minutes, so 60 samples cost about
+       240 CPU minutes and CI would take about 43 minutes on 8 cores.
+     - medium
+     - The hrr bench is not built yet. One ss sample is to be timed before it is built out,
+       and its test-mode part limited to the blocks it reads.
+     - not built yet (hrr3, hrr5 and the model stand on the pending list); CI time is
+       stated in the README

@@ -135,3 +135,17 @@ def test_tone_fit_amplitude_scale():
     time = uneven_time(1e-6, 4000)
     fitted = waves.tone_fit(time, 2.0 * np.cos(2 * math.pi * 1e6 * time), 1e6, 0.0, 1e-6)
     assert abs(fitted) == pytest.approx(2.0, rel=1e-4)
+
+
+@pytest.mark.parametrize("step", [0.026, 0.08, 0.37])
+@pytest.mark.parametrize("phase", [0.0, math.pi / 2])
+def test_tone_fit_under_a_dc_block_recharge(step, phase):
+    # A forced switch closing onto an input at another DC level leaves a step that decays
+    # with the DC block's 17.7 us time constant, a near ramp over the 1 us window.
+    time = np.linspace(20e-6, 21e-6, 2001)
+    amplitude = 10e-3
+    tone = amplitude * np.cos(2 * math.pi * 1e6 * time + phase)
+    recharge = step * np.exp(-(time - 17e-6) / 17.7e-6)
+    fitted = waves.tone_fit(time, tone + recharge, 1e6, 20e-6, 21e-6)
+    assert abs(20 * math.log10(abs(fitted) / amplitude)) < 0.02
+    assert abs(np.angle(fitted * np.exp(-1j * phase))) < 1e-3
