@@ -25,13 +25,15 @@ XMPC y c vdd vdd sky130_fd_pr__pfet_01v8 w={wp} l=0.15 ad={0.29*wp} as={0.29*wp}
 .ends lo_nand3
 
 * one phase and its switch driver
-* The input rise sets the rising edge and fall the falling edge. The path is sized to fall
-* faster than it rises, so that adjacent pulses leave a gap at every corner.
+* The input rise sets the rising edge and fall the falling edge. A switch conducts only once
+* its gate passes vcm plus its threshold (1.37 V, 85% of the supply at ss), so the
+* rising edge is made fast and pulses may overlap at vdd/2 at ff. The sizes leave 10 ps
+* between one switch turning off and the next turning on at ff.
 .subckt lo_phase rise fall holdb forceb lo vdd vss
-XAND rise fall holdb x vdd vss lo_nand3 wn=4 wp=5 $ 12 um stack area for matching
-XOR x forceb y vdd vss lo_nand2 wn=4 wp=4 $ drives the 15.5 um first driver
-XDRA y z vdd vss lo_inv wn=3.5 wp=12 $ fanout 4, rises faster than it falls
-XDRB z lo vdd vss lo_inv wn=15 wp=40 $ 260 fF switch gate and wire in 60 ps
+XAND rise fall holdb x vdd vss lo_nand3 wn=5 wp=5 $ wider stack brings the rise in at ss, 15 um stack area for matching
+XOR x forceb y vdd vss lo_nand2 wn=4 wp=4 $ drives the 18 um first driver, sets the ff gap
+XDRA y z vdd vss lo_inv wn=4 wp=14 $ drives the 138 um last stage, rises faster than it falls
+XDRB z lo vdd vss lo_inv wn=18 wp=120 $ wide pfet gives a 43 ps rise (20 to 80%) into the 290 fF gate and wire at ss
 .ends lo_phase
 
 * two stages of the secondary delay, three to a chain
@@ -93,6 +95,12 @@ XS7 sb ckb s4 vdd sky130_fd_pr__pfet_01v8 w=8 l=0.15 ad=2.32 as=2.32 pd=16.58 ps
 XS8 s4 m vdd vdd sky130_fd_pr__pfet_01v8 w=8 l=0.15 ad=2.32 as=2.32 pd=16.58 ps=16.58 $ near the nfet pair's drive
 XSK1 s sb vdd vss lo_inv wn=0.5 wp=0.7 $ weak, the clocked side wins
 XSK2 sb s vdd vss lo_inv wn=0.5 wp=0.7 $ weak, the clocked side wins
+
+* divider start
+* Hold clears s while the slave is opaque and the master follows it, so that the first
+* clock edge after hold falls sets s and lop0 comes first.
+XST s hold vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ new, several times the 0.7 um keeper
+XSTD sb vss vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ new, always off, gives sb the load of XST
 
 * primary phases
 XP0 s m holdb forceb0 lop0 vdd vss lo_phase

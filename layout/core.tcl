@@ -89,7 +89,7 @@ proc place {kind w x y {nf 1} {align ""}} {
 }
 
 # rows: vss rail, nfets, routing channel, pfets, vdd rail
-proc row {name ybase hn hp ntracks} {
+proc row {name ybase hn hp ntracks {ntap 0}} {
     global R
     set R($name,base) $ybase
     set R($name,vss) [expr {$ybase + 0.3}]
@@ -99,6 +99,10 @@ proc row {name ybase hn hp ntracks} {
         set R($name,t$k) [expr {$R($name,ntop) + 0.95 + 0.7 * $k}]
     }
     set R($name,pg) [expr {$R($name,t[expr {$ntracks - 1}]) + 0.65}]
+    if {$ntap} {
+        set R($name,ntap) [expr {$R($name,pg) + 0.05}]
+        set R($name,pg) [expr {$R($name,pg) + 0.7}]
+    }
     set R($name,pbot) [expr {$R($name,pg) + 0.275}]
     set R($name,vdd) [expr {$R($name,pbot) + $hp + 1.3}]
     set R($name,top) [expr {$R($name,vdd) + 0.7}]
@@ -157,10 +161,17 @@ proc gate {name x0 out columns} {
                     }
                 }
             }
-            if {$g eq "vss" || $g eq "vdd"} {
+            if {($g eq "vss" || $g eq "vdd") && $right eq "rail"} {
                 # dummy: gate, drain and source all on the rail
                 rect m1 [expr {$c - 0.335}] [expr {$d1 - 0.3}] [expr {$c + 0.335}] [expr {$pad + 0.115}]
                 rect m1 [expr {$c - 0.335}] [expr {$d0 + 0.3}] [expr {$c + 0.335}] [expr {$pad - 0.115}]
+                continue
+            }
+            if {$g eq "vss" || $g eq "vdd"} {
+                # load dummy: gate tied to the rail-side strip, drain on the output
+                rect m1 [expr {$c - 0.335}] [expr {$pad - 0.115}] [expr {$c + 0.145}] [expr {$pad + 0.115}]
+                rect m1 [expr {$c - 0.335}] [expr {$d0 + 0.3}] [expr {$c - 0.105}] [expr {$d1 - 0.3}]
+                rect m1 [expr {$c - 0.335}] [expr {min($d1 - 0.3, $pad)}] [expr {$c - 0.105}] [expr {max($d1 - 0.3, $pad)}]
                 continue
             }
             set gates($side,$k) [list $g $c $pad]
@@ -218,12 +229,15 @@ proc gate {name x0 out columns} {
     }
 
     # output bars and the lane between them
+    # A gate with nfets only runs its lane up through the whole channel.
     if {$out ne ""} {
         foreach {side xs vy} $ybar {lappend ystrips($side) $xs; set vyy($side) $vy}
         foreach side {n p} {
+            if {![info exists ystrips($side)]} continue
             set xa [expr {[tcl::mathfunc::min {*}$ystrips($side)] - 0.13}]
             rect m2 $xa [expr {$vyy($side) - 0.13}] [expr {$lane + 0.14}] [expr {$vyy($side) + 0.13}]
         }
+        if {![info exists vyy(p)]} {set vyy(p) [expr {$R($name,pg) - 0.3}]}
         rect m2 [expr {$lane - 0.14}] [expr {$vyy(n) - 0.13}] [expr {$lane + 0.14}] [expr {$vyy(p) + 0.13}]
         lappend PIN($name,$out) [list out $lane]
     }
@@ -261,6 +275,9 @@ proc clocked {row x0 data nclock pclock out wn wp} {
 }
 proc dummy {row x0 wn wp} {
     gate $row $x0 "" [list [dict create n [list $wn rail rail vss] p [list $wp rail rail vdd]]]
+}
+proc nfet {row x0 g out wn} {
+    gate $row $x0 $out [list [dict create n [list $wn rail y $g] p -]]
 }
 
 # channel wiring: every pin under the given keys lands on track k
@@ -351,16 +368,16 @@ set slice 16.5
 set axis 75.5
 set edit core_half
 load core_half
-row ph [expr {$ysw + 6.6}] 5 8 2
+row ph [expr {$ysw + 6.6}] 5 20 2 1
 
 set exports {}
 set switches {}
 for {set i 0} {$i < 4} {incr i} {
     set x [expr {1.0 + $i * $slice}]
-    set x [nand ph $x [list rise$i fall$i holdb$i] x$i 4 5]
+    set x [nand ph $x [list rise$i fall$i holdb$i] x$i 5 5]
     set x [nand ph $x [list x$i forceb$i] y$i 4 4]
-    set x [inv ph $x y$i z$i 3.5 6 1 2]
-    set x [inv ph $x z$i lo$i 5 8 3 5]
+    set x [inv ph $x y$i z$i 4 14]
+    set x [inv ph $x z$i lo$i 4.5 20 4 6]
     foreach net [list x$i y$i z$i] {track ph 0 [list $net]}
     foreach role {rise fall holdb forceb} {
         set px [stack ph [onlypin ph $role$i] 1]
@@ -453,6 +470,15 @@ rect m1 -4.5 [expr {$R(ph,vdd) - 0.3}] 0 [expr {$R(ph,vdd) + 0.3}]
 rect m1 -2.5 [expr {$R(ph,vss) - 0.3}] 0 [expr {$R(ph,vss) + 0.3}]
 rect via1 -4.37 [expr {$R(ph,vdd) - 0.17}] -3.63 [expr {$R(ph,vdd) + 0.17}]
 rect via1 -2.37 [expr {$R(ph,vss) - 0.17}] -1.63 [expr {$R(ph,vss) + 0.17}]
+# The 20 um pfets reach further than 15 um from the rail's tap (LU.3), so a second
+# n-tap runs under them, tied to vdd beyond the first slice.
+set y $R(ph,ntap)
+rect nwell 0 [expr {$y - 0.4}] $axis [expr {$R(ph,pbot) - 0.6}]
+rect nsd 0.2 [expr {$y - 0.205}] [expr {$axis - 0.2}] [expr {$y + 0.205}]
+rect nsc 0.32 [expr {$y - 0.085}] [expr {$axis - 0.32}] [expr {$y + 0.085}]
+rect li -0.6 [expr {$y - 0.17}] [expr {$axis - 0.24}] [expr {$y + 0.17}]
+crect mcon -0.4 $y 0.085 0.085
+rect m1 -0.6 [expr {$y - 0.15}] -0.2 $R(ph,vdd)
 set halftop $R(ph,top)
 set halfrisers $risers
 set risers {}
@@ -505,7 +531,7 @@ foreach start $chains {
 rails dl 0 $right
 
 # upper row: test-mode inputs, clock path and divider
-row up [expr {$R(dl,top) + 0.6}] 6 8 14
+row up [expr {$R(dl,top) + 0.6}] 6 8 15
 set x 0.5
 for {set i 0} {$i < 4} {incr i} {set x [inv up $x force$i forceb$i 1 2]}
 set x [inv up $x hold holdb 1 2]
@@ -524,6 +550,8 @@ set x [clocked up $x m ck/L ckb/H sb 3 8]
 set x [inv up $x m mb 0.5 0.7]
 set x [inv up $x mb m 0.5 0.7]
 set x [inv up $x s sb 0.5 0.7]
+set x [nfet up $x vss sb 1]
+set x [nfet up $x hold s 1]
 set x [inv up $x sb s 0.5 0.7]
 for {set i 4} {$i < 8} {incr i} {set x [inv up $x force$i forceb$i 1 2]}
 
@@ -539,10 +567,13 @@ track up 8 {sb}
 track up 10 {m}
 track up 12 {mb}
 balance up {6 8 10 12}
+track up 14 {hold}
 
 # risers down to the global channel
-foreach net {holdb s sb m mb} k {1 6 8 10 12} {
-    set lane [lindex [lsearch -inline -all -index 0 $PIN(up,$net) out] end 1]
+# s goes down from the start device's lane, because its last lane sits over the phase
+# riser of m.
+foreach net {holdb s sb m mb} k {1 6 8 10 12} pick {end end-1 end end end} {
+    set lane [lindex [lsearch -inline -all -index 0 $PIN(up,$net) out] $pick 1]
     riser $net $lane $R(up,t$k) $G($net)
 }
 for {set i 0} {$i < 8} {incr i} {
@@ -561,8 +592,14 @@ foreach start $chains {
 # inputs up to the top edge
 set ytop [expr {$R(up,top) + 2.0}]
 foreach net {clk hold force0 force1 force2 force3 force4 force5 force6 force7} {
-    set x [stack up [onlypin up $net] 13]
-    riser $net $x $R(up,t13) $ytop 0
+    if {$net eq "hold"} {
+        # hold also reaches the divider start device, on its own track
+        set x [lindex [lindex $PIN(up,hold) 0] 1]
+        riser $net $x $R(up,t14) $ytop 0
+    } else {
+        set x [stack up [onlypin up $net] 13]
+        riser $net $x $R(up,t13) $ytop 0
+    }
     label_at $net m4 $x [expr {$ytop - 0.2}]
 }
 

@@ -35,3 +35,15 @@ The core's schematic carries the wire estimates as ideal capacitors, which LVS r
 ## Divider stopped at ss
 
 Once the four delay chains moved to a row of their own, their inputs came from the global channel, and the divider outputs s, sb, m and mb were given one shared span there (119 um) so that their wiring would match. At one track pitch each carried 50.6 to 52.7 fF, mostly coupling to its neighbours, and at ss with a 1 GHz clock the divider stopped after three LO periods (run build/layout2/v2_ss500, no phase found). Those tracks now sit two pitches apart in the global channel and in the upper row, and the chains start further left so the span is 107 um. The wiring is 40.6 to 42.0 fF and the divider runs at ss and 500 MHz.
+
+## Tall pfets too far from their tap
+
+With the 120 um last driver drawn as six 20 um pfets, the lower ends of the phase row's pfets were more than 15 um from the tap under the vdd rail. Magic reported 192 LU.3 errors. A second n-tap now runs under the pfets, in an n-well extended down into the channel, and is strapped to vdd outside the first slice.
+
+## Divider riser over a phase riser
+
+The start devices pushed the slave latch's keepers 3.9 um to the right, so the last lane of s, where its riser went down to the global channel, came within 0.11 um of the phase riser of m in the fourth primary slice. The riser check stopped the script. s now goes down from XST's lane and sb from XSTD's.
+
+## Shortened chain moved its neighbours
+
+A first version of the delay-chain fault drew the short chain with its stages packed, which moved the m and mb chains 7.8 um to the left. Their output risers then met the force risers of the secondary slices, and the riser check stopped `make core` before any timing could be checked. The fault now leaves the missing stages' place empty.

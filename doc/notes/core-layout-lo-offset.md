@@ -4,17 +4,31 @@ The specification's limit is 15 to 75 degrees at every corner from 300 to 500 MH
 
 ## Result
 
-The drawn core now uses six inverters of 2.5/5 um in each chain, in a row of its own. On the extracted layout:
+The drawn core uses six inverters of 2.5/5 um in each chain, in a row of its own. With the resized phase slice (NAND3 5/5, first driver 4/14, last driver 18/120 um) and the divider start devices, the extracted layout gives these offsets in degrees:
 
 | Corner | 300 MHz | 400 MHz | 500 MHz | Run |
 |---|---|---|---|---|
-| tt | 23.52 to 23.64 | 31.37 to 31.54 | 39.20 to 39.46 | build/layout2/v4_tt |
-| ss | 33.63 to 33.86 | 44.88 to 45.22 | 56.17 to 56.93 | build/layout2/v4_ss |
-| ff | 18.63 to 18.68 | 24.84 to 24.92 | 31.04 to 31.16 | build/layout2/v4_ff |
+| tt | 24.47 to 24.55 | 32.64 to 32.77 | 40.80 to 41.01 | build/layout3/off_tt |
+| ss | 35.12 to 35.33 | 46.92 to 47.23 | 58.48 to 59.51 | build/layout3/off_ss |
+| ff | 19.32 to 19.35 | 25.75 to 25.81 | 32.19 to 32.28 | build/layout3/off_ff |
 
-Each range covers the four phases. The two ends sit 24% inside their limits (56.93 against 75 at ss and 500 MHz, 18.63 against 15 at ff and 300 MHz). Every figure comes from `signoff sim signoff/core.toml lo_offset --corner C -j 2 --out RUN` on the extracted layout of the final layout/core.tcl.
+Each range covers the four phases. The two ends sit 21% and 29% inside their limits (59.51 against 75 at ss and 500 MHz, 19.32 against 15 at ff and 300 MHz), so the chain was not retuned. Every figure comes from `signoff sim signoff/core.toml lo_offset --corner C -j 2 --out RUN` on the extracted layout of the final layout/core.tcl. The same runs print the narrowest pulse and the least gap of each quad, taken at vdd/2:
 
-The extracted core behind these runs is the same netlist as the final layout's (`signoff extract signoff/core.toml core`). The schematic alone, which now carries no wiring, reads 13.50 to 13.52 degrees at ff and 300 MHz (`signoff sim signoff/core.toml lo_offset --corner ff --at flo=3e8 --schematic --out build/layout2/sch_ff300`), below the limit, because the chain is sized for the drawn wiring. The row is therefore met only where the core's layout is simulated. At the crossed corner ff_hv_cold (ff, 1.98 V, -40 C) the extracted core reads 17.30 degrees at 300 MHz, and at ss_lv_hot (ss, 1.62 V, 85 C) 55.40 degrees at 500 MHz (a copy of the crossed-corner configuration with the core's layout, runs build/layout2/crossed_ffhc300 and crossed_sslh500).
+| Corner and LO | Width, primary (deg) | Width, secondary (deg) | Gap, primary (ps) | Gap, secondary (ps) |
+|---|---|---|---|---|
+| tt, 300 MHz | 88.45 | 85.50 | 9.07 | 35.46 |
+| tt, 400 MHz | 87.70 | 83.78 | 6.24 | 32.30 |
+| tt, 500 MHz | 86.79 | 81.97 | 3.89 | 29.20 |
+| ss, 300 MHz | 79.86 | 74.47 | 80.36 | 128.37 |
+| ss, 400 MHz | 75.63 | 68.59 | 72.93 | 119.06 |
+| ss, 500 MHz | 69.27 | 60.26 | 32.92 | 72.39 |
+| ff, 300 MHz | 89.33 | 87.53 | -0.48 | 15.79 |
+| ff, 400 MHz | 88.94 | 86.56 | -2.57 | 13.42 |
+| ff, 500 MHz | 88.50 | 85.54 | -4.41 | 11.24 |
+
+A negative gap is an overlap at vdd/2, which the phase slice allows because a switch conducts only well above vdd/2. The secondary pulses are 2 to 9 degrees narrower than the primary ones and leave wider gaps, most at ss. We have not looked into why.
+
+The offsets of the old phase slice were 1 to 3 degrees lower (build/layout2/v4_tt, v4_ss, v4_ff, 18.63 to 56.93 degrees). The extracted core behind these runs is the same netlist as the final layout's (`signoff extract signoff/core.toml core`). The schematic alone, which now carries no wiring, reads 13.50 to 13.52 degrees at ff and 300 MHz (`signoff sim signoff/core.toml lo_offset --corner ff --at flo=3e8 --schematic --out build/layout2/sch_ff300`), below the limit, because the chain is sized for the drawn wiring. The row is therefore met only where the core's layout is simulated. At the crossed corner ff_hv_cold (ff, 1.98 V, -40 C) the extracted core reads 17.30 degrees at 300 MHz, and at ss_lv_hot (ss, 1.62 V, 85 C) 55.40 degrees at 500 MHz (a copy of the crossed-corner configuration with the core's layout, runs build/layout2/crossed_ffhc300 and crossed_sslh500).
 
 ## Attempts
 
@@ -25,7 +39,8 @@ The extracted core behind these runs is the same netlist as the final layout's (
 | Delay row of its own with a one-track channel, eight stages of 2/4 um | | 77.12 at 500 MHz | 25.20 at 300 MHz | extracted layout, build/layout2/v1_ss500, v1_ff300 |
 | Six stages of 2.5/5 um, divider outputs on one shared span with vss shields | | no value at 500 MHz (the divider stopped) | 18.97 at 300 MHz | extracted layout, build/layout2/v2_ss500, v2_ff300 |
 | As above, with the divider and chain outputs two pitches apart and the chains moved left | | 56.90 at 500 MHz | | extracted layout, build/layout2/v3_ss500 |
-| As above, with the divider outputs also two pitches apart in the upper row (final) | see the result | | | extracted layout, build/layout2/v4_tt, v4_ss, v4_ff |
+| As above, with the divider outputs also two pitches apart in the upper row | 23.52 to 39.46 | 33.63 to 56.93 | 18.63 to 31.16 | extracted layout, build/layout2/v4_tt, v4_ss, v4_ff |
+| As above, with the resized phase slice and the divider start devices (final) | see the result | | | extracted layout, build/layout3/off_tt, off_ss, off_ff |
 
 ## Why the layout alone was not enough
 
