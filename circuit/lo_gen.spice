@@ -108,7 +108,7 @@ XP1 mb s holdb forceb1 lop1 vdd vss lo_phase
 XP2 sb mb holdb forceb2 lop2 vdd vss lo_phase
 XP3 m sb holdb forceb3 lop3 vdd vss lo_phase
 
-* secondary delay, 218 ps at tt on the drawn core
+* secondary delay, about 227 ps at tt on the drawn core
 XDS1 s sd1 vdd vss lo_delay
 XDS2 sd1 sd2 vdd vss lo_delay
 XDS3 sd2 sd vdd vss lo_delay
