@@ -12,10 +12,10 @@ XMB2 pbias pbias vdd vdd sky130_fd_pr__pfet_01v8 w=8 l=0.5 ad=2.32 as=2.32 pd=16
 * XMLB hold from the first-stage outputs. Their noise is common mode only, so
 * the differential noise of the load is that of the resistors alone.
 XMT tail pbias vdd vdd sky130_fd_pr__pfet_01v8 w=400 l=0.5 nf=4 ad=58 as=87 pd=401.16 ps=601.74 $ 50x, 1 mA pair tail
-XMIP first_p inp tail vdd sky130_fd_pr__pfet_01v8_lvt w=1400 l=0.35 nf=14 ad=203 as=232 pd=1404.06 ps=1604.64 $ lvt near weak inversion, 7.6 mS at 0.49 mA, bulk at vdd lifts the source for drain room at ff
-XMIN first_n inn tail vdd sky130_fd_pr__pfet_01v8_lvt w=1400 l=0.35 nf=14 ad=203 as=232 pd=1404.06 ps=1604.64 $ matched to XMIP
-XRLP first_p first_cm vss sky130_fd_pr__res_high_po w=1.41 l=2.4 $ about 840 ohm, first-stage gain about 6 and 0.4 V drop at tt
-XRLN first_n first_cm vss sky130_fd_pr__res_high_po w=1.41 l=2.4 $ matched to XRLP
+XMIP first_p inp tail vdd sky130_fd_pr__pfet_01v8_lvt w=1000 l=0.5 nf=10 ad=145 as=174 pd=1002.9 ps=1203.48 $ lvt, 7.0 mS at 0.49 mA; L 0.5 and bulk at vdd raise Vsg for drain room at ff and 85 C
+XMIN first_n inn tail vdd sky130_fd_pr__pfet_01v8_lvt w=1000 l=0.5 nf=10 ad=145 as=174 pd=1002.9 ps=1203.48 $ matched to XMIP
+XRLP first_p first_cm vss sky130_fd_pr__res_high_po w=1.41 l=2.1 $ about 765 ohm, first-stage gain about 4 with the pair's 2.6 kohm, 0.37 V drop at tt
+XRLN first_n first_cm vss sky130_fd_pr__res_high_po w=1.41 l=2.1 $ matched to XRLP
 XMLA first_cm first_p vss vss sky130_fd_pr__nfet_01v8 w=250 l=0.5 nf=2 ad=36.25 as=72.5 pd=250.58 ps=501.16 $ wide, first stage sits at 0.66 V at ff below the pair source
 XMLB first_cm first_n vss vss sky130_fd_pr__nfet_01v8 w=250 l=0.5 nf=2 ad=36.25 as=72.5 pd=250.58 ps=501.16 $ matched to XMLA
 XMKP first_p pbias vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ about 6 uA keeps the second stage alive at power-up
@@ -74,6 +74,6 @@ XSDN pgate holdb pload vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd
 XSRN pgate hold preplica vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ closed with hold high
 XMRO preplica cmfb_dummy vss vss sky130_fd_pr__nfet_01v8 w=9.25 l=0.5 ad=2.68 as=2.68 pd=19.08 ps=19.08 $ 2.3x XMED, 46 uA
 XMPR preplica preplica vdd vdd sky130_fd_pr__pfet_01v8 w=6 l=0.35 ad=1.74 as=1.74 pd=12.58 ps=12.58 $ half of XMPD, so XMPD carries 4.6x the vcm-side current as XMEO does
-XCCP outp pload sky130_fd_pr__cap_mim_m3_1 w=20 l=20 $ 0.8 pF, common-mode Miller for the hold loop against the larger XCMP load
-XCCN outn pload sky130_fd_pr__cap_mim_m3_1 w=20 l=20 $ matched to XCCP
+XCCP outp pload sky130_fd_pr__cap_mim_m3_1 w=26 l=26 $ 1.35 pF, common-mode Miller for the hold loop, 50 deg margin at ss_hv_cold
+XCCN outn pload sky130_fd_pr__cap_mim_m3_1 w=26 l=26 $ matched to XCCP
 .ends tia

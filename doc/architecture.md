@@ -8,9 +8,11 @@ README's results table.
 The changes to the servo, the TIA's common-mode loop and shunt capacitors, the delay
 chains, the test-mode derivation, the noise-figure definition, power-up and the benches
 were reviewed the same way as the plan, and the findings are in the design review table
-(cases 15 to 19). Three changes came after that review and have not had one yet: the
-low-noise TIA topology, rbias at 200 kohm, and the primary shunt capacitor (now 14.2 pF).
-They stand on the pending list until they are reviewed.
+(cases 15 to 19). The changes made after that review (the low-noise TIA topology, rbias
+at 200 kohm, the primary shunt capacitor, the TIA's common-mode neutral current, the
+bias argument, the six-stage delay chains, phases placed by pulse centres, the divider
+start and pulse widths, and the drawn core) were reviewed again, and the findings are in
+the same table from case 20 on.
 
 ## Changes to the plan
 
@@ -32,7 +34,7 @@ PMOS replica that sets the Gm cell's PMOS gate bias. It crosses at 1 to 5 kHz.
 With hold low the CMFB senses the outputs through 1.8 kohm resistors. With hold high it
 senses the inputs through 50 kohm resistors, so one forced input is a virtual ground, and
 the loop gains a second stage: the PMOS load reference stops being a diode and the load
-gate node becomes high impedance, compensated by 0.45 pF Miller capacitors from each
+gate node becomes high impedance, compensated by 1.35 pF Miller capacitors from each
 output. A forced input then presents (Zbb + Zcm)/2, with the common-mode impedance Zcm
 held to under a tenth of Zbb at 1 MHz, so the test-mode derivation takes a forced input
 as Rsw + Zbb/2. A lag network (12 kohm, 2.6 pF) in the input sense path raises the hold
@@ -51,17 +53,19 @@ loop its phase margin and are not needed with the LO stopped.
 The plan's resistive first-stage load is kept, but its gain no longer comes from NMOS
 devices with positive feedback: in this kit an nfet_01v8 makes about 2.3 times 4kT gm of
 channel noise, and those loads were 90% of a TIA noise of 20 nV/rtHz. The first stage
-is now a pfet_01v8_lvt pair (1400/0.35 um in 14 fingers, 1 mA tail, 7.6 mS a side)
-into 840 ohm res_high_po loads that meet at a common node, which two NMOS with their
+is now a pfet_01v8_lvt pair (1000/0.5 um in 10 fingers, 1 mA tail, 7.0 mS a side)
+into 765 ohm res_high_po loads that meet at a common node, which two NMOS with their
 gates on the outputs sink, so their noise is common mode only. The first-stage gain is
-about 6. The second stage is NMOS common source (225/0.5 um, mirrored from the first
+about 4, with the pair's own 2.6 kohm output resistance in parallel with the loads.
+The second stage is NMOS common source (225/0.5 um, mirrored from the first
 stage's sinks) with CMFB-controlled PMOS loads and 870 ohm output sense resistors, for a
 gain of about 3. A 1.3 pF Miller capacitor with 640 ohm in series on each side puts the
 open-loop pole near the 21 MHz feedback pole, so Zbb stays flat from 1 to 10 MHz. The
-open-loop gain is about 19 (25 dB) with its pole at 16 to 30 MHz. The feedback is
+open-loop gain is about 21 (25 to 27 dB over the locked and the crossed corners) with its
+pole at 14 to 23 MHz. The feedback is
 4.7 kohm and 1.6 pF for the primary TIAs and 1.6 kohm and 1.95 pF for the secondary
-ones. Each TIA draws 3.8 mW at tt (2.7 mW at ss, 5.3 mW at ff), and its input-referred
-noise with 240 ohm from each input is 2.5 nV/rtHz at tt.
+ones. Each TIA draws 3.8 mW at tt (2.3 mW at ss, 6.1 mW at ff), and its input-referred
+noise with 240 ohm from each input is 2.6 nV/rtHz at tt.
 
 Because the Miller capacitor left out of one TIA still leaves tia_stability met (84
 degrees at tt; it shows only in Zbb and zforced_ratio, which have no row), the planned
@@ -72,10 +76,49 @@ built.
 
 ### Secondary delay from plain inverters
 
-The four delay chains are eight inverters each (220 ps at tt). The schematic measures
-1.43 times the tt delay at ss and 0.80 times at ff, not the 1.9 and 0.70 of the kit's
-tables, so the offset stays 19 to 57 degrees from 300 to 500 MHz at every corner and no
-RC-loaded stage is needed.
+Each of the four delay chains is six inverters of 2.5/5 um, built as three two-stage
+sections, where the plan had eight. The chain is sized on the drawn core, because there
+each stage node carries about 3.3 fF of wiring and each chain output about 22 fF, which
+adds about half of the schematic's delay. Eight stages of any practical size could not
+reach the centre of the 139 to 417 ps window on the extracted layout. With six, the
+extracted core reads 18.6 to 56.9 degrees over the locked corners and 300 to 500 MHz,
+about 24% inside both limits, and the chain's delay at ss is about 1.85 times its delay
+at ff. The chain is faster cold at 1.98 V, so fast transistors at 1.98 V and -40 C give
+17.3 degrees at 300 MHz, 15% inside the limit (the crossed-corner note). The
+schematic alone, which carries no wiring once the core is drawn, reads 13.5 degrees at ff
+and 300 MHz, so the lo_offset row holds only where the layout is simulated. The record of
+the attempts is in the note on lo_offset on the drawn core.
+
+### Phase position by pulse centre
+
+A phase's position is the centre of its pulse (the mean of its rising and falling
+crossings at vdd/2), not its rising crossing. The phase of a 25% pulse's fundamental and
+of its harmonics, which is what the equalizer sees, is set by the centre, and the falling
+edge has its own mismatch. lo_timing and lo_offset also print each pulse's width and the
+least gap between adjacent pulses. The reference is still the clock input's rising
+crossing.
+
+### Divider start and pulse width
+
+The whole-receiver decks started the divider with initial conditions on its inner nets,
+which the drawn core's flat netlist names differently. hold now also sets the divider to
+a known state (a small NMOS on s to vss gated by hold, with a matched dummy on sb), so a
+bench holds hold high for the first few nanoseconds and lop0 is the first pulse after it
+falls, and the phase order after test mode is known. On the drawn core the pulses at ss
+were only 66 degrees wide at vdd/2 at 400 MHz (gap 109 ps), against 83 degrees at ff,
+because the phase slice falls faster than it rises by design and the gap grows with the
+delay. While no switch conducts, the antenna sees only the RF node's capacitance, and S11
+at ss fell to -7.5 dB on the extracted core. The phase slice is resized for wider pulses
+at ss with no two adjacent switches conducting at once at ff and at fast transistors
+with 1.98 V at -40 C.
+
+### Drawn core
+
+The core (lo_gen and both switch quads) is drawn by one Magic script from the kit's
+device generators and loses its schematic wire estimates. Every row that simulates the
+core (the whole-receiver rows, lo_offset and lo_timing) is judged on its extracted
+netlist, capacitance only. The eight LO lines carry 32.1 to 32.2 fF each, the RF node and
+gmo about 116 fF, and the divider outputs 40.6 to 42.0 fF.
 
 ### Test-mode derivation
 
@@ -148,3 +191,14 @@ Every block bench biases its block from the bias block at the corner, with no id
 current or vcm source, and the noise and test-mode decks are plain deck files under
 bench/ that the commands fill in. A bench that drives several copies at once gives each
 copy its own bias block, because a shared vcm would couple them.
+
+### TIA input pair length
+
+The input pair is 0.5 um long, where the first cut used 0.35 um. The pair's drains sit at
+the Vgs of the first-stage sinks, and the lvt pair's Vsg falls much faster with fast
+transistors and heat than the sinks' Vgs does. With fast transistors at 1.62 V and 85 C
+the short pair was left at its Vdsat, the open-loop gain fell to 19 dB and the receiver's
+S11 to -6.9 dB. The longer pair keeps 0.25 V of drain room there and a quarter of the
+output conductance. Its width went from 1400 to 1000 um to keep the gate area that the
+hold loop sees, and the loads from 840 to 765 ohm to keep the gain at tt. The record is in
+the note on the TIA at the crossed corners.

@@ -40,3 +40,12 @@ Zbb = 288 ohm against 248 ohm at tt, because RF and the TIA's poles move with
 res_high_po (1.17 times tt) and the MIM corner. A primary TIA whose poles sit well above
 the 10 MHz IF, as the secondary's do (its ratio reads 0.999 to 1.000 at every corner),
 is the next step.
+
+The TIA's input pair was lengthened for the crossed corners (the note on the TIA at the
+crossed corners), so the design constants were taken again from tia_loop at tt
+(build/analog2/tl_e): 9.8 pF primary input capacitance at the IF (from Zbb = 223 ohm at
+-7.9 degrees), 104 ohm secondary Zbb, and Zt(10 MHz)/Zt(1 MHz) of 0.900 and 1.007. The
+test mode has not been rerun with them. The primary Zt ratio now reads 0.848, 0.900 and
+0.936 at ss, tt and ff, a wider spread than the 0.838 to 0.909 before, so the corner
+error at ss and ff is not expected to shrink. The next step named above, a primary TIA
+with both poles well above 10 MHz, has not been tried.

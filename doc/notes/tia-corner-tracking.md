@@ -78,6 +78,9 @@ operating-point run of one TIA with the bias block at each corner.
 Runs: `signoff sim signoff/kemix.toml tia_loop --corner tt --out build/analog/tl4_tt` and
 `--corner ss,ff -j 1 --out build/analog/tl4_ssff`.
 
+The input pair and its loads have changed since these runs, for the crossed corners.
+The present TIA's figures are in the note on the TIA at the crossed corners.
+
 ## Still open
 
 The primary Zt(10 MHz)/Zt(1 MHz) reads 0.838, 0.885 and 0.909 at ss, tt and ff with the

@@ -40,3 +40,9 @@ cost. A Zbb made inductive at 10 MHz would cancel it (the switched-network model
 -25 to -16 ohm for a 20 degree inductive Zbb), but the attempt with a smaller feedback
 capacitor cost the hold-mode CMFB its margin (attempt 3 in the note on the TIA over the
 corners).
+
+With the longer input pair of the note on the TIA at the crossed corners, the 14.2 pF
+shunt is kept. The receiver then reads -9.26 dB at ss, -12.72 dB at tt and -13.41 dB at
+ff, and -10.19 dB at its worst crossed corner (fast transistors, 1.62 V, 85 C), on a core
+schematic held at one version (runs build/analog2/rx_e_a and rx_e_b). The ss margin is
+still under 0.3 dB.
