@@ -2,6 +2,9 @@ kemix noise bench blocks
 .include {{header}}
 .include {{netlist}}
 
+* The drawn core's netlist is flat, so the lone switch comes from the quad's own schematic.
+.include {{switch_quad}}
+
 vsupply vdd 0 {{vdd}}
 
 * Each block has a bias block of its own, because every AC source below is

@@ -93,6 +93,7 @@ def block_deck(env, design_rsw, design_rout):
     that the mixer presents to it, 4 (R + Rsw) with R the antenna's or the Gm cell's."""
     return decks.load(BLOCK_DECK, {
         "header": env["header"], "netlist": env["netlist"], "vdd": env["vdd"],
+        "switch_quad": os.path.join(spice.ROOT, "circuit", "switch_quad.spice"),
         "flo": FLO, "fif": FIF,
         "primary_source": 4 * (RS + design_rsw),
         "primary_parameters": spice.instance_parameters("xtiapi"),

@@ -46,4 +46,32 @@ If a later change to the delay chain loses the margin at ff_hv_cold, the remedy 
 
 ## Other blocks
 
-tia_loop, gm_loop, bias_startup and noise have not been run at the crossings yet.
+The shortest bench of each other block ran once at the four crossings, on the schematic:
+`signoff sim bench/crossed.toml BENCH --out build/lead/crossed_BENCH` for tia_loop,
+gm_loop and bias_startup, and the whole receiver from a copy of the configuration with
+the receiver bench added (build/lead/crossed_rx.toml, run build/lead/crossed_rx_fflh).
+
+| Crossing | Bench | Figure | Limit | First cut | Result | Run |
+|---|---|---|---|---|---|---|
+| ss_hv_cold | tia_loop | cmfb_pm_deg, least | at least 45 | 46.3 | pass, thin | build/lead/crossed_tia_loop |
+| ff_lv_hot | tia_loop | open-loop gain, primary Zbb | plan: 170 to 320 ohm within 30 deg | 19.1 dB, 426 ohm at -36 deg | miss | build/lead/crossed_tia_loop |
+| ff_lv_hot | receiver | s11_db | at most -9 | -6.87 | miss | build/lead/crossed_rx_fflh |
+| ff_lv_hot | receiver | gain_db, worst | at least 24 | 25.0 | pass | build/lead/crossed_rx_fflh |
+| every crossing | gm_loop | pm_deg, least | at least 45 | 71.9 | pass | build/lead/crossed_gm_loop |
+| every crossing | bias_startup | start_us, slowest | at most 10 | 0.61 | pass | build/lead/crossed_bias_startup |
+
+The miss at ff_lv_hot (fast transistors, 1.62 V, 85 C, resistors high) was the TIA's
+input pair running out of drain room. It was mended at its cause, a longer input pair,
+and the note on the TIA at the crossed corners has the operating points and the attempts.
+After the fix the receiver reads S11 -10.19 dB and a worst gain of 28.5 dB at ff_lv_hot,
+and cmfb_stability is at least 50.9 degrees at every corner and crossing (schematic,
+runs build/analog2/rx_e_a, rx_e_b and tl_e). No crossed case is kept as a row of its
+own in signoff/kemix.toml: a crossing needs passives opposite to the transistors, which a
+row's `at` cannot set on a locked corner, and a corner added there would rerun every
+locked row. The crossings stay in bench/crossed.toml, run by hand.
+
+The noise bench was not run at the crossings. The LO figures above are from the schematic
+with the eight-stage chain; on the drawn core with the final six-stage chain the crossings
+ff_hv_cold and ss_lv_hot read 17.30 degrees at 300 MHz and 55.40 degrees at 500 MHz
+(runs build/layout2/crossed_ffhc300 and crossed_sslh500, before the phase slice was
+resized).

@@ -1,0 +1,36 @@
+# S11 at ss: attempts
+
+The specification bounds S11 at 410 MHz at -9 dB at every corner, with the core extracted.
+At ss (1.62 V, -40 C, resistors and capacitors high) the receiver reads -8.99 dB on the
+drawn core, 0.006 dB short, while the same design reads -10.48 dB on the schematic. Every
+attempt below names its run. The tt and ff corners keep more than 3.7 dB of margin in
+every one of them.
+
+| # | What was tried | S11 at ss (dB) | Source and run |
+|---|---|---|---|
+| 1 | First cut, 10.4 pF primary shunt | -9.08 | schematic with wire estimates, README run R of the first cut (build/cin72) |
+| 2 | TIA common-mode neutral current raised (XMEO 4.6x), shunt 14.2 pF | -9.08 | schematic with wire estimates, build/analog/rx2_ss |
+| 3 | Primary feedback capacitor halved, so Zbb turns inductive at 10 MHz and cancels the RF node's capacitance | not run: the hold-mode CMFB margin fell to 39 degrees | the note on the TIA over the corners, attempt 3 |
+| 4 | First drawn core, old phase slice | -7.52 | extracted layout, build/lead/rx_ext_ss |
+| 5 | Phase slice resized for wide pulses at the switch threshold, divider start on hold | -9.50 (stand-in), -8.99 on the drawn core | schematic with the extraction's wiring as estimates, build/pulse/rx_ss_M; extracted layout, build/lead/rx_ext2 |
+| 6 | TIA input pair at 0.5 um and 765 ohm loads for the crossed corners | -9.26 on the schematic with the earlier core | build/analog2/rx_e_a |
+| 7 | The final design as judged | -8.99 extracted, -10.48 schematic | `signoff run signoff/kemix.toml` (build/signoff/kemix), and `signoff sim signoff/kemix.toml receiver --schematic --corner tt,ss,ff --out build/lead/rx_sch` |
+
+## Why ss is short
+
+Three things move together at ss. The primary Zbb rises with res_high_po (275 ohm against
+223 ohm at tt), which raises the real part of the input. The switches see the least gate
+drive (a switch conducts only once its gate passes about 85% of the 1.62 V supply), so
+even the resized pulses conduct for only about 68 degrees of each 90 degree quarter, and
+while no switch conducts the antenna sees the RF node's capacitance alone. The drawn core
+then adds its wiring: 116 fF on the RF node and 58 fF on each LO line, whose last driver
+is now large. The extraction costs about 1.5 dB at ss against the schematic, and under
+0.5 dB at tt and ff.
+
+## What is left to try
+
+The margin needed is small. The next steps, in the order we expect them to pay, are a
+shorter RF bar in the layout (the in-bar of each quad runs across all four switches to
+the axis), a primary feedback resistor a few percent lower (Zbb at ss falls with it, but
+fast transistors at 1.98 V and -40 C then put Zbb under the plan's 170 ohm), and a
+gate drive above the supply at ss, which the plan rules out today.
