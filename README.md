@@ -52,8 +52,8 @@ periodic noise analysis. The margin is the worst corner's distance from the limi
 | cmfb_stability, least phase margin (deg) | at least 45 | 54.8 | 55.4 | 54.4 | 9.4 deg | T |
 | servo_stability, least phase margin (deg) | at least 45 | 76.1 | 72.6 | 80.4 | 27.6 deg | T |
 | bias_startup, slowest start after the ramp (us) | at most 10 | | | | 9.3 us (0.66 us) | T |
-| testmode_imbalance_gmo, Gm cell imbalanced by +12 mV (mV, own row, schematic) | at most 30 | | 20.7 | | 9.3 mV | I |
-| testmode_imbalance_headroom, the same (V, own row, schematic) | at least 0.2 | | 0.47 | | 0.27 V | I |
+| testmode_imbalance_gmo, Gm cell imbalanced by -12 / +12 mV (mV, own row) | at most 30 | | 143.8 / 21.2 | 22.2 / 122.3 | unmet | I |
+| testmode_imbalance_headroom, the same (V, own row) | at least 0.2 | | 0.54 / 0.47 | 0.48 / 0.083 | unmet | I |
 | oob_iip3 (dBm, stretch, worst path) | at least 5 at tt | 1.1 | | | unmet | C |
 | hrr3, hrr5, model_agreement | | not built | | | | |
 | sequencer_bench, sequencer_reset, flow rows | | not built | | | | |
@@ -68,8 +68,8 @@ Runs:
   (build/analog2/nz_e).
 - P: the test mode's seventh recorded attempt (build/analog/tm), with the TIA before its
   input pair was lengthened; CI runs the current design at every corner.
-- I: `signoff sim signoff/kemix.toml testmode_imbalance --corner ss --at imbalance=0.012
-  --out build/lead/tmi_ss`, on the schematic core; CI runs both signs at ss and ff.
+- I: the clean-clone CI of the commit before the imbalance rows went on the pending
+  list, on the drawn core (the note on the Gm cell imbalance).
 - S: `signoff sim signoff/kemix.toml receiver --schematic --corner tt,ss,ff --out
   build/lead/rx_sch`, the same design with the core's schematic, which carries no wire
   estimates once the core is drawn.
