@@ -5,7 +5,11 @@ vsupply vdd 0 {{vdd}}
 vclk clksrc 0 pulse(0 {{vdd}} 0 50p 50p {{half_period}} {{period}})
 rclk clksrc clk 50
 vquiet quiet 0 0
-xcore clk quiet quiet quiet quiet quiet quiet quiet quiet quiet rf gmo
+
+* hold high for the first 3 ns clears the divider, so the LO starts in a known state
+vhold holdsrc 0 pwl(0 {{vdd}} 3n {{vdd}} 3.05n 0)
+rhold holdsrc hold 50
+xcore clk hold quiet quiet quiet quiet quiet quiet quiet quiet rf gmo
 + bbp0 bbp1 bbp2 bbp3 bbs0 bbs1 bbs2 bbs3 vdd 0 core
 
 * switch terminations at the bias block's vcm
@@ -29,9 +33,9 @@ rbs3 bbs3 vcm 250
 .control
 set num_threads=1
 save v(xcore.lop0) v(xcore.los0)
-tran 2p 20n 0 5p
-meas tran primary when v(xcore.lop0)={{threshold}} rise=3
-meas tran secondary when v(xcore.los0)={{threshold}} rise=3
+tran 2p 23n 0 5p
+meas tran primary when v(xcore.lop0)={{threshold}} rise=3 td=3.05n
+meas tran secondary when v(xcore.los0)={{threshold}} rise=3 td=3.05n
 print secondary - primary
 echo "lo_offset_s = $&secondary $&primary"
 .endc

@@ -43,11 +43,11 @@ periodic noise analysis. The margin is the worst corner's distance from the limi
 | power (mW) | at most 50 at tt | 30.1 / 28.3 | 19.3 / 17.9 | 45.8 / 43.6 | 19.9 mW | C, S |
 | function_typical, image rejection (dB, worst path) | at least 30 at tt | 48.27 / 39.97 | | | 18.3 dB | C, S |
 | function_corners, image rejection (dB, worst path) | at least 25 | 48.27 / 39.97 | 35.50 / 39.81 | 40.20 / 50.36 | 10.5 dB | C, S |
-| nf_dsb, estimate (dB) | at most 6 | 3.54 / 3.53 | 3.74 (schematic) | 3.41 (schematic) | 2.26 dB | N, X |
+| nf_dsb, estimate (dB) | at most 6 | 3.54 / 3.53 | 3.73 / 3.74 | 3.41 / 3.41 | 2.26 dB | N, X |
 | nf_typical, estimate (dB, stretch) | at most 4 at tt | 3.54 / 3.53 | | | | N, X |
 | lo_offset, 300 to 500 MHz (deg) | 15 to 75 | 24.5 to 41.0 | 35.1 to 59.5 | 19.3 to 32.3 | 4.3 deg (ff, 300 MHz) | L |
 | lo_timing, sigma of the eight pulse centres (deg, 20 samples) | at most 0.6666 | 0.22 to 0.34 | | | 0.33 deg | M |
-| testmode_ratio (dB, I / Q, schematic, earlier TIA) | at most 0.5 | 0.81 / 0.70 | 2.29 / 2.23 | 0.58 / 0.58 | unmet | P |
+| testmode_ratio (dB, I / Q) | at most 0.5 | 0.36 / 0.40 | 2.08 / 2.19 | 0.21 / 0.10 | unmet at ss | I |
 | tia_stability, least phase margin (deg) | at least 45 | 66.2 | 67.1 | 65.7 | 20.7 deg | T |
 | cmfb_stability, least phase margin (deg) | at least 45 | 54.8 | 55.4 | 54.4 | 9.4 deg | T |
 | servo_stability, least phase margin (deg) | at least 45 | 76.1 | 72.6 | 80.4 | 27.6 deg | T |
@@ -62,14 +62,14 @@ Runs:
 - C: `signoff run signoff/kemix.toml` whole, on the drawn core, in the working tree at
   the commit before this table (build/signoff/kemix); the run was stopped after the
   receiver, lo_offset, lo_timing, tia_loop, gm_loop, bias_startup and iip3 benches.
-- N: `signoff sim signoff/kemix.toml noise --corner tt --out build/lead/noise_tt`, on
-  the drawn core.
+- N: `signoff sim signoff/kemix.toml noise --corner tt --out build/lead/noise_tt` and
+  `--corner ss --out build/lead/noise_ss` and `--corner tt,ff --out
+  build/lead/noise_ttff`, on the drawn core (the last two with the LO deck's hold start).
 - X: the noise bench on the schematic core before the phase slice was resized
   (build/analog2/nz_e).
-- P: the test mode's seventh recorded attempt (build/analog/tm), with the TIA before its
-  input pair was lengthened; CI runs the current design at every corner.
 - I: the clean-clone CI of the commit before the imbalance rows went on the pending
-  list, on the drawn core (the note on the Gm cell imbalance).
+  list, on the drawn core (`signoff run signoff/kemix.toml` in that clone; the notes on
+  the Gm cell imbalance and on the test-mode ratio).
 - S: `signoff sim signoff/kemix.toml receiver --schematic --corner tt,ss,ff --out
   build/lead/rx_sch`, the same design with the core's schematic, which carries no wire
   estimates once the core is drawn.

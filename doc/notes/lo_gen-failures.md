@@ -27,3 +27,12 @@ The first switch driver (12/28 um last stage) gave an 84 ps rising edge at the s
 ## Bench vcm pulled down by the TIA loads
 
 When the LO benches first took vcm from the bias cell, each baseband node went to vcm through 120 ohm. vcm then sat at 0.32 V at tt instead of 0.50 V (`signoff sim signoff/kemix.toml lo_offset --corner tt --out build/lo/o1`, schematic). The Gm servo holds gmo a couple of millivolts below vcm, and through a closed switch and 120 ohm that offset draws about 16 uA, which the bias cell's 10 kohm vcm source cannot supply. The servo then follows vcm down. In the receiver the TIAs set their own input level and draw nothing from vcm, so the bench now ties each TIA's two inputs to a midpoint through 120 ohm each and the midpoint to vcm through 200 kohm. vcm reads 0.501 V at tt, 0.503 V at ss and 0.504 V at ff (build/lo/offset3).
+
+## Noise bench LO run without a defined start
+
+The noise bench reads the secondary delay from a short LO transient of the core alone.
+That deck tied hold low and set no initial state, and on the drawn core at ss the divider
+gave no third LO edge within 20 ns, so the measures failed and nf_dsb had no value at ss
+(clean-clone CI of the drawn core). The deck now holds hold high for the first 3 ns,
+which clears the divider, and measures after it: nf_dsb reads 3.73 dB at ss on the drawn
+core (`signoff sim signoff/kemix.toml noise --corner ss --out build/lead/noise_ss`).

@@ -49,3 +49,9 @@ test mode has not been rerun with them. The primary Zt ratio now reads 0.848, 0.
 0.936 at ss, tt and ff, a wider spread than the 0.838 to 0.909 before, so the corner
 error at ss and ff is not expected to shrink. The next step named above, a primary TIA
 with both poles well above 10 MHz, has not been tried.
+
+Attempt 8 was run by the clean-clone CI of the drawn core with those constants
+(`signoff run signoff/kemix.toml`, build/signoff/kemix of that clone): tt 0.36 / 0.40 dB
+and ff 0.21 / 0.10 dB, inside the 0.5 dB limit, and ss 2.08 / 2.19 dB, outside it. The
+row stays unmet at ss, where the primary TIA's roll-off (0.848) is furthest from the tt
+constant and the resistor and capacitor corners are both high.
