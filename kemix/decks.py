@@ -3,9 +3,9 @@
 import os
 import re
 
+from kemix.spice import ROOT
 from kemix.waves import MeasurementError
 
-ROOT = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
 PLACEHOLDER = re.compile(r"\{\{(\w+)\}\}")
 
 

@@ -19,13 +19,6 @@ def imbalance_line(shift):
     return f"alter {GM_NMOS} = {shift:.6g}"
 
 
-def window_mean(time, values, start, stop):
-    inside = (time >= start) & (time <= stop)
-    if np.count_nonzero(inside) < 3:
-        raise waves.MeasurementError(f"fewer than three samples from {start:.3g} to {stop:.3g} s")
-    return float(np.mean(values[inside]))
-
-
 def measure(table, gmo_table, vdd, length=1e-6):
     """gmo against vcm over the last `length` of every dwell (the secondary switches are
     open in the four primary ones), and the least room from either rail of the addressed
@@ -41,9 +34,9 @@ def measure(table, gmo_table, vdd, length=1e-6):
         rise, fall = testmode.dwell(time, table[f"v(force{index})"], vdd)
         if fall - rise < length:
             raise waves.MeasurementError(f"{phase} dwell is shorter than the reading window")
-        offsets[phase] = window_mean(time, offset, fall - length, fall)
+        inside = waves.window(time, fall - length, fall)
+        offsets[phase] = float(np.mean(offset[inside]))
         if phase.startswith("s"):
-            inside = (time >= fall - length) & (time <= fall)
             outputs = [table[node][inside] for node in testmode.receiver.PAIRS[testmode.PAIR_OF_PHASE[phase]]]
             lowest = min(float(np.min(values)) for values in outputs)
             highest = max(float(np.max(values)) for values in outputs)
