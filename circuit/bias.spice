@@ -28,7 +28,7 @@ XMPV vref pb vdd vdd sky130_fd_pr__pfet_01v8 w=20 l=1 ad=5.8 as=5.8 pd=40.58 ps=
 XMNV vref vref vss vss sky130_fd_pr__nfet_01v8 w=20 l=1 ad=5.8 as=5.8 pd=40.58 ps=40.58 $ 0.64 V at tt
 XRV1 vdd vcm vss sky130_fd_pr__res_high_po w=0.69 l=319 $ 152 kohm, 6% weight on vdd
 XRV2 vref vcm vss sky130_fd_pr__res_high_po w=0.69 l=32 $ 15 kohm, 62% weight on vref
-XRV3 vcm vss vss sky130_fd_pr__res_high_po w=0.69 l=63 $ 30 kohm to ground
+XRV3 vcm vss vss sky130_fd_pr__res_high_po w=0.69 l=51 $ 24 kohm to ground: vcm 0.46 V at ss, so the switches see 1.16 V of gate drive at 1.62 V
 XCV vcm vss sky130_fd_pr__cap_mim_m3_1 w=70 l=70 $ 10 pF bypass for the 10 kohm source
 
 .ends bias

@@ -16,11 +16,16 @@ XMPN pn pn vdd vdd sky130_fd_pr__pfet_01v8 w=25 l=0.5 ad=7.25 as=7.25 pd=50.58 p
 XMPC nref pn vdd vdd sky130_fd_pr__pfet_01v8 w=25 l=0.5 ad=7.25 as=7.25 pd=50.58 ps=50.58 $ 100 uA, 1:1 mirror
 XMDN nref nref vss vss sky130_fd_pr__nfet_01v8 w=7 l=0.18 ad=2.03 as=2.03 pd=14.58 ps=14.58 $ same model bin as XMN
 
-* PMOS replica, fixed and servo-trimmed currents
+* PMOS replica: a fixed current and a servo trim that can add from zero to about 24 uA,
+* so a 24 mV threshold shift on XMN either way stays in range at tt, ss and ff
 XMR pbias pbias vdd vdd sky130_fd_pr__pfet_01v8 w=1.08 l=0.18 ad=0.31 as=0.31 pd=2.74 ps=2.74 $ XMP/185
-XMF pbias ibias vss vss sky130_fd_pr__nfet_01v8 w=3.75 l=1 ad=1.09 as=1.09 pd=8.08 ps=8.08 $ 15 uA fixed, 75% of the replica
-XMS pbias trim strim vss sky130_fd_pr__nfet_01v8 w=40 l=0.5 ad=11.6 as=11.6 pd=80.58 ps=80.58 $ trim 0 to 15 uA near 0.5 V Vgs
-XRS strim vss vss sky130_fd_pr__res_high_po w=0.35 l=30 $ 30 kohm sets the trim gain
+XMF pbias ibias vss vss sky130_fd_pr__nfet_01v8 w=2.5 l=1 ad=0.725 as=0.725 pd=5.58 ps=5.58 $ half of ibias fixed, below what the replica needs at any corner
+XMS tm trim strim vss sky130_fd_pr__nfet_01v8_lvt w=40 l=0.5 ad=11.6 as=11.6 pd=80.58 ps=80.58 $ lvt: the trim node stops near 1.07 V at ss and 85 C, so a low Vgs keeps the range
+XRS strim vss vss sky130_fd_pr__res_high_po w=0.35 l=20 $ 20 kohm: 0 to 24 uA of trim, loop gain 1.5x the old 30 kohm
+XMQD tm tm vdd vdd sky130_fd_pr__pfet_01v8_lvt w=20 l=1 ad=5.8 as=5.8 pd=40.58 ps=40.58 $ turns the trim current round; lvt keeps XMS out of triode at the top of the range
+XMQO tn tm vdd vdd sky130_fd_pr__pfet_01v8_lvt w=20 l=1 ad=5.8 as=5.8 pd=40.58 ps=40.58 $ 1:1
+XMND tn tn vss vss sky130_fd_pr__nfet_01v8 w=20 l=1 ad=5.8 as=5.8 pd=40.58 ps=40.58 $ 1:1 into pbias
+XMNO pbias tn vss vss sky130_fd_pr__nfet_01v8 w=20 l=1 ad=5.8 as=5.8 pd=40.58 ps=40.58 $ needs under 0.15 V, pbias sits at 0.33 V at ss
 
 * servo amplifier bias
 XMB pref ibias vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=4 ad=0.12 as=0.12 pd=1.42 ps=1.42 $ about 0.5 uA

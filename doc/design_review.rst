@@ -13,6 +13,13 @@ reading of the same kind, by a reader given only the specification and the chang
 (cases 20 to 23). That reader did not check the hold-mode common-mode impedance against
 Zbb/10 at 1 MHz, the divider's start on hold, the combined noise figure, or anything that
 needs the circuits themselves (mismatch, pulse widths, S11, stability).
+The servo trim centred on the corner's balance and vcm at 0.46 V had a fourth reading of
+the same kind (cases 24 to 26). That reader worked the trim range, the trim loop's gain,
+power-up, the test tone, the forced dwell, the switches' off state, the Gm cell's and the
+TIAs' headroom and the power budget, with small decks of its own on assumed sizes, and
+found the trim change sound. It noted that gm_trim does not draw the lvt turn-round
+mirror's mismatch; at 20/1 um that mirror's 3 sigma error is about 1 uA of trim, a few
+millivolts of Gm threshold, against the 24 mV the trim reaches.
 
 .. list-table::
    :header-rows: 1
@@ -215,3 +222,31 @@ needs the circuits themselves (mismatch, pulse widths, S11, stability).
        and its test-mode part limited to the blocks it reads.
      - not built yet (hrr3, hrr5 and the model stand on the pending list); CI time is
        stated in the README
+   * - 24
+     - With vcm at 0.46 V and the supply at 1.62 V, a switch at ss reads about 27% more
+       on-resistance at 85 C than at -40 C, and scaling the ss S11 step by it puts S11 at
+       slow transistors, 1.62 V and 85 C at -8.79 to -9.04 dB. That crossing was not shown.
+     - high
+     - No change. The receiver on the drawn core reads -12.51 dB there, because the bias
+       block's current is highest when hot (28.5 uA) and the TIAs' lower Zbb outweighs the
+       switch.
+     - s11 and conversion_gain at the four crossings (bench/crossed.toml, receiver),
+       recorded in the crossed-corner note
+   * - 25
+     - The architecture notes said the TIA input pair gains drain room from the lower vcm.
+       It loses it, because the pair's source follows vcm while its drains sit at the
+       sinks' Vgs. At fast transistors, 1.62 V and 85 C the first stage's gain falls by
+       0.4 to 0.6 dB and the open-loop gain nears its 25 dB floor.
+     - low
+     - The notes were corrected with the operating point: 0.21 V across the pair (0.23 V
+       before), 0.09 V above its Vdsat, open-loop gain 24.6 dB. The receiver at that
+       crossing reads S11 -9.93 dB and a worst gain of 28.17 dB.
+     - tia_loop and receiver at ff_lv_hot (bench/crossed.toml), recorded in the
+       crossed-corner note
+   * - 26
+     - The architecture notes gave S11 -9.36 dB at ss with an input impedance of
+       70.3 - 39.0j ohm, which gives -9.18 dB.
+     - low
+     - The impedance came from the run with a 27 kohm divider. The notes now give
+       68.6 - 38.1j ohm, from the same run as -9.36 dB.
+     - receiver prints S11 and the input impedance from one record (kemix.receiver)

@@ -44,7 +44,7 @@ def main():
     folder = os.environ.get("SIGNOFF_DIR", ".")
     table = waves.read_wrdata(os.path.join(folder, "iip3.dat"), COLUMNS)
     for path, value in measure(table).items():
-        note(f"out-of-band IIP3 of the {path} path: {value:.1f} dBm (schematic)")
+        note(f"out-of-band IIP3 of the {path} path: {value:.1f} dBm")
         figure("oob_iip3_dbm", value)
     return 0
 

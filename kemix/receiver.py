@@ -58,7 +58,7 @@ def main():
     results = measure(table, supply)
 
     for name, value in results["gain_db"].items():
-        note(f"gain of {name}: {value:.2f} dB (schematic)")
+        note(f"gain of {name}: {value:.2f} dB")
         figure("gain_db", value)
     figure("s11_db", results["s11_db"])
     note(f"input impedance {results['zin_ohm'].real:.1f} {results['zin_ohm'].imag:+.1f}j ohm")

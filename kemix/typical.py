@@ -34,7 +34,7 @@ def write(table, folder):
         axis.legend(loc="upper right", fontsize=8)
         axis.grid(alpha=0.3)
     axes[-1].set_xlabel("time (ns)")
-    figure.suptitle("Baseband outputs, -50 dBm at 410 MHz, 400 MHz LO, tt (schematic)", fontsize=9)
+    figure.suptitle("Baseband outputs, -50 dBm at 410 MHz, 400 MHz LO, tt, core extracted, other blocks schematic", fontsize=9)
     figure.tight_layout()
     figure.savefig(os.path.join(folder, "outputs.png"), dpi=80)
     plt.close(figure)

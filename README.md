@@ -115,7 +115,8 @@ The project needs the `signoff` command, which judges the benches against the lo
 rows in signoff/kemix.limits.toml. Its last line is the verdict, and only SIGNOFF PASS is
 signed off. SIGNOFF OPEN means every failing item stands on signoff/pending with its
 reason, which CI prints in full. There are two configurations: signoff/kemix.toml holds
-every locked row and the project's own test-mode imbalance rows, with the core taken
+every locked row and the project's own rows (the servo trim's reach and the test mode
+with a Gm cell imbalance), with the core taken
 from its layout, and signoff/core.toml holds the drawn core alone (DRC in Magic and
 KLayout, LVS, extraction, and its lo_offset row). `make test` builds the core before
 either runs. The planted faults are the TIA's hold-loop compensation left out

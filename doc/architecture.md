@@ -12,7 +12,8 @@ were reviewed the same way as the plan, and the findings are in the design revie
 at 200 kohm, the primary shunt capacitor, the TIA's common-mode neutral current, the
 bias argument, the six-stage delay chains, phases placed by pulse centres, the divider
 start and pulse widths, and the drawn core) were reviewed again, and the findings are in
-the same table from case 20 on.
+the same table from case 20 on. The servo trim and vcm changes at the end of this page had
+a review of their own (cases 24 to 26).
 
 ## Changes to the plan
 
@@ -26,8 +27,11 @@ drift gmo to a rail before the first secondary dwell. Sensing gmo through a 1 Mo
 operation (about 1.6 kohm to vcm, the common-mode resistance of the one secondary TIA
 input that a switch connects at any instant), hold with every switch open (no DC path),
 and one secondary switch forced (about 60 ohm, Zbb_s/2). The
-servo is a 50 nA PMOS-pair integrator on 32 pF driving an NMOS trim current into a small
-PMOS replica that sets the Gm cell's PMOS gate bias. It crosses at 1 to 5 kHz.
+servo is a 50 nA PMOS-pair integrator on 32 pF driving an NMOS trim current, turned
+round by a 1:1 mirror, into a small PMOS replica that sets the Gm cell's PMOS gate bias.
+The replica also carries a fixed half of ibias, so the trim (0 to about 24 uA) is
+centred on what the corner needs, with room for a 24 mV threshold shift on the Gm NMOS
+both ways at tt, ss and ff. It crosses at 1 to 7.6 kHz.
 
 ### TIA common-mode loop changes with hold
 
@@ -202,3 +206,35 @@ S11 to -6.9 dB. The longer pair keeps 0.25 V of drain room there and a quarter o
 output conductance. Its width went from 1400 to 1000 um to keep the gate area that the
 hold loop sees, and the loads from 840 to 765 ohm to keep the gain at tt. The record is in
 the note on the TIA at the crossed corners.
+
+### Servo trim centred on the corner's balance
+
+The servo's trim was one-sided: a fixed 0.75 ibias into the PMOS replica and an NMOS trim
+of 0 to 15 uA on 30 kohm straight into pbias. The replica's current follows the
+inverter's NMOS current (their ratio stays within 143 to 172 over the corners and the
+crossings), while the fixed part followed ibias, which runs 2:1. The balance therefore
+sat near the top of the trim at ss, where pbias is only 0.37 V and the degeneration used
+all of it, and near zero at ff, so a 3 sigma Gm imbalance of one sign was left
+uncorrected at each end. The fixed part is now half of ibias and the trim (0 to about
+24 uA) is turned round by a 1:1 mirror into pbias, so the trim device has its drain
+high above pbias; the trim device and the turn-round PMOS are lvt because the servo's
+output stops near 1.07 V at ss and 85 C. A 12 mV shift on the Gm NMOS either way leaves
+gmo within 5.3 mV of vcm in hold at tt, ss and ff and 8.2 mV at the crossings (gm_trim),
+the servo keeps at least 64.8 degrees of margin (62.3 at the crossings) and settles from
+power-up in under 0.8 ms. gm_trim is a bench of its own with a row of the project's own,
+gm_trim_offset (at most 10 mV).
+
+### vcm at 0.46 V
+
+vcm came out at 0.503 V at ss, which left the switches 1.117 V of gate drive at 1.62 V,
+and S11 at ss on the drawn core missed -9 dB by 0.006 dB. The bias block's divider to
+ground is now 24 kohm (was 30), which puts vcm at 0.460, 0.462 and 0.465 V at ss, tt and
+ff in the whole receiver, so a switch sees 1.16 V of gate drive at ss. S11 at ss on the
+drawn core reads -9.36 dB (input impedance 68.6 - 38.1j ohm), and tt and ff -12.68 and
+-13.01 dB. The Gm NMOS, which runs at gmo, still has at least 0.29 V above its Vdsat (ss at
+1.62 V and 85 C, hold, operating point of the gm_trim deck). The TIA input pair loses
+room, because its source follows vcm while its drains sit at the sinks' Vgs. At fast
+transistors, 1.62 V and 85 C its source-drain voltage falls from 0.23 to 0.21 V, still
+0.09 V above its Vdsat (operating point with the bias block, build/vcm/pair), the
+open-loop gain falls from 25.2 to 24.6 dB and the primary Zbb rises from 288 to 301 ohm
+(tia_loop, schematic).

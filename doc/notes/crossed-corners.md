@@ -9,7 +9,7 @@ The locked corners pair slow transistors with the low supply and the cold end (s
 | ff_lv_hot | ff | 1.62 | 85 | high |
 | ff_hv_cold | ff | 1.98 | -40 | high |
 
-The crossings have their own configuration, bench/crossed.toml. It sits outside signoff/, so CI never runs it. It lists the LO benches and the shortest benches of the other blocks (tia_loop, gm_loop, bias_startup, noise) with the specification's limits, and three rows of our own that hold adjacent LO pulses apart (gap at least 0). One command runs one bench at all four crossings, for example
+The crossings have their own configuration, bench/crossed.toml. It sits outside signoff/, so CI never runs it. It lists the LO benches, the shortest benches of the other blocks (tia_loop, gm_loop, gm_trim, bias_startup, noise) and the whole receiver with the specification's limits, and three rows of our own that hold adjacent LO pulses apart (gap at least 0). Like signoff/kemix.toml it takes the core from its layout, so `make core` comes first; the tables below that predate that say they were run on the schematic. One command runs one bench at all four crossings, for example
 
 ```
 signoff sim bench/crossed.toml tia_loop --out build/crossed/tia_loop
@@ -75,3 +75,41 @@ with the eight-stage chain; on the drawn core with the final six-stage chain the
 ff_hv_cold and ss_lv_hot read 17.30 degrees at 300 MHz and 55.40 degrees at 500 MHz
 (runs build/layout2/crossed_ffhc300 and crossed_sslh500, before the phase slice was
 resized).
+
+## The Gm cell's servo trim after the trim change
+
+The servo's trim was changed to reach a 3 sigma Gm cell imbalance of either sign (the
+note on the Gm cell imbalance), and vcm was lowered to 0.46 V (the architecture notes).
+gm_trim holds the cell in hold with a threshold shift of up to 24 mV on its NMOS and reads
+gmo against vcm at the operating point; gm_loop gives the servo's phase margin, and
+tia_loop and bias_startup were run again for the vcm change. All ran at the four
+crossings on the schematic: `signoff sim bench/crossed.toml BENCH --out
+build/vcm/x_BENCH` (gm_trim in build/vcm/x_gm_trim2).
+
+| Crossing | gmo from vcm, 12 mV either way (mV) | the same, 24 mV (mV) | trim with no shift (uA) | least servo PM (deg) |
+|---|---|---|---|---|
+| ss_hv_cold | 4.1 | 5.4 | 12.8 | 62.3 |
+| ss_lv_hot | 8.2 | 44.8, trim at its top | 17.2 | 72.4 |
+| ff_lv_hot | 1.9 | 3.1 | 6.7 | 76.1 |
+| ff_hv_cold | 2.8 | 120.1, trim at zero | 1.9 | 72.7 |
+
+A 3 sigma imbalance (12 mV) stays in range at every crossing. Twice that runs the trim
+to its top at ss_lv_hot and to zero at ff_hv_cold; that case is listed here and not kept
+as a row. With vcm at 0.46 V the TIA keeps at least 63.8 degrees of loop margin and 51.1
+degrees of CMFB margin at the crossings (ss_hv_cold for both), and the slowest bias start
+is 0.53 us (ff_lv_hot).
+
+The whole receiver on the drawn core, with the servo change and vcm at 0.46 V, at the four
+crossings (`signoff sim bench/crossed.toml receiver -j 4 --out build/vcm/x_rx`):
+
+| Crossing | S11 (dB) | worst conversion gain (dB) | least image rejection (dB) | power (mW) | vcm (V) |
+|---|---|---|---|---|---|
+| ss_hv_cold | -13.20 | 29.22 | 56.4 | 35.2 | 0.501 |
+| ss_lv_hot | -12.51 | 28.21 | 37.1 | 33.8 | 0.456 |
+| ff_lv_hot | -9.93 | 28.17 | 35.5 | 25.1 | 0.425 |
+| ff_hv_cold | -12.22 | 29.72 | 36.2 | 26.8 | 0.475 |
+
+Every crossing meets the specification's S11 and gain limits. The worst is ff_lv_hot,
+where the TIA input pair has the least drain room (the architecture notes, "vcm at
+0.46 V"), with 0.93 dB of S11 margin.
+

@@ -53,3 +53,5 @@ cascode would fit in the 1.12 V above gmo at 1.62 V, but the NMOS side has only 
 0.5 V of gmo, so a cascode there leaves under 0.25 V for each device. Longer channels
 add input capacitance at the RF node, where the match has no margin at ss. Neither was
 tried; the test-mode derivation takes the Rout at tt as its constant.
+
+The trim stage was later rebuilt so that it reaches a Gm cell imbalance of either sign at every corner; the note on the Gm cell imbalance has the design and its figures.

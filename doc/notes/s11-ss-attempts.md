@@ -1,9 +1,10 @@
 # S11 at ss: attempts
 
 The specification bounds S11 at 410 MHz at -9 dB at every corner, with the core extracted.
-At ss (1.62 V, -40 C, resistors and capacitors high) the receiver reads -8.99 dB on the
-drawn core, 0.006 dB short, while the same design reads -10.48 dB on the schematic. Every
-attempt below names its run. The tt and ff corners keep more than 3.7 dB of margin in
+At ss (1.62 V, -40 C, resistors and capacitors high) the receiver read -8.99 dB on the
+drawn core, 0.006 dB short, while the same design read -10.48 dB on the schematic. With
+vcm lowered to 0.46 V (attempt 9) it reads -9.36 dB on the drawn core. Every attempt below
+names its run. The tt and ff corners keep more than 3.7 dB of margin in
 every one of them.
 
 | # | What was tried | S11 at ss (dB) | Source and run |
@@ -15,6 +16,8 @@ every one of them.
 | 5 | Phase slice resized for wide pulses at the switch threshold, divider start on hold | -9.50 (stand-in), -8.99 on the drawn core | schematic with the extraction's wiring as estimates, build/pulse/rx_ss_M; extracted layout, build/lead/rx_ext2 |
 | 6 | TIA input pair at 0.5 um and 765 ohm loads for the crossed corners | -9.26 on the schematic with the earlier core | build/analog2/rx_e_a |
 | 7 | The final design as judged | -8.99 extracted, -10.48 schematic | `signoff run signoff/kemix.toml` (build/signoff/kemix), and `signoff sim signoff/kemix.toml receiver --schematic --corner tt,ss,ff --out build/lead/rx_sch` |
+| 8 | vcm lowered by the bias block's divider to ground: 27 kohm (vcm 0.483 V at ss) | -9.18 extracted, input impedance 70.3 - 39.0j ohm | `signoff sim signoff/kemix.toml receiver --corner ss --out build/s11/vcm57` |
+| 9 | The same divider at 24 kohm (vcm 0.460 V at ss), kept | -9.36 extracted, input impedance 68.6 - 38.1j ohm; tt -12.68, ff -13.01 | build/s11/vcm51; `receiver --corner tt,ff --out build/vcm/rx_ttff` |
 
 ## Why ss is short
 
@@ -27,9 +30,20 @@ then adds its wiring: 116 fF on the RF node and 58 fF on each LO line, whose las
 is now large. The extraction costs about 1.5 dB at ss against the schematic, and under
 0.5 dB at tt and ff.
 
-## What is left to try
+## The fix
 
-The margin needed is small. The next steps, in the order we expect them to pay, are a
+The switches' gate drive at ss was the lever that needed no layout change. vcm, which
+sets the RF node and every switch's source, came out at 0.503 V at ss, so a switch saw
+only 1.117 V of gate drive at 1.62 V. With the bias block's divider to ground at 24 kohm
+instead of 30, vcm sits at 0.460 to 0.465 V at ss, tt and ff, the drive at ss is 1.16 V,
+and S11 at ss reads -9.36 dB on the drawn core (attempt 9). The gain rose by 0.2 dB at
+ss and stayed within 0.12 dB at tt and ff. The architecture notes ("vcm at 0.46 V") give
+the headroom it leaves the TIAs and the Gm cell. The rest of this note is the record
+before the change.
+
+## Other levers, not used
+
+Before the vcm change the next steps, in the order we expected them to pay, were a
 shorter RF bar in the layout (the in-bar of each quad runs across all four switches to
 the axis), a primary feedback resistor a few percent lower (Zbb at ss falls with it, but
 fast transistors at 1.98 V and -40 C then put Zbb under the plan's 170 ohm), and a

@@ -55,3 +55,10 @@ Attempt 8 was run by the clean-clone CI of the drawn core with those constants
 and ff 0.21 / 0.10 dB, inside the 0.5 dB limit, and ss 2.08 / 2.19 dB, outside it. The
 row stays unmet at ss, where the primary TIA's roll-off (0.848) is furthest from the tt
 constant and the resistor and capacitor corners are both high.
+
+Attempt 9 is the design with the Gm servo's centred trim and vcm at 0.46 V (the
+architecture notes), the same derivation constants, core extracted:
+`signoff sim signoff/kemix.toml testmode --corner tt,ss,ff -j 3 --out build/vcm/tm` reads
+tt 0.27 / 0.32 dB, ff 0.06 / 0.17 dB and ss 1.81 / 1.94 dB. The lower vcm gives the
+switches more drive at ss and takes a quarter of a decibel off the ss error, but the
+primary TIA's roll-off at ss is untouched and the row stays unmet there.
