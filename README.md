@@ -38,48 +38,38 @@ periodic noise analysis. The margin is the worst corner's distance from the limi
 
 | Row | Limit | tt | ss | ff | Margin | Run |
 |---|---|---|---|---|---|---|
-| conversion_gain (dB, worst pair) | at least 24 | 29.27 / 29.33 | 27.74 / 28.24 | 29.23 / 29.35 | 3.74 dB | C, S |
-| s11 at 410 MHz (dB) | at most -9 | -12.71 / -13.08 | -8.99 / -10.48 | -13.20 / -13.25 | -0.006 dB, unmet at ss | C, S |
-| power (mW) | at most 50 at tt | 30.1 / 28.3 | 19.3 / 17.9 | 45.8 / 43.6 | 19.9 mW | C, S |
-| function_typical, image rejection (dB, worst path) | at least 30 at tt | 48.27 / 39.97 | | | 18.3 dB | C, S |
-| function_corners, image rejection (dB, worst path) | at least 25 | 48.27 / 39.97 | 35.50 / 39.81 | 40.20 / 50.36 | 10.5 dB | C, S |
-| nf_dsb, estimate (dB) | at most 6 | 3.54 / 3.53 | 3.73 / 3.74 | 3.41 / 3.41 | 2.26 dB | N, X |
-| nf_typical, estimate (dB, stretch) | at most 4 at tt | 3.54 / 3.53 | | | | N, X |
-| lo_offset, 300 to 500 MHz (deg) | 15 to 75 | 24.5 to 41.0 | 35.1 to 59.5 | 19.3 to 32.3 | 4.3 deg (ff, 300 MHz) | L |
-| lo_timing, sigma of the eight pulse centres (deg, 20 samples) | at most 0.6666 | 0.22 to 0.34 | | | 0.33 deg | M |
-| testmode_ratio (dB, I / Q) | at most 0.5 | 0.36 / 0.40 | 2.08 / 2.19 | 0.21 / 0.10 | unmet at ss | I |
-| tia_stability, least phase margin (deg) | at least 45 | 66.2 | 67.1 | 65.7 | 20.7 deg | T |
-| cmfb_stability, least phase margin (deg) | at least 45 | 54.8 | 55.4 | 54.4 | 9.4 deg | T |
-| servo_stability, least phase margin (deg) | at least 45 | 76.1 | 72.6 | 80.4 | 27.6 deg | T |
-| bias_startup, slowest start after the ramp (us) | at most 10 | | | | 9.3 us (0.66 us) | T |
-| testmode_imbalance_gmo, Gm cell imbalanced by -12 / +12 mV (mV, own row) | at most 30 | | 143.8 / 21.2 | 22.2 / 122.3 | unmet | I |
-| testmode_imbalance_headroom, the same (V, own row) | at least 0.2 | | 0.54 / 0.47 | 0.48 / 0.083 | unmet | I |
-| oob_iip3 (dBm, stretch, worst path) | at least 5 at tt | 1.1 | | | unmet | C |
+| conversion_gain (dB, worst pair) | at least 24 | 29.30 / 29.35 | 27.96 / 28.41 | 29.11 / 29.22 | 3.96 dB | C, S |
+| s11 at 410 MHz (dB) | at most -9 | -12.68 / -13.02 | -9.36 / -10.78 | -13.01 / -13.08 | 0.36 dB | C, S |
+| power (mW) | at most 50 at tt | 30.1 / 28.3 | 19.3 / 17.9 | 45.7 / 43.5 | 19.9 mW | C, S |
+| function_typical, image rejection (dB, worst path) | at least 30 at tt | 47.76 / 39.74 | | | 17.8 dB | C, S |
+| function_corners, image rejection (dB, worst path) | at least 25 | 47.76 / 39.74 | 35.20 / 39.55 | 40.14 / 50.15 | 10.2 dB | C, S |
+| nf_dsb, estimate (dB) | at most 6 | 3.53 / 3.48 | 3.71 / 3.69 | 3.41 / 3.37 | 2.29 dB | C, S |
+| nf_typical, estimate (dB, stretch) | at most 4 at tt | 3.53 / 3.48 | | | 0.47 dB | C, S |
+| lo_offset, 300 to 500 MHz (deg) | 15 to 75 | 24.5 to 41.0 | 35.1 to 59.5 | 19.3 to 32.3 | 4.3 deg (ff, 300 MHz) | C, L |
+| lo_timing, sigma of the eight pulse centres (deg, 20 samples) | at most 0.6666 | 0.19 to 0.37 | | | 0.30 deg | C |
+| testmode_ratio (dB, I / Q) | at most 0.5 | 0.27 / 0.32 | 1.81 / 1.94 | 0.06 / 0.17 | unmet at ss | C |
+| tia_stability, least phase margin (deg) | at least 45 | 66.3 | 67.2 | 66.2 | 21.2 deg | C |
+| cmfb_stability, least phase margin (deg) | at least 45 | 55.0 | 55.6 | 54.7 | 9.7 deg | C |
+| servo_stability, least phase margin (deg) | at least 45 | 68.4 | 64.8 | 73.0 | 19.8 deg | C |
+| bias_startup, slowest start after the ramp (us) | at most 10 | 0.39 | 0.61 | 0.26 | 9.4 us | C |
+| gm_trim_offset, gmo in hold with 12 mV either way on the Gm NMOS (mV, own row) | at most 10 | 3.2 | 5.3 | 1.1 | 4.7 mV | C |
+| testmode_imbalance_gmo, Gm cell imbalanced by -12 / +12 mV (mV, own row) | at most 30 | | 21.6 / 19.8 | 24.1 / 22.8 | 5.9 mV | C |
+| testmode_imbalance_headroom, the same (V, own row) | at least 0.2 | | 0.425 / 0.417 | 0.426 / 0.423 | 0.22 V | C |
+| oob_iip3 (dBm, stretch, primary / secondary path) | at least 5 at tt | 0.97 / 8.27 | | | unmet (primary) | C |
 | hrr3, hrr5, model_agreement | | not built | | | | |
 | sequencer_bench, sequencer_reset, flow rows | | not built | | | | |
 
 Runs:
-- C: `signoff run signoff/kemix.toml` whole, on the drawn core, in the working tree at
-  the commit before this table (build/signoff/kemix); the run was stopped after the
-  receiver, lo_offset, lo_timing, tia_loop, gm_loop, bias_startup and iip3 benches.
-- N: `signoff sim signoff/kemix.toml noise --corner tt --out build/lead/noise_tt` and
-  `--corner ss --out build/lead/noise_ss` and `--corner tt,ff --out
-  build/lead/noise_ttff`, on the drawn core (the last two with the LO deck's hold start).
-- X: the noise bench on the schematic core before the phase slice was resized
-  (build/analog2/nz_e).
-- I: the clean-clone CI of the commit before the imbalance rows went on the pending
-  list, on the drawn core (`signoff run signoff/kemix.toml` in that clone; the notes on
-  the Gm cell imbalance and on the test-mode ratio).
-- S: `signoff sim signoff/kemix.toml receiver --schematic --corner tt,ss,ff --out
-  build/lead/rx_sch`, the same design with the core's schematic, which carries no wire
-  estimates once the core is drawn.
-- L: `signoff run signoff/core.toml` (build/signoff/core), the drawn core alone. The same
-  row in signoff/kemix.toml reads the same netlist.
-- M: `signoff sim signoff/kemix.toml lo_timing --corner tt --samples 20` on the drawn
-  core (build/lead/timing20_ext); sigmas of the pulse centres 0.216 (s90) to 0.338 (p0).
-- T: the schematic TIA, Gm cell and bias block with the bias block's own outputs,
-  `signoff sim build/analog2/cand3.toml tia_loop gm_loop bias_startup` over the locked and
-  crossed corners (build/analog2/tl_e, gl_e, bs_e); the same benches run in C.
+- C: the CI of commit 9e35491 on a clean clone beside the project (`bash .ci/run`,
+  empty HOME), `signoff run signoff/kemix.toml` whole (build/signoff/kemix of that clone).
+  Each run's cells.spice holds the core as extracted by Magic; signoff labels these mixed
+  runs "schematic" in its values table and verdict lines, because the other three blocks
+  are.
+- S: the same commit with the core's schematic, which carries no wire estimates once the
+  core is drawn: `signoff sim signoff/kemix.toml receiver --schematic --corner tt,ss,ff
+  --out build/sch/rx` and `noise --schematic ... --out build/sch/noise`.
+- L: `signoff run signoff/core.toml` in the same CI run (build/signoff/core), the drawn
+  core alone, which reads the same lo_offset figures.
 
 The drawn core's lo_offset row holds only on the extracted netlist: its schematic, with
 no wiring, reads 13.5 degrees at ff and 300 MHz, because the six-stage delay chains are
@@ -124,6 +114,9 @@ either runs. The planted faults are the TIA's hold-loop compensation left out
 (lo_offset on the drawn core), and a missing via on one LO line (lvs).
 
 Magic, netgen and KLayout come with the machine image, like ngspice and Icarus Verilog.
-A whole `make test` in the working tree took about 50 minutes of wall time on this
-machine (8 cores) with other simulations sharing the cores; the core configuration took
-12 minutes of it. The clean-clone time is not stated here yet.
+On a clean clone of commit 9e35491 with nothing else running, `bash .ci/run` spent 2166 s
+(36 minutes) in `make test` on this machine's 8 cores: about 8 minutes for
+signoff/core.toml with its two layout faults and 28 minutes for signoff/kemix.toml. That
+is over the 30 minute aim. The longest runs are the test mode (14 to 15 minutes at each
+corner), the whole receiver (10 to 11 minutes at each corner), iip3 (10 minutes) and the
+four imbalance runs (6 minutes each), all with the other runs sharing the cores.
