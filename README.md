@@ -62,9 +62,9 @@ periodic noise analysis. The margin is the worst corner's distance from the limi
 Runs:
 - C: the CI of commit 9e35491 on a clean clone beside the project (`bash .ci/run`,
   empty HOME), `signoff run signoff/kemix.toml` whole (build/signoff/kemix of that clone).
-  Each run's cells.spice holds the core as extracted by Magic; signoff labels these mixed
-  runs "schematic" in its values table and verdict lines, because the other three blocks
-  are.
+  Each run's cells.spice holds the core as extracted by Magic, while signoff's values
+  table and verdict lines call these runs "on the schematic"; the other three blocks are
+  schematics.
 - S: the same commit with the core's schematic, which carries no wire estimates once the
   core is drawn: `signoff sim signoff/kemix.toml receiver --schematic --corner tt,ss,ff
   --out build/sch/rx` and `noise --schematic ... --out build/sch/noise`.
