@@ -220,8 +220,11 @@ uncorrected at each end. The fixed part is now half of ibias and the trim (0 to 
 high above pbias; the trim device and the turn-round PMOS are lvt because the servo's
 output stops near 1.07 V at ss and 85 C. A 12 mV shift on the Gm NMOS either way leaves
 gmo within 5.3 mV of vcm in hold at tt, ss and ff and 8.2 mV at the crossings (gm_trim),
-the servo keeps at least 64.8 degrees of margin (62.3 at the crossings) and settles from
-power-up in under 0.8 ms. gm_trim is a bench of its own with a row of the project's own,
+the servo keeps at least 64.8 degrees of margin (62.3 at the crossings), and gmo is within
+3 mV of its final level 0.6 ms after the supply ramp. These are schematic figures of the
+Gm cell with the bias block: the clean-clone CI of 9e35491 at tt, ss and ff, and
+build/vcm/x_gm_trim2 and build/vcm/x_gm_loop at the crossings; the settling was read from
+gm_loop's supply ramp at tt, ss and ff (build/final/gl_tt, gl_ss, gl_ff). gm_trim is a bench of its own with a row of the project's own,
 gm_trim_offset (at most 10 mV).
 
 ### vcm at 0.46 V
@@ -231,10 +234,10 @@ and S11 at ss on the drawn core missed -9 dB by 0.006 dB. The bias block's divid
 ground is now 24 kohm (was 30), which puts vcm at 0.460, 0.462 and 0.465 V at ss, tt and
 ff in the whole receiver, so a switch sees 1.16 V of gate drive at ss. S11 at ss on the
 drawn core reads -9.36 dB (input impedance 68.6 - 38.1j ohm), and tt and ff -12.68 and
--13.01 dB. The Gm NMOS, which runs at gmo, still has at least 0.29 V above its Vdsat (ss at
-1.62 V and 85 C, hold, operating point of the gm_trim deck). The TIA input pair loses
+-13.01 dB (core extracted, other blocks schematic, the clean-clone CI of 9e35491). The Gm NMOS, which runs at gmo, still has at least 0.29 V above its Vdsat (ss at
+1.62 V and 85 C, hold, operating point of the gm_trim deck, schematic, build/vcm/x_gm_trim). The TIA input pair loses
 room, because its source follows vcm while its drains sit at the sinks' Vgs. At fast
 transistors, 1.62 V and 85 C its source-drain voltage falls from 0.23 to 0.21 V, still
 0.09 V above its Vdsat (operating point with the bias block, build/vcm/pair), the
 open-loop gain falls from 25.2 to 24.6 dB and the primary Zbb rises from 288 to 301 ohm
-(tia_loop, schematic).
+(tia_loop, schematic, build/analog2/tl_e before and build/vcm/x_tia_loop after).

@@ -52,7 +52,11 @@ gm_loop --corner tt|ss|ff`, schematic with the bias block):
 
 The kept design (g) has the fixed half of ibias and a trim of 0 to about 24 uA: gmo sits
 within 7.5 mV of vcm at every corner and crossing with 12 mV either way (hold state,
-operating point), and the servo settles from power-up within 0.6 to 0.8 ms.
+operating point, schematic, build/gmtrim/dc/a7), and gmo is within 3 mV of its final
+level 0.6 ms after the supply ramp at tt, ss and ff (gm_loop's transient read at 0.4, 0.6,
+0.8 and 1.0 ms, build/final/gl_tt, gl_ss, gl_ff, run with vcm at 0.46 V); variant e had
+settled by 0.6 to 0.8 ms. The servo margins in the table are from gm_loop on the
+schematic Gm cell with the bias block.
 
 ## After the fix
 
