@@ -6,17 +6,18 @@ JOBS ?= $(shell nproc)
 SIM := signoff sim signoff/kemix.toml
 RUNS := build/signoff/kemix.sim
 
-.PHONY: all test pytest signoff typical testmode lo-mismatch clean
+.PHONY: all test pytest signoff typical testmode lo-mismatch model hrr sequencer flow clean
 
 all: test
 
 test: pytest signoff
 
-pytest:
+# the model's tests run the built model
+pytest: model
 	$(PYTHON) -m pytest -q tests
 
-# the drawn core is built from its script before the configurations that use its layout
-signoff: core
+# the drawn core and the model are built before the configurations that use them
+signoff: core model
 	@for config in $(CONFIGS); do \
 		echo "signoff run $$config"; \
 		signoff run -j $(JOBS) $$config || exit 1; \
@@ -29,6 +30,34 @@ typical:
 testmode:
 	$(SIM) testmode --corner tt
 	@grep '^note:' $(RUNS).testmode/spec/testmode/tt/command.log
+
+# real-number model under Verilator
+MODEL_DIR := build/model
+MODEL_SOURCES := model/kemix_model.sv model/kemix_run.sv
+
+model: $(MODEL_DIR)/kemix_run
+
+$(MODEL_DIR)/kemix_run: $(MODEL_SOURCES)
+	@mkdir -p $(MODEL_DIR)
+	verilator --binary --timing -Wall -Wno-DECLFILENAME -Wno-UNUSEDSIGNAL \
+		--top-module kemix_run -Mdir $(MODEL_DIR)/obj -o kemix_run \
+		-MAKEFLAGS "OPT_FAST=-O2 OPT_SLOW=-O2" $(MODEL_SOURCES) > $(MODEL_DIR)/build.log 2>&1 \
+		|| { tail -20 $(MODEL_DIR)/build.log; exit 1; }
+	cp $(MODEL_DIR)/obj/kemix_run $@
+
+# HRR before and after the equalizer on the model, 20 mismatch samples at one corner
+CORNER ?= ss
+hrr: core model
+	$(SIM) hrr --corner $(CORNER) --samples 20 --out build/hrr/$(CORNER)
+	@grep -h '^note: HRR' build/hrr/$(CORNER)/spec/hrr/*/command.log
+
+# test sequencer: self-checking testbench in Verilator, reset test in Icarus
+sequencer:
+	$(PYTHON) -m kemix.sequencer build/sequencer
+
+# stock OpenROAD flow on the test sequencer, about 3 minutes on 2 cores
+flow:
+	$(PYTHON) -m kemix.flow build/flow
 
 # 200 mismatch samples of the LO phases at tt, recorded by hand and not run in CI
 lo-mismatch:

@@ -89,9 +89,8 @@ igrout 0 grout dc 0 ac 1m
 set num_threads=1
 set wr_singlescale
 set wr_vecnames
-op
 ac lin 1 {{flo}} {{flo}}
-wrdata switch.dat v(swin)
+wrdata switch.dat v(swin) v(tdp) v(sdp)
 ac lin 1 {{fif}} {{fif}}
 wrdata tia.dat v(tdp) v(tdn) v(tdop) v(tdon) v(tcp) v(sdp) v(sdn) v(sdop) v(sdon) v(scp)
 noise v(tnop,tnon) i.xprimary.idp lin 1 {{fif}} {{fif}}

@@ -21,6 +21,12 @@ found the trim change sound. It noted that gm_trim does not draw the lvt turn-ro
 mirror's mismatch; at 20/1 um that mirror's 3 sigma error is about 1 uA of trim, a few
 millivolts of Gm threshold, against the 24 mV the trim reaches.
 
+The model, the hrr and crosscheck benches, the test mode by .ac and the model's fault
+row (architecture notes, "Model" to "Test mode by .ac") had a fifth reading of the same
+kind, worked by hand and with small scripts of the reader's own on assumed block values,
+at ss and ff (cases 27 to 34). That reader had the plan, in which the servo senses the
+secondary TIA inputs, not the architecture notes, in which it senses gmo.
+
 .. list-table::
    :header-rows: 1
    :widths: 4 30 8 30 28
@@ -218,10 +224,10 @@ millivolts of Gm threshold, against the 24 mV the trim reaches.
        test-mode transient, which alone takes about 3.5 minutes, so 60 samples cost about
        240 CPU minutes and CI would take about 43 minutes on 8 cores.
      - medium
-     - The hrr bench is not built yet. One ss sample is to be timed before it is built out,
-       and its test-mode part limited to the blocks it reads.
-     - not built yet (hrr3, hrr5 and the model stand on the pending list); CI time is
-       stated in the README
+     - The hrr bench reads the test mode from .ac runs of the nine forced states with the
+       clock stopped, not from the transient, and its operating points skip the plain
+       Newton attempt. It still costs about 5 CPU minutes a sample (case 29).
+     - hrr; CI time, recorded in the README
    * - 24
      - With vcm at 0.46 V and the supply at 1.62 V, a switch at ss reads about 27% more
        on-resistance at 85 C than at -40 C, and scaling the ss S11 step by it puts S11 at
@@ -250,3 +256,75 @@ millivolts of Gm threshold, against the 24 mV the trim reaches.
      - The impedance came from the run with a 27 kohm divider. The notes now give
        68.6 - 38.1j ohm, from the same run as -9.36 dB.
      - receiver prints S11 and the input impedance from one record (kemix.receiver)
+   * - 27
+     - HRR after the equalizer passes whatever cs is: a -30 dBm tone fills two of the four
+       output dimensions 50 dB above the noise, so h = Ru^-1 cs always points the same way
+       and the figure is set by the record length and the interferer-to-noise ratio. With
+       the secondary cs 20 degrees and 1 dB wrong, or of reversed sign, HRR3 and HRR5 stay
+       at 102 and 96 dB, and a receiver with no LO offset still reads 67 to 80 dB while its
+       equalized SNR is 15 to 23 dB worse than the primary path alone.
+     - high
+     - Ru now comes from its own model run with its own noise seed, and the judged
+       interferer run from another. hrr also prints each equalizer's change of the wanted
+       tone's SNR against the primary path alone (hrr3_snr_change_db, hrr5_snr_change_db),
+       which the locked rows do not bound; it stands as a figure, not a row.
+     - hrr (figures printed at every sample); test_hrr.py shows the SNR change falling by
+       more than 4 dB for a receiver whose secondary copies the primary
+   * - 28
+     - The delay-chain fault would be caught by LVS, not by the model, and two stages
+       short gives 17 to 19 degrees at tt and 300 MHz, inside 15 to 75.
+     - high
+     - No change. signoff/kemix.toml is of kind models and runs no LVS, and the patch
+       changes the schematic and the layout together (LVS still matches). It leaves one of
+       the three two-stage sections, so the chain is four inverters short, not two.
+       model_offset reads the model's offset from the rebuilt layout at tt and 300 MHz.
+     - the fault delay_chain_short_model (fails spec:model_offset), run by signoff in CI
+   * - 29
+     - The hrr bench's CPU table added to 348 s, not 5.5 min, gave wall times on shared
+       cores, and was timed at tt instead of ss. Sixty samples take 278 to 348 CPU
+       minutes, so CI needs 47 to 56 minutes on 8 cores against its 30 minute aim.
+     - high
+     - The table is rewritten from CPU times measured at ss (README, CI time). The test-mode
+       states and the nominal LO run stay, because cs must take its magnitudes from the
+       sample's test mode and its phases from a nominal LO simulation. CI runs over its aim,
+       as the README states.
+     - CI time, recorded in the README
+   * - 30
+     - In hold the servo that senses the secondary TIA inputs has no loop, so the Gm cell's
+       bias in every hold-state operating point is wherever the solver lands.
+     - medium
+     - No change. The servo senses gmo, and its loop stays closed in hold (architecture
+       notes, "Gm cell servo senses gmo").
+     - gm_trim (hold state, gmo within 10 mV with 12 mV either way on the Gm NMOS);
+       testmode_imbalance rows
+   * - 31
+     - At ss a switch turns on at about 1.1 to 1.2 V, not 1.0 V, so the model's windows
+       are 10 to 31 ps long, |c1| reads 0.06 to 0.21 dB high and |c5| 0.5 to 3.2 dB.
+     - medium
+     - No change. Moving the turn-on level from 0.9 to 1.2 V moved the model's pair gains
+       by at most 0.06 dB at tt (the note on the model's agreement, attempt 3). The
+       harmonic responses are not compared with transistors (case 32).
+     - model_agreement at tt, ss and ff; the 3rd and 5th harmonic responses are not covered
+   * - 32
+     - The cross-check compares only the gain at the fundamental, while HRR rests on the
+       3rd and 5th harmonic responses and the secondary-to-primary phase.
+     - medium
+     - No change in this work. The locked row is the conversion gain. A transistor run
+       with the interferer at 3 fLO and 5 fLO is a longer record than CI holds.
+     - not covered
+   * - 33
+     - The baseband nodes are driven in common mode at odd LO harmonics and differentially
+       at even ones, so one input capacitance cannot be right for both.
+     - low
+     - No change. It is part of the 0.3 dB by which the model reads the secondary path
+       low at every corner (the note on the model's agreement).
+     - model_agreement
+   * - 34
+     - The RF node's 1.86 pF is over the plan's 1.5 pF, and one admittance read at 410 MHz
+       serves every harmonic.
+     - low
+     - The 1.86 pF was read with every switch open, where the Gm cell's Miller capacitance
+       is largest. The model uses the node read with s0 forced (1.22 to 1.26 pF). S11 is
+       judged on the transistors.
+     - s11 at every corner
+

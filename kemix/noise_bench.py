@@ -89,16 +89,21 @@ def lo_offset(env):
 
 
 def block_deck(env, design_rsw, design_rout):
-    """The block deck for one corner. Each TIA's noise copy sees the source resistance
-    that the mixer presents to it, 4 (R + Rsw) with R the antenna's or the Gm cell's."""
-    return decks.load(BLOCK_DECK, {
+    return decks.load(BLOCK_DECK, block_values(env, design_rsw, design_rout))
+
+
+def block_values(env, design_rsw, design_rout):
+    """The block deck's values at one corner. Each TIA's noise copy sees the source
+    resistance that the mixer presents to it, 4 (R + Rsw) with R the antenna's or the
+    Gm cell's."""
+    return {
         "header": env["header"], "netlist": env["netlist"], "vdd": env["vdd"],
         "switch_quad": os.path.join(spice.ROOT, "circuit", "switch_quad.spice"),
         "flo": FLO, "fif": FIF,
         "primary_source": 4 * (RS + design_rsw),
         "primary_parameters": spice.instance_parameters("xtiapi"),
         "secondary_source": 4 * (design_rout + design_rsw),
-        "secondary_parameters": spice.instance_parameters("xtiasi")})
+        "secondary_parameters": spice.instance_parameters("xtiasi")}
 
 
 def main():

@@ -110,6 +110,11 @@ def derive(readings, open_voltage, design=Design(), currents=None):
             "ratio_db": ratio_db, "zbb_ohm": zbb}
 
 
+def reading_difference_db(first, second):
+    """The largest difference between two derivations' cs magnitudes, in dB."""
+    return max(abs(20 * math.log10(first["cs"][phase] / second["cs"][phase])) for phase in PHASES)
+
+
 def dwell(time, force, vdd):
     """Rise and fall times of the one interval in which a force line is above vdd/2."""
     high = force > vdd / 2
@@ -195,6 +200,17 @@ def main():
              f"cs magnitude {derived['cs'][phase]:.2f}")
     note(f"open port {abs(open_voltage) * 1e3:.4f} mV, baseband resistance from the primary "
          f"readings {derived['zbb_ohm']:.0f} ohm")
+
+    # the clock is stopped, so each forced state is time-invariant: the same readings
+    # from an .ac analysis of every state
+    from kemix import model_blocks
+    ac_folder = os.path.join(env["folder"], "ac")
+    os.makedirs(ac_folder, exist_ok=True)
+    spice.run(model_blocks.deck(dict(env, folder=ac_folder), LO_HZ, analyses=("test",)), "forced", ac_folder)
+    ac_readings, ac_open = model_blocks.test_readings(ac_folder)
+    difference = reading_difference_db(derived, derive(ac_readings, ac_open))
+    note(f"cs magnitudes from .ac of each forced state within {difference:.3f} dB of the transient's")
+    figure("ac_reading_difference_db", difference)
 
     measured = run_rf_tone(env)
     gains = measured["gain_db"]

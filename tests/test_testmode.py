@@ -95,3 +95,15 @@ def test_short_dwell_fails():
     dwells[2] = (dwells[2][0], dwells[2][0] + 0.5e-6)
     with pytest.raises(waves.MeasurementError):
         testmode.readings_from_record(record(dwells), 1.8)
+
+
+@pytest.mark.parametrize("first, second, expected", [
+    (1.0, 1.0, 0.0),
+    (2.0, 1.0, 6.0206),
+    (1.0, 2.0, 6.0206),
+])
+def test_reading_difference_picks_the_largest_in_both_orders(first, second, expected):
+    base = {phase: 10.0 for phase in testmode.PHASES}
+    one = {"cs": dict(base, s90=10.0 * first, p0=10.5)}
+    other = {"cs": dict(base, s90=10.0 * second, p0=10.4)}
+    assert testmode.reading_difference_db(one, other) == pytest.approx(max(expected, 0.0834), abs=1e-3)

@@ -1,0 +1,38 @@
+"""The secondary offset that the model carries at 300 MHz, from the LO transient of the
+drawn core at the corner, with the model's HRR on the primary path alone and after an
+equalizer built from the model's own signature (the figure that a delay fault moves)."""
+
+import sys
+
+import numpy as np
+
+from kemix import hrr, model, model_blocks, spice
+from kemix.report import figure, note
+
+FLO = 300e6
+
+
+def main():
+    env = spice.environment()
+    folder = env["folder"]
+    spice.run(model_blocks.deck(env, FLO, analyses=("blocks", "lo")), "blocks", folder)
+    values = model.parameters(folder, FLO, env["vdd"], env["temp"])
+
+    wanted, log = hrr.run_model(folder, "wanted", values, [(FLO + model.FIF, hrr.INTERFERER_EMF, 0.0)], 1)
+    offset = model.logged(log, "secondary_offset_deg")
+    signature = model.tone_amplitude(wanted, model.FIF)
+    primary_alone = np.array([signature[0], signature[1], 0, 0])
+    for order in (3, 5):
+        interferer, _ = hrr.run_model(folder, f"hm{order}", values,
+                                      [(order * FLO + model.FIF, hrr.INTERFERER_EMF, 0.0)], 1 + order)
+        weights = hrr.mmse_weights(hrr.covariance(interferer), signature)
+        before = hrr.rejection_db(hrr.equalized(wanted, primary_alone), hrr.equalized(interferer, primary_alone), model.FIF)
+        after = hrr.rejection_db(hrr.equalized(wanted, weights), hrr.equalized(interferer, weights), model.FIF)
+        note(f"HRR{order} at 300 MHz on the model: {before:.1f} dB on the primary path alone, "
+             f"{after:.1f} dB after an equalizer with the model's own signature")
+    figure("offset_deg", offset)
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())

@@ -241,3 +241,64 @@ transistors, 1.62 V and 85 C its source-drain voltage falls from 0.23 to 0.21 V,
 0.09 V above its Vdsat (operating point with the bias block, build/vcm/pair), the
 open-loop gain falls from 25.2 to 24.6 dB and the primary Zbb rises from 288 to 301 ohm
 (tia_loop, schematic, build/analog2/tl_e before and build/vcm/x_tia_loop after).
+
+### Model
+
+The model (model/kemix_model.sv, built by `make model` under Verilator) follows the
+dual-path 4-phase system model of the reference dissertation (Chapter 3, "Dual-path
+4-phase receiver"). Each pair's output for a tone near k fLO (k = 1, 3, 5) is its IF
+phasor, the sum over the LO harmonics of the switch Fourier coefficients times the RF
+node's components, times the Gm cell's gain at that frequency for the secondary path,
+times the TIA's transimpedance at 10 MHz, plus seeded noise with the noise bench's 4 x 4
+output matrix. What the closed form of the plan leaves out moved the gain by 0.5 to 1.4 dB
+(the attempts are in the note on the model's agreement), so the RF node and gmo are each
+solved as a switched network on a grid of 81 harmonics (the LTI model of the mixer-first
+input, Chapter 4), with these parameters from one deck of the sample:
+
+| Parameter | Block simulation |
+|---|---|
+| switch conductance windows | LO transient of the whole receiver: each gate's crossings of 1.0 V (vcm plus the switch's threshold) and of 80% of the overdrive, extended to a trapezoid, because the triode conductance follows the overdrive |
+| Rsw | one switch fully on, .ac at the LO |
+| RF node conductance and capacitance | the receiver's port admittance at 410 MHz with the clock stopped and s0 forced, so gmo carries its normal load (1.86 pF at tt) |
+| TIA input at the IF, transimpedance | the noise bench's TIA copies at 10 MHz (differential and common-mode drive) |
+| TIA input capacitance at the LO harmonics | the same copies at the LO (about 15 pF primary, 21 pF secondary) |
+| Gm at fLO, 3 fLO and 5 fLO plus 10 MHz, Rout | the noise bench's Gm copies |
+| output noise | the noise bench's method (.noise of each block, ideal windows) |
+
+A baseband node is held by its TIA's input capacitance at the LO harmonics, not shorted.
+The held-node closed form put the primary gain 0.6 dB high, and ignoring the switch's
+edges put the RF node's voltage 1.1 dB low, which the secondary path carries.
+With hold high the model passes a tone at the RF port through the forced switch alone
+(Rs, Rsw and Zbb/2 into the TIA, or Gm, Rout/(Rout + Rsw + Zbb_s/2) and the secondary
+TIA), which the sequencer's testbench uses.
+
+### HRR bench
+
+Each hrr sample runs one ngspice process with the sample's mismatch: the noise bench's
+block analyses, the RF node's admittance, the nine test-mode states as .ac runs (the
+open port and each forced switch, with the clock stopped), and a 10.5 ns LO transient of
+the whole receiver at 400 MHz. Every operating point there needs gmin stepping, so the
+deck skips the plain Newton attempt (noopiter), which halved the time of each state. A
+second, short process runs the core with the LO bench's loads and the mismatch switched
+off, for the nominal phases. cs takes each pair's magnitude from the test mode (the
+derivation's pair gains) and its phase from the model run with the nominal windows. Ru
+is the covariance of the model's outputs over 100 us with the interferer (-30 dBm at
+3 fLO + 10 MHz, then 5 fLO + 10 MHz) and noise, and h = Ru^-1 cs. HRR is the wanted
+tone's gain on its own side of h^H u against the interferer's gain on both sides, from
+model runs at the same level. Before equalization the weights are the primary pair's cs
+alone.
+
+### Cross-check and the fault on the model
+
+crosscheck runs the same deck without the test-mode states at each corner, the model
+with the wanted tone at -50 dBm, and the receiver bench's transient, and prints the
+worst pair's difference. The delay-chain fault is caught on the model by an own row,
+model_offset, on the secondary offset that the model takes from the drawn core's LO
+transient at 300 MHz and tt (kemix/model_lo.py), which also prints HRR3 and HRR5 before
+and after an equalizer with the model's own signature.
+
+### Test mode by .ac
+
+The testmode bench also runs the nine forced states as .ac analyses and prints the
+largest difference of the derived cs magnitudes from the transient's
+(ac_reading_difference_db), at tt, ss and ff.
