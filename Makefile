@@ -6,7 +6,7 @@ JOBS ?= $(shell nproc)
 SIM := signoff sim signoff/kemix.toml
 RUNS := build/signoff/kemix.sim
 
-.PHONY: all test pytest signoff typical testmode lo-mismatch model hrr sequencer flow clean
+.PHONY: all test pytest signoff typical testmode lo-mismatch model hrr sequencer flow sweep clean
 
 all: test
 
@@ -58,6 +58,11 @@ sequencer:
 # stock OpenROAD flow on the test sequencer, about 3 minutes on 2 cores
 flow:
 	$(PYTHON) -m kemix.flow build/flow
+
+# whole receiver at 300 to 500 MHz LO at tt, ss and ff on the drawn core, by hand; its
+# S11 row is the project's own and misses at ss above 450 MHz (the S11 note)
+sweep: core
+	signoff sim -j 3 bench/sweep.toml receiver_sweep --corner tt,ss,ff --out build/sheet/sweep
 
 # 200 mismatch samples of the LO phases at tt, recorded by hand and not run in CI
 lo-mismatch:

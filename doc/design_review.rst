@@ -274,11 +274,14 @@ secondary TIA inputs, not the architecture notes, in which it senses gmo.
      - The delay-chain fault would be caught by LVS, not by the model, and two stages
        short gives 17 to 19 degrees at tt and 300 MHz, inside 15 to 75.
      - high
-     - No change. signoff/kemix.toml is of kind models and runs no LVS, and the patch
-       changes the schematic and the layout together (LVS still matches). It leaves one of
-       the three two-stage sections, so the chain is four inverters short, not two.
-       model_offset reads the model's offset from the rebuilt layout at tt and 300 MHz.
-     - the fault delay_chain_short_model (fails spec:model_offset), run by signoff in CI
+     - signoff/kemix.toml is of kind models and runs no LVS, and the patch changes the
+       schematic and the layout together, so LVS still matches. The rest held: the patch
+       leaves the chain four inverters short, and with it the model's offset at tt and
+       300 MHz moved from 25.0 to 18.0 degrees, inside the limit. model_offset now runs at
+       tt, ss and ff, and at ff the patch gives 14.2 degrees, so the fault is caught there.
+     - the fault delay_chain_short_model (fails spec:model_offset), run by signoff in CI;
+       checked on a patched copy with `make core model` and `signoff sim ... model_lo`
+       at tt and ff
    * - 29
      - The hrr bench's CPU table added to 348 s, not 5.5 min, gave wall times on shared
        cores, and was timed at tt instead of ss. Sixty samples take 278 to 348 CPU

@@ -22,21 +22,22 @@ COLUMNS = ["time", "v(emf)", "v(port)", "i(vport)", "i(vsupply)", "v(xdut.gmo)",
     node for pair in PAIRS.values() for node in pair]
 
 
-def measure(table, supply_volts, window=WINDOW):
-    """All receiver figures from one transient record."""
+def measure(table, supply_volts, window=WINDOW, rf_hz=RF_HZ, if_hz=IF_HZ):
+    """All receiver figures from one transient record, with the tone at rf_hz and the
+    wanted output at if_hz."""
     time = table["time"]
     start, stop = window
 
-    emf = abs(waves.phasor(time, table["v(emf)"], RF_HZ, start, stop))
+    emf = abs(waves.phasor(time, table["v(emf)"], rf_hz, start, stop))
     outputs = {}
     for name, (positive, negative) in PAIRS.items():
-        outputs[name] = waves.phasor(time, table[positive] - table[negative], IF_HZ, start, stop)
+        outputs[name] = waves.phasor(time, table[positive] - table[negative], if_hz, start, stop)
 
     results = {"gain_db": {name: rf.gain_db(abs(value), emf) for name, value in outputs.items()}}
 
     # vport sits between the DC block and the pin, so its current flows into the chip
-    port_voltage = waves.phasor(time, table["v(port)"], RF_HZ, start, stop)
-    port_current = waves.phasor(time, table["i(vport)"], RF_HZ, start, stop)
+    port_voltage = waves.phasor(time, table["v(port)"], rf_hz, start, stop)
+    port_current = waves.phasor(time, table["i(vport)"], rf_hz, start, stop)
     results["s11_db"] = rf.s11_db(port_voltage, port_current)
     results["zin_ohm"] = port_voltage / port_current
 
@@ -51,12 +52,8 @@ def measure(table, supply_volts, window=WINDOW):
     return results
 
 
-def main():
-    folder = os.environ.get("SIGNOFF_DIR", ".")
-    supply = float(os.environ["SIGNOFF_VDD"])
-    table = waves.read_wrdata(os.path.join(folder, "receiver.dat"), COLUMNS)
-    results = measure(table, supply)
-
+def report(results):
+    """Print the figures of measure() for signoff."""
     for name, value in results["gain_db"].items():
         note(f"gain of {name}: {value:.2f} dB")
         figure("gain_db", value)
@@ -69,6 +66,13 @@ def main():
     figure("gmo_v", results["gmo_v"])
     figure("vcm_v", results["vcm_v"])
     figure("gmo_offset_mv", 1e3 * (results["gmo_v"] - results["vcm_v"]))
+
+
+def main():
+    folder = os.environ.get("SIGNOFF_DIR", ".")
+    supply = float(os.environ["SIGNOFF_VDD"])
+    table = waves.read_wrdata(os.path.join(folder, "receiver.dat"), COLUMNS)
+    report(measure(table, supply))
     return 0
 
 

@@ -1,0 +1,47 @@
+kemix receiver at any LO: clock at 2 flo, -50 dBm at flo + 10 MHz
+.include circuit/kemix.spice
+
+* flo is set by the sweep's rows; 400 MHz is for running the deck by hand
+.param flo=400e6
+.param frf={flo+10e6}
+.param emf=2e-3
+
+* supply, hold high for the first 3 ns to start the divider, force low
+vsupply vdd 0 {vdd}
+vhold holdsrc 0 pwl(0 {vdd} 3n {vdd} 3.05n 0)
+rhold holdsrc hold 50
+vforce force 0 0
+
+* bench clock at 2 flo, 50 ps edges through 50 ohm
+vclk clksrc 0 pulse(0 {vdd} 0 50p 50p {0.5/(2*flo)-50p} {1/(2*flo)})
+rclk clksrc clk 50
+
+* antenna: -50 dBm available, 50 ohm, off-chip DC block
+vrf emf 0 sin(0 {emf} {frf})
+rsource emf port 50
+cblock port portdc 100n
+vport portdc rf 0
+
+xdut rf clk hold force force force force force force force force
++ bbpi_p bbpi_n bbpq_p bbpq_n bbsi_p bbsi_n bbsq_p bbsq_n vdd 0 kemix
+
+* ADC driver inputs
+cbbpip bbpi_p 0 1p
+cbbpin bbpi_n 0 1p
+cbbpqp bbpq_p 0 1p
+cbbpqn bbpq_n 0 1p
+cbbsip bbsi_p 0 1p
+cbbsin bbsi_n 0 1p
+cbbsqp bbsq_p 0 1p
+cbbsqn bbsq_n 0 1p
+
+.control
+set num_threads=1
+save v(emf) v(port) i(vport) i(vsupply) v(bbpi_p) v(bbpi_n) v(bbpq_p) v(bbpq_n)
++ v(bbsi_p) v(bbsi_n) v(bbsq_p) v(bbsq_n) v(xdut.gmo) v(xdut.vcm)
+tran 5p 200n 0 10p
+set wr_singlescale
+set wr_vecnames
+wrdata receiver.dat v(emf) v(port) i(vport) i(vsupply) v(bbpi_p) v(bbpi_n) v(bbpq_p) v(bbpq_n) v(bbsi_p) v(bbsi_n) v(bbsq_p) v(bbsq_n) v(xdut.gmo) v(xdut.vcm)
+.endc
+.end

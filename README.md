@@ -56,8 +56,12 @@ periodic noise analysis. The margin is the worst corner's distance from the limi
 | testmode_imbalance_gmo, Gm cell imbalanced by -12 / +12 mV (mV, own row) | at most 30 | | 21.6 / 19.8 | 24.1 / 22.8 | 5.9 mV | C |
 | testmode_imbalance_headroom, the same (V, own row) | at least 0.2 | | 0.425 / 0.417 | 0.426 / 0.423 | 0.22 V | C |
 | oob_iip3 (dBm, stretch, primary / secondary path) | at least 5 at tt | 0.97 / 8.27 | | | unmet (primary) | C |
-| hrr3, hrr5, model_agreement | | not built | | | | |
-| sequencer_bench, sequencer_reset, flow rows | | not built | | | | |
+| hrr3 after the equalizer (dB, model, 20 samples) | at least 60 | 101.6 (2 samples) | 91.0 | 89.0 (2 samples) | 29.0 dB | H |
+| hrr5 after the equalizer (dB, model, 20 samples) | at least 60 | 104.5 (2 samples) | 89.1 | 105.3 (2 samples) | 29.1 dB | H |
+| model_agreement, worst pair (dB) | at most 0.5 | 0.31 | 0.356 | 0.211 | 0.14 dB | X |
+| model_offset at 300 MHz (deg, model, own row) | 15 to 75 | 25.0 | 35.2 | 19.8 | 4.8 deg | O |
+| sequencer_bench, sequencer_reset (failures, unknown outputs) | 0 | 0, 0 | | | | Q |
+| flow_violations, flow_slack_slow, flow_slack_fast | 0, at least 0, at least 0 | 0, 0.459 ns, 0.106 ns | | | 0.106 ns | Q |
 
 Runs:
 - C: the CI of commit 9e35491 on a clean clone beside the project (`bash .ci/run`,
@@ -70,6 +74,13 @@ Runs:
   --out build/sch/rx` and `noise --schematic ... --out build/sch/noise`.
 - L: `signoff run signoff/core.toml` in the same CI run (build/signoff/core), the drawn
   core alone, which reads the same lo_offset figures.
+- H: `make hrr CORNER=ss` (20 samples, build/hrr/ss), and two samples each at tt and ff
+  (`signoff sim signoff/kemix.toml hrr --corner tt --samples 2`, build/model/hrr_tt3, and
+  `--corner ss,ff`, build/model/hrr_ssff), made before Ru took its own noise seed.
+- X: `signoff sim signoff/kemix.toml crosscheck --corner ss,ff` (build/model/cc_ssff); at
+  tt the block deck and the model (build/model/agree_tt) against the receiver of run C.
+- O: `signoff sim signoff/kemix.toml model_lo --corner tt` and `--corner ss,ff`.
+- Q: `signoff sim signoff/kemix.toml sequencer flow` (build/model/seqflow).
 
 The drawn core's lo_offset row holds only on the extracted netlist: its schematic, with
 no wiring, reads 13.5 degrees at ff and 300 MHz, because the six-stage delay chains are
@@ -84,8 +95,9 @@ apt-get install -y make
 python3 -m pip install -r requirements.txt
 ```
 
-ngspice 45, Icarus Verilog and `signoff` come with the machine image. numpy, scikit-rf
-(which brings scipy), matplotlib and pytest come from PyPI.
+ngspice 45, Icarus Verilog, Verilator 5, Yosys, OpenROAD with OpenROAD-flow-scripts
+($FLOW_HOME) and `signoff` come with the machine image. numpy, scikit-rf (which brings
+scipy), matplotlib and pytest come from PyPI.
 
 ## Make targets
 
@@ -98,6 +110,10 @@ ngspice 45, Icarus Verilog and `signoff` come with the machine image. numpy, sci
 | `make lo-mismatch` | 200 mismatch samples of the LO phases at tt, recorded by hand and not run in CI |
 | `make core` | draws the core (lo_gen and both switch quads) with Magic and the PDK's device generators into build/core/core.gds |
 | `make core-png` | renders the drawn core to doc/core_layout.png (generated, committed) |
+| `make model` | builds the real-number model (model/kemix_model.sv) under Verilator into build/model/kemix_run |
+| `make hrr CORNER=ss` | runs the hrr bench with 20 mismatch samples at one corner and prints HRR3 and HRR5 before and after the equalizer for each |
+| `make sequencer` | runs the sequencer's self-checking testbench around the model (Verilator) and its reset test (Icarus) |
+| `make flow` | runs the stock OpenROAD flow (sky130hd) on the test sequencer at 8 MHz, slow and fast corners, 5% derate |
 
 ## Sign-off
 
@@ -105,13 +121,23 @@ The project needs the `signoff` command, which judges the benches against the lo
 rows in signoff/kemix.limits.toml. Its last line is the verdict, and only SIGNOFF PASS is
 signed off. SIGNOFF OPEN means every failing item stands on signoff/pending with its
 reason, which CI prints in full. There are two configurations: signoff/kemix.toml holds
-every locked row and the project's own rows (the servo trim's reach and the test mode
-with a Gm cell imbalance), with the core taken
+every locked row and the project's own rows (the servo trim's reach, the test mode
+with a Gm cell imbalance, the secondary offset that the model carries, and printed
+stretch rows for HRR on the primary path alone and the equalizer's change of SNR), with
+the core taken
 from its layout, and signoff/core.toml holds the drawn core alone (DRC in Magic and
 KLayout, LVS, extraction, and its lo_offset row). `make test` builds the core before
 either runs. The planted faults are the TIA's hold-loop compensation left out
 (cmfb_stability), the delay chain on s four stages short in schematic and layout
-(lo_offset on the drawn core), and a missing via on one LO line (lvs).
+(lo_offset on the drawn core, and model_offset on the model, which it fails at ff), a
+missing via on one LO line (lvs), and the test sequencer's phase counter wrapping after
+six phases (sequencer_bench).
+
+The model (model/kemix_model.sv) is real-number SystemVerilog under Verilator. Its
+parameters come from one block deck per run (kemix.model_blocks): the LO transient of the
+whole receiver, the test-mode states by .ac, and the noise bench's block analyses. The
+hrr, crosscheck and model_lo benches build it with `make model`, which `make test` runs
+first. The datasheet is doc/datasheet.md, with plots written by doc/plots.py.
 
 Magic, netgen and KLayout come with the machine image, like ngspice and Icarus Verilog.
 On a clean clone of commit 9e35491 with nothing else running, `bash .ci/run` spent 2166 s

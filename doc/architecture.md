@@ -294,11 +294,34 @@ crosscheck runs the same deck without the test-mode states at each corner, the m
 with the wanted tone at -50 dBm, and the receiver bench's transient, and prints the
 worst pair's difference. The delay-chain fault is caught on the model by an own row,
 model_offset, on the secondary offset that the model takes from the drawn core's LO
-transient at 300 MHz and tt (kemix/model_lo.py), which also prints HRR3 and HRR5 before
-and after an equalizer with the model's own signature.
+transient at 300 MHz (kemix/model_lo.py), which also prints HRR3 and HRR5 before and
+after an equalizer with the model's own signature. The row runs at tt, ss and ff,
+because the fault moves the offset at tt from 25.0 to 18.0 degrees, still inside 15 to
+75, and crosses the limit only at ff, as lo_offset does on the core.
 
 ### Test mode by .ac
 
 The testmode bench also runs the nine forced states as .ac analyses and prints the
 largest difference of the derived cs magnitudes from the transient's
 (ac_reading_difference_db), at tt, ss and ff.
+
+### CPU time
+
+The plan's table gave 1.5 CPU minutes an hrr sample. Measured, a sample costs about
+5.3 CPU minutes at tt (two samples, build/model/hrr_tt3) and 6.3 at ss (`make hrr
+CORNER=ss`, 125.6 CPU minutes for 20 samples), most of it in the operating points of the
+whole receiver (one for each of the six block analyses, the RF node and the nine forced
+states, each 8 to 13 s with noopiter) and the 10.5 ns LO transient (about 75 s). The
+rows that the change added cost, in CPU minutes:
+
+| Bench | Runs in CI | CPU each | CPU in all |
+|---|---|---|---|
+| hrr | 60 | 5.3 (tt) to 6.3 (ss) | about 330 |
+| crosscheck | 3 | blocks and LO 4, receiver 5 to 6 | about 30 |
+| model_lo | 3, and 1 more under the delay-chain fault at each corner | 3.5 | about 21 |
+| testmode, the .ac states | 3 | 2.5 | 7.5 |
+| sequencer, flow | 1 each | 1, 3 (on 2 cores) | 7 |
+
+The earlier rows took about 320 CPU minutes in the CI of the previous design, so CI now
+needs about 720 CPU minutes, about 90 minutes on 8 cores, well over the 30 minute aim. The
+README states the time of the last clean-clone run.

@@ -14,7 +14,7 @@ mismatch off.
 | 2 | RF node and baseband nodes solved on a grid of 81 harmonics, windows from the gates' vdd/2 crossings, RF node capacitance read with every switch open (1.86 pF), baseband nodes held at the harmonics | tt +0.15 dB primary, -1.44 dB secondary | build/model/try_tt against the receiver at tt (build/vcm/rx_ttff) |
 | 3 | As 2, with each switch's conductance a trapezoid from its gate's crossings of 1.0 V and of 80% of the overdrive, and the baseband nodes held by 15 and 21 pF at the harmonics | tt -0.01 dB primary, -0.55 dB secondary | the same runs |
 | 4 | As 3, with the RF node's conductance and capacitance read with s0 forced (1.26 pF, 0.9 mS) and the TIAs' input capacitance read at the LO (11.6 and 20.6 pF) | tt 0.478 dB (secondary Q) | `signoff sim signoff/kemix.toml crosscheck --corner tt --out build/model/cc_tt` |
-| 5 | As 4, with gmo's capacitance read from its voltage against the RF node with every switch open (0.72 pF at tt) | tt -0.15 / -0.15 / -0.28 / -0.31 dB, ss +0.05 / +0.02 / -0.33 / -0.36 dB, ff -0.05 / -0.06 / -0.33 / -0.31 dB (primary I, Q, secondary I, Q) | block decks in build/model/agree_tt, agree_ss, agree_ff against the receiver at each corner (build/vcm/rx_ttff, build/s11/vcm51) |
+| 5 | As 4, with gmo's capacitance read from its voltage against the RF node with every switch open (0.72 pF at tt) | tt -0.15 / -0.15 / -0.28 / -0.31 dB, ss +0.05 / +0.02 / -0.33 / -0.36 dB, ff -0.05 / -0.06 / -0.33 / -0.31 dB (primary I, Q, secondary I, Q) | block decks in build/model/agree_tt, agree_ss, agree_ff against the receiver at each corner (build/vcm/rx_ttff, build/s11/vcm51); the crosscheck bench itself read 0.356 dB at ss and 0.211 dB at ff (`crosscheck --corner ss,ff --out build/model/cc_ssff`) |
 
 Attempt 5 is the model as built. What attempt 2 missed was the switch's edges: a gate
 crossing vdd/2 is not a switch conducting, and the conduction window that follows the

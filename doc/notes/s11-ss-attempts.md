@@ -48,3 +48,13 @@ shorter RF bar in the layout (the in-bar of each quad runs across all four switc
 the axis), a primary feedback resistor a few percent lower (Zbb at ss falls with it, but
 fast transistors at 1.98 V and -40 C then put Zbb under the plan's 170 ohm), and a
 gate drive above the supply at ss, which the plan rules out today.
+
+## Above 400 MHz at ss
+
+The specification judges S11 with a 400 MHz LO. The LO sweep of the whole receiver on the
+drawn core (`make sweep`, bench/sweep.toml, build/sheet/sweep) reads S11 at ss of -9.91,
+-9.65, -9.36, -8.99 and -8.65 dB at 300, 350, 400, 450 and 500 MHz, and image rejection
+falls to 23.6 dB at ss and 500 MHz. tt and ff stay below -12.4 dB over the band. The
+sweep's S11 row is the project's own, outside CI, and it misses at ss above 450 MHz; it is
+not worked on yet. The cause is the same as at 400 MHz: the switches' on-resistance at
+ss with 1.62 V of supply, and the RF node's capacitance, which weighs more as the LO rises.
