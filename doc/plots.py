@@ -108,11 +108,18 @@ def plot_noise(args):
 
 
 def plot_hrr(args):
-    table = datasheet.per_sample(args.hrr, args.hrr_config, datasheet.HRR_FIGURES, CORNERS, args.samples)
+    # signoff judges a stretch row with no corners of its own at tt only, so the values
+    # before the equalizer may be there alone
+    after_figures = [name for name in datasheet.HRR_FIGURES if name.endswith("_eq_db")]
+    before_figures = [name for name in datasheet.HRR_FIGURES if name.endswith("_primary_db")]
+    table = datasheet.per_sample(args.hrr, args.hrr_config, after_figures, CORNERS, args.samples)
+    before_corners = [corner for corner in CORNERS
+                      if datasheet.has_samples(args.hrr, args.hrr_config, before_figures, corner)]
+    table.update(datasheet.per_sample(args.hrr, args.hrr_config, before_figures, before_corners, args.samples))
     figure, axes_pair = new_figure(2)
     for axes, harmonic in zip(axes_pair, (3, 5)):
         for corner_index, corner in enumerate(CORNERS):
-            before = table[f"hrr.hrr{harmonic}_primary_db"][corner]
+            before = table[f"hrr.hrr{harmonic}_primary_db"].get(corner, [])
             after = table[f"hrr.hrr{harmonic}_eq_db"][corner]
             axes.plot([corner_index - 0.15] * len(before), before, "o", markersize=3, markerfacecolor="none",
                       color="tab:gray", label="primary path alone" if corner_index == 0 else None)

@@ -201,6 +201,14 @@ def per_corner(path, config, figures, corners):
     return table
 
 
+def has_samples(path, config, figures, corner):
+    """Whether every figure has samples at the corner."""
+    values = read_values(path)
+    return all(any(value.corner == corner and value.sample is not None
+                   for value in of_figure(values, rows_for(config, figure), figure, path))
+               for figure in figures)
+
+
 def per_sample(path, config, figures, corners, samples):
     """{figure: {corner: [value of each sample]}}, every sample present at every corner."""
     values = read_values(path)

@@ -56,31 +56,30 @@ periodic noise analysis. The margin is the worst corner's distance from the limi
 | testmode_imbalance_gmo, Gm cell imbalanced by -12 / +12 mV (mV, own row) | at most 30 | | 21.6 / 19.8 | 24.1 / 22.8 | 5.9 mV | C |
 | testmode_imbalance_headroom, the same (V, own row) | at least 0.2 | | 0.425 / 0.417 | 0.426 / 0.423 | 0.22 V | C |
 | oob_iip3 (dBm, stretch, primary / secondary path) | at least 5 at tt | 0.97 / 8.27 | | | unmet (primary) | C |
-| hrr3 after the equalizer (dB, model, 20 samples) | at least 60 | 101.6 (2 samples) | 91.0 | 89.0 (2 samples) | 29.0 dB | H |
-| hrr5 after the equalizer (dB, model, 20 samples) | at least 60 | 104.5 (2 samples) | 89.1 | 105.3 (2 samples) | 29.1 dB | H |
-| model_agreement, worst pair (dB) | at most 0.5 | 0.31 | 0.356 | 0.211 | 0.14 dB | X |
-| model_offset at 300 MHz (deg, model, own row) | 15 to 75 | 25.0 | 35.2 | 19.8 | 4.8 deg | O |
-| sequencer_bench, sequencer_reset (failures, unknown outputs) | 0 | 0, 0 | | | | Q |
-| flow_violations, flow_slack_slow, flow_slack_fast | 0, at least 0, at least 0 | 0, 0.459 ns, 0.106 ns | | | 0.106 ns | Q |
+| hrr3 after the equalizer (dB, model, 20 samples) | at least 60 | 80.2 | 91.0 | 73.3 | 13.3 dB | C |
+| hrr5 after the equalizer (dB, model, 20 samples) | at least 60 | 88.1 | 89.1 | 86.8 | 26.8 dB | C |
+| model_agreement, worst pair (dB) | at most 0.5 | 0.310 | 0.356 | 0.211 | 0.14 dB | C |
+| model_offset at 300 MHz (deg, model, own row) | 15 to 75 | 25.0 | 35.2 | 19.8 | 4.8 deg | C |
+| sequencer_bench, sequencer_reset (failures, unknown outputs) | 0 | 0, 0 | | | | C |
+| flow_violations, flow_slack_slow, flow_slack_fast | 0, at least 0, at least 0 | 0, 0.459 ns, 0.106 ns | | | 0.106 ns | C |
 
 Runs:
-- C: the CI of commit 9e35491 on a clean clone beside the project (`bash .ci/run`,
+- C: the CI of commit 9728d05 on a clean clone beside the project (`bash .ci/run`,
   empty HOME), `signoff run signoff/kemix.toml` whole (build/signoff/kemix of that clone).
   Each run's cells.spice holds the core as extracted by Magic, while signoff's values
   table and verdict lines call these runs "on the schematic"; the other three blocks are
-  schematics.
-- S: the same commit with the core's schematic, which carries no wire estimates once the
+  schematics. Every row that the CI of 9e35491 also ran read the same figures, because
+  the circuits and their decks are unchanged.
+- S: commit 9e35491 with the core's schematic, which carries no wire estimates once the
   core is drawn: `signoff sim signoff/kemix.toml receiver --schematic --corner tt,ss,ff
   --out build/sch/rx` and `noise --schematic ... --out build/sch/noise`.
 - L: `signoff run signoff/core.toml` in the same CI run (build/signoff/core), the drawn
   core alone, which reads the same lo_offset figures.
-- H: `make hrr CORNER=ss` (20 samples, build/hrr/ss), and two samples each at tt and ff
-  (`signoff sim signoff/kemix.toml hrr --corner tt --samples 2`, build/model/hrr_tt3, and
-  `--corner ss,ff`, build/model/hrr_ssff), made before Ru took its own noise seed.
-- X: `signoff sim signoff/kemix.toml crosscheck --corner ss,ff` (build/model/cc_ssff); at
-  tt the block deck and the model (build/model/agree_tt) against the receiver of run C.
-- O: `signoff sim signoff/kemix.toml model_lo --corner tt` and `--corner ss,ff`.
-- Q: `signoff sim signoff/kemix.toml sequencer flow` (build/model/seqflow).
+- In run C, HRR on the primary path alone read 8.2 to 8.4 dB (3rd) and 14.2 to 14.4 dB
+  (5th) at tt, and the equalizer changed the wanted tone's SNR by -7.4 to -5.7 dB for
+  HRR3 and -1.8 to -1.3 dB for HRR5 at tt (printed stretch rows, which signoff judges at
+  tt only). The test mode's .ac readings agreed with the transient's within 0.110, 0.170
+  and 0.070 dB at tt, ss and ff (ac_reading_difference_db).
 
 The drawn core's lo_offset row holds only on the extracted netlist: its schematic, with
 no wiring, reads 13.5 degrees at ff and 300 MHz, because the six-stage delay chains are
@@ -140,9 +139,12 @@ hrr, crosscheck and model_lo benches build it with `make model`, which `make tes
 first. The datasheet is doc/datasheet.md, with plots written by doc/plots.py.
 
 Magic, netgen and KLayout come with the machine image, like ngspice and Icarus Verilog.
-On a clean clone of commit 9e35491 with nothing else running, `bash .ci/run` spent 2166 s
-(36 minutes) in `make test` on this machine's 8 cores: about 8 minutes for
-signoff/core.toml with its two layout faults and 28 minutes for signoff/kemix.toml. That
-is over the 30 minute aim. The longest runs are the test mode (14 to 15 minutes at each
-corner), the whole receiver (10 to 11 minutes at each corner), iip3 (10 minutes) and the
-four imbalance runs (6 minutes each), all with the other runs sharing the cores.
+On a clean clone of commit 9728d05 with nothing else running, `bash .ci/run` spent 5686 s
+(95 minutes) in `make test` on this machine's 8 cores: about 7 minutes for
+signoff/core.toml with its two layout faults, 82 minutes for the rows of
+signoff/kemix.toml and 5 minutes for its three faults. That is far over the 30 minute aim.
+The 60 hrr samples alone cost about 330 CPU minutes (5.3 at tt and 6.3 at ss for each
+sample, most of it in the operating points of the whole receiver for the nine test-mode
+states and the block analyses, and the LO transient); the architecture notes give the
+table. The other long runs are the test mode, the whole receiver, crosscheck, iip3 and
+the four imbalance runs.

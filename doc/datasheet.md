@@ -84,34 +84,31 @@ margin is the worst corner's distance from the limit.
 | nf_typical, estimate (dB, stretch) | at most 4 at tt | 3.53 | | | 0.47 dB | E | C |
 | lo_offset, 300 to 500 MHz (deg) | 15 to 75 | 24.5 to 41.0 | 35.1 to 59.5 | 19.3 to 32.3 | 4.3 deg | E | C |
 | lo_timing, sigma of the eight phases (deg, 20 samples) | at most 0.6666 | 0.19 to 0.37 | | | 0.30 deg | E | C |
-| hrr3 after the equalizer (dB, 20 samples) | at least 60 | 101.6 (2 samples) | 91.0 | 89.0 (2 samples) | 29.0 dB | M | H |
-| hrr5 after the equalizer (dB, 20 samples) | at least 60 | 104.5 (2 samples) | 89.1 | 105.3 (2 samples) | 29.1 dB | M | H |
+| hrr3 after the equalizer (dB, 20 samples) | at least 60 | 80.2 | 91.0 | 73.3 | 13.3 dB | M | C |
+| hrr5 after the equalizer (dB, 20 samples) | at least 60 | 88.1 | 89.1 | 86.8 | 26.8 dB | M | C |
 | testmode_ratio (dB, I / Q) | at most 0.5 | 0.27 / 0.32 | 1.81 / 1.94 | 0.06 / 0.17 | unmet at ss | E | C |
-| model_agreement, worst pair (dB) | at most 0.5 | 0.31 | 0.356 | 0.211 | 0.14 dB | M against E | X |
+| model_agreement, worst pair (dB) | at most 0.5 | 0.310 | 0.356 | 0.211 | 0.14 dB | M against E | C |
 | tia_stability, least phase margin (deg) | at least 45 | 66.3 | 67.2 | 66.2 | 21.2 deg | schematic TIA | C |
 | cmfb_stability, least phase margin (deg) | at least 45 | 55.0 | 55.6 | 54.7 | 9.7 deg | schematic TIA | C |
 | servo_stability, least phase margin (deg) | at least 45 | 68.4 | 64.8 | 73.0 | 19.8 deg | schematic Gm cell | C |
 | bias_startup, slowest start (us) | at most 10 | 0.39 | 0.61 | 0.26 | 9.4 us | schematic bias | C |
 | oob_iip3, primary / secondary (dBm, stretch) | at least 5 at tt | 0.97 / 8.27 | | | unmet (primary) | E | C |
-| sequencer_bench, failures | 0 | 0 | | | | L | Q |
-| sequencer_reset, unknown outputs | 0 | 0 | | | | L | Q |
-| flow_violations | 0 | 0 | | | | L | Q |
-| flow_slack_slow (ns) | at least 0 | 0.459 | | | 0.459 ns | L | Q |
-| flow_slack_fast (ns) | at least 0 | 0.106 | | | 0.106 ns | L | Q |
+| sequencer_bench, failures | 0 | 0 | | | | L | C |
+| sequencer_reset, unknown outputs | 0 | 0 | | | | L | C |
+| flow_violations | 0 | 0 | | | | L | C |
+| flow_slack_slow (ns) | at least 0 | 0.459 | | | 0.459 ns | L | C |
+| flow_slack_fast (ns) | at least 0 | 0.106 | | | 0.106 ns | L | C |
 | gm_trim_offset (mV, own row) | at most 10 | 3.2 | 5.3 | 1.1 | 4.7 mV | schematic Gm cell | C |
 | testmode_imbalance_gmo, -12 / +12 mV (mV, own row) | at most 30 | | 21.6 / 19.8 | 24.1 / 22.8 | 5.9 mV | E | C |
 | testmode_imbalance_headroom (V, own row) | at least 0.2 | | 0.425 / 0.417 | 0.426 / 0.423 | 0.22 V | E | C |
-| model_offset at 300 MHz (deg, own row) | 15 to 75 | 25.0 | 35.2 | 19.8 | 4.8 deg | M from E | O |
+| model_offset at 300 MHz (deg, own row) | 15 to 75 | 25.0 | 35.2 | 19.8 | 4.8 deg | M from E | C |
 
-Runs:
-- C: the clean-clone CI of the earlier design commit 9e35491 (`bash .ci/run`, `signoff run signoff/kemix.toml`), whose circuits and decks these rows still use.
-- H: `make hrr CORNER=ss` (20 samples, build/hrr/ss) and `signoff sim signoff/kemix.toml hrr --corner tt --samples 2` and `--corner ss,ff --samples 2` (build/model/hrr_tt3, build/model/hrr_ssff). The tt and ff runs were made before Ru took its own noise seed. HRR before the equalizer (primary path alone) reads 6.1 to 8.6 dB for the 3rd harmonic and 13.6 to 19.4 dB for the 5th, and the equalizer changes the wanted tone's SNR by -0.2 to +0.6 dB at ss.
-- X: `signoff sim signoff/kemix.toml crosscheck --corner ss,ff` (build/model/cc_ssff); at tt the block deck and the model against the receiver run of C (build/model/agree_tt).
-- Q: `signoff sim signoff/kemix.toml sequencer flow` (build/model/seqflow).
-- O: `signoff sim signoff/kemix.toml model_lo --corner tt` and `--corner ss,ff` (build/model/mlo_tt, build/model/mlo_ssff).
-
-The test mode's readings by .ac of each forced state agree with the transient's within
-0.11 dB at tt (`testmode --corner tt`, build/model/tm_tt).
+Run C is the CI of commit 9728d05 on a clean clone (`bash .ci/run`, `signoff run
+signoff/kemix.toml` whole). In it, HRR on the primary path alone read 8.2 to 8.4 dB for
+the 3rd harmonic and 14.2 to 14.4 dB for the 5th at tt, and the equalizer changed the
+wanted tone's SNR by -7.4 to -5.7 dB for HRR3 and -1.8 to -1.3 dB for HRR5 at tt. The
+test mode's readings by .ac of each forced state agreed with the transient's within
+0.110, 0.170 and 0.070 dB at tt, ss and ff.
 
 ## Curves
 
@@ -132,6 +129,11 @@ The spread of each LO phase's position over 20 mismatch samples of the extracted
 tt, against the bound of 2 degrees at 3 sigma (build/sheet/lo_timing).
 
 ![LO phase sigma](lo_phase_sigma.png)
+
+HRR3 and HRR5 over the 20 mismatch samples at each corner, after the equalizer, and on
+the primary path alone at tt (model, run C).
+
+![HRR before and after the equalizer](hrr.png)
 
 The plots are written by doc/plots.py from the runs' values.csv.
 
