@@ -23,11 +23,11 @@ signoff: core model
 		signoff run -j $(JOBS) $$config || exit 1; \
 	done
 
-typical:
+typical: core
 	$(SIM) receiver --corner tt
 	$(PYTHON) -m kemix.typical $(RUNS).receiver/spec/receiver/tt/receiver.dat build/typical
 
-testmode:
+testmode: core
 	$(SIM) testmode --corner tt
 	@grep '^note:' $(RUNS).testmode/spec/testmode/tt/command.log
 
