@@ -2,7 +2,6 @@
 the whole-receiver transient on transistors at the same corner."""
 
 import math
-import os
 import sys
 
 from kemix import model, model_blocks, receiver, spice, testmode
@@ -25,9 +24,7 @@ def main():
     folder = env["folder"]
     spice.run(model_blocks.deck(env, receiver.LO_HZ, analyses=("blocks", "lo")), "blocks", folder)
     values = model.parameters(folder, receiver.LO_HZ, env["vdd"], env["temp"])
-    path = os.path.join(folder, "wanted.params")
-    model.write(values, [(receiver.RF_HZ, EMF, 0.0)], path)
-    outputs, _ = model.run(path, RECORD, os.path.join(folder, "wanted.out"))
+    outputs, _ = model.run_tones(folder, "wanted", values, [(receiver.RF_HZ, EMF, 0.0)], 1, RECORD)
     amplitudes = model.tone_amplitude(outputs, receiver.IF_HZ)
     model_gains = {pair: 20 * math.log10(abs(value) / (EMF / 2))
                    for pair, value in zip(model.PAIRS, amplitudes)}

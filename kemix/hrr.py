@@ -76,19 +76,10 @@ def signature(readings, open_voltage, nominal_phasors):
                      for index, pair in enumerate(model.PAIRS)]), derived
 
 
-def wanted_phasors(folder, values, seed):
-    """The four pairs' complex gains for the wanted tone, from a model run."""
-    path = os.path.join(folder, "wanted_phase.params")
-    model.write(values, [(FLO + FIF, INTERFERER_EMF, 0.0)], path, seed=seed)
-    outputs, _ = model.run(path, RECORD, os.path.join(folder, "wanted_phase.out"))
-    return model.tone_amplitude(outputs, FIF)
-
-
-def run_model(folder, name, values, tones, seed):
-    path = os.path.join(folder, f"{name}.params")
-    model.write(values, tones, path, seed=seed)
-    outputs, log = model.run(path, RECORD, os.path.join(folder, f"{name}.out"))
-    return outputs, log
+def before_and_after(wanted, interferer, weights, primary_alone, frequency=FIF):
+    """HRR on the primary path alone and with the equalizer's weights."""
+    return (rejection_db(equalized(wanted, primary_alone), equalized(interferer, primary_alone), frequency),
+            rejection_db(equalized(wanted, weights), equalized(interferer, weights), frequency))
 
 
 def main():
@@ -107,24 +98,25 @@ def main():
     table = waves.read_wrdata(os.path.join(nominal, "lo.dat"), model_blocks.LO_COLUMNS)
     nominal_values = dict(values, windows=model_blocks.windows(table, FLO, env["vdd"]))
 
-    cs, derived = signature(readings, open_voltage, wanted_phasors(folder, nominal_values, seed))
+    nominal_outputs, _ = model.run_tones(folder, "wanted_phase", nominal_values,
+                                         [(FLO + FIF, INTERFERER_EMF, 0.0)], seed, RECORD)
+    cs, derived = signature(readings, open_voltage, model.tone_amplitude(nominal_outputs, FIF))
     note("cs magnitudes from the test mode, phases from the model with the nominal LO: " +
          ", ".join(f"{pair} {abs(value):.1f} at {math.degrees(np.angle(value)):.1f} deg"
                    for pair, value in zip(model.PAIRS, cs)))
 
-    wanted, log = run_model(folder, "wanted", values, [(FLO + FIF, INTERFERER_EMF, 0.0)], seed)
-    quiet, _ = run_model(folder, "noise", values, [], seed + 1)
+    wanted, log = model.run_tones(folder, "wanted", values, [(FLO + FIF, INTERFERER_EMF, 0.0)], seed, RECORD)
+    quiet, _ = model.run_tones(folder, "noise", values, [], seed + 1, RECORD)
     note(f"the model's secondary offset {model.logged(log, 'secondary_offset_deg'):.2f} deg")
     primary_alone = np.array([cs[0], cs[1], 0, 0])
     for order in (3, 5):
         # Ru and the judged interferer run have their own noise seeds, so that the null
         # is not fitted to the very noise it is judged with
         tone = [(order * FLO + FIF, INTERFERER_EMF, 0.0)]
-        training, _ = run_model(folder, f"hm{order}_ru", values, tone, seed + 1000 * order)
-        interferer, _ = run_model(folder, f"hm{order}", values, tone, seed + 1000 * order + 1)
+        training, _ = model.run_tones(folder, f"hm{order}_ru", values, tone, seed + 1000 * order, RECORD)
+        interferer, _ = model.run_tones(folder, f"hm{order}", values, tone, seed + 1000 * order + 1, RECORD)
         weights = mmse_weights(covariance(training), cs)
-        before = rejection_db(equalized(wanted, primary_alone), equalized(interferer, primary_alone), FIF)
-        after = rejection_db(equalized(wanted, weights), equalized(interferer, weights), FIF)
+        before, after = before_and_after(wanted, interferer, weights, primary_alone)
         change = (snr_db(equalized(wanted, weights), equalized(quiet, weights), FIF)
                   - snr_db(equalized(wanted, primary_alone), equalized(quiet, primary_alone), FIF))
         note(f"HRR{order}: {before:.1f} dB on the primary path alone, {after:.1f} dB after the equalizer; "

@@ -80,6 +80,14 @@ def run(parameter_path, samples, output_path, hold=False, force=0):
     return outputs, result.stdout
 
 
+def run_tones(folder, name, values, tones, seed=1, samples=8000):
+    """Write NAME.params in folder for these tones and run the model over `samples`;
+    returns its outputs and its log."""
+    path = os.path.join(folder, f"{name}.params")
+    write(values, tones, path, seed=seed)
+    return run(path, samples, os.path.join(folder, f"{name}.out"))
+
+
 def logged(log, name):
     """A value the model printed as 'model: ... name = value'."""
     found = [line for line in log.splitlines() if line.startswith("model:") and f" {name} = " in line]

@@ -11,7 +11,7 @@ import re
 
 import numpy as np
 
-from kemix import decks, noise, noise_bench, spice, testmode, waves
+from kemix import decks, noise_bench, spice, testmode, waves
 
 DECK = "bench/model_blocks.sp"
 NOMINAL_DECK = "bench/model_lo.sp"

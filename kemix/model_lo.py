@@ -18,16 +18,17 @@ def main():
     spice.run(model_blocks.deck(env, FLO, analyses=("blocks", "lo")), "blocks", folder)
     values = model.parameters(folder, FLO, env["vdd"], env["temp"])
 
-    wanted, log = hrr.run_model(folder, "wanted", values, [(FLO + model.FIF, hrr.INTERFERER_EMF, 0.0)], 1)
+    wanted, log = model.run_tones(folder, "wanted", values, [(FLO + model.FIF, hrr.INTERFERER_EMF, 0.0)], 1,
+                                  hrr.RECORD)
     offset = model.logged(log, "secondary_offset_deg")
     signature = model.tone_amplitude(wanted, model.FIF)
     primary_alone = np.array([signature[0], signature[1], 0, 0])
     for order in (3, 5):
-        interferer, _ = hrr.run_model(folder, f"hm{order}", values,
-                                      [(order * FLO + model.FIF, hrr.INTERFERER_EMF, 0.0)], 1 + order)
+        interferer, _ = model.run_tones(folder, f"hm{order}", values,
+                                        [(order * FLO + model.FIF, hrr.INTERFERER_EMF, 0.0)], 1 + order,
+                                        hrr.RECORD)
         weights = hrr.mmse_weights(hrr.covariance(interferer), signature)
-        before = hrr.rejection_db(hrr.equalized(wanted, primary_alone), hrr.equalized(interferer, primary_alone), model.FIF)
-        after = hrr.rejection_db(hrr.equalized(wanted, weights), hrr.equalized(interferer, weights), model.FIF)
+        before, after = hrr.before_and_after(wanted, interferer, weights, primary_alone)
         note(f"HRR{order} at 300 MHz on the model: {before:.1f} dB on the primary path alone, "
              f"{after:.1f} dB after an equalizer with the model's own signature")
     figure("offset_deg", offset)
