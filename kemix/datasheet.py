@@ -186,12 +186,16 @@ def lo_sweep(path, config, corners, frequencies):
     return table
 
 
+def figure_values(path, config, figures):
+    """(figure, its values) for each figure, from one reading of values.csv."""
+    values = read_values(path)
+    return [(figure, of_figure(values, rows_for(config, figure), figure, path)) for figure in figures]
+
+
 def per_corner(path, config, figures, corners):
     """{figure: {corner: value}} for figures printed once at each corner."""
-    values = read_values(path)
     table = {}
-    for figure in figures:
-        found = of_figure(values, rows_for(config, figure), figure, path)
+    for figure, found in figure_values(path, config, figures):
         table[figure] = {}
         for corner in corners:
             numbers = {value.value for value in found if value.at(corner) and value.sample is None}
@@ -203,18 +207,14 @@ def per_corner(path, config, figures, corners):
 
 def has_samples(path, config, figures, corner):
     """Whether every figure has samples at the corner."""
-    values = read_values(path)
-    return all(any(value.corner == corner and value.sample is not None
-                   for value in of_figure(values, rows_for(config, figure), figure, path))
-               for figure in figures)
+    return all(any(value.corner == corner and value.sample is not None for value in found)
+               for _, found in figure_values(path, config, figures))
 
 
 def per_sample(path, config, figures, corners, samples):
     """{figure: {corner: [value of each sample]}}, every sample present at every corner."""
-    values = read_values(path)
     table = {}
-    for figure in figures:
-        found = of_figure(values, rows_for(config, figure), figure, path)
+    for figure, found in figure_values(path, config, figures):
         table[figure] = {}
         for corner in corners:
             drawn = {value.sample: value.value for value in found

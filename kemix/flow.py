@@ -10,7 +10,7 @@ import sys
 import time
 
 from kemix.report import figure, note
-from kemix.spice import ROOT
+from kemix.spice import ROOT, run_folder
 from kemix.waves import MeasurementError
 
 CONFIG = os.path.join(ROOT, "flow", "config.mk")
@@ -143,16 +143,12 @@ def run_flow(folder, cores):
 
 
 def main(argv=None):
-    argv = sys.argv[1:] if argv is None else argv
-    folder = argv[0] if argv else os.environ.get("SIGNOFF_DIR")
-    if not folder:
-        print("error: give a run folder or set SIGNOFF_DIR", file=sys.stderr)
+    folder = run_folder(sys.argv[1:] if argv is None else argv)
+    if folder is None:
         return 2
     if not os.environ.get("FLOW_HOME"):
         print("error: FLOW_HOME is not set", file=sys.stderr)
         return 2
-    folder = os.path.abspath(folder)
-    os.makedirs(folder, exist_ok=True)
 
     try:
         work, corner_report, elapsed = run_flow(folder, CORES)

@@ -6,7 +6,7 @@ import subprocess
 import sys
 
 from kemix.report import figure, note
-from kemix.spice import ROOT
+from kemix.spice import ROOT, run_folder
 from kemix.waves import MeasurementError
 
 RTL = "rtl/test_sequencer.sv"
@@ -70,13 +70,9 @@ def reset_unknowns(folder):
 
 
 def main(argv=None):
-    argv = sys.argv[1:] if argv is None else argv
-    folder = argv[0] if argv else os.environ.get("SIGNOFF_DIR")
-    if not folder:
-        print("error: give a run folder or set SIGNOFF_DIR", file=sys.stderr)
+    folder = run_folder(sys.argv[1:] if argv is None else argv)
+    if folder is None:
         return 2
-    folder = os.path.abspath(folder)
-    os.makedirs(folder, exist_ok=True)
 
     # both benches run, so that one broken bench still leaves the other's figure
     status = 0

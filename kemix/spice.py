@@ -3,6 +3,7 @@
 import os
 import re
 import subprocess
+import sys
 
 from kemix.waves import MeasurementError
 
@@ -29,6 +30,18 @@ def environment():
         }
     except KeyError as error:
         raise MeasurementError(f"not run by signoff: {error} is not set") from error
+
+
+def run_folder(argv):
+    """The run folder named on the command line, or else by signoff, made absolute and
+    created. None, with the reason on stderr, when there is neither."""
+    folder = argv[0] if argv else os.environ.get("SIGNOFF_DIR")
+    if not folder:
+        print("error: give a run folder or set SIGNOFF_DIR", file=sys.stderr)
+        return None
+    folder = os.path.abspath(folder)
+    os.makedirs(folder, exist_ok=True)
+    return folder
 
 
 def deck_from_bench(bench, env):
