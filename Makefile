@@ -6,7 +6,7 @@ JOBS ?= $(shell nproc)
 SIM := signoff sim signoff/kemix.toml
 RUNS := build/signoff/kemix.sim
 
-.PHONY: all test pytest signoff typical testmode lo-mismatch model hrr sequencer flow sweep clean
+.PHONY: all test pytest signoff typical testmode bench lo-mismatch model hrr sequencer flow sweep clean
 
 all: test
 
@@ -31,6 +31,14 @@ testmode: core
 	$(SIM) testmode --corner tt
 	@grep '^note:' $(RUNS).testmode/spec/testmode/tt/command.log
 
+# one bench at the corners its rows name, as the datasheet's figures are read:
+# make bench BENCH=noise writes build/sheet/noise (SAMPLES=20 for a sampled row)
+BENCH ?= receiver
+CORNERS_RUN ?= tt,ss,ff
+SAMPLES ?= 0
+bench: core model
+	$(SIM) -j $(JOBS) $(BENCH) --corner $(CORNERS_RUN) --samples $(SAMPLES) --out build/sheet/$(BENCH)
+
 # real-number model under Verilator
 MODEL_DIR := build/model
 MODEL_SOURCES := model/kemix_model.sv model/kemix_run.sv
@@ -47,6 +55,13 @@ $(MODEL_DIR)/kemix_run: $(MODEL_SOURCES)
 
 # HRR before and after the equalizer on the model, 20 mismatch samples at one corner
 CORNER ?= ss
+ifneq ($(filter hrr,$(MAKECMDGOALS)),)
+CORNERS := $(shell $(PYTHON) -c "import tomllib; print(*(c['name'] for c in tomllib.load(open('signoff/kemix.limits.toml', 'rb'))['corner']))")
+ifeq ($(filter $(CORNER),$(CORNERS)),)
+$(error there is no corner '$(CORNER)': CORNER must be one of $(CORNERS), as in signoff/kemix.limits.toml)
+endif
+endif
+
 hrr: core model
 	$(SIM) hrr --corner $(CORNER) --samples 20 --out build/hrr/$(CORNER)
 	@grep -h '^note: HRR' build/hrr/$(CORNER)/spec/hrr/*/command.log
@@ -65,7 +80,7 @@ sweep: core
 	signoff sim -j 3 bench/sweep.toml receiver_sweep --corner tt,ss,ff --out build/sheet/sweep
 
 # 200 mismatch samples of the LO phases at tt, recorded by hand and not run in CI
-lo-mismatch:
+lo-mismatch: core
 	$(SIM) lo_timing --corner tt --samples 200
 
 # drawn core: Magic with the PDK's device generators, then a PNG of the GDS for the docs
@@ -76,7 +91,12 @@ PYTHON_EXE ?= python3
 
 .PHONY: core core-png
 
+# Without the kit or magic, Magic would stop with a Tcl error that names neither, so the
+# set-up is checked first.
 core:
+	@test -n "$(PDK_ROOT)" || { echo "PDK_ROOT is not set: point it at the folder that holds sky130A"; exit 1; }
+	@test -f "$(MAGICRC)" || { echo "no sky130A under PDK_ROOT=$(PDK_ROOT) (looked for $(MAGICRC))"; exit 1; }
+	@command -v $(MAGIC) > /dev/null || { echo "$(MAGIC) is not on PATH: the drawn core is built with Magic"; exit 1; }
 	@mkdir -p build
 	$(MAGIC) -dnull -noconsole -rcfile $(MAGICRC) layout/core.tcl $(CORE_DIR) < /dev/null > build/core.log 2>&1
 	@! grep -E 'Error|clash' build/core.log

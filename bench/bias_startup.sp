@@ -125,5 +125,6 @@ let ibias = 1e6*f4
 echo "start_us = $&start"
 echo "ibias_ua = $&ibias"
 echo "vcm_v = $&fv"
+rusage all
 .endc
 .end

@@ -123,5 +123,6 @@ let offset = 1e3*(out_avg - vcm_avg)
 let power = -1e3*idd_avg*vdd_avg
 echo "gmo_offset_mv = $&offset"
 echo "gm_power_mw = $&power"
+rusage all
 .endc
 .end

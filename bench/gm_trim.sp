@@ -36,5 +36,6 @@ foreach shift -0.024 -0.012 0 0.012 0.024
   echo "gm_trim shift $shift V: gmo $&offset mV from vcm, trim $&trim uA"
   destroy
 end
+rusage all
 .endc
 .end

@@ -40,6 +40,9 @@ cbbsin bbsi_n 0 1p
 cbbsqp bbsq_p 0 1p
 cbbsqn bbsq_n 0 1p
 
+* no .noise runs here, so KLU is safe
+.options klu
+
 .control
 set num_threads=1
 save v(port) v(bbpi_p) v(bbpi_n) v(bbpq_p) v(bbpq_n)
@@ -48,5 +51,6 @@ tran 5p 200n 0 10p
 set wr_singlescale
 set wr_vecnames
 wrdata iip3.dat v(port) v(bbpi_p) v(bbpi_n) v(bbpq_p) v(bbpq_n) v(bbsi_p) v(bbsi_n) v(bbsq_p) v(bbsq_n)
+rusage all
 .endc
 .end

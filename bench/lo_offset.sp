@@ -7,7 +7,8 @@ kemix lo_offset: secondary LO offset, pulse widths and gaps, and LO generator po
 .csparam flo={flo}
 .csparam hv={vdd/2}
 .csparam vsupply={vdd}
-.csparam tstop={0.1n+5.6/flo}
+* the record ends 0.2 ns after the power window, which closes two LO periods after tref
+.csparam tstop={0.3n+5/flo}
 
 * supply and 2x clock behind 50 ohm
 Vdd vdd 0 {vdd}
@@ -134,5 +135,6 @@ meas tran iavg avg i(vlo) from=$&tref to=$&tend
 meas tran vcm_v avg v(vcm) from=$&tref to=$&tend
 let lo_power_mw = iavg * vsupply * 1e3
 print lo_power_mw
+rusage all
 .endc
 .end

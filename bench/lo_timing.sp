@@ -125,5 +125,6 @@ let gaps[6] = rs3 - fs2
 let gaps[7] = rs0next - fs3
 let gap_min_deg = vecmin(gaps) * deg
 print gap_min_deg
+rusage all
 .endc
 .end

@@ -1,7 +1,9 @@
 kemix model: nominal LO phases on the core with the LO bench's loads
 .include {{header}}
 .include {{netlist}}
-.options noopiter
+* Plain Newton from nothing fails here, so gmin stepping starts at once. No .noise
+* runs, so KLU is safe.
+.options noopiter klu
 
 * core with the bias cell, the Gm cell, the antenna and TIA inputs as on the LO bench,
 * inside a fixture so that its gates carry the same names as in the receiver
@@ -50,5 +52,6 @@ set num_threads=1
 set wr_singlescale
 set wr_vecnames
 {{analyses}}
+rusage all
 .endc
 .end

@@ -85,13 +85,18 @@ cgrreturn grreturn 0 1u
 rgrreturn grreturn grvcm 200k noisy=0
 igrout 0 grout dc 0 ac 1m
 
+* Plain Newton from nothing fails on every operating point here, so gmin stepping
+* starts at once.
+.options noopiter
+
 .control
 set num_threads=1
 set wr_singlescale
 set wr_vecnames
-ac lin 1 {{flo}} {{flo}}
+* the switch at the LO and the TIAs at the IF from one operating point. ngspice runs a
+* linear sweep of two points at its start only, so this one has three.
+ac lin 3 {{fif}} {{flo}}
 wrdata switch.dat v(swin) v(tdp) v(sdp)
-ac lin 1 {{fif}} {{fif}}
 wrdata tia.dat v(tdp) v(tdn) v(tdop) v(tdon) v(tcp) v(sdp) v(sdn) v(sdop) v(sdon) v(scp)
 noise v(tnop,tnon) i.xprimary.idp lin 1 {{fif}} {{fif}}
 wrdata tia_noise_primary.dat onoise_spectrum
@@ -102,5 +107,6 @@ wrdata gm.dat v(gin) v(gout,gshort) v(grout)
 noise v(gout,gshort) vgin dec 20 100meg 20g
 setplot previous
 wrdata gm_noise.dat onoise_spectrum
+rusage all
 .endc
 .end

@@ -30,13 +30,19 @@ rbs1 bbs1 vcm 250
 rbs2 bbs2 vcm 250
 rbs3 bbs3 vcm 250
 
+* no .noise runs here, so KLU is safe
+.options klu
+
 .control
 set num_threads=1
 save v(xcore.lop0) v(xcore.los0)
-tran 2p 23n 0 5p
+* The third rising edges after hold come at 9.3 to 10.2 ns over the corners, so the run
+* stops most of an LO period after the latest.
+tran 2p 12n 0 5p
 meas tran primary when v(xcore.lop0)={{threshold}} rise=3 td=3.05n
 meas tran secondary when v(xcore.los0)={{threshold}} rise=3 td=3.05n
 print secondary - primary
 echo "lo_offset_s = $&secondary $&primary"
+rusage all
 .endc
 .end

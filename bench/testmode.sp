@@ -32,16 +32,22 @@ aseq [dtclk dreset denable] [dhold dforce0 dforce1 dforce2 dforce3 dforce4 dforc
 adac [dhold dforce0 dforce1 dforce2 dforce3 dforce4 dforce5 dforce6 dforce7] [hold force0 force1 force2 force3 force4 force5 force6 force7] dac
 .model dac dac_bridge(out_low=0 out_high={{vdd}} t_rise=100p t_fall=100p)
 
+* no .noise runs here, so KLU is safe
+.options klu
+
 .control
 set num_threads=1
 save v(port) v(hold) v(force0) v(force1) v(force2) v(force3) v(force4) v(force5) v(force6) v(force7)
 + v(bbpi_p) v(bbpi_n) v(bbpq_p) v(bbpq_n) v(bbsi_p) v(bbsi_n) v(bbsq_p) v(bbsq_n)
 + v(xdut.gmo) v(xdut.vcm)
 {{imbalance}}
-tran 2n {{stop}} 0 2n
+* 5 ns is 200 points a period of the 1 MHz tone, and the test clock's edges set
+* their own points
+tran 5n {{stop}} 0 5n
 set wr_singlescale
 set wr_vecnames
 wrdata testmode.dat v(port) v(hold) v(force0) v(force1) v(force2) v(force3) v(force4) v(force5) v(force6) v(force7) v(bbpi_p) v(bbpi_n) v(bbpq_p) v(bbpq_n) v(bbsi_p) v(bbsi_n) v(bbsq_p) v(bbsq_n)
 wrdata gmo.dat v(xdut.gmo) v(xdut.vcm)
+rusage all
 .endc
 .end

@@ -278,9 +278,12 @@ let gain_db = db(gain_mag[0])
 echo "gain_ol_db = $&gain_db"
 echo "f_dominant_mhz = $&dominant"
 
-ac lin 1 10meg 10meg
-let zbb_p = v(zp_p)
-let zbb_s = v(zs_p)
+* 10 MHz and 1 MHz are points 80 and 60 of the sweep above, whose operating point
+* they share, so they are read from it rather than from an .ac of their own
+let at10 = 80
+let at1 = 60
+let zbb_p = v(zp_p)[at10]
+let zbb_s = v(zs_p)[at10]
 let zbb_mag = mag(zbb_p)
 let zbb_phase = cph(zbb_p)*180/pi
 echo "zbb_ohm = $&zbb_mag"
@@ -291,26 +294,25 @@ let zbb_phase = cph(zbb_s)*180/pi
 echo "zbb_ohm = $&zbb_mag"
 echo "zbb_deg = $&zbb_phase"
 set zbb_secondary = $&zbb_mag
-let zt_primary_10 = mag(v(xpt.outp) - v(xpt.outn))
-let zt_secondary_10 = mag(v(xst.outp) - v(xst.outn))
+let zt_primary_10 = mag(v(xpt.outp)[at10] - v(xpt.outn)[at10])
+let zt_secondary_10 = mag(v(xst.outp)[at10] - v(xst.outn)[at10])
 set zt_primary_10 = $&zt_primary_10
 set zt_secondary_10 = $&zt_secondary_10
 
 * forced input against half of Zbb
-ac lin 1 1meg 1meg
-let zforced = mag(v(xpf.inp))
+let zforced = mag(v(xpf.inp)[at1])
 let ratio = zforced/($zbb_primary/2)
 echo "zforced_ohm = $&zforced"
 echo "zforced_ratio = $&ratio"
-let zforced = mag(v(xsf.inp))
+let zforced = mag(v(xsf.inp)[at1])
 let ratio = zforced/($zbb_secondary/2)
 echo "zforced_ohm = $&zforced"
 echo "zforced_ratio = $&ratio"
 
 * transimpedance at 10 MHz over 1 MHz
-let zt_ratio = $zt_primary_10/mag(v(xpt.outp) - v(xpt.outn))
+let zt_ratio = $zt_primary_10/mag(v(xpt.outp)[at1] - v(xpt.outn)[at1])
 echo "zt_ratio = $&zt_ratio"
-let zt_ratio = $zt_secondary_10/mag(v(xst.outp) - v(xst.outn))
+let zt_ratio = $zt_secondary_10/mag(v(xst.outp)[at1] - v(xst.outn)[at1])
 echo "zt_ratio = $&zt_ratio"
 
 * differential output noise over the gain from the EMF
@@ -334,5 +336,6 @@ tran 1n 300n
 meas tran supply_current avg i(vprimary) from=200n to=300n
 let power = -supply_current*v(vdd_primary)[0]*1e3
 echo "tia_power_mw = $&power"
+rusage all
 .endc
 .end

@@ -22,7 +22,7 @@ def gain_errors(model_gains, transistor_gains):
 def main():
     env = spice.environment()
     folder = env["folder"]
-    spice.run(model_blocks.deck(env, receiver.LO_HZ, analyses=("blocks", "lo")), "blocks", folder)
+    model_blocks.run(env, receiver.LO_HZ, analyses=("blocks", "lo"))
     values = model.parameters(folder, receiver.LO_HZ, env["vdd"], env["temp"])
     outputs, _ = model.run_tones(folder, "wanted", values, [(receiver.RF_HZ, EMF, 0.0)], 1, RECORD)
     amplitudes = model.tone_amplitude(outputs, receiver.IF_HZ)

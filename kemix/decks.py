@@ -31,23 +31,3 @@ def load(path, values):
         raise MeasurementError(f"cannot read {path}: {error}") from error
     return fill(text, values)
 
-
-def parts(path, values):
-    """The circuit lines and the control lines of a filled deck, for another deck to
-    hold: the circuit without its title and its includes of the corner's header and
-    netlist, the control lines without .control and .endc."""
-    lines = load(path, values).splitlines(keepends=True)
-    circuit, control = [], None
-    for line in lines[1:]:
-        lowered = line.strip().lower()
-        if control is None:
-            if lowered.startswith(".control"):
-                control = []
-            elif not (lowered.startswith(".include") and line.split()[1:] in (
-                    [str(values.get("header"))], [str(values.get("netlist"))])):
-                circuit.append(line)
-        elif lowered.startswith(".endc"):
-            return "".join(circuit), "".join(control)
-        else:
-            control.append(line)
-    raise MeasurementError(f"{path} has no complete control block")

@@ -1,6 +1,6 @@
 """HRR of one mismatch sample on the model, before and after the MMSE equalizer.
 
-The sample's block deck gives the model's parameters and the test-mode readings; a
+The sample's block decks give the model's parameters and the test-mode readings; a
 second LO transient with the mismatch switched off gives the nominal phases. cs takes
 its magnitudes from the test mode and its phases from the model with the nominal LO,
 Ru comes from the model's outputs with the interferer and noise alone, and h = Ru^-1 cs.
@@ -87,7 +87,7 @@ def main():
     folder = env["folder"]
     seed = int(os.environ.get("SIGNOFF_SEED", "1"))
 
-    spice.run(model_blocks.deck(env, FLO), "blocks", folder)
+    model_blocks.run(env, FLO)
     values = model.parameters(folder, FLO, env["vdd"], env["temp"])
     readings, open_voltage = model_blocks.test_readings(folder)
 

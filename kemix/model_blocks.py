@@ -1,8 +1,10 @@
 """Block simulations of one sample that set the model's parameters.
 
-One ngspice process runs the whole receiver's LO transient (the eight switch gates),
-the forced test-mode states with the clock stopped (.op and .ac), and the noise
-bench's block analyses, so every figure shares the sample's mismatch draw.
+The noise bench's block copies run in a deck of their own. The whole receiver runs in
+two more of the same circuit, so both draw the same mismatch: the first finds the
+operating point in hold from nothing, and the second starts every operating point from
+it (.nodeset) for the RF node's readings and the forced test-mode states with the clock
+stopped (.ac), and for the LO transient (the eight switch gates).
 """
 
 import math
@@ -13,14 +15,17 @@ import numpy as np
 
 from kemix import decks, noise_bench, spice, testmode, waves
 
-DECK = "bench/model_blocks.sp"
+DECK = "bench/model_receiver.sp"
 NOMINAL_DECK = "bench/model_lo.sp"
+ANALYSES = ("blocks", "test", "lo")
+HOLD_OP = "hold_op.txt"
 PHASES = testmode.PHASES
 GATES = {phase: f"v(xdut.xcore.lo{phase[0]}{index % 4})" for index, phase in enumerate(PHASES)}
 LO_COLUMNS = ["time", "v(clk)"] + [GATES[phase] for phase in PHASES]
 PAIR_NODES = {"primary I": ("bbpi_p", "bbpi_n"), "primary Q": ("bbpq_p", "bbpq_n"),
               "secondary I": ("bbsi_p", "bbsi_n"), "secondary Q": ("bbsq_p", "bbsq_n")}
 SETTLE_PERIODS = 2
+HOLD_RELEASE_S = 3.05e-9
 TEST_HZ = testmode.TONE_HZ
 RF_HZ = 410e6
 DESIGN_RSW = 10.0
@@ -32,53 +37,103 @@ DESIGN_ROUT = 324.0
 def transient_lines(flo):
     """The LO transient: hold clears the divider for 3 ns, then settling periods and
     two more, saving only the clock and the eight gates."""
-    stop = 3.05e-9 + (SETTLE_PERIODS + 2) / flo
+    stop = HOLD_RELEASE_S + (SETTLE_PERIODS + 2) / flo
     nodes = " ".join(LO_COLUMNS[1:])
     return [f"save {nodes}", f"tran 5p {stop:.6g} 0 20p", f"wrdata lo.dat {nodes}"]
 
 
-def test_mode_lines(vdd):
-    """Each forced state with the clock stopped, at the test tone (every .ac finds its
-    own operating point). The open port comes first."""
+def state_lines(vdd, analyses):
+    """The .ac runs with the clock stopped, each at its own operating point: every switch
+    open, then each forced in turn. The open state and s0 also run at RF_HZ: gmo against
+    the RF node with every switch open, where only the Gm cell and gmo's own capacitance
+    load it, and the RF node's admittance with s0 forced, so that gmo is loaded as in
+    normal operation while every primary switch is open."""
+    test = "test" in analyses
+    rf = "blocks" in analyses
+    if not (test or rf):
+        return []
     outputs = " ".join(f"v({node})" for pair in PAIR_NODES.values() for node in pair)
-    lines = [f"ac lin 1 {TEST_HZ:g} {TEST_HZ:g}", "wrdata tm_open.dat v(port)"]
+    tone = f"ac lin 1 {TEST_HZ:g} {TEST_HZ:g}"
+    # ngspice runs a linear sweep of two points at its start only, so this one has
+    # three and the middle one is unused
+    both = f"ac lin 3 {TEST_HZ:g} {RF_HZ:g}"
+    lines = [both]
+    if test:
+        lines.append("wrdata tm_open.dat v(port)")
+    if rf:
+        lines.append("wrdata gmo_node.dat v(rf) v(xdut.gmo)")
     for index, phase in enumerate(PHASES):
-        lines += [f"alter vforce{index} dc = {vdd}", f"ac lin 1 {TEST_HZ:g} {TEST_HZ:g}",
-                  f"wrdata tm_{phase}.dat v(port) {outputs}"]
+        if phase != "s0" and not test:
+            continue
+        lines += [f"alter vforce{index} dc = {vdd}", both if phase == "s0" else tone]
+        if test:
+            lines.append(f"wrdata tm_{phase}.dat v(port) {outputs}")
+        if rf and phase == "s0":
+            lines.append("wrdata rf_node.dat v(port) i(vport)")
         lines.append(f"alter vforce{index} dc = 0")
     return lines
 
 
-def rf_node_lines(vdd):
-    """At 410 MHz with the clock stopped: gmo against the RF node with every switch open,
-    where only the Gm cell and gmo's own capacitance load it, then the RF node's
-    admittance with s0 forced, so that gmo is loaded as in normal operation while every
-    primary switch is open."""
-    return [f"ac lin 1 {RF_HZ:g} {RF_HZ:g}", "wrdata gmo_node.dat v(rf) v(xdut.gmo)",
-            f"alter vforce4 dc = {vdd}", f"ac lin 1 {RF_HZ:g} {RF_HZ:g}",
-            "wrdata rf_node.dat v(port) i(vport)", "alter vforce4 dc = 0"]
+def nodeset(path):
+    """A .nodeset card of every circuit node at the operating point that `print all`
+    wrote to path. Device-internal nodes and branch currents, whose names hold #, are
+    left out."""
+    try:
+        with open(path) as handle:
+            lines = handle.readlines()
+    except OSError as error:
+        raise waves.MeasurementError(f"cannot read {path}: {error}") from error
+    values = []
+    for number, line in enumerate(lines, start=1):
+        fields = line.split()
+        if not fields:
+            continue
+        if len(fields) != 3 or fields[1] != "=":
+            raise waves.MeasurementError(f"{path}:{number}: not a 'name = value' line")
+        try:
+            value = float(fields[2])
+        except ValueError as error:
+            raise waves.MeasurementError(f"{path}:{number}: {error}") from error
+        if not math.isfinite(value):
+            raise waves.MeasurementError(f"{path}:{number}: {fields[2]} is not finite")
+        if "#" not in fields[0]:
+            values.append(f"v({fields[0]})={fields[2]}")
+    if not values:
+        raise waves.MeasurementError(f"{path} holds no node voltage")
+    rows = [" ".join(values[start:start + 6]) for start in range(0, len(values), 6)]
+    return ".nodeset " + "\n+ ".join(rows)
 
 
-def deck(env, flo, header=None, analyses=("blocks", "test", "lo")):
-    """The deck of one sample: the block analyses, the forced test-mode states and the
-    LO transient, or those of them named in analyses."""
-    header = header or env["header"]
-    values = noise_bench.block_values(dict(env, header=header), DESIGN_RSW, DESIGN_ROUT)
-    circuit, control = decks.parts(noise_bench.BLOCK_DECK, values)
-    lines = []
+def receiver_deck(env, flo, lines, start=""):
+    """The whole receiver with these control lines, starting its operating points from
+    the .nodeset card `start`, or from nothing without one."""
+    period = 1 / (2 * flo)
+    # No .noise runs here, so KLU is safe. Plain Newton from nothing fails on every
+    # operating point, so the deck without a start goes straight to gmin stepping.
+    options = ".options klu" if start else ".options klu noopiter"
+    return decks.load(DECK, {
+        "header": env["header"], "netlist": env["netlist"], "top": spice.top_level(),
+        "options": options, "vdd": env["vdd"], "period": period,
+        "half_period": period / 2 - 50e-12, "nodeset": start,
+        "analyses": "\n".join(lines)})
+
+
+def run(env, flo, folder=None, analyses=ANALYSES):
+    """Run one sample's decks in folder (the run folder by default) for the analyses
+    named: "blocks" for the block copies and the RF node, "test" for the forced states
+    at the test tone, "lo" for the LO transient."""
+    folder = folder or env["folder"]
+    unknown = sorted(set(analyses) - set(ANALYSES))
+    if unknown or not analyses:
+        raise waves.MeasurementError(f"no such analyses: {', '.join(unknown) or 'none named'}")
     if "blocks" in analyses:
-        lines += [control.strip(), *rf_node_lines(env["vdd"])]
-    if "test" in analyses:
-        lines += test_mode_lines(env["vdd"])
+        deck = noise_bench.block_deck(env, DESIGN_RSW, DESIGN_ROUT)
+        spice.run(deck, "blocks", folder)
+    spice.run(receiver_deck(env, flo, ["op", f"print all > {HOLD_OP}"]), "hold", folder)
+    lines = state_lines(env["vdd"], analyses)
     if "lo" in analyses:
         lines += transient_lines(flo)
-    if not lines:
-        raise waves.MeasurementError("a deck with no analysis")
-    period = 1 / (2 * flo)
-    return decks.load(DECK, {
-        "header": header, "netlist": env["netlist"], "top": spice.top_level(), "blocks": circuit,
-        "vdd": env["vdd"], "period": period, "half_period": period / 2 - 50e-12,
-        "analyses": "\n".join(lines)})
+    spice.run(receiver_deck(env, flo, lines, nodeset(os.path.join(folder, HOLD_OP))), "receiver", folder)
 
 
 def nominal_deck(env, flo, header):
@@ -121,7 +176,7 @@ def windows(table, flo, vdd, settle=SETTLE_PERIODS):
     linearly from its crossings at the turn-on level and at RAMP_SHARE of the overdrive."""
     time = table["time"]
     clock_rises, _ = crossings(time, table["v(clk)"], vdd / 2)
-    later = clock_rises[clock_rises > 3.05e-9 + settle / flo]
+    later = clock_rises[clock_rises > HOLD_RELEASE_S + settle / flo]
     if len(later) == 0:
         raise waves.MeasurementError("no clock edge after the settling periods")
     reference = later[0]
@@ -153,23 +208,22 @@ def windows(table, flo, vdd, settle=SETTLE_PERIODS):
 
 def test_readings(folder):
     """The eight forced readings and the open port, from the .ac runs at the test tone."""
-    open_port = waves.read_wrdata(os.path.join(folder, "tm_open.dat"), ["v(port)"])["v(port)"][0]
+    open_port = noise_bench.row_at(os.path.join(folder, "tm_open.dat"), TEST_HZ, ["v(port)"])["v(port)"]
     readings = {}
     for phase in PHASES:
         pair = testmode.PAIR_OF_PHASE[phase]
         positive, negative = PAIR_NODES[pair]
-        table = waves.read_wrdata(os.path.join(folder, f"tm_{phase}.dat"),
-                                  ["v(port)", f"v({positive})", f"v({negative})"])
-        readings[phase] = (complex(table["v(port)"][0]),
-                           complex(table[f"v({positive})"][0] - table[f"v({negative})"][0]))
-    return readings, complex(open_port)
+        row = noise_bench.row_at(os.path.join(folder, f"tm_{phase}.dat"), TEST_HZ,
+                     ["v(port)", f"v({positive})", f"v({negative})"])
+        readings[phase] = (row["v(port)"], row[f"v({positive})"] - row[f"v({negative})"])
+    return readings, open_port
 
 
 def rf_node_admittance(folder):
     """The RF node's conductance and capacitance with s0 forced, from its admittance at
     410 MHz (every primary switch open)."""
-    table = waves.read_wrdata(os.path.join(folder, "rf_node.dat"), ["v(port)", "i(vport)"])
-    admittance = complex(table["i(vport)"][0]) / complex(table["v(port)"][0])
+    row = noise_bench.row_at(os.path.join(folder, "rf_node.dat"), RF_HZ, ["v(port)", "i(vport)"])
+    admittance = row["i(vport)"] / row["v(port)"]
     capacitance = admittance.imag / (2 * math.pi * RF_HZ)
     if not 0 < capacitance < 20e-12 or admittance.real < 0:
         raise waves.MeasurementError(f"RF node admittance reads {admittance:.3g} S")
@@ -179,8 +233,8 @@ def rf_node_admittance(folder):
 def gmo_capacitance(folder, gm, rout):
     """gmo's capacitance from its voltage against the RF node with every switch open,
     v(gmo) = gm v(rf) / (1/Rout + jwC), given the Gm cell's gm and Rout at 410 MHz."""
-    table = waves.read_wrdata(os.path.join(folder, "gmo_node.dat"), ["v(rf)", "v(xdut.gmo)"])
-    admittance = gm * complex(table["v(rf)"][0]) / complex(table["v(xdut.gmo)"][0])
+    row = noise_bench.row_at(os.path.join(folder, "gmo_node.dat"), RF_HZ, ["v(rf)", "v(xdut.gmo)"])
+    admittance = gm * row["v(rf)"] / row["v(xdut.gmo)"]
     capacitance = (admittance - 1 / rout).imag / (2 * math.pi * RF_HZ)
     if not 0 < capacitance < 20e-12:
         raise waves.MeasurementError(f"gmo capacitance reads {capacitance:.3g} F")
@@ -190,10 +244,10 @@ def gmo_capacitance(folder, gm, rout):
 def tia_input_capacitance(folder, flo=noise_bench.FLO):
     """Each TIA's input capacitance at the LO (primary, secondary), from one input's
     impedance with the pair driven differentially."""
-    table = waves.read_wrdata(os.path.join(folder, "switch.dat"), ["v(tdp)", "v(sdp)"])
+    row = noise_bench.row_at(os.path.join(folder, "switch.dat"), flo, ["v(tdp)", "v(sdp)"])
     values = []
     for node in ("v(tdp)", "v(sdp)"):
-        admittance = 1 / complex(table[node][0])
+        admittance = 1 / row[node]
         capacitance = admittance.imag / (2 * math.pi * flo)
         if not 0 < capacitance < 200e-12:
             raise waves.MeasurementError(f"TIA input capacitance at {node} reads {capacitance:.3g} F")

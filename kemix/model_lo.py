@@ -15,7 +15,7 @@ FLO = 300e6
 def main():
     env = spice.environment()
     folder = env["folder"]
-    spice.run(model_blocks.deck(env, FLO, analyses=("blocks", "lo")), "blocks", folder)
+    model_blocks.run(env, FLO, analyses=("blocks", "lo"))
     values = model.parameters(folder, FLO, env["vdd"], env["temp"])
 
     wanted, log = model.run_tones(folder, "wanted", values, [(FLO + model.FIF, hrr.INTERFERER_EMF, 0.0)], 1,

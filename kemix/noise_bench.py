@@ -40,13 +40,22 @@ def read(folder, name, required):
     return waves.read_wrdata(os.path.join(folder, name), required)
 
 
+def row_at(path, frequency, required):
+    """The values of an .ac file at one of its frequencies, as complex numbers."""
+    table = waves.read_wrdata(path, ["frequency", *required])
+    rows = np.flatnonzero(np.isclose(np.real(table["frequency"]), frequency, rtol=1e-9, atol=0))
+    if len(rows) != 1:
+        raise waves.MeasurementError(f"{path} holds no row at {frequency:g} Hz")
+    return {name: complex(table[name][rows[0]]) for name in required}
+
+
 def blocks_from_runs(folder, temperature, delay):
     """Block figures for the noise model from the files the block deck wrote."""
-    switch = read(folder, "switch.dat", ["v(swin)"])
-    rsw = float(np.real(switch["v(swin)"][0])) / 1e-3
+    switch = row_at(os.path.join(folder, "switch.dat"), FLO, ["v(swin)"])
+    rsw = switch["v(swin)"].real / 1e-3
 
-    tia = read(folder, "tia.dat", ["v(tdp)", "v(tdop)", "v(tdon)", "v(tcp)",
-                                    "v(sdp)", "v(sdop)", "v(sdon)", "v(scp)"])
+    tia = row_at(os.path.join(folder, "tia.dat"), FIF, ["v(tdp)", "v(tdop)", "v(tdon)", "v(tcp)",
+                                                        "v(sdp)", "v(sdop)", "v(sdon)", "v(scp)"])
     primary_noise = read(folder, "tia_noise_primary.dat", ["onoise_spectrum"])
     secondary_noise = read(folder, "tia_noise_secondary.dat", ["onoise_spectrum"])
 
@@ -65,10 +74,10 @@ def blocks_from_runs(folder, temperature, delay):
     noise_of = interpolator(noise_frequency, noise_psd)
     return noise.Blocks(
         temperature_c=temperature, flo=FLO, fif=FIF, rs=RS, rsw=rsw,
-        zd_primary=complex(tia["v(tdp)"][0]), zc_primary=complex(tia["v(tcp)"][0]),
-        zt_primary=complex(tia["v(tdop)"][0] - tia["v(tdon)"][0]) / 2,
-        zd_secondary=complex(tia["v(sdp)"][0]), zc_secondary=complex(tia["v(scp)"][0]),
-        zt_secondary=complex(tia["v(sdop)"][0] - tia["v(sdon)"][0]) / 2,
+        zd_primary=tia["v(tdp)"], zc_primary=tia["v(tcp)"],
+        zt_primary=(tia["v(tdop)"] - tia["v(tdon)"]) / 2,
+        zd_secondary=tia["v(sdp)"], zc_secondary=tia["v(scp)"],
+        zt_secondary=(tia["v(sdop)"] - tia["v(sdon)"]) / 2,
         delay_s=delay, gm=gm_of, gm_noise=lambda f: noise_of(f).real, gm_rout=rout,
         tia_noise_primary=float(np.real(primary_noise["onoise_spectrum"][0]) ** 2),
         tia_noise_secondary=float(np.real(secondary_noise["onoise_spectrum"][0]) ** 2))

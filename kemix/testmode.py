@@ -206,7 +206,7 @@ def main():
     from kemix import model_blocks
     ac_folder = os.path.join(env["folder"], "ac")
     os.makedirs(ac_folder, exist_ok=True)
-    spice.run(model_blocks.deck(dict(env, folder=ac_folder), LO_HZ, analyses=("test",)), "forced", ac_folder)
+    model_blocks.run(env, LO_HZ, ac_folder, analyses=("test",))
     ac_readings, ac_open = model_blocks.test_readings(ac_folder)
     difference = reading_difference_db(derived, derive(ac_readings, ac_open))
     note(f"cs magnitudes from .ac of each forced state within {difference:.3f} dB of the transient's")

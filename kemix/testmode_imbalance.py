@@ -22,7 +22,10 @@ def imbalance_line(shift):
 def measure(table, gmo_table, vdd, length=1e-6):
     """gmo against vcm over the last `length` of every dwell (the secondary switches are
     open in the four primary ones), and the least room from either rail of the addressed
-    pair's outputs over the last `length` of each secondary dwell."""
+    pair's outputs over the last `length` of each secondary dwell.
+
+    The offset is a time average, because ngspice crowds its points near the test clock's
+    edges and a plain mean of the points would weight the tone's ripple on gmo by them."""
     time = table["time"]
     if len(gmo_table["time"]) != len(time) or not np.allclose(gmo_table["time"], time):
         raise waves.MeasurementError("the gmo record is not on the test record's time points")
@@ -35,7 +38,7 @@ def measure(table, gmo_table, vdd, length=1e-6):
         if fall - rise < length:
             raise waves.MeasurementError(f"{phase} dwell is shorter than the reading window")
         inside = waves.window(time, fall - length, fall)
-        offsets[phase] = float(np.mean(offset[inside]))
+        offsets[phase] = waves.mean(time, offset, fall - length, fall)
         if phase.startswith("s"):
             outputs = [table[node][inside] for node in testmode.receiver.PAIRS[testmode.PAIR_OF_PHASE[phase]]]
             lowest = min(float(np.min(values)) for values in outputs)

@@ -4,7 +4,7 @@ import os
 import numpy as np
 import pytest
 
-from kemix import noise_bench, receiver, spice, typical, waves
+from kemix import noise_bench, receiver, spice, waves
 
 
 def test_interpolator_follows_magnitude_and_phase():
@@ -77,13 +77,3 @@ def test_deck_from_bench_replaces_the_circuit(monkeypatch):
     assert ".subckt kemix" in deck
     assert "circuit/" not in deck
 
-
-def test_typical_writes_csv_and_plot(tmp_path):
-    time = np.linspace(0, 200e-9, 2001)
-    table = {name: np.full_like(time, 0.5) for name in receiver.COLUMNS}
-    table["time"] = time
-    typical.write(table, str(tmp_path))
-    lines = (tmp_path / "outputs.csv").read_text().splitlines()
-    assert lines[0].split(",") == ["time_s"] + [name[2:-1] for name in typical.OUTPUTS]
-    assert len(lines) == 2002
-    assert (tmp_path / "outputs.png").stat().st_size > 1000

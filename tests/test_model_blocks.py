@@ -75,16 +75,21 @@ def test_header_without_mismatch_switch_fails(tmp_path):
         model_blocks.nominal_header(str(header), str(tmp_path))
 
 
-def write_ac(path, names, values):
-    header = " ".join(f"{name} {name}" for name in names)
-    row = " ".join(f"{value.real:.9e} {value.imag:.9e}" for value in values)
-    path.write_text(f"frequency frequency {header}\n4e8 0 {row}\n")
+def write_ac(path, names, rows):
+    """An .ac file as wrdata writes it: one frequency column, then each vector's real
+    and imaginary parts. rows maps each frequency to its values."""
+    lines = ["frequency " + " ".join(f"{name} {name}" for name in names)]
+    for frequency, values in rows.items():
+        lines.append(f"{frequency:.10e} " + " ".join(f"{value.real:.10e} {value.imag:.10e}" for value in values))
+    path.write_text("\n".join(lines) + "\n")
 
 
 def test_tia_input_capacitance_from_impedance(tmp_path):
     omega = 2 * np.pi * FLO
+    # the same .ac run holds the TIAs at the IF first
     write_ac(tmp_path / "switch.dat", ["v(tdp)", "v(sdp)"],
-             [1 / (1j * omega * 15e-12), 1 / (1e-3 + 1j * omega * 21e-12)])
+             {10e6: [1 / (1j * omega * 30e-12), 1 / (1j * omega * 42e-12)], 205e6: [1j, 1j],
+              FLO: [1 / (1j * omega * 15e-12), 1 / (1e-3 + 1j * omega * 21e-12)]})
     primary, secondary = model_blocks.tia_input_capacitance(str(tmp_path), FLO)
     assert primary == pytest.approx(15e-12, rel=1e-6)
     assert secondary == pytest.approx(21e-12, rel=1e-6)
@@ -92,7 +97,8 @@ def test_tia_input_capacitance_from_impedance(tmp_path):
 
 def test_inductive_tia_input_fails(tmp_path):
     omega = 2 * np.pi * FLO
-    write_ac(tmp_path / "switch.dat", ["v(tdp)", "v(sdp)"], [1j * omega * 1e-9, 1 / (1j * omega * 21e-12)])
+    write_ac(tmp_path / "switch.dat", ["v(tdp)", "v(sdp)"],
+             {FLO: [1j * omega * 1e-9, 1 / (1j * omega * 21e-12)]})
     with pytest.raises(waves.MeasurementError):
         model_blocks.tia_input_capacitance(str(tmp_path), FLO)
 
@@ -100,7 +106,176 @@ def test_inductive_tia_input_fails(tmp_path):
 def test_rf_node_admittance(tmp_path):
     omega = 2 * np.pi * model_blocks.RF_HZ
     admittance = 1.3e-3 + 1j * omega * 1.9e-12
-    write_ac(tmp_path / "rf_node.dat", ["v(port)", "i(vport)"], [0.5 + 0.1j, (0.5 + 0.1j) * admittance])
+    write_ac(tmp_path / "rf_node.dat", ["v(port)", "i(vport)"],
+             {model_blocks.TEST_HZ: [0.9 + 0j, 1e-4 + 0j], 205.5e6: [0.7 + 0j, 1e-3 + 0j],
+              model_blocks.RF_HZ: [0.5 + 0.1j, (0.5 + 0.1j) * admittance]})
     conductance, capacitance = model_blocks.rf_node_admittance(str(tmp_path))
     assert conductance == pytest.approx(1.3e-3, rel=1e-6)
     assert capacitance == pytest.approx(1.9e-12, rel=1e-6)
+
+
+def test_gmo_capacitance_against_the_rf_node(tmp_path):
+    omega = 2 * np.pi * model_blocks.RF_HZ
+    gm, rout, capacitance = -0.05, 324.0, 0.7e-12
+    rf = 0.4 - 0.2j
+    write_ac(tmp_path / "gmo_node.dat", ["v(rf)", "v(xdut.gmo)"],
+             {model_blocks.TEST_HZ: [1 + 0j, -16 + 0j],
+              model_blocks.RF_HZ: [rf, gm * rf / (1 / rout + 1j * omega * capacitance)]})
+    assert model_blocks.gmo_capacitance(str(tmp_path), gm, rout) == pytest.approx(capacitance, rel=1e-6)
+
+
+def test_rf_node_without_its_frequency_fails(tmp_path):
+    write_ac(tmp_path / "rf_node.dat", ["v(port)", "i(vport)"], {model_blocks.TEST_HZ: [0.5 + 0j, 1e-3 + 0j]})
+    with pytest.raises(waves.MeasurementError):
+        model_blocks.rf_node_admittance(str(tmp_path))
+
+
+def test_forced_readings_at_the_test_tone(tmp_path):
+    outputs = [f"v({node})" for pair in model_blocks.PAIR_NODES.values() for node in pair]
+    rf = model_blocks.RF_HZ
+    write_ac(tmp_path / "tm_open.dat", ["v(port)"],
+             {model_blocks.TEST_HZ: [0.999 - 0.001j], 205.5e6: [0.5 + 0j], rf: [0.2 + 0j]})
+    for index, phase in enumerate(model_blocks.PHASES):
+        values = [0.9 + 0.01 * index + 0j] + [0j] * 8
+        positive, negative = model_blocks.PAIR_NODES[model_blocks.testmode.PAIR_OF_PHASE[phase]]
+        values[1 + outputs.index(f"v({positive})")] = 0.05 + 0.01j * index
+        values[1 + outputs.index(f"v({negative})")] = -0.04
+        rows = {model_blocks.TEST_HZ: values}
+        if phase == "s0":
+            rows = {model_blocks.TEST_HZ: values, 205.5e6: [1j] * 9, rf: [2j] * 9}
+        write_ac(tmp_path / f"tm_{phase}.dat", ["v(port)", *outputs], rows)
+    readings, open_port = model_blocks.test_readings(str(tmp_path))
+    assert open_port == pytest.approx(0.999 - 0.001j)
+    for index, phase in enumerate(model_blocks.PHASES):
+        port, output = readings[phase]
+        assert port == pytest.approx(0.9 + 0.01 * index)
+        # the addressed pair's output, positive node less negative
+        assert output == pytest.approx(0.09 + 0.01j * index)
+
+
+def test_a_missing_forced_reading_fails(tmp_path):
+    write_ac(tmp_path / "tm_open.dat", ["v(port)"], {model_blocks.TEST_HZ: [1 + 0j]})
+    with pytest.raises(waves.MeasurementError):
+        model_blocks.test_readings(str(tmp_path))
+
+
+def test_nodeset_takes_every_circuit_node(tmp_path):
+    path = tmp_path / "hold_op.txt"
+    path.write_text("bbpi_n = 4.8915561714e-01\n"
+                    "vdd#branch = -3.4768700000e-02\n"
+                    "m.xdut.xbias.xmn1.msky130_fd_pr__nfet_01v8#body = 1.0000000000e-01\n"
+                    "\n"
+                    "xdut.xcore.xlo_s4 = 1.7995000000e+00\n")
+    assert model_blocks.nodeset(str(path)) == \
+        ".nodeset v(bbpi_n)=4.8915561714e-01 v(xdut.xcore.xlo_s4)=1.7995000000e+00"
+
+
+def test_nodeset_continues_long_cards(tmp_path):
+    path = tmp_path / "hold_op.txt"
+    path.write_text("".join(f"n{index} = {index / 10:.3f}\n" for index in range(8)))
+    lines = model_blocks.nodeset(str(path)).splitlines()
+    assert lines[0].startswith(".nodeset v(n0)=0.000") and len(lines[0].split()) == 7
+    assert lines[1] == "+ v(n6)=0.600 v(n7)=0.700"
+
+
+@pytest.mark.parametrize("text", ["bbpi_n 4.8e-01\n", "bbpi_n = high\n", "bbpi_n = nan\n",
+                                  "vdd#branch = -3.4e-02\n", ""])
+def test_a_garbled_operating_point_fails(tmp_path, text):
+    path = tmp_path / "hold_op.txt"
+    path.write_text(text)
+    with pytest.raises(waves.MeasurementError):
+        model_blocks.nodeset(str(path))
+
+
+def test_a_missing_operating_point_fails(tmp_path):
+    with pytest.raises(waves.MeasurementError):
+        model_blocks.nodeset(str(tmp_path / "hold_op.txt"))
+
+
+def sweeps(lines):
+    return [line for line in lines if line.startswith("ac ")]
+
+
+def written(lines):
+    return [line.split()[1] for line in lines if line.startswith("wrdata")]
+
+
+def test_states_for_every_analysis():
+    lines = model_blocks.state_lines(VDD, model_blocks.ANALYSES)
+    assert len(sweeps(lines)) == 9
+    assert written(lines) == ["tm_open.dat", "gmo_node.dat"] + [
+        f"tm_{phase}.dat" for phase in model_blocks.PHASES[:5]] + ["rf_node.dat"] + [
+        f"tm_{phase}.dat" for phase in model_blocks.PHASES[5:]]
+    # every forced line is set, then cleared before the next state
+    forced = [line for line in lines if line.startswith("alter")]
+    assert forced[8:10] == ["alter vforce4 dc = 1.8", "alter vforce4 dc = 0"]
+    assert len(forced) == 16
+
+
+def test_rf_node_states_alone():
+    lines = model_blocks.state_lines(VDD, ("blocks", "lo"))
+    assert sweeps(lines) == [f"ac lin 3 {model_blocks.TEST_HZ:g} {model_blocks.RF_HZ:g}"] * 2
+    assert written(lines) == ["gmo_node.dat", "rf_node.dat"]
+    assert "alter vforce4 dc = 1.8" in lines
+    assert model_blocks.state_lines(VDD, ("lo",)) == []
+
+
+def test_a_three_point_sweep_ends_on_the_rf_frequency():
+    # ngspice steps a linear sweep by (stop - start) / (points - 1) from the start
+    start, stop = model_blocks.TEST_HZ, model_blocks.RF_HZ
+    step = (stop - start) / 2
+    assert start + step + step == stop
+
+
+ENV = {"header": "/h.spice", "netlist": "/n.spice", "folder": "", "vdd": VDD, "temp": 27.0}
+
+
+def capture_runs(monkeypatch, tmp_path):
+    runs = []
+
+    def run(deck, name, folder):
+        runs.append((name, deck, folder))
+        if name == "hold":
+            (tmp_path / model_blocks.HOLD_OP).write_text("rf = 4.6e-01\nxdut.vcm = 4.6e-01\n")
+        return ""
+
+    monkeypatch.setattr(model_blocks.spice, "run", run)
+    return runs
+
+
+def circuit(deck):
+    """The circuit part of a deck without its options and .nodeset cards."""
+    lines = deck.split(".control")[0].splitlines()
+    return [line for line in lines if line.strip() and not line.startswith((".options", ".nodeset", "+ v("))]
+
+
+def test_receiver_decks_of_a_sample(monkeypatch, tmp_path):
+    runs = capture_runs(monkeypatch, tmp_path)
+    model_blocks.run(dict(ENV, folder=str(tmp_path)), FLO)
+    assert [name for name, _, _ in runs] == ["blocks", "hold", "receiver"]
+    hold, receiver = runs[1][1], runs[2][1]
+    assert "{{" not in hold and "{{" not in receiver
+    # the same circuit, so the same mismatch draw, in both receiver decks
+    assert circuit(hold) == circuit(receiver)
+    assert ".options klu noopiter" in hold and ".nodeset" not in hold
+    assert ".options klu\n" in receiver and ".nodeset v(rf)=4.6e-01 v(xdut.vcm)=4.6e-01" in receiver
+    assert "op\nprint all > hold_op.txt" in hold
+    assert "tran 5p 1.305e-08 0 20p" in receiver and "wrdata tm_s270.dat" in receiver
+    assert "tia_copies source=240.0" in runs[0][1] and "xdut" not in runs[0][1]
+
+
+def test_forced_states_alone_run_no_block_copies(monkeypatch, tmp_path):
+    runs = capture_runs(monkeypatch, tmp_path)
+    model_blocks.run(ENV, FLO, str(tmp_path), analyses=("test",))
+    assert [name for name, _, _ in runs] == ["hold", "receiver"]
+    assert {folder for _, _, folder in runs} == {str(tmp_path)}
+    receiver = runs[1][1]
+    assert "\ntran " not in receiver and "gmo_node.dat" not in receiver and "tm_p90.dat" in receiver
+
+
+def test_unknown_analyses_fail(monkeypatch, tmp_path):
+    capture_runs(monkeypatch, tmp_path)
+    with pytest.raises(waves.MeasurementError):
+        model_blocks.run(ENV, FLO, str(tmp_path), analyses=("test", "noise"))
+    with pytest.raises(waves.MeasurementError):
+        model_blocks.run(ENV, FLO, str(tmp_path), analyses=())

@@ -3,7 +3,7 @@ import math
 import numpy as np
 import pytest
 
-from kemix import noise
+from kemix import noise, noise_bench, waves
 
 
 def blocks(noiseless=(), **changes):
@@ -66,3 +66,54 @@ def test_weights_passing_no_source_noise_fail():
     total, source_noise, _ = noise.noise_matrices(blocks(), order=51)
     with pytest.raises(ValueError):
         noise.noise_figure_db([0, 0, 0, 0], total, source_noise)
+
+
+def write_table(path, names, rows):
+    """A wrdata file with one frequency column; complex values take two columns."""
+    header = ["frequency"] + [name for name in names for _ in (0, 1)]
+    lines = [" ".join(header)]
+    for frequency, values in rows:
+        lines.append(" ".join([f"{frequency:.10e}"] + [f"{part:.10e}" for value in values
+                                                         for part in (complex(value).real, complex(value).imag)]))
+    path.write_text("\n".join(lines) + "\n")
+
+
+def write_blocks(folder):
+    # the switch and the TIAs come from one .ac run at the IF, a middle point and the LO
+    tia_names = ["v(tdp)", "v(tdn)", "v(tdop)", "v(tdon)", "v(tcp)", "v(sdp)", "v(sdn)", "v(sdop)",
+                 "v(sdon)", "v(scp)"]
+    at_if = [220 + 10j, -220, -4400, 4400, 600, 110, -110, -1500, 1500, 300]
+    at_lo = [20, -20, -100, 100, 60, 11, -11, -150, 150, 30]
+    write_table(folder / "switch.dat", ["v(swin)", "v(tdp)", "v(sdp)"],
+                [(10e6, [25e-3, 220, 110]), (205e6, [1, 1, 1]), (400e6, [10e-3 + 1e-3j, 20, 11])])
+    write_table(folder / "tia.dat", tia_names, [(10e6, at_if), (205e6, [1] * 10), (400e6, at_lo)])
+    (folder / "tia_noise_primary.dat").write_text("frequency onoise_spectrum\n1e7 2e-8\n")
+    (folder / "tia_noise_secondary.dat").write_text("frequency onoise_spectrum\n1e7 1e-8\n")
+    gm_rows = [(f, [1.0, -0.05, 0.24]) for f in (1e8, 1e9, 1e10)]
+    write_table(folder / "gm.dat", ["v(gin)", "v(gout,gshort)", "v(grout)"], gm_rows)
+    (folder / "gm_noise.dat").write_text("frequency onoise_spectrum\n" + "".join(
+        f"{f:g} 1e-11\n" for f in (1e8, 1e9, 1e10)))
+
+
+def test_blocks_take_the_switch_at_the_lo_and_the_tias_at_the_if(tmp_path):
+    write_blocks(tmp_path)
+    blocks = noise_bench.blocks_from_runs(str(tmp_path), 27.0, 220e-12)
+    assert blocks.rsw == pytest.approx(10.0)
+    assert blocks.zd_primary == pytest.approx(220 + 10j)
+    assert blocks.zt_primary == pytest.approx(-4400)
+    assert blocks.zt_secondary == pytest.approx(-1500)
+    assert blocks.zc_secondary == pytest.approx(300)
+
+
+def test_an_ac_file_without_the_frequency_fails(tmp_path):
+    write_table(tmp_path / "switch.dat", ["v(swin)"], [(10e6, [1.0]), (205e6, [2.0])])
+    with pytest.raises(waves.MeasurementError):
+        noise_bench.row_at(str(tmp_path / "switch.dat"), 400e6, ["v(swin)"])
+
+
+def test_an_ac_file_with_a_garbled_row_fails(tmp_path):
+    write_table(tmp_path / "switch.dat", ["v(swin)"], [(400e6, [1.0])])
+    with open(tmp_path / "switch.dat", "a") as handle:
+        handle.write("4.1e8 0.5\n")
+    with pytest.raises(waves.MeasurementError):
+        noise_bench.row_at(str(tmp_path / "switch.dat"), 400e6, ["v(swin)"])

@@ -60,3 +60,21 @@ def test_missing_dwell_fails():
 def test_imbalance_line_names_the_gm_nmos():
     line = testmode_imbalance.imbalance_line(-0.012)
     assert line == "alter @m.xdut.xgm.xmn.msky130_fd_pr__nfet_01v8[delvto] = -0.012"
+
+
+def test_gmo_offset_is_a_time_average_on_crowded_points():
+    # 5 mV of 1 MHz ripple on a -20 mV offset in every dwell, with points crowded into
+    # the ripple's positive half-cycles as ngspice crowds them near clock edges
+    even = np.linspace(0, 30e-6, 30001)
+    crowded = np.concatenate([np.linspace(k * 1e-6, k * 1e-6 + 0.5e-6, 200, endpoint=False)
+                              for k in range(30)])
+    time = np.unique(np.concatenate([even, crowded]))
+    table = record(DWELLS)
+    table = {name: np.interp(time, table["time"], values) for name, values in table.items()}
+    ripple = 5e-3 * np.sin(2 * np.pi * 1e6 * time)
+    gmo = {"time": time, "v(xdut.gmo)": 0.48 + ripple, "v(xdut.vcm)": np.full_like(time, 0.5)}
+    measured, _ = testmode_imbalance.measure(table, gmo, 1.8)
+    inside = (time > DWELLS[0][1] - 1e-6) & (time < DWELLS[0][1])
+    assert np.mean(gmo["v(xdut.gmo)"][inside]) - 0.5 > -0.0198
+    for phase in testmode_imbalance.testmode.PHASES:
+        assert measured[phase] == pytest.approx(-0.020, abs=2e-5)

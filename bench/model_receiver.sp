@@ -1,12 +1,10 @@
-kemix model parameters: LO phases, test-mode readings and blocks of one sample
+kemix model parameters: the whole receiver of one sample, LO transient and forced states
 .include {{header}}
 .include {{netlist}}
 {{top}}
-{{blocks}}
-* every operating point here needs gmin stepping, so skip the plain Newton attempt
-.options noopiter
+{{options}}
 
-* whole receiver: LO transient, then the forced states with the clock stopped
+vsupply vdd 0 {{vdd}}
 vclk clksrc 0 pulse(0 {{vdd}} 0 50p 50p {{half_period}} {{period}})
 rclk clksrc clk 50
 vhold holdsrc 0 pwl(0 {{vdd}} 3n {{vdd}} 3.05n 0)
@@ -35,11 +33,13 @@ cbbsip bbsi_p 0 1p
 cbbsin bbsi_n 0 1p
 cbbsqp bbsq_p 0 1p
 cbbsqn bbsq_n 0 1p
+{{nodeset}}
 
 .control
 set num_threads=1
 set wr_singlescale
 set wr_vecnames
 {{analyses}}
+rusage all
 .endc
 .end
