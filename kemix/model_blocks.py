@@ -32,6 +32,7 @@ DESIGN_RSW = 10.0
 SWITCH_ON_VOLTS = 1.0          # vcm (0.46 V) plus the switch's threshold with body effect
 RAMP_SHARE = 0.8
 DESIGN_ROUT = 324.0
+BLOCK_SEED_OFFSET = 100003
 
 
 def transient_lines(flo):
@@ -118,6 +119,29 @@ def receiver_deck(env, flo, lines, start=""):
         "analyses": "\n".join(lines)})
 
 
+def block_seed(header_path):
+    """The block copies' seed: the run's own, which the corner's header sets, moved by
+    BLOCK_SEED_OFFSET."""
+    try:
+        with open(header_path) as handle:
+            found = re.findall(r"^\.option\s+seed\s*=\s*(\d+)", handle.read(), re.IGNORECASE | re.MULTILINE)
+    except OSError as error:
+        raise waves.MeasurementError(f"cannot read {header_path}: {error}") from error
+    if len(found) != 1:
+        raise waves.MeasurementError(f"{header_path} sets {len(found)} seeds, not one")
+    return int(found[0]) + BLOCK_SEED_OFFSET
+
+
+def own_seed(deck, seed):
+    """The deck with a seed option ahead of the corner's header. ngspice keeps the first
+    seed it reads, so the block copies draw their mismatch from a sequence of their own
+    rather than from the numbers that the receiver's devices draw in the other decks."""
+    title, newline, body = deck.partition("\n")
+    if not newline or not body.lower().startswith(".include"):
+        raise waves.MeasurementError("the block deck does not include the header after its title")
+    return f"{title}\n.option seed={int(seed)}\n{body}"
+
+
 def run(env, flo, folder=None, analyses=ANALYSES):
     """Run one sample's decks in folder (the run folder by default) for the analyses
     named: "blocks" for the block copies and the RF node, "test" for the forced states
@@ -128,7 +152,7 @@ def run(env, flo, folder=None, analyses=ANALYSES):
         raise waves.MeasurementError(f"no such analyses: {', '.join(unknown) or 'none named'}")
     if "blocks" in analyses:
         deck = noise_bench.block_deck(env, DESIGN_RSW, DESIGN_ROUT)
-        spice.run(deck, "blocks", folder)
+        spice.run(own_seed(deck, block_seed(env["header"])), "blocks", folder)
     spice.run(receiver_deck(env, flo, ["op", f"print all > {HOLD_OP}"]), "hold", folder)
     lines = state_lines(env["vdd"], analyses)
     if "lo" in analyses:

@@ -232,6 +232,9 @@ ENV = {"header": "/h.spice", "netlist": "/n.spice", "folder": "", "vdd": VDD, "t
 
 def capture_runs(monkeypatch, tmp_path):
     runs = []
+    header = tmp_path / "header.spice"
+    header.write_text("* run at tt\n.option seed=7 \n.temp 27\n")
+    ENV["header"] = str(header)
 
     def run(deck, name, folder):
         runs.append((name, deck, folder))
@@ -262,6 +265,37 @@ def test_receiver_decks_of_a_sample(monkeypatch, tmp_path):
     assert "op\nprint all > hold_op.txt" in hold
     assert "tran 5p 1.305e-08 0 20p" in receiver and "wrdata tm_s270.dat" in receiver
     assert "tia_copies source=240.0" in runs[0][1] and "xdut" not in runs[0][1]
+    # the block copies draw from a seed of their own, read before the header's
+    blocks = runs[0][1].splitlines()
+    assert blocks[1] == f".option seed={7 + model_blocks.BLOCK_SEED_OFFSET}"
+    assert blocks[2].startswith(".include") and "seed" not in hold + receiver
+
+
+def test_block_seed_from_header(tmp_path):
+    header = tmp_path / "header.spice"
+    header.write_text(".param MC_MM_SWITCH=1\n.option seed=12 reltol=1e-4\n")
+    assert model_blocks.block_seed(str(header)) == 12 + model_blocks.BLOCK_SEED_OFFSET
+    header.write_text(".option seed=3\n")
+    assert model_blocks.block_seed(str(header)) == 3 + model_blocks.BLOCK_SEED_OFFSET
+
+
+def test_block_seed_needs_exactly_one(tmp_path):
+    header = tmp_path / "header.spice"
+    header.write_text(".temp 27\n")
+    with pytest.raises(waves.MeasurementError):
+        model_blocks.block_seed(str(header))
+    header.write_text(".option seed=1\n.option seed=2\n")
+    with pytest.raises(waves.MeasurementError):
+        model_blocks.block_seed(str(header))
+    with pytest.raises(waves.MeasurementError):
+        model_blocks.block_seed(str(tmp_path / "missing.spice"))
+
+
+def test_own_seed_goes_ahead_of_the_header():
+    deck = "title\n.include /h.spice\n.include /n.spice\nr1 a 0 1\n"
+    assert model_blocks.own_seed(deck, 9).splitlines()[:3] == ["title", ".option seed=9", ".include /h.spice"]
+    with pytest.raises(waves.MeasurementError):
+        model_blocks.own_seed("title\nr1 a 0 1\n.include /h.spice\n", 9)
 
 
 def test_forced_states_alone_run_no_block_copies(monkeypatch, tmp_path):

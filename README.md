@@ -92,11 +92,14 @@ their reasons, are on signoff/pending.
 ```
 apt-get install -y make
 python3 -m pip install -r requirements.txt
+export PDK_ROOT=/opt/pdk      # the folder that holds sky130A
 ```
 
-ngspice 45, Icarus Verilog, Verilator 5, Yosys, OpenROAD with OpenROAD-flow-scripts
-($FLOW_HOME) and `signoff` come with the machine image. numpy, scikit-rf (which brings
-scipy), matplotlib and pytest come from PyPI.
+Every simulation target draws the core first (`make core`), which needs Magic and the
+SKY130 PDK's sky130A under PDK_ROOT; it stops with a plain message when either is
+missing. ngspice 45, Magic, netgen, KLayout, Icarus Verilog, Verilator 5, Yosys, OpenROAD
+with OpenROAD-flow-scripts ($FLOW_HOME) and `signoff` come with the machine image. numpy,
+scikit-rf (which brings scipy), matplotlib and pytest come from PyPI.
 
 ## Make targets
 
@@ -133,8 +136,9 @@ missing via on one LO line (lvs), and the test sequencer's phase counter wrappin
 six phases (sequencer_bench).
 
 The model (model/kemix_model.sv) is real-number SystemVerilog under Verilator. Its
-parameters come from one block deck per run (kemix.model_blocks): the LO transient of the
-whole receiver, the test-mode states by .ac, and the noise bench's block analyses. The
+parameters come from three ngspice processes per run (kemix.model_blocks): the noise
+bench's block analyses, the whole receiver's operating point in hold, and the whole
+receiver started from that point for the test-mode states by .ac and the LO transient. The
 hrr, crosscheck and model_lo benches build it with `make model`, which `make test` runs
 first. The datasheet is doc/datasheet.md, with plots written by doc/plots.py.
 

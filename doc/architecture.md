@@ -274,13 +274,17 @@ TIA), which the sequencer's testbench uses.
 
 ### HRR bench
 
-Each hrr sample runs one ngspice process with the sample's mismatch: the noise bench's
-block analyses, the RF node's admittance, the nine test-mode states as .ac runs (the
-open port and each forced switch, with the clock stopped), and a 10.5 ns LO transient of
-the whole receiver at 400 MHz. Every operating point there needs gmin stepping, so the
-deck skips the plain Newton attempt (noopiter), which halved the time of each state. A
-second, short process runs the core with the LO bench's loads and the mismatch switched
-off, for the nominal phases. cs takes each pair's magnitude from the test mode (the
+Each hrr sample runs its block simulations in three ngspice processes with the sample's
+mismatch. The first holds the noise bench's block copies alone and runs their analyses.
+The second holds the whole receiver and finds its operating point in hold by gmin
+stepping (plain Newton fails from nothing, so the deck skips it with noopiter). The
+third holds the same receiver, so it draws the same mismatch, and starts every operating
+point from a .nodeset of all the nodes of that hold point. It reads the RF node's
+admittance, the nine test-mode states as .ac runs (the open port and each forced switch,
+with the clock stopped), and a 10.5 ns LO transient of the whole receiver at 400 MHz.
+Each state's operating point then converges in about 20 Newton iterations instead of 700
+to 900 of gmin stepping. A fourth, short process runs the core with the LO bench's loads
+and the mismatch switched off, for the nominal phases. cs takes each pair's magnitude from the test mode (the
 derivation's pair gains) and its phase from the model run with the nominal windows. Ru
 is the covariance of the model's outputs over 100 us with the interferer (-30 dBm at
 3 fLO + 10 MHz, then 5 fLO + 10 MHz) and noise, and h = Ru^-1 cs. HRR is the wanted
