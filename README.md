@@ -38,47 +38,52 @@ periodic noise analysis. The margin is the worst corner's distance from the limi
 
 | Row | Limit | tt | ss | ff | Margin | Run |
 |---|---|---|---|---|---|---|
-| conversion_gain (dB, worst pair) | at least 24 | 29.30 / 29.35 | 27.96 / 28.41 | 29.11 / 29.22 | 3.96 dB | C, S |
-| s11 at 410 MHz (dB) | at most -9 | -12.68 / -13.02 | -9.36 / -10.78 | -13.01 / -13.08 | 0.36 dB | C, S |
-| power (mW) | at most 50 at tt | 30.1 / 28.3 | 19.3 / 17.9 | 45.7 / 43.5 | 19.9 mW | C, S |
-| function_typical, image rejection (dB, worst path) | at least 30 at tt | 47.76 / 39.74 | | | 17.8 dB | C, S |
-| function_corners, image rejection (dB, worst path) | at least 25 | 47.76 / 39.74 | 35.20 / 39.55 | 40.14 / 50.15 | 10.2 dB | C, S |
-| nf_dsb, estimate (dB) | at most 6 | 3.53 / 3.48 | 3.71 / 3.69 | 3.41 / 3.37 | 2.29 dB | C, S |
-| nf_typical, estimate (dB, stretch) | at most 4 at tt | 3.53 / 3.48 | | | 0.47 dB | C, S |
-| lo_offset, 300 to 500 MHz (deg) | 15 to 75 | 24.5 to 41.0 | 35.1 to 59.5 | 19.3 to 32.3 | 4.3 deg (ff, 300 MHz) | C, L |
-| lo_timing, sigma of the eight pulse centres (deg, 20 samples) | at most 0.6666 | 0.19 to 0.37 | | | 0.30 deg | C |
-| testmode_ratio (dB, I / Q) | at most 0.5 | 0.27 / 0.32 | 1.81 / 1.94 | 0.06 / 0.17 | unmet at ss | C |
-| tia_stability, least phase margin (deg) | at least 45 | 66.3 | 67.2 | 66.2 | 21.2 deg | C |
-| cmfb_stability, least phase margin (deg) | at least 45 | 55.0 | 55.6 | 54.7 | 9.7 deg | C |
-| servo_stability, least phase margin (deg) | at least 45 | 68.4 | 64.8 | 73.0 | 19.8 deg | C |
-| bias_startup, slowest start after the ramp (us) | at most 10 | 0.39 | 0.61 | 0.26 | 9.4 us | C |
-| gm_trim_offset, gmo in hold with 12 mV either way on the Gm NMOS (mV, own row) | at most 10 | 3.2 | 5.3 | 1.1 | 4.7 mV | C |
-| testmode_imbalance_gmo, Gm cell imbalanced by -12 / +12 mV (mV, own row) | at most 30 | | 21.6 / 19.8 | 24.1 / 22.8 | 5.9 mV | C |
-| testmode_imbalance_headroom, the same (V, own row) | at least 0.2 | | 0.425 / 0.417 | 0.426 / 0.423 | 0.22 V | C |
-| oob_iip3 (dBm, stretch, primary / secondary path) | at least 5 at tt | 0.97 / 8.27 | | | unmet (primary) | C |
-| hrr3 after the equalizer (dB, model, 20 samples) | at least 60 | 80.2 | 91.0 | 73.3 | 13.3 dB | C |
-| hrr5 after the equalizer (dB, model, 20 samples) | at least 60 | 88.1 | 89.1 | 86.8 | 26.8 dB | C |
-| model_agreement, worst pair (dB) | at most 0.5 | 0.310 | 0.356 | 0.211 | 0.14 dB | C |
-| model_offset at 300 MHz (deg, model, own row) | 15 to 75 | 25.0 | 35.2 | 19.8 | 4.8 deg | C |
-| sequencer_bench, sequencer_reset (failures, unknown outputs) | 0 | 0, 0 | | | | C |
-| flow_violations, flow_slack_slow, flow_slack_fast | 0, at least 0, at least 0 | 0, 0.459 ns, 0.106 ns | | | 0.106 ns | C |
+| conversion_gain (dB, worst pair) | at least 24 | 29.30 / 29.35 | 27.96 / 28.41 | 29.11 / 29.22 | 3.96 dB | N, S |
+| s11 at 410 MHz (dB) | at most -9 | -12.68 / -13.02 | -9.36 / -10.78 | -13.01 / -13.08 | 0.36 dB | N, S |
+| power (mW) | at most 50 at tt | 30.1 / 28.3 | 19.3 / 17.9 | 45.7 / 43.5 | 19.9 mW | N, S |
+| function_typical, image rejection (dB, worst path) | at least 30 at tt | 47.76 / 39.74 | | | 17.8 dB | N, S |
+| function_corners, image rejection (dB, worst path) | at least 25 | 47.76 / 39.74 | 35.20 / 39.55 | 40.14 / 50.15 | 10.2 dB | N, S |
+| nf_dsb, estimate (dB) | at most 6 | 3.53 / 3.48 | 3.71 / 3.69 | 3.41 / 3.37 | 2.29 dB | N, S |
+| nf_typical, estimate (dB, stretch) | at most 4 at tt | 3.53 / 3.48 | | | 0.47 dB | N, S |
+| lo_offset, 300 to 500 MHz (deg) | 15 to 75 | 24.5 to 41.0 | 35.1 to 59.5 | 19.3 to 32.3 | 4.3 deg (ff, 300 MHz) | N, L |
+| lo_timing, sigma of the eight pulse centres (deg, 20 samples) | at most 0.6666 | 0.19 to 0.37 | | | 0.30 deg | N |
+| testmode_ratio (dB, I / Q) | at most 0.5 | 0.27 / 0.32 | 1.81 / 1.94 | 0.06 / 0.17 | unmet at ss | N |
+| tia_stability, least phase margin (deg) | at least 45 | 66.3 | 67.2 | 66.2 | 21.2 deg | N |
+| cmfb_stability, least phase margin (deg) | at least 45 | 55.0 | 55.6 | 54.7 | 9.7 deg | N |
+| servo_stability, least phase margin (deg) | at least 45 | 68.4 | 64.8 | 73.0 | 19.8 deg | N |
+| bias_startup, slowest start after the ramp (us) | at most 10 | 0.39 | 0.61 | 0.26 | 9.4 us | N |
+| gm_trim_offset, gmo in hold with 12 mV either way on the Gm NMOS (mV, own row) | at most 10 | 3.2 | 5.3 | 1.1 | 4.7 mV | N |
+| testmode_imbalance_gmo, Gm cell imbalanced by -12 / +12 mV (mV, own row) | at most 30 | | 21.5 / 19.7 | 24.1 / 22.8 | 5.9 mV | N |
+| testmode_imbalance_headroom, the same (V, own row) | at least 0.2 | | 0.425 / 0.417 | 0.426 / 0.423 | 0.22 V | N |
+| oob_iip3 (dBm, stretch, primary / secondary path) | at least 5 at tt | 0.97 / 8.27 | | | unmet (primary) | N |
+| hrr3 after the equalizer (dB, model, 20 samples) | at least 60 | 79.2 | 89.9 | 70.7 | 10.7 dB | H |
+| hrr5 after the equalizer (dB, model, 20 samples) | at least 60 | 88.3 | 89.1 | 87.3 | 27.3 dB | H |
+| model_agreement, worst pair (dB) | at most 0.5 | 0.310 | 0.356 | 0.211 | 0.14 dB | N |
+| model_offset at 300 MHz (deg, model, own row) | 15 to 75 | 25.0 | 35.2 | 19.8 | 4.8 deg | N |
+| sequencer_bench, sequencer_reset (failures, unknown outputs) | 0 | 0, 0 | | | | N |
+| flow_violations, flow_slack_slow, flow_slack_fast | 0, at least 0, at least 0 | 0, 0.459 ns, 0.106 ns | | | 0.106 ns | N |
 
 Runs:
-- C: the CI of commit 9728d05 on a clean clone beside the project (`bash .ci/run`,
+- N: the CI of commit 4811b6a on a clean clone beside the project (`bash .ci/run`,
   empty HOME), `signoff run signoff/kemix.toml` whole (build/signoff/kemix of that clone).
   Each run's cells.spice holds the core as extracted by Magic, while signoff's values
   table and verdict lines call these runs "on the schematic"; the other three blocks are
-  schematics. Every row that the CI of 9e35491 also ran read the same figures, because
-  the circuits and their decks are unchanged.
+  schematics. Every row read the same figures as the CI of 9728d05 within their printed
+  precision, except testmode_imbalance_gmo at ss (21.6 / 19.8 mV before) and the hrr
+  rows; the note on CI time gives both figures and the causes.
+- H: the hrr bench alone on commit 060fbe5, whose block copies draw from a seed of their
+  own: `signoff sim -j 6 signoff/kemix.toml hrr --corner tt,ss,ff --samples 20 --out
+  build/final/hrr`. The rest of the design is that of run N.
 - S: commit 9e35491 with the core's schematic, which carries no wire estimates once the
   core is drawn: `signoff sim signoff/kemix.toml receiver --schematic --corner tt,ss,ff
   --out build/sch/rx` and `noise --schematic ... --out build/sch/noise`.
-- L: `signoff run signoff/core.toml` in the same CI run (build/signoff/core), the drawn
+- L: `signoff run signoff/core.toml` in the CI of run N (build/signoff/core), the drawn
   core alone, which reads the same lo_offset figures.
-- In run C, HRR on the primary path alone read 8.2 to 8.4 dB (3rd) and 14.2 to 14.4 dB
-  (5th) at tt, and the equalizer changed the wanted tone's SNR by -7.4 to -5.7 dB for
-  HRR3 and -1.8 to -1.3 dB for HRR5 at tt (printed stretch rows, which signoff judges at
-  tt only). The test mode's .ac readings agreed with the transient's within 0.110, 0.170
+- In run H, HRR on the primary path alone read 8.2 to 8.3 dB (3rd) and 14.3 to 14.4 dB
+  (5th) at tt, and the equalizer changed the wanted tone's SNR by -9.0 to -6.0 dB for
+  HRR3 and -1.7 to -1.3 dB for HRR5 at tt (printed stretch rows, now at every corner:
+  at ss -0.3 to +0.6 dB and +0.2 to +0.6 dB, at ff -14.0 to -10.7 dB and -1.9 to -1.5 dB).
+  In run N the test mode's .ac readings agreed with the transient's within 0.110, 0.172
   and 0.070 dB at tt, ss and ff (ac_reading_difference_db).
 
 The drawn core's lo_offset row holds only on the extracted netlist: its schematic, with
@@ -103,19 +108,29 @@ scikit-rf (which brings scipy), matplotlib and pytest come from PyPI.
 
 ## Make targets
 
-| Target | What it does |
-|---|---|
-| `make typical` | runs the whole receiver at tt (800 MHz clock, -50 dBm at 410 MHz) and writes build/typical/outputs.csv and outputs.png |
-| `make testmode` | runs the test mode at tt with the sequencer in d_cosim, prints the eight readings and the derived cs magnitudes, then the RF-tone check |
-| `make test` | the pytest suite, then `signoff run` whole on each configuration in signoff/ |
-| `make pytest` | the pytest suite alone |
-| `make lo-mismatch` | 200 mismatch samples of the LO phases at tt, recorded by hand and not run in CI |
-| `make core` | draws the core (lo_gen and both switch quads) with Magic and the PDK's device generators into build/core/core.gds |
-| `make core-png` | renders the drawn core to doc/core_layout.png (generated, committed) |
-| `make model` | builds the real-number model (model/kemix_model.sv) under Verilator into build/model/kemix_run |
-| `make hrr CORNER=ss` | runs the hrr bench with 20 mismatch samples at one corner and prints HRR3 and HRR5 before and after the equalizer for each |
-| `make sequencer` | runs the sequencer's self-checking testbench around the model (Verilator) and its reset test (Icarus) |
-| `make flow` | runs the stock OpenROAD flow (sky130hd) on the test sequencer at 8 MHz, slow and fast corners, 5% derate |
+The times are wall-clock on this machine's 8 cores, on a clean clone, with the core built
+by the target itself; the CPU times of every bench are in the architecture notes.
+
+| Target | What it does | Time |
+|---|---|---|
+| `make typical` | runs the whole receiver at tt (800 MHz clock, -50 dBm at 410 MHz) and writes build/typical/outputs.csv (uniform 10 ps step, the eight outputs and the four differential pairs) and outputs.png (the measured window shaded, each path's gain and image rejection) | 4.3 minutes |
+| `make testmode` | runs the test mode at tt with the sequencer in d_cosim, prints the eight readings and the derived cs magnitudes, then the RF-tone check | 6.8 minutes |
+| `make test` | the pytest suite, then `signoff run` whole on each configuration in signoff/ | 21 minutes, 138 CPU minutes |
+| `make pytest` | the pytest suite alone | 15 seconds |
+| `make bench BENCH=noise` | one bench at tt, ss and ff (CORNERS_RUN, SAMPLES=20 for a sampled row) into build/sheet/BENCH, as the datasheet's figures are read | one bench's runs |
+| `make hrr CORNER=ss` | runs the hrr bench with 20 mismatch samples at one corner (tt, ss or ff) and prints HRR3 and HRR5 before and after the equalizer for each | about 2 minutes, 13 CPU minutes |
+| `make lo-mismatch` | 200 mismatch samples of the LO phases at tt, recorded by hand and not run in CI | about 20 minutes, 150 CPU minutes |
+| `make sweep` | the whole receiver at 300 to 500 MHz LO at tt, ss and ff on three cores, for the datasheet's curves (not run in CI) | about 20 minutes |
+| `make core` | draws the core (lo_gen and both switch quads) with Magic and the PDK's device generators into build/core/core.gds | 10 seconds |
+| `make core-png` | renders the drawn core to doc/core_layout.png (generated, committed) | seconds |
+| `make model` | builds the real-number model (model/kemix_model.sv) under Verilator into build/model/kemix_run | 20 seconds |
+| `make sequencer` | runs the sequencer's self-checking testbench around the model (Verilator) and its reset test (Icarus) | about a minute |
+| `make flow` | runs the stock OpenROAD flow (sky130hd) on the test sequencer at 8 MHz, slow and fast corners, 5% derate | about 3 minutes |
+
+`make typical` and `make testmode` were timed on a clean clone of 060fbe5 while the hrr
+bench ran on six more cores. The sweep and lo-mismatch times are estimates from their
+runs' CPU (15 receiver transients of 190 to 270 s on three cores, 200 samples of about
+45 s).
 
 ## Sign-off
 
@@ -142,13 +157,11 @@ receiver started from that point for the test-mode states by .ac and the LO tran
 hrr, crosscheck and model_lo benches build it with `make model`, which `make test` runs
 first. The datasheet is doc/datasheet.md, with plots written by doc/plots.py.
 
-Magic, netgen and KLayout come with the machine image, like ngspice and Icarus Verilog.
-On a clean clone of commit 9728d05 with nothing else running, `bash .ci/run` spent 5686 s
-(95 minutes) in `make test` on this machine's 8 cores: about 7 minutes for
-signoff/core.toml with its two layout faults, 82 minutes for the rows of
-signoff/kemix.toml and 5 minutes for its three faults. That is far over the 30 minute aim.
-The 60 hrr samples alone cost about 330 CPU minutes (5.3 at tt and 6.3 at ss for each
-sample, most of it in the operating points of the whole receiver for the nine test-mode
-states and the block analyses, and the LO transient); the architecture notes give the
-table. The other long runs are the test mode, the whole receiver, crosscheck, iip3 and
-the four imbalance runs.
+On a clean clone of commit 4811b6a, with little else running (a two-sample hrr check for
+half a minute), `bash .ci/run` spent 1255 s (21 minutes) and 138 CPU minutes in `make
+test` on this machine's 8 cores: about 5 minutes for the model, the core, pytest and
+signoff/core.toml with its two layout faults, 15 minutes for the rows of
+signoff/kemix.toml and 1 minute for its three faults. On a 2-core machine that is about
+70 minutes of work for each core, an estimate that was not run. The CI of 9728d05 had taken 95 minutes;
+the note on CI time gives what was cut and the figures before and after, and the
+architecture notes the CPU table of every bench.

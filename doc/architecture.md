@@ -311,21 +311,38 @@ largest difference of the derived cs magnitudes from the transient's
 
 ### CPU time
 
-The plan's table gave 1.5 CPU minutes an hrr sample. Measured, a sample costs about
-5.3 CPU minutes at tt (two samples, build/model/hrr_tt3) and 6.3 at ss (`make hrr
-CORNER=ss`, 125.6 CPU minutes for 20 samples), most of it in the operating points of the
-whole receiver (one for each of the six block analyses, the RF node and the nine forced
-states, each 8 to 13 s with noopiter) and the 10.5 ns LO transient (about 75 s). The
-rows that the change added cost, in CPU minutes:
+Every ngspice deck ends its control block with `rusage all`, and `python3 -m
+kemix.cpu_table build/signoff/kemix` sums the logs of a signoff run. The table below is
+the clean-clone CI of 4811b6a (`bash .ci/run`, every check of both configurations), CPU
+seconds of ngspice with all 8 cores busy. Reading the circuit is the netlist's loading,
+expansion and parsing; operating points include each analysis's own, and a .noise
+analysis with its operating point.
 
-| Bench | Runs in CI | CPU each | CPU in all |
-|---|---|---|---|
-| hrr | 60 | 5.3 (tt) to 6.3 (ss) | about 330 |
-| crosscheck | 3 | blocks and LO 4, receiver 5 to 6 | about 30 |
-| model_lo | 3, and 1 more under the delay-chain fault at each corner | 3.5 | about 21 |
-| testmode, the .ac states | 3 | 2.5 | 7.5 |
-| sequencer, flow | 1 each | 1, 3 (on 2 cores) | 7 |
+| Bench | Fault | Runs | ngspice processes | Reading | Operating points | Analyses | In all |
+|---|---|---|---|---|---|---|---|
+| hrr | | 60 | 240 | 546 | 481 | 1002 | 2030 |
+| lo_timing | | 20 | 20 | 39 | 25 | 920 | 983 |
+| testmode | | 3 | 12 | 31 | 23 | 902 | 955 |
+| receiver | | 3 | 3 | 10 | 10 | 754 | 773 |
+| crosscheck | | 3 | 12 | 27 | 23 | 687 | 736 |
+| lo_offset | | 9 | 9 | 25 | 15 | 539 | 578 |
+| testmode_imbalance | | 4 | 4 | 11 | 5 | 311 | 328 |
+| iip3 | | 1 | 1 | 4 | 4 | 259 | 266 |
+| bias_startup | | 6 | 6 | 5 | 0 | 125 | 130 |
+| tia_loop | | 3 | 3 | 18 | 67 | 24 | 109 |
+| noise | | 3 | 6 | 14 | 14 | 72 | 100 |
+| model_lo | | 3 | 9 | 21 | 15 | 36 | 73 |
+| gm_loop, gm_trim | | 6 | 6 | 3 | 4 | 3 | 9 |
+| tia_loop | tia_hold_compensation | 3 | 3 | 17 | 70 | 24 | 112 |
+| model_lo | delay_chain_short_model | 3 | 9 | 20 | 14 | 35 | 70 |
+| lo_offset (signoff/core.toml) | | 9 | 9 | 21 | 10 | 399 | 430 |
+| lo_offset (signoff/core.toml) | delay_chain_short | 9 | 9 | 20 | 12 | 511 | 543 |
+| all | | 148 | 361 | 833 | 792 | 6600 | 8225 |
 
-The earlier rows took about 320 CPU minutes in the CI of the previous design, so CI now
-needs about 720 CPU minutes, about 90 minutes on 8 cores, well over the 30 minute aim. The
-README states the time of the last clean-clone run.
+An hrr sample costs 31 to 36 s of ngspice on average at each corner (41.5 s at worst,
+at ss), against 5.3 to 6.3 CPU minutes before its decks were split; the receiver's
+transient in the receiver bench, the testmode bench's RF-tone check and crosscheck is now
+the largest single cost (ten runs of 190 to 270 s). The whole of `make test` took 1255 s
+and 138 CPU minutes (134.3 user and 4.2 system, from the shell's `times`), and the
+ngspice logs add up to 137 of them. The causes, the cuts and what
+was tried are in the note on CI time.
