@@ -27,6 +27,14 @@ kind, worked by hand and with small scripts of the reader's own on assumed block
 at ss and ff (cases 27 to 34). That reader had the plan, in which the servo senses the
 secondary TIA inputs, not the architecture notes, in which it senses gmo.
 
+The split of an hrr sample into several ngspice processes, the receiver's states started
+from its hold point, and the other cuts of CI time (architecture notes, "HRR bench" and
+"CPU time", and the note on CI time) had a sixth reading of the same kind (cases 35 to
+42). That reader worked small decks of its own on assumed sizes at ss and tt and did not
+see the project's decks, netlists or seed rule. It found the .nodeset from hold, KLU, the
+lo_offset and noise-bench stops, the time-averaged gmo offset, one BLAS thread and the
+margin of the worst hrr sample sound.
+
 .. list-table::
    :header-rows: 1
    :widths: 4 30 8 30 28
@@ -330,4 +338,76 @@ secondary TIA inputs, not the architecture notes, in which it senses gmo.
        is largest. The model uses the node read with s0 forced (1.22 to 1.26 pF). S11 is
        judged on the transistors.
      - s11 at every corner
-
+   * - 35
+     - ngspice draws mismatch in the order of expansion, so a device added to one of the
+       two receiver decks gives every later device other numbers (2.3 mV on a
+       self-biased inverter with one nfet added ahead of it), and a .nodeset from the
+       other draw still converges in 8 iterations with no message.
+     - medium
+     - Both decks come from one template, and the third deck finds the hold point again
+       from its .nodeset before any analysis. The bench fails when a node differs from
+       the hold deck's by more than 100 uV (21 uV at ss with the same draw).
+     - tests/test_model_blocks.py (same circuit in both decks, the check in both orders,
+       other nodes, a missing file); every hrr, crosscheck, model_lo and testmode run
+   * - 36
+     - The plan gave a 10.5 ns LO transient with no margin shown at ss, where the latest
+       third edge could come at 10.2 ns and its fall about 0.3 ns after the stop.
+     - medium
+     - The text was wrong. The transient runs 13.05 ns (hold released at 3.05 ns, then
+       four LO periods), the windows are read in the third period, and the last edge
+       read comes about 2 ns before the stop. A missing crossing raises an error.
+     - the windows' tests in tests/test_model_blocks.py; hrr at ss in CI
+   * - 37
+     - The change of the hrr figures between the old CI and the new runs was put down to
+       new draws without separating it from KLU, the .nodeset start and the split.
+     - medium
+     - The split decks were run with the receiver's draws kept in their old order (a
+       dummy element taking the copies' numbers, for that check only). Two samples at
+       tt, ss and ff gave every hrr figure unchanged at printed precision, so the change
+       comes from the draws. The figures quoted are those of run H, on the commit with
+       the copies' own seed.
+     - the note on CI time; hrr at tt, ss and ff in CI
+   * - 38
+     - The copies' seed rule was not stated. With the sample's seed plus a small number,
+       the copies of one sample would take the receiver's stream of another.
+     - low
+     - The copies' deck sets the sample's seed plus 100003 ahead of the corner's header,
+       above any sample's seed (signoff draws at most a few hundred), and the
+       architecture notes say so. ngspice warns of the second seed in the header.
+     - tests/test_model_blocks.py (seed from the header, exactly one seed, ahead of the
+       header)
+   * - 39
+     - A sample is no longer one receiver: the TIAs' and the Gm cell's transfers come
+       from the copies' draw, the cs magnitudes and windows from the receiver's.
+     - low
+     - No change, and stated in the architecture notes. It was so before the split as
+       well, because the copies were other instances in the same process. HRR after
+       the equalizer barely depends on cs (case 27).
+     - not covered
+   * - 40
+     - One BLAS thread is set by an environment variable, which works only before numpy
+       is first imported.
+     - low
+     - It is set in the kemix package's __init__, which every bench entry point
+       (python3 -m kemix.NAME) runs before it imports numpy. No test counts threads,
+       because threadpoolctl is not installed.
+     - not covered by a test
+   * - 41
+     - The CPU account did not close: the pairs of the cut table, measured on a lighter
+       load, do not add up to the 720 minus 138 CPU minutes, and 137 of the 138 minutes
+       were ngspice.
+     - low
+     - The note on CI time says that the old totals were read under CI's load and the
+       pairs on a lighter one, and that `times` and the ngspice logs agree on a smaller
+       run (91.2 and 91.7 s), so the other programs took about a minute and a half. The
+       old CI was not run again with rusage.
+     - the note on CI time
+   * - 42
+     - The test-mode tone fit is unweighted, so the points that crowd near the test
+       clock's edges lean on it; the 5 ns step moved ac_reading_difference_db at ss
+       from 0.17044 to 0.17153 dB.
+     - low
+     - No change in this work. With a time-weighted fit the 2 ns and 5 ns steps agree
+       within 0.0001 dB; the shift is 0.001 dB against the testmode_ratio limit of
+       0.5 dB.
+     - ac_reading_difference_db and testmode_ratio at every corner

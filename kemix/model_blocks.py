@@ -19,6 +19,7 @@ DECK = "bench/model_receiver.sp"
 NOMINAL_DECK = "bench/model_lo.sp"
 ANALYSES = ("blocks", "test", "lo")
 HOLD_OP = "hold_op.txt"
+RECEIVER_OP = "receiver_op.txt"
 PHASES = testmode.PHASES
 GATES = {phase: f"v(xdut.xcore.lo{phase[0]}{index % 4})" for index, phase in enumerate(PHASES)}
 LO_COLUMNS = ["time", "v(clk)"] + [GATES[phase] for phase in PHASES]
@@ -32,7 +33,10 @@ DESIGN_RSW = 10.0
 SWITCH_ON_VOLTS = 1.0          # vcm (0.46 V) plus the switch's threshold with body effect
 RAMP_SHARE = 0.8
 DESIGN_ROUT = 324.0
+# above the seed of any sample signoff draws, so no copy shares a receiver's sequence
 BLOCK_SEED_OFFSET = 100003
+# a different mismatch draw moves the hold point by millivolts, Newton's tolerance by microvolts
+SAME_POINT_VOLTS = 100e-6
 
 
 def transient_lines(flo):
@@ -75,8 +79,8 @@ def state_lines(vdd, analyses):
     return lines
 
 
-def nodeset(path):
-    """A .nodeset card of every circuit node at the operating point that `print all`
+def printed_nodes(path):
+    """(node, printed value) of every circuit node at the operating point that `print all`
     wrote to path. Device-internal nodes and branch currents, whose names hold #, are
     left out."""
     try:
@@ -84,7 +88,7 @@ def nodeset(path):
             lines = handle.readlines()
     except OSError as error:
         raise waves.MeasurementError(f"cannot read {path}: {error}") from error
-    values = []
+    nodes = []
     for number, line in enumerate(lines, start=1):
         fields = line.split()
         if not fields:
@@ -98,11 +102,38 @@ def nodeset(path):
         if not math.isfinite(value):
             raise waves.MeasurementError(f"{path}:{number}: {fields[2]} is not finite")
         if "#" not in fields[0]:
-            values.append(f"v({fields[0]})={fields[2]}")
-    if not values:
+            nodes.append((fields[0], fields[2]))
+    if not nodes:
         raise waves.MeasurementError(f"{path} holds no node voltage")
+    return nodes
+
+
+def node_voltages(path):
+    return {name: float(text) for name, text in printed_nodes(path)}
+
+
+def nodeset(path):
+    """A .nodeset card of every circuit node at the operating point in path."""
+    values = [f"v({name})={text}" for name, text in printed_nodes(path)]
     rows = [" ".join(values[start:start + 6]) for start in range(0, len(values), 6)]
     return ".nodeset " + "\n+ ".join(rows)
+
+
+def same_operating_point(first, second, tolerance=SAME_POINT_VOLTS):
+    """Fail unless two operating points hold the same nodes within tolerance. The hold
+    point that the receiver deck finds again from its .nodeset must be the one the hold
+    deck found from nothing, or else the two decks did not draw the same receiver."""
+    one, other = node_voltages(first), node_voltages(second)
+    if one.keys() != other.keys():
+        extra = sorted(one.keys() ^ other.keys())
+        raise waves.MeasurementError(f"{first} and {second} differ in their nodes ({', '.join(extra[:3])})")
+    worst = max(one, key=lambda name: abs(one[name] - other[name]))
+    difference = abs(one[worst] - other[worst])
+    if difference > tolerance:
+        raise waves.MeasurementError(
+            f"the receiver's hold point moved by {difference * 1e3:.3f} mV at {worst} between "
+            f"{os.path.basename(first)} and {os.path.basename(second)}")
+    return difference
 
 
 def receiver_deck(env, flo, lines, start=""):
@@ -157,7 +188,10 @@ def run(env, flo, folder=None, analyses=ANALYSES):
     lines = state_lines(env["vdd"], analyses)
     if "lo" in analyses:
         lines += transient_lines(flo)
-    spice.run(receiver_deck(env, flo, lines, nodeset(os.path.join(folder, HOLD_OP))), "receiver", folder)
+    hold = os.path.join(folder, HOLD_OP)
+    lines = ["op", f"print all > {RECEIVER_OP}", *lines]
+    spice.run(receiver_deck(env, flo, lines, nodeset(hold)), "receiver", folder)
+    same_operating_point(hold, os.path.join(folder, RECEIVER_OP))
 
 
 def nominal_deck(env, flo, header):

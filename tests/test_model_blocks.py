@@ -240,6 +240,8 @@ def capture_runs(monkeypatch, tmp_path):
         runs.append((name, deck, folder))
         if name == "hold":
             (tmp_path / model_blocks.HOLD_OP).write_text("rf = 4.6e-01\nxdut.vcm = 4.6e-01\n")
+        if name == "receiver":
+            (tmp_path / model_blocks.RECEIVER_OP).write_text("rf = 4.6e-01\nxdut.vcm = 4.60001e-01\n")
         return ""
 
     monkeypatch.setattr(model_blocks.spice, "run", run)
@@ -296,6 +298,45 @@ def test_own_seed_goes_ahead_of_the_header():
     assert model_blocks.own_seed(deck, 9).splitlines()[:3] == ["title", ".option seed=9", ".include /h.spice"]
     with pytest.raises(waves.MeasurementError):
         model_blocks.own_seed("title\nr1 a 0 1\n.include /h.spice\n", 9)
+
+
+def test_receiver_deck_finds_the_hold_point_again(monkeypatch, tmp_path):
+    runs = capture_runs(monkeypatch, tmp_path)
+    model_blocks.run(ENV, FLO, str(tmp_path), analyses=("test",))
+    control = runs[-1][1].split(".control")[1]
+    assert control.index("op\nprint all > receiver_op.txt") < control.index("ac lin")
+
+
+def write_point(path, values):
+    path.write_text("".join(f"{name} = {value!r}\n" for name, value in values.items()))
+    return str(path)
+
+
+def test_same_operating_point_within_tolerance(tmp_path):
+    hold = write_point(tmp_path / "a.txt", {"rf": 0.46, "xdut.gmo": 0.455, "v1#branch": -0.03})
+    again = write_point(tmp_path / "b.txt", {"rf": 0.46002, "xdut.gmo": 0.455, "v1#branch": -0.02})
+    assert model_blocks.same_operating_point(hold, again) == pytest.approx(20e-6)
+    assert model_blocks.same_operating_point(again, hold) == pytest.approx(20e-6)
+
+
+def test_same_operating_point_fails_on_another_draw(tmp_path):
+    hold = write_point(tmp_path / "a.txt", {"rf": 0.46, "xdut.gmo": 0.455, "xdut.bbp0": 0.46})
+    moved = write_point(tmp_path / "b.txt", {"rf": 0.46, "xdut.gmo": 0.4573, "xdut.bbp0": 0.4601})
+    for first, second in ((hold, moved), (moved, hold)):
+        with pytest.raises(waves.MeasurementError, match="2.300 mV at xdut.gmo"):
+            model_blocks.same_operating_point(first, second)
+
+
+def test_same_operating_point_needs_the_same_nodes(tmp_path):
+    hold = write_point(tmp_path / "a.txt", {"rf": 0.46, "xdut.gmo": 0.455})
+    fewer = write_point(tmp_path / "b.txt", {"rf": 0.46})
+    with pytest.raises(waves.MeasurementError):
+        model_blocks.same_operating_point(hold, fewer)
+    with pytest.raises(waves.MeasurementError):
+        model_blocks.same_operating_point(hold, str(tmp_path / "missing.txt"))
+    (tmp_path / "c.txt").write_text("rf = nan\n")
+    with pytest.raises(waves.MeasurementError):
+        model_blocks.same_operating_point(hold, str(tmp_path / "c.txt"))
 
 
 def test_forced_states_alone_run_no_block_copies(monkeypatch, tmp_path):

@@ -13,7 +13,8 @@ at 200 kohm, the primary shunt capacitor, the TIA's common-mode neutral current,
 bias argument, the six-stage delay chains, phases placed by pulse centres, the divider
 start and pulse widths, and the drawn core) were reviewed again, and the findings are in
 the same table from case 20 on. The servo trim and vcm changes at the end of this page had
-a review of their own (cases 24 to 26).
+a review of their own (cases 24 to 26), and so did the split of the hrr sample's decks
+and the other cuts of CI time (cases 35 to 42).
 
 ## Changes to the plan
 
@@ -278,13 +279,27 @@ Each hrr sample runs its block simulations in three ngspice processes with the s
 mismatch. The first holds the noise bench's block copies alone and runs their analyses.
 The second holds the whole receiver and finds its operating point in hold by gmin
 stepping (plain Newton fails from nothing, so the deck skips it with noopiter). The
-third holds the same receiver, so it draws the same mismatch, and starts every operating
-point from a .nodeset of all the nodes of that hold point. It reads the RF node's
-admittance, the nine test-mode states as .ac runs (the open port and each forced switch,
-with the clock stopped), and a 10.5 ns LO transient of the whole receiver at 400 MHz.
-Each state's operating point then converges in about 20 Newton iterations instead of 700
-to 900 of gmin stepping. A fourth, short process runs the core with the LO bench's loads
-and the mismatch switched off, for the nominal phases. cs takes each pair's magnitude from the test mode (the
+third holds the same receiver and starts every operating point from a .nodeset of all
+the nodes of that hold point. It reads the RF node's admittance, the nine test-mode
+states as .ac runs (the open port and each forced switch, with the clock stopped), and
+a 13 ns LO transient of the whole receiver at 400 MHz (hold released at 3.05 ns, then
+four LO periods; the windows are read in the third, so the last edge read comes about
+2 ns before the end, and a missing crossing fails the run). Each state's operating point then
+converges in about 20 Newton iterations instead of 700 to 900 of gmin stepping. A
+fourth, short process runs the core with the LO bench's loads and the mismatch switched
+off, for the nominal phases.
+
+ngspice draws mismatch in the order in which it expands the instances, so the second and
+third decks are built from one template and differ only in their options, the .nodeset
+and the control lines. The third deck first finds the hold point again from its
+.nodeset, and the bench fails when any node differs from the second deck's by more than
+100 uV (a different draw moves it by millivolts; at ss the two agree within 21 uV). The
+block copies' deck sets a seed of its own ahead of the corner's header (ngspice keeps the
+first seed it reads and warns of the second), the sample's seed plus 100003, above any
+sample's, so the copies share no random numbers with any receiver. A sample therefore
+combines two draws, as it did when the copies ran in the receiver's process: the TIAs'
+and the Gm cell's transfers and noise come from the copies, and the windows and the
+test-mode readings from the receiver. cs takes each pair's magnitude from the test mode (the
 derivation's pair gains) and its phase from the model run with the nominal windows. Ru
 is the covariance of the model's outputs over 100 us with the interferer (-30 dBm at
 3 fLO + 10 MHz, then 5 fLO + 10 MHz) and noise, and h = Ru^-1 cs. HRR is the wanted
@@ -342,7 +357,7 @@ analysis with its operating point.
 An hrr sample costs 31 to 36 s of ngspice on average at each corner (41.5 s at worst,
 at ss), against 5.3 to 6.3 CPU minutes before its decks were split; the receiver's
 transient in the receiver bench, the testmode bench's RF-tone check and crosscheck is now
-the largest single cost (ten runs of 190 to 270 s). The whole of `make test` took 1255 s
-and 138 CPU minutes (134.3 user and 4.2 system, from the shell's `times`), and the
-ngspice logs add up to 137 of them. The causes, the cuts and what
+the largest single cost (ten runs of 190 to 270 s). The whole of `make test` took 1255 s,
+and the shell's `times` gave 138 CPU minutes (134.3 user and 4.2 system), of which the
+ngspice logs account for 137. The causes, the cuts and what
 was tried are in the note on CI time.

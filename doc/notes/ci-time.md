@@ -11,8 +11,15 @@ row, corner, sample, fault and analysis kept.
 ## What cost, and what was cut
 
 Each before-and-after pair was run side by side on the same machine, at one corner, so
-that both saw the same load. The figures of each bench were compared at signoff's printed
-precision before and after every change.
+that both saw the same load, which was lighter than CI's. The 720 CPU minutes of the old
+CI and its 5.3 to 6.3 CPU minutes an hrr sample were read with all 8 cores busy, where a
+run costs about twice its CPU time on a quiet machine, so the pairs below are not to be
+set against those totals. The figures of each bench were compared at signoff's printed
+precision before and after every change. The hrr decks were also checked with the
+receiver's draws kept in their old order (a dummy element taking the copies' random
+numbers, used only for this check): two samples at tt, ss and ff then gave every hrr
+figure unchanged, so the split itself moves nothing and the changes in the last table
+come from the new draws.
 
 | Bench | Cause | Change | CPU before and after (s) |
 |---|---|---|---|
@@ -26,6 +33,12 @@ precision before and after every change.
 | receiver, iip3, and the RF-tone transients in testmode and crosscheck | 21772 time points at the 10 ps maximum step, about 3.8 iterations each, most of the time in device evaluation | KLU, which shortens the factor time only | 220 to 189 at tt |
 | tia_loop | Two .ac runs of one point each repeated the main sweep's operating point of 28 TIA and bias copies | The 10 MHz and 1 MHz values come from the main sweep, so four operating points run instead of six | 39.9 to 35.0 at tt, 50.9 to 41.7 at ss |
 | lo_offset | The transient ran 0.6 LO periods past the window it measures | It ends 0.2 ns after the supply-current window. The time points before the end do not depend on the stop time | 9.5% fewer time points |
+
+In run N the ngspice logs add up to 137 CPU minutes and the shell's `times` for the
+whole of `make test` to 138. The two clocks agree on a smaller run (tia_loop at tt and ss:
+91.2 s by `times`, 91.7 s in the logs), so ngspice is nearly all of CI's CPU and the other
+programs (the flow, Magic, KLayout, netgen, the model and pytest) took about a minute and
+a half between them.
 
 The receiver transient is the largest cost left: ten runs in CI (the receiver bench, the
 RF-tone check of the testmode bench and the transistor side of crosscheck at each corner,
