@@ -35,8 +35,11 @@ RAMP_SHARE = 0.8
 DESIGN_ROUT = 324.0
 # above the seed of any sample signoff draws, so no copy shares a receiver's sequence
 BLOCK_SEED_OFFSET = 100003
-# a different mismatch draw moves the hold point by millivolts, Newton's tolerance by microvolts
-SAME_POINT_VOLTS = 100e-6
+# Newton's own tolerance on a node voltage (ngspice's default reltol and vntol)
+RELTOL = 1e-3
+VNTOL = 1e-6
+# how many of those tolerances two finds of the same hold point may differ by
+SAME_POINT_TOLERANCES = 4
 
 
 def transient_lines(flo):
@@ -119,21 +122,27 @@ def nodeset(path):
     return ".nodeset " + "\n+ ".join(rows)
 
 
-def same_operating_point(first, second, tolerance=SAME_POINT_VOLTS):
-    """Fail unless two operating points hold the same nodes within tolerance. The hold
-    point that the receiver deck finds again from its .nodeset must be the one the hold
-    deck found from nothing, or else the two decks did not draw the same receiver."""
+def same_operating_point(first, second, tolerances=SAME_POINT_TOLERANCES):
+    """Fail unless two operating points hold the same nodes, each within `tolerances`
+    times Newton's tolerance at that node. The hold point that the receiver deck finds
+    again from its .nodeset must be the one the hold deck found from nothing, or else the
+    two decks did not draw the same receiver. Returns the largest difference in volts."""
     one, other = node_voltages(first), node_voltages(second)
     if one.keys() != other.keys():
         extra = sorted(one.keys() ^ other.keys())
         raise waves.MeasurementError(f"{first} and {second} differ in their nodes ({', '.join(extra[:3])})")
-    worst = max(one, key=lambda name: abs(one[name] - other[name]))
+
+    def share(name):
+        allowed = tolerances * (RELTOL * max(abs(one[name]), abs(other[name])) + VNTOL)
+        return abs(one[name] - other[name]) / allowed
+
+    worst = max(one, key=share)
     difference = abs(one[worst] - other[worst])
-    if difference > tolerance:
+    if share(worst) > 1:
         raise waves.MeasurementError(
             f"the receiver's hold point moved by {difference * 1e3:.3f} mV at {worst} between "
             f"{os.path.basename(first)} and {os.path.basename(second)}")
-    return difference
+    return max(abs(one[name] - other[name]) for name in one)
 
 
 def receiver_deck(env, flo, lines, start=""):

@@ -319,6 +319,17 @@ def test_same_operating_point_within_tolerance(tmp_path):
     assert model_blocks.same_operating_point(again, hold) == pytest.approx(20e-6)
 
 
+def test_same_operating_point_scales_with_the_node(tmp_path):
+    # 1.4 mV near the supply is inside four times Newton's tolerance there (7.2 mV),
+    # 2.5 mV at 0.46 V is not (1.85 mV)
+    hold = write_point(tmp_path / "a.txt", {"xdut.xcore.xlo_s4": 1.7995, "rf": 0.46})
+    near_rail = write_point(tmp_path / "b.txt", {"xdut.xcore.xlo_s4": 1.7981, "rf": 0.46})
+    assert model_blocks.same_operating_point(hold, near_rail) == pytest.approx(1.4e-3)
+    moved = write_point(tmp_path / "c.txt", {"xdut.xcore.xlo_s4": 1.7995, "rf": 0.4625})
+    with pytest.raises(waves.MeasurementError, match="at rf"):
+        model_blocks.same_operating_point(hold, moved)
+
+
 def test_same_operating_point_fails_on_another_draw(tmp_path):
     hold = write_point(tmp_path / "a.txt", {"rf": 0.46, "xdut.gmo": 0.455, "xdut.bbp0": 0.46})
     moved = write_point(tmp_path / "b.txt", {"rf": 0.46, "xdut.gmo": 0.4573, "xdut.bbp0": 0.4601})

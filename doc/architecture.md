@@ -293,7 +293,10 @@ ngspice draws mismatch in the order in which it expands the instances, so the se
 third decks are built from one template and differ only in their options, the .nodeset
 and the control lines. The third deck first finds the hold point again from its
 .nodeset, and the bench fails when any node differs from the second deck's by more than
-100 uV (a different draw moves it by millivolts; at ss the two agree within 21 uV). The
+four times Newton's own tolerance at that node (1e-3 of its voltage plus 1 uV). Over the
+69 receivers of a CI run the same draw stayed within 0.4 of that bound, worst at a node of
+the stopped delay chain near the supply (1.4 mV), while two samples' draws differ by 50
+to 100 times it. The
 block copies' deck sets a seed of its own ahead of the corner's header (ngspice keeps the
 first seed it reads and warns of the second), the sample's seed plus 100003, above any
 sample's, so the copies share no random numbers with any receiver. A sample therefore

@@ -46,6 +46,18 @@ and iip3 at tt), each 190 to 270 s. Each bench needs its own run, because signof
 every bench's results to itself. After it come the lo_timing samples and the lo_offset
 runs, whose 2 ps step is what their figures need.
 
+## The same-receiver check
+
+The check that the receiver deck draws the same receiver as the hold deck first allowed
+100 uV on every node. That held on two samples at ss (21 uV), but the clean-clone CI of
+abd173d failed 39 of 60 hrr samples and crosscheck, model_lo and testmode at tt and ff
+on it: a node of the stopped delay chain sits 1 mV below the supply, where Newton's own
+tolerance (1e-3 of the voltage) is 1.8 mV, and the two finds of the point differed there
+by 0.1 to 1.4 mV. The model_lo fault then had no clean run to fail against. The bound is
+now four times Newton's tolerance at each node. Read again on that run's folders, every
+one of its 69 receivers passes within 0.4 of the bound, and the hold points of two
+samples differ by 50 to 100 times it.
+
 ## Tried and not kept
 
 | Change | What it gave |
