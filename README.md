@@ -162,6 +162,9 @@ half a minute), `bash .ci/run` spent 1255 s (21 minutes) and 138 CPU minutes in 
 test` on this machine's 8 cores: about 5 minutes for the model, the core, pytest and
 signoff/core.toml with its two layout faults, 15 minutes for the rows of
 signoff/kemix.toml and 1 minute for its three faults. On a 2-core machine that is about
-70 minutes of work for each core, an estimate that was not run. The CI of 9728d05 had taken 95 minutes;
+70 minutes of work for each core, an estimate that was not run. The clean-clone CI of
+0ef65a8, the last change to code, spent 1237 s (21 minutes) and 136 CPU minutes in
+`make test`, and every value in its values table equalled that of run N, or of run H
+for the hrr rows. The CI of 9728d05 had taken 95 minutes;
 the note on CI time gives what was cut and the figures before and after, and the
 architecture notes the CPU table of every bench.
