@@ -275,13 +275,13 @@ def windows(table, flo, vdd, settle=SETTLE_PERIODS):
 
 def test_readings(folder):
     """The eight forced readings and the open port, from the .ac runs at the test tone."""
-    open_port = noise_bench.row_at(os.path.join(folder, "tm_open.dat"), TEST_HZ, ["v(port)"])["v(port)"]
+    open_port = waves.row_at(os.path.join(folder, "tm_open.dat"), TEST_HZ, ["v(port)"])["v(port)"]
     readings = {}
     for phase in PHASES:
         pair = testmode.PAIR_OF_PHASE[phase]
         positive, negative = PAIR_NODES[pair]
-        row = noise_bench.row_at(os.path.join(folder, f"tm_{phase}.dat"), TEST_HZ,
-                     ["v(port)", f"v({positive})", f"v({negative})"])
+        row = waves.row_at(os.path.join(folder, f"tm_{phase}.dat"), TEST_HZ,
+                           ["v(port)", f"v({positive})", f"v({negative})"])
         readings[phase] = (row["v(port)"], row[f"v({positive})"] - row[f"v({negative})"])
     return readings, open_port
 
@@ -289,7 +289,7 @@ def test_readings(folder):
 def rf_node_admittance(folder):
     """The RF node's conductance and capacitance with s0 forced, from its admittance at
     410 MHz (every primary switch open)."""
-    row = noise_bench.row_at(os.path.join(folder, "rf_node.dat"), RF_HZ, ["v(port)", "i(vport)"])
+    row = waves.row_at(os.path.join(folder, "rf_node.dat"), RF_HZ, ["v(port)", "i(vport)"])
     admittance = row["i(vport)"] / row["v(port)"]
     capacitance = admittance.imag / (2 * math.pi * RF_HZ)
     if not 0 < capacitance < 20e-12 or admittance.real < 0:
@@ -300,7 +300,7 @@ def rf_node_admittance(folder):
 def gmo_capacitance(folder, gm, rout):
     """gmo's capacitance from its voltage against the RF node with every switch open,
     v(gmo) = gm v(rf) / (1/Rout + jwC), given the Gm cell's gm and Rout at 410 MHz."""
-    row = noise_bench.row_at(os.path.join(folder, "gmo_node.dat"), RF_HZ, ["v(rf)", "v(xdut.gmo)"])
+    row = waves.row_at(os.path.join(folder, "gmo_node.dat"), RF_HZ, ["v(rf)", "v(xdut.gmo)"])
     admittance = gm * row["v(rf)"] / row["v(xdut.gmo)"]
     capacitance = (admittance - 1 / rout).imag / (2 * math.pi * RF_HZ)
     if not 0 < capacitance < 20e-12:
@@ -311,7 +311,7 @@ def gmo_capacitance(folder, gm, rout):
 def tia_input_capacitance(folder, flo=noise_bench.FLO):
     """Each TIA's input capacitance at the LO (primary, secondary), from one input's
     impedance with the pair driven differentially."""
-    row = noise_bench.row_at(os.path.join(folder, "switch.dat"), flo, ["v(tdp)", "v(sdp)"])
+    row = waves.row_at(os.path.join(folder, "switch.dat"), flo, ["v(tdp)", "v(sdp)"])
     values = []
     for node in ("v(tdp)", "v(sdp)"):
         admittance = 1 / row[node]

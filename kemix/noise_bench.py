@@ -40,22 +40,13 @@ def read(folder, name, required):
     return waves.read_wrdata(os.path.join(folder, name), required)
 
 
-def row_at(path, frequency, required):
-    """The values of an .ac file at one of its frequencies, as complex numbers."""
-    table = waves.read_wrdata(path, ["frequency", *required])
-    rows = np.flatnonzero(np.isclose(np.real(table["frequency"]), frequency, rtol=1e-9, atol=0))
-    if len(rows) != 1:
-        raise waves.MeasurementError(f"{path} holds no row at {frequency:g} Hz")
-    return {name: complex(table[name][rows[0]]) for name in required}
-
-
 def blocks_from_runs(folder, temperature, delay):
     """Block figures for the noise model from the files the block deck wrote."""
-    switch = row_at(os.path.join(folder, "switch.dat"), FLO, ["v(swin)"])
+    switch = waves.row_at(os.path.join(folder, "switch.dat"), FLO, ["v(swin)"])
     rsw = switch["v(swin)"].real / 1e-3
 
-    tia = row_at(os.path.join(folder, "tia.dat"), FIF, ["v(tdp)", "v(tdop)", "v(tdon)", "v(tcp)",
-                                                        "v(sdp)", "v(sdop)", "v(sdon)", "v(scp)"])
+    tia = waves.row_at(os.path.join(folder, "tia.dat"), FIF, ["v(tdp)", "v(tdop)", "v(tdon)", "v(tcp)",
+                                                              "v(sdp)", "v(sdop)", "v(sdon)", "v(scp)"])
     primary_noise = read(folder, "tia_noise_primary.dat", ["onoise_spectrum"])
     secondary_noise = read(folder, "tia_noise_secondary.dat", ["onoise_spectrum"])
 

@@ -55,6 +55,15 @@ def read_wrdata(path, required=()):
     return table
 
 
+def row_at(path, frequency, required):
+    """The values of an .ac file at one of its frequencies, as complex numbers."""
+    table = read_wrdata(path, ["frequency", *required])
+    rows = np.flatnonzero(np.isclose(np.real(table["frequency"]), frequency, rtol=1e-9, atol=0))
+    if len(rows) != 1:
+        raise MeasurementError(f"{path} holds no row at {frequency:g} Hz")
+    return {name: complex(table[name][rows[0]]) for name in required}
+
+
 def window(time, start, stop):
     """Index mask of samples from start to stop, which must both lie in the record."""
     if start < time[0] - 1e-15 or stop > time[-1] + 1e-15 or stop <= start:

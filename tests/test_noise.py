@@ -108,7 +108,7 @@ def test_blocks_take_the_switch_at_the_lo_and_the_tias_at_the_if(tmp_path):
 def test_an_ac_file_without_the_frequency_fails(tmp_path):
     write_table(tmp_path / "switch.dat", ["v(swin)"], [(10e6, [1.0]), (205e6, [2.0])])
     with pytest.raises(waves.MeasurementError):
-        noise_bench.row_at(str(tmp_path / "switch.dat"), 400e6, ["v(swin)"])
+        waves.row_at(str(tmp_path / "switch.dat"), 400e6, ["v(swin)"])
 
 
 def test_an_ac_file_with_a_garbled_row_fails(tmp_path):
@@ -116,4 +116,4 @@ def test_an_ac_file_with_a_garbled_row_fails(tmp_path):
     with open(tmp_path / "switch.dat", "a") as handle:
         handle.write("4.1e8 0.5\n")
     with pytest.raises(waves.MeasurementError):
-        noise_bench.row_at(str(tmp_path / "switch.dat"), 400e6, ["v(swin)"])
+        waves.row_at(str(tmp_path / "switch.dat"), 400e6, ["v(swin)"])
