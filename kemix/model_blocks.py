@@ -194,11 +194,11 @@ def run(env, flo, folder=None, analyses=ANALYSES):
         deck = noise_bench.block_deck(env, DESIGN_RSW, DESIGN_ROUT)
         spice.run(own_seed(deck, block_seed(env["header"])), "blocks", folder)
     spice.run(receiver_deck(env, flo, ["op", f"print all > {HOLD_OP}"]), "hold", folder)
-    lines = state_lines(env["vdd"], analyses)
+    hold = os.path.join(folder, HOLD_OP)
+
+    lines = ["op", f"print all > {RECEIVER_OP}", *state_lines(env["vdd"], analyses)]
     if "lo" in analyses:
         lines += transient_lines(flo)
-    hold = os.path.join(folder, HOLD_OP)
-    lines = ["op", f"print all > {RECEIVER_OP}", *lines]
     spice.run(receiver_deck(env, flo, lines, nodeset(hold)), "receiver", folder)
     same_operating_point(hold, os.path.join(folder, RECEIVER_OP))
 
