@@ -347,7 +347,8 @@ margin of the worst hrr sample sound.
      - Both decks come from one template, and the third deck finds the hold point again
        from its .nodeset before any analysis. The bench fails when a node differs from
        the hold deck's by more than four times Newton's tolerance at that node. The
-       same draw stays within 0.4 of that bound over a CI run's 69 receivers, and two
+       same draw stays within 0.4 of that bound over the 69 receivers of the clean-clone
+       CI of abd173d, and two
        samples' draws differ by 50 to 100 times it.
      - tests/test_model_blocks.py (same circuit in both decks, the check in both orders,
        other nodes, a missing file); every hrr, crosscheck, model_lo and testmode run

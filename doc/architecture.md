@@ -294,7 +294,7 @@ third decks are built from one template and differ only in their options, the .n
 and the control lines. The third deck first finds the hold point again from its
 .nodeset, and the bench fails when any node differs from the second deck's by more than
 four times Newton's own tolerance at that node (1e-3 of its voltage plus 1 uV). Over the
-69 receivers of a CI run the same draw stayed within 0.4 of that bound, worst at a node of
+69 receivers of the clean-clone CI of abd173d the same draw stayed within 0.4 of that bound, worst at a node of
 the stopped delay chain near the supply (1.4 mV), while two samples' draws differ by 50
 to 100 times it. The
 block copies' deck sets a seed of its own ahead of the corner's header (ngspice keeps the

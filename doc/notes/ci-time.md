@@ -11,7 +11,11 @@ row, corner, sample, fault and analysis kept.
 ## What cost, and what was cut
 
 Each before-and-after pair was run side by side on the same machine, at one corner, so
-that both saw the same load, which was lighter than CI's. The 720 CPU minutes of the old
+that both saw the same load, which was lighter than CI's: `signoff sim` of the bench on
+the committed design in a clone and on the changed one, in build/wA (hrr, crosscheck,
+model_lo, noise, the forced states), build/wB (receiver, iip3, testmode,
+testmode_imbalance) and build/wC (the smaller benches), with their times from the logs'
+rusage blocks. The 720 CPU minutes of the old
 CI and its 5.3 to 6.3 CPU minutes an hrr sample were read with all 8 cores busy, where a
 run costs about twice its CPU time on a quiet machine, so the pairs below are not to be
 set against those totals. The figures of each bench were compared at signoff's printed
@@ -82,7 +86,10 @@ Before is run C, the clean-clone CI of 9728d05 (the figures that the README gave
 run N, the clean-clone CI of 4811b6a, and for the HRR rows run H, `signoff sim -j 6
 signoff/kemix.toml hrr --corner tt,ss,ff --samples 20 --out build/final/hrr` on 060fbe5,
 which differs from 4811b6a only in the block copies' seed. Figures are the worst at each
-corner (tt / ss / ff).
+corner (tt / ss / ff). The receiver, noise, LO, test-mode and iip3 figures come from the
+drawn core's extracted netlist with the TIAs, Gm cell and bias block as schematics, the
+loop and start-up figures from those schematics alone, and the hrr, model_agreement and
+model_offset figures from the model with parameters from those netlists.
 
 | Row | Before (C) | After (N, H) | Cause of a change |
 |---|---|---|---|
