@@ -47,10 +47,14 @@ cbbsqn bbsq_n 0 1p
 set num_threads=1
 save v(port) v(bbpi_p) v(bbpi_n) v(bbpq_p) v(bbpq_n)
 + v(bbsi_p) v(bbsi_n) v(bbsq_p) v(bbsq_n)
++ v(xdut.bbp0) v(xdut.bbp1) v(xdut.bbp2) v(xdut.bbp3)
++ v(xdut.bbs0) v(xdut.bbs1) v(xdut.bbs2) v(xdut.bbs3)
 tran 5p 200n 0 10p
 set wr_singlescale
 set wr_vecnames
 wrdata iip3.dat v(port) v(bbpi_p) v(bbpi_n) v(bbpq_p) v(bbpq_n) v(bbsi_p) v(bbsi_n) v(bbsq_p) v(bbsq_n)
++ v(xdut.bbp0) v(xdut.bbp1) v(xdut.bbp2) v(xdut.bbp3)
++ v(xdut.bbs0) v(xdut.bbs1) v(xdut.bbs2) v(xdut.bbs3)
 rusage all
 .endc
 .end

@@ -28,15 +28,15 @@ class Design:
     rs: float = 50.0                   # antenna source resistance
     rsw: float = 10.0                  # switch on-resistance as designed
     c_rf: float = 1.0e-12              # RF node: primary quad, Gm gates, wiring
-    c_primary: float = 9.8e-12         # primary TIA input capacitance as seen at the IF
-    zbb_secondary: float = 104.0       # secondary TIA input resistance, normal operation
-    c_secondary: float = 23e-12        # secondary TIA input: shunt MIM and pair gate
+    c_primary: float = 27.5e-12        # primary TIA input capacitance as seen at the IF
+    zbb_secondary: float = 86.2        # secondary TIA input resistance, normal operation
+    c_secondary: float = 43e-12        # secondary TIA input: shunt MIM and pair gate
     gm_rout: float = 324.0             # Gm cell output resistance
     c_gmo: float = 0.7e-12             # gmo: secondary quad, Gm drains, wiring
     gm_ratio: float = 1.0              # |Gm(410 MHz)| / |Gm(1 MHz)|
     delay: float = 220e-12             # secondary offset
-    zt_ratio_primary: float = 0.900    # |Zt(10 MHz) / Zt(1 MHz)|, primary TIA
-    zt_ratio_secondary: float = 1.007  # the same, secondary TIA
+    zt_ratio_primary: float = 0.823    # |Zt(10 MHz) / Zt(1 MHz)|, primary TIA
+    zt_ratio_secondary: float = 0.782  # the same, secondary TIA
 
 
 def primary_phase(open_voltage, port_voltage, output, design):

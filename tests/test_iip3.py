@@ -1,9 +1,12 @@
 import math
+import os
 
 import numpy as np
 import pytest
 
 from kemix import iip3, receiver, waves
+
+CASES = os.path.join(os.path.dirname(os.path.abspath(__file__)), "cases")
 
 
 def test_iip3_from_known_levels():
@@ -34,3 +37,36 @@ def test_sidebands_in_both_orders():
     swapped = {key: (value if "q_" not in key else -value) for key, value in table.items()}
     swapped["time"] = time
     assert iip3.measure(swapped)["secondary"] == pytest.approx(iip3.iip3_dbm(0.02, 0.5), abs=0.01)
+
+
+def swing_table():
+    time = np.linspace(0, 250e-9, 25001)
+    first, second = (np.sin(2 * math.pi * offset * time) for offset in iip3.BLOCKER_OFFSETS_HZ)
+    ripple = 0.05 * np.sin(2 * math.pi * 400e6 * time)
+    table = {"time": time}
+    # each pair gets its own unequal halves and tone levels, so a swapped input or pair
+    # shows; the LO ripple is common to both inputs and must not count
+    for index, (positive, negative) in enumerate(iip3.INPUTS.values()):
+        table[positive] = 0.46 + ripple + (10 + index) * 1e-3 * first + 4e-3 * second
+        table[negative] = 0.46 + ripple - (20 + index) * 1e-3 * first - 2e-3 * second
+    return table
+
+
+def test_input_swing_of_known_halves():
+    swing = iip3.input_swing(swing_table())
+    for index, pair in enumerate(iip3.INPUTS):
+        assert swing[pair]["positive"] == pytest.approx(2 * (14 + index) * 1e-3, rel=1e-3)
+        assert swing[pair]["negative"] == pytest.approx(2 * (22 + index) * 1e-3, rel=1e-3)
+        assert swing[pair]["differential"] == pytest.approx(2 * (36 + 2 * index) * 1e-3, rel=1e-3)
+        assert swing[pair]["raw"] <= swing[pair]["differential"] * (1 + 1e-3)
+
+
+def test_input_swing_outside_the_record_fails():
+    table = swing_table()
+    with pytest.raises(waves.MeasurementError):
+        iip3.input_swing(table, window=(100e-9, 300e-9))
+
+
+def test_record_without_the_tia_inputs_fails():
+    with pytest.raises(waves.MeasurementError):
+        waves.read_wrdata(os.path.join(CASES, "iip3_no_inputs.dat"), iip3.COLUMNS)

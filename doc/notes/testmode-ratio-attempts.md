@@ -62,3 +62,51 @@ architecture notes), the same derivation constants, core extracted:
 tt 0.27 / 0.32 dB, ff 0.06 / 0.17 dB and ss 1.81 / 1.94 dB. The lower vcm gives the
 switches more drive at ss and takes a quarter of a decibel off the ss error, but the
 primary TIA's roll-off at ss is untouched and the row stays unmet there.
+
+## Where the error at ss comes from
+
+Attempt 10 took the records of run N (the design of attempt 9) apart offline. The
+derivation predicted primary gains of 29.43, 29.34 and 28.73 dB at tt, ss and ff, while
+the RF tone read 29.30, 27.96 and 29.11 dB, and it predicted secondary gains of 30.65,
+30.67 and 29.85 dB against 30.79, 31.10 and 30.05 dB. At ss the primary path reads
+1.38 dB under its prediction and the secondary 0.43 dB over it. With every TIA constant
+replaced by its value at ss (Zt ratios 0.847 and 1.008, primary input capacitance
+12.9 pF from Zbb = 274 ohm at -12.8 degrees, secondary Zbb 136 ohm, tia_loop at ss) the
+error at ss falls from 1.81 to only 1.63 dB (I). The TIAs' roll-off is not what sets it.
+
+The switched network of the derivation conducts for exactly a quarter of each LO period.
+The drawn core's switches conduct for about 82 degrees of each 90 at tt, 68 at ss and 86
+at ff (the note on the LO pulse width). Running the same ideal network with conduction
+windows of those widths moves the predicted secondary-to-primary ratio by +1.09 dB from
+tt to ss and by -0.43 dB from tt to ff, where the RF tone moved it by +1.65 and -0.49 dB.
+While no primary switch conducts, the RF node rises, which the Gm cell senses, and the
+primary current falls. The baseband impedances change that sensitivity by less than
+0.3 dB over the whole range tried (primary input capacitance 5 to 50 pF, primary Zbb 150
+to 300 ohm, secondary capacitance 10 to 46 pF). Because the LO is stopped in test mode,
+no reading sees the conduction width. The row can be met at ss only by switches that
+conduct for nearly the whole quarter at ss (gate drive, body tie, pulse width), or by a
+derivation that is told the width; fixed TIA constants cannot do it.
+
+| # | What was tried | Error (I / Q) | Run |
+|---|---|---|---|
+| 10 | The records of run N with the TIA constants taken at ss instead of tt | ss 1.63 / 1.77 dB (from 1.81 / 1.94) | offline, `kemix.testmode.derive` on build/signoff/kemix/spec/testmode of run N's clone |
+| 11 | Stacked primary shunt (28.4 pF) and 1.8 pF feedback for blocker linearity, secondary feedback 7.3 pF so that its 10 MHz roll-off matches the primary's over the corners, constants taken again from tia_loop at tt (27.5 pF, 86.2 ohm, 43 pF, 0.823, 0.782) | tt 1.11 / 1.16 dB, ss 2.00 / 2.10 dB, ff 1.34 / 1.45 dB | `signoff sim signoff/kemix.toml testmode --corner tt,ss,ff -j 3 --out build/wA/tm_1`, repeated as build/wA/final_testmode with the same figures |
+
+The primary TIA's Zt(10 MHz)/Zt(1 MHz) now reads 0.734, 0.823 and 0.882 at ss, tt and
+ff and the secondary's 0.704, 0.782 and 0.848 (tia_loop, build/wA/tl_p2), so their
+ratio moves by under 0.1 dB over the corners. The RF-tone ratio moved by +0.99 dB from tt
+to ss and +0.08 dB from tt to ff (+1.65 and -0.49 dB before). The ideal network with
+these constants and the conduction widths above gives +1.22 and -0.46 dB, so the width
+accounts for the step to ss, while at ff the two differ by half a decibel. The predicted
+ratio moved by +0.09 and -0.15 dB.
+
+The error at tt grew from 0.27 to 1.1 dB. The derivation's network gives every primary
+baseband node one capacitance, which stands both for the TIA input at the IF and for the
+node at the LO harmonics. With the 14.2 pF shunt the IF value (9.8 pF) was well under the
+node's real capacitance, and that happened to offset most of the +0.7 dB that the
+conduction width at tt gives. With the larger shunt the IF value (27.5 pF) is close to
+the node's own, the offset is gone, and the secondary prediction is 0.78 dB under the RF
+tone at tt. The ideal network puts +0.72 dB on the ratio for the 82 degree conduction at
+tt, so a derivation whose network carries the drawn core's conduction width at tt would
+leave about 0.4 dB at tt; what is left at ss is the difference in conduction width
+between the corners.

@@ -46,3 +46,15 @@ shunt is kept. The receiver then reads -9.26 dB at ss, -12.72 dB at tt and -13.4
 ff, and -10.19 dB at its worst crossed corner (fast transistors, 1.62 V, 85 C), on a core
 schematic held at one version (runs build/analog2/rx_e_a and rx_e_b). The ss margin is
 still under 0.3 dB.
+
+## Stacked shunt
+
+For blocker linearity each shunt is now a metal-4 MIM stacked on the metal-3 MIM of the
+same side, 28.4 pF a side on the primary (and 40.2 pF on the secondary), with the
+primary feedback capacitor at 1.8 pF. Capacitance across the two inputs, which acts on
+the differential signal alone, cost S11 at ss 0.2 to 0.5 dB for 5 to 10 pF, while the
+same filtering from each input to ground did not. The note on blocker linearity has the
+attempts. The receiver reads S11 of -11.96, -9.40 and -12.70 dB at tt, ss and ff with
+the stacked shunts (extracted core, build/wA/final_receiver), against -12.68,
+-9.36 and -13.01 dB before. The input impedance at ss is 59.0 - 38.1j ohm (68.6 - 38.1j
+before): the real part falls by about 10 ohm at ss and the reactance does not move.
