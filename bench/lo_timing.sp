@@ -57,7 +57,7 @@ XCbs2 bbs2 0 sky130_fd_pr__cap_mim_m3_1 w=100 l=100
 XCbs3 bbs3 0 sky130_fd_pr__cap_mim_m3_1 w=100 l=100
 
 * hold and force low
-Xdut clk 0 0 0 0 0 0 0 0 0 rf gmo bbp0 bbp1 bbp2 bbp3 bbs0 bbs1 bbs2 bbs3 vddlo 0 core
+Xdut clk 0 0 0 0 0 0 0 0 0 rf gmo bbp0 bbp1 bbp2 bbp3 bbs0 bbs1 bbs2 bbs3 vcm vddlo 0 core
 
 * divider start, so that lop0 follows the first clock edge
 .ic v(xdut.xlo.s)=0 v(xdut.xlo.sb)={vdd} v(xdut.xlo.m)={vdd} v(xdut.xlo.mb)=0

@@ -37,7 +37,7 @@ xcbs0 bbs0 vss sky130_fd_pr__cap_mim_m3_1 w=100 l=100
 xcbs1 bbs1 vss sky130_fd_pr__cap_mim_m3_1 w=100 l=100
 xcbs2 bbs2 vss sky130_fd_pr__cap_mim_m3_1 w=100 l=100
 xcbs3 bbs3 vss sky130_fd_pr__cap_mim_m3_1 w=100 l=100
-xcore clk hold vss vss vss vss vss vss vss vss rf gmo bbp0 bbp1 bbp2 bbp3 bbs0 bbs1 bbs2 bbs3 vdd vss core
+xcore clk hold vss vss vss vss vss vss vss vss rf gmo bbp0 bbp1 bbp2 bbp3 bbs0 bbs1 bbs2 bbs3 vcm vdd vss core
 .ends lo_fixture
 
 vsupply vdd 0 {{vdd}}

@@ -54,7 +54,7 @@ cnon non vss 1p
 
 * one switch on, its output held at AC by 1 uF and at DC by its own vcm
 xswref swbias swvcm vdd 0 tia_reference
-xswitch swin vdd 0 0 0 swout swoff swoff swoff vdd 0 switch_quad
+xswitch swin vdd 0 0 0 swout swoff swoff swoff swvcm vdd 0 switch_quad
 rswout swout swvcm 200k noisy=0
 cswout swout 0 1u
 rswoff swoff swvcm 200k noisy=0

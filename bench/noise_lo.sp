@@ -10,7 +10,7 @@ vquiet quiet 0 0
 vhold holdsrc 0 pwl(0 {{vdd}} 3n {{vdd}} 3.05n 0)
 rhold holdsrc hold 50
 xcore clk hold quiet quiet quiet quiet quiet quiet quiet quiet rf gmo
-+ bbp0 bbp1 bbp2 bbp3 bbs0 bbs1 bbs2 bbs3 vdd 0 core
++ bbp0 bbp1 bbp2 bbp3 bbs0 bbs1 bbs2 bbs3 vcm vdd 0 core
 
 * switch terminations at the bias block's vcm
 xbias ibias0 ibias1 ibias2 ibias3 ibias_gm vcm vdd 0 bias

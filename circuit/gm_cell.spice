@@ -9,6 +9,17 @@ XCP in gp sky130_fd_pr__cap_mim_m3_1 w=44 l=44 $ 4 pF, about 5% loss into the ga
 XRN nref gn vss sky130_fd_pr__res_high_po w=0.35 l=1000 $ 1 Mohm, input high-pass near 40 kHz
 XRP pbias gp vss sky130_fd_pr__res_high_po w=0.35 l=1000 $ 1 Mohm, input high-pass near 40 kHz
 
+* gate clamps
+* A charged-device discharge at the RF pin reaches each gate through its 4 pF, and only
+* the gate oxide would stop it, so each gate has an off transistor to either rail that
+* conducts once the gate passes a rail by a threshold. L is 0.5 um because the leakage of
+* a short device into the 1 Mohm bias moved gp by tens of mV at ff, and the kit's diodes
+* stopped the operating point converging at ff.
+XKNN gn vss vss vss sky130_fd_pr__nfet_01v8 w=10 l=0.5 ad=2.9 as=2.9 pd=20.58 ps=20.58 $ about 5 fF on the gate
+XKNP gn vdd vdd vdd sky130_fd_pr__pfet_01v8 w=10 l=0.5 ad=2.9 as=2.9 pd=20.58 ps=20.58 $ about 5 fF on the gate
+XKPN gp vss vss vss sky130_fd_pr__nfet_01v8 w=10 l=0.5 ad=2.9 as=2.9 pd=20.58 ps=20.58 $ about 5 fF on the gate
+XKPP gp vdd vdd vdd sky130_fd_pr__pfet_01v8 w=10 l=0.5 ad=2.9 as=2.9 pd=20.58 ps=20.58 $ about 5 fF on the gate
+
 * NMOS gate reference
 XMD ibias ibias vss vss sky130_fd_pr__nfet_01v8 w=5 l=1 ad=1.45 as=1.45 pd=10.58 ps=10.58 $ sinks ibias near 0.75 V
 XMM pn ibias vss vss sky130_fd_pr__nfet_01v8 w=25 l=1 ad=7.25 as=7.25 pd=50.58 ps=50.58 $ 5x ibias

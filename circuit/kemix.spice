@@ -10,7 +10,12 @@
 
 * LO generator and both switch quads
 xcore clk hold force0 force1 force2 force3 force4 force5 force6 force7 rf gmo
-+ bbp0 bbp1 bbp2 bbp3 bbs0 bbs1 bbs2 bbs3 vdd vss core
++ bbp0 bbp1 bbp2 bbp3 bbs0 bbs1 bbs2 bbs3 body vdd vss core
+
+* Switch body at vcm through its own filter. The LO edges reach the p-well through the
+* switches' gate-to-body capacitance, and on vcm itself they made 9 mV peak to peak.
+xrbody vcm body vss sky130_fd_pr__res_high_po w=0.35 l=107 $ 100 kohm, no DC current
+xcbody body vss sky130_fd_pr__cap_mim_m3_1 w=50 l=50 $ 5 pF, holds the p-well at the LO
 
 * RF node bias with no switch on. 200 kohm rather than 20 kohm, because the 1 MHz test
 * tone through 20 kohm moved vcm by a sixth of the port voltage and the TIAs' hold-mode

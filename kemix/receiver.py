@@ -3,6 +3,8 @@
 import os
 import sys
 
+import numpy as np
+
 from kemix import rf, waves
 from kemix.report import figure, note
 
@@ -49,7 +51,14 @@ def measure(table, supply_volts, window=WINDOW, rf_hz=RF_HZ, if_hz=IF_HZ):
         for path, (i_name, q_name) in PATHS.items()}
     results["gmo_v"] = waves.mean(time, table["v(xdut.gmo)"], start, stop)
     results["vcm_v"] = waves.mean(time, table["v(xdut.vcm)"], start, stop)
+    results["vcm_ripple_mv"] = 1e3 * peak_to_peak(time, table["v(xdut.vcm)"], start, stop)
     return results
+
+
+def peak_to_peak(time, value, start, stop):
+    """Largest minus smallest sample over [start, stop]."""
+    samples = value[waves.window(time, start, stop)]
+    return float(np.max(samples) - np.min(samples))
 
 
 def report(results):
@@ -66,6 +75,7 @@ def report(results):
     figure("gmo_v", results["gmo_v"])
     figure("vcm_v", results["vcm_v"])
     figure("gmo_offset_mv", 1e3 * (results["gmo_v"] - results["vcm_v"]))
+    figure("vcm_ripple_mv", results["vcm_ripple_mv"])
 
 
 def main():

@@ -375,8 +375,8 @@ set switches {}
 for {set i 0} {$i < 4} {incr i} {
     set x [expr {1.0 + $i * $slice}]
     set x [nand ph $x [list rise$i fall$i holdb$i] x$i 5 5]
-    set x [nand ph $x [list x$i forceb$i] y$i 4 4]
-    set x [inv ph $x y$i z$i 4 14]
+    set x [nand ph $x [list x$i forceb$i] y$i 4 5]
+    set x [inv ph $x y$i z$i 5 14]
     set x [inv ph $x z$i lo$i 4.5 20 4 6]
     foreach net [list x$i y$i z$i] {track ph 0 [list $net]}
     foreach role {rise fall holdb forceb} {
@@ -415,7 +415,8 @@ set first [lindex $switches 0]
 set last [lindex $switches end]
 rect m2 [expr {$first - 5.9}] [expr {$ysw + 0.4}] [expr {$axis - 1.0}] [expr {$ysw + 2.3}]
 
-# isolated p-well: taps to vss inside a deep n-well ring tied to vdd
+# isolated p-well: taps to body inside a deep n-well ring tied to vdd, out along the
+# lower tap row to the axis, where both halves meet
 set xl [expr {$first - 7.05}]
 set xr [expr {$last + 7.05}]
 foreach y [list [expr {$ysw + 3.6}] [expr {$ysw - 3.6}]] {
@@ -427,11 +428,7 @@ foreach y [list [expr {$ysw + 3.6}] [expr {$ysw - 3.6}]] {
 }
 rect m1 $xl [expr {$ysw - 3.6}] [expr {$xl + 0.4}] [expr {$ysw + 3.6}]
 rect m1 [expr {$xr - 0.4}] [expr {$ysw - 3.6}] $xr [expr {$ysw + 3.6}]
-for {set i 0} {$i <= 4} {incr i} {
-    set x [expr {$i < 4 ? 1.2 + $i * $slice : $xr - 0.2}]
-    if {$x < $xl + 0.2} {set x [expr {$xl + 0.2}]}
-    rect m1 [expr {$x - 0.2}] [expr {$ysw + 3.6}] [expr {$x + 0.2}] $R(ph,vss)
-}
+rect m1 $xr [expr {$ysw - 3.8}] $axis [expr {$ysw - 3.4}]
 set hx0 [expr {$xl - 0.5}]
 set hx1 [expr {$xr + 0.5}]
 set hy0 [expr {$ysw - 4.3}]
@@ -669,6 +666,7 @@ label_at vss m2 -2.0 [expr {$R(up,vss) - 2.0}]
 label_at vdd m2 -4.0 [expr {$R(up,vdd) - 2.0}]
 label_at rf m2 [expr {$axis - 1.3}] [expr {$ysw + 1.35}]
 label_at gmo m2 [expr {$axis + 1.3}] [expr {$ysw + 1.35}]
+label_at body m1 $axis [expr {$ysw - 3.6}]
 
 # met4 spacing between different nets
 set all {}

@@ -16,7 +16,7 @@ The four phase slices and four switches of one quad are the cell core_half. It i
 
 ## Rows and gates
 
-Every row has a vss rail at the bottom, the nfets with their diffusion tops aligned, a routing channel, the pfets with their bottoms aligned and a vdd rail at the top. Both rails sit on continuous taps. Every device is one finger of 0.15 um length with its gate contact facing the channel. A wide device is drawn as parallel fingers, which LVS merges. For example the 18/120 um switch driver is four nfets of 4.5 um and six pfets of 20 um, and the 4/14 um first driver is one nfet and one pfet.
+Every row has a vss rail at the bottom, the nfets with their diffusion tops aligned, a routing channel, the pfets with their bottoms aligned and a vdd rail at the top. Both rails sit on continuous taps. Every device is one finger of 0.15 um length with its gate contact facing the channel. A wide device is drawn as parallel fingers, which LVS merges. For example the 18/120 um switch driver is four nfets of 4.5 um and six pfets of 20 um, and the 5/14 um first driver is one nfet and one pfet.
 
 | Layer | Use |
 |---|---|
@@ -49,7 +49,7 @@ The chains' place sets two track lengths against each other. Further right the c
 
 Each switch is one generated nfet of 24 fingers of 5.2 um, which is 124.8 um against the schematic's 125 um (0.16% apart, inside LVS's 1%). The in node takes the 12 inner strips and the out node the other 13. At this gate length the generator puts the gate contacts alternately above and below the fingers, so a met1 bar runs over each row of contacts and two met1 straps at the ends join the bars. Met2 bars over the diffusion collect in and out. The in bar runs on across all four switches of the quad to the axis, and each out drops on met3 to its bbp or bbs port at the bottom edge.
 
-Each quad sits in one deep n-well with an n-well ring tapped to vdd. Inside the ring the p-well has tap strips above and below the switches, tied to the phase row's vss rail, so the switch body is vss as in the schematic.
+Each quad sits in one deep n-well with an n-well ring tapped to vdd. Inside the ring the p-well has tap strips above and below the switches, joined by met1 at both ends of the quad. The lower strip runs on in met1 to the axis, where the two quads' strips meet under the body label, so both p-wells are the core's body port. The top level holds body at vcm through its own filter (the note on the switch body).
 
 ## Matching
 

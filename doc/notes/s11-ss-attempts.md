@@ -1,11 +1,12 @@
 # S11 at ss: attempts
 
-The specification bounds S11 at 410 MHz at -9 dB at every corner, with the core extracted.
-At ss (1.62 V, -40 C, resistors and capacitors high) the receiver read -8.99 dB on the
-drawn core, 0.006 dB short, while the same design read -10.48 dB on the schematic. With
-vcm lowered to 0.46 V (attempt 9) it reads -9.36 dB on the drawn core. Every attempt below
-names its run. The tt and ff corners keep more than 3.7 dB of margin in
-every one of them.
+The specification bounds S11 at 410 MHz at -9 dB at every corner, with the core extracted,
+and we design for -10 dB. At ss (1.62 V, -40 C, resistors and capacitors high) the
+receiver read -8.99 dB on the first drawn core, and -9.36 dB once vcm was lowered to
+0.46 V (attempt 9). With the switches' body at vcm (attempt 10) and a faster rising path
+in the phase slice (attempt 15) it reads -10.62 dB on the drawn core. Every attempt
+below names its run. The tt and ff corners keep more than 2.5 dB of margin in every one
+of them.
 
 | # | What was tried | S11 at ss (dB) | Source and run |
 |---|---|---|---|
@@ -18,6 +19,12 @@ every one of them.
 | 7 | The final design as judged | -8.99 extracted, -10.48 schematic | `signoff run signoff/kemix.toml` (build/signoff/kemix), and `signoff sim signoff/kemix.toml receiver --schematic --corner tt,ss,ff --out build/lead/rx_sch` |
 | 8 | vcm lowered by the bias block's divider to ground: 27 kohm (vcm 0.483 V at ss) | -9.18 extracted, input impedance 70.3 - 39.0j ohm | `signoff sim signoff/kemix.toml receiver --corner ss --out build/s11/vcm57` |
 | 9 | The same divider at 24 kohm (vcm 0.460 V at ss), kept | -9.36 extracted, input impedance 68.6 - 38.1j ohm; tt -12.68, ff -13.01 | build/s11/vcm51; `receiver --corner tt,ff --out build/vcm/rx_ttff` |
+| 10 | Switch body (the quads' p-wells) tied to vcm instead of vss, straight to vcm | -9.72 extracted, input impedance 63.8 - 36.5j ohm; tt -12.57, ff -12.79 | `receiver --corner ss --out build/wB/rx_body_ss`, `--corner tt,ff --out build/wB/rx_body_ttff` |
+| 11 | Attempt 10 with the Gm cell's coupling capacitors at 3 pF, then 2 pF | -9.74 and -9.76 extracted; the secondary gain fell 0.3 and 0.8 dB, not kept | hand copies of run build/wB/rx_body_ss with the capacitors changed (scratch) |
+| 12 | Attempt 10 with 100 um switches instead of 125 um | -9.49 extracted, input impedance 67.9 - 37.4j ohm, not kept | hand copy of run build/wB/rx_body_ss with the switch fingers at 4.2 um (scratch) |
+| 13 | Attempt 10's deck with the core's body on vss, as a check | -9.36, input impedance 68.6 - 38.1j ohm, the figure of attempt 9 | hand copy of run build/wB/rx_body_ss (scratch) |
+| 14 | Attempt 10 with the primary slices' NAND2 pfets at 5 um and first driver at 5/12 um | -11.06 extracted; tt -12.67, ff -12.25, but adjacent switches overlap by 54 ps at ff, not kept | hand copies of runs build/wB/rx_body_ss and rx_body_ttff (scratch) |
+| 15 | NAND2 pfets at 5 um and first driver at 5/14 um in every slice, drawn; body through its own 100 kohm and 5 pF filter; Gm gate clamps; kept | -10.62 extracted, input impedance 56.6 - 32.1j ohm; ff -12.56 | `receiver --corner ss --out build/wB/rx_d2_ss`, `--corner ff --out build/wB/rx_d2_ff`; final figures in the table below |
 
 ## Why ss is short
 
@@ -30,31 +37,79 @@ then adds its wiring: 116 fF on the RF node and 58 fF on each LO line, whose las
 is now large. The extraction costs about 1.5 dB at ss against the schematic, and under
 0.5 dB at tt and ff.
 
-## The fix
+## The fixes
 
-The switches' gate drive at ss was the lever that needed no layout change. vcm, which
-sets the RF node and every switch's source, came out at 0.503 V at ss, so a switch saw
-only 1.117 V of gate drive at 1.62 V. With the bias block's divider to ground at 24 kohm
-instead of 30, vcm sits at 0.460 to 0.465 V at ss, tt and ff, the drive at ss is 1.16 V,
-and S11 at ss reads -9.36 dB on the drawn core (attempt 9). The gain rose by 0.2 dB at
-ss and stayed within 0.12 dB at tt and ff. The architecture notes ("vcm at 0.46 V") give
-the headroom it leaves the TIAs and the Gm cell. The rest of this note is the record
-before the change.
+The switches' gate drive at ss was the first lever. vcm, which sets the RF node and every
+switch's source, came out at 0.503 V at ss, so a switch saw only 1.117 V of gate drive at
+1.62 V. With the bias block's divider to ground at 24 kohm instead of 30, vcm sits at
+0.460 to 0.465 V at ss, tt and ff, and S11 at ss read -9.36 dB on the drawn core
+(attempt 9). The architecture notes ("vcm at 0.46 V") give the headroom it leaves the
+TIAs and the Gm cell.
 
-## Other levers, not used
+The switches' body was the second. The p-wells were tapped to vss, so the switches saw
+0.46 V of back bias. Tied to vcm, a switch's on-resistance at ss falls from 12.9 to
+10.5 ohm and its threshold drops, so each pulse conducts longer. S11 at ss went to
+-9.72 dB (attempt 10). The note on the switch body has the on-resistance at each corner
+and what the body couples into.
 
-Before the vcm change the next steps, in the order we expected them to pay, were a
-shorter RF bar in the layout (the in-bar of each quad runs across all four switches to
-the axis), a primary feedback resistor a few percent lower (Zbb at ss falls with it, but
-fast transistors at 1.98 V and -40 C then put Zbb under the plan's 170 ohm), and a
-gate drive above the supply at ss, which the plan rules out today.
+The third was the phase slice's rising path. At ss the primary pulses were 76 to 81
+degrees wide at vdd/2 and 73 to 78 degrees at the switch threshold (about 1.0 V), so for
+about 13 degrees of every quarter the antenna saw the RF node's capacitance alone. A 5 um
+NAND2 pfet and a 5 um first-driver nfet (were 4 um) bring the rising edge in, and S11 at
+ss reads -10.62 dB (attempt 15). The same change widens the pulses at ff, where the switch
+threshold is only about 0.8 V with the body at vcm, so adjacent switches there now conduct
+together for about 35 ps at 400 MHz (the body tie alone had closed the ff gap to zero;
+both figures from hand copies of the lo_offset deck at ff that print the gaps at 0.8 V).
+At tt the overlap is about 10 ps at 0.9 V, from the shift of the gap at vdd/2 in the
+lo_offset runs of build/signoff/core. That costs 0.1 dB of gain on the primary path and
+0.3 dB on the secondary, and 0.2 dB of S11 at ff, and image rejection at ff stays at 39.7
+dB. The noise estimate takes its windows from ideal switches and does not see the overlap.
+
+What did not pay: the Gm cell's input is not the large part of the RF node's capacitance
+in normal operation (its coupling capacitors at 2 pF gained 0.04 dB, attempt 11), and
+smaller switches lose more in conduction than they save in capacitance (attempt 12). At
+the input impedance of attempt 10 the real part (64 ohm) was already near the value that
+minimises |S11| for its reactance, so only the reactance could buy more.
+
+## Final figures
+
+The drawn core of attempt 15 (core extracted, the other blocks schematic), S11 at 410 MHz
+with a 400 MHz LO. The bare port is the locked row s11, the pad column the row s11_pad:
+the kit's analog ESD pad and a 1 nH bond wire between the antenna's DC block and rf, read
+on the board side of the bond wire.
+
+| Corner | S11, bare port (dB) | S11 behind the pad (dB) | Runs |
+|---|---|---|---|
+| tt | -12.72 | -12.65 | build/wB/final/rx_tt, build/wB/final/pad_ttss |
+| ss | -10.62 | -10.54 | build/wB/rx_d2_ss, build/wB/final/pad_ttss |
+| ff | -12.56 | -12.59 | build/wB/rx_d2_ff, build/wB/final/pad_ff |
+
+The pad's ten ESD diodes add 0.40, 0.43 and 0.36 pF at tt, ss and ff, and the bond wire
+2.6 ohm of reactance at 410 MHz. At ss the pad costs 0.08 dB, because the added shunt
+capacitance and the bond wire's inductance nearly cancel at an input of 57 - 32j ohm.
 
 ## Above 400 MHz at ss
 
-The specification judges S11 with a 400 MHz LO. The LO sweep of the whole receiver on the
-drawn core (`make sweep`, bench/sweep.toml, build/sheet/sweep) reads S11 at ss of -9.91,
--9.65, -9.36, -8.99 and -8.65 dB at 300, 350, 400, 450 and 500 MHz, and image rejection
-falls to 23.6 dB at ss and 500 MHz. tt and ff stay below -12.4 dB over the band. The
-sweep's S11 row is the project's own, outside CI, and it misses at ss above 450 MHz; it is
-not worked on yet. The cause is the same as at 400 MHz: the switches' on-resistance at
-ss with 1.62 V of supply, and the RF node's capacitance, which weighs more as the LO rises.
+The specification judges S11 with a 400 MHz LO, and the LO sweep's S11 row (own row
+sweep_s11 in bench/sweep.toml, at most -9 dB from 300 to 500 MHz) covers the band. Before
+these changes the sweep on the drawn core (`make sweep`, build/sheet/sweep) read S11 at ss
+of -9.91, -9.65, -9.36, -8.99 and -8.65 dB at 300, 350, 400, 450 and 500 MHz. With the
+body at vcm alone it read -9.04 dB at 500 MHz (build/wB/sw_body_ss500). With attempt 15 it
+reads:
+
+| LO (MHz) | S11 at ss (dB) | Worst gain (dB) | Image rejection, primary / secondary (dB) | Run |
+|---|---|---|---|---|
+| 300 | -10.83 | 28.58 | 52.4 / 42.7 | build/wB/final/sweep_ss |
+| 350 | -10.76 | 28.54 | 46.7 / 38.1 | build/wB/final/sweep_ss |
+| 400 | -10.62 | 28.49 | 41.1 / 33.8 | build/wB/final/sweep_ss |
+| 450 | -10.49 | 28.39 | 34.2 / 28.4 | build/wB/final/sweep_ss |
+| 500 | -10.37 | 28.15 | 25.9 / 22.5 | build/wB/sw_d2_ss500 |
+
+The runs are `signoff sim bench/sweep.toml receiver_sweep --corner ss --at flo=...` on the
+extracted core, at ss only, the corner that missed. The row sweep_s11 is met at ss over
+the band with 1.37 dB to spare.
+
+Image rejection at ss and 500 MHz is 25.9 dB on the primary path (23.7 dB before) and
+22.5 dB on the secondary (25.9 dB before). The specification bounds image rejection at
+400 MHz only, where it is 33.8 dB at ss; the secondary path at 500 MHz is worth a look
+when the delay chains are next touched.
