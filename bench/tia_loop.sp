@@ -8,7 +8,7 @@
 * resistance (open inputs use 1 Tohm) without loading the ports at AC. The
 * source returns to vcm through 200 kohm, as the RF node does through rbias,
 * so the TIA sets its own input level and draws no current from vcm.
-.subckt port_probe vdd vdd_bias vss hold rsource=250 rf_length=19.2 cf_side=30 cin_side=84
+.subckt port_probe vdd vdd_bias vss hold rsource=250 rf_length=19.2 cf_side=28 cin_side=84
 + drive_inp=0 drive_inn=0 drive_outp=0 drive_outn=0 drive_sense=0
 xtia inp inn outp outn hold vcm ibias vdd vss tia rf_length={rf_length} cf_side={cf_side} cin_side={cin_side}
 xreference ibias vcm vdd_bias vss reference
@@ -33,7 +33,7 @@ csense drive_sense xtia.sense 1
 
 * hold high, a test current into inp and inn left open, as when one
 * switch is forced in test mode
-.subckt forced_input vdd vdd_bias vss hold rf_length=19.2 cf_side=30 cin_side=84
+.subckt forced_input vdd vdd_bias vss hold rf_length=19.2 cf_side=28 cin_side=84
 xtia inp inn outp outn hold vcm ibias vdd vss tia rf_length={rf_length} cf_side={cf_side} cin_side={cin_side}
 xreference ibias vcm vdd_bias vss reference
 iforce vss inp dc 0 ac 1
@@ -43,7 +43,7 @@ cloadn outn vss 1p
 
 * inputs through noiseless 240 ohm to a return node at the TIA's own input
 * level, unit EMF on the inp side
-.subckt noise_source vdd vdd_bias vss rf_length=19.2 cf_side=30 cin_side=84
+.subckt noise_source vdd vdd_bias vss rf_length=19.2 cf_side=28 cin_side=84
 xtia inp inn outp outn vss vcm ibias vdd vss tia rf_length={rf_length} cf_side={cf_side} cin_side={cin_side}
 xreference ibias vcm vdd_bias vss reference
 rsp inp emf 240 noisy=0
@@ -55,7 +55,7 @@ cloadn outn vss 1p
 .ends noise_source
 
 * closed loop with a differential test current at the inputs
-.subckt closed_loop inp inn vdd vdd_bias vss hold rsource=250 rf_length=19.2 cf_side=30 cin_side=84
+.subckt closed_loop inp inn vdd vdd_bias vss hold rsource=250 rf_length=19.2 cf_side=28 cin_side=84
 xtia inp inn outp outn hold vcm ibias vdd vss tia rf_length={rf_length} cf_side={cf_side} cin_side={cin_side}
 xreference ibias vcm vdd_bias vss reference
 rsp inp source_p {rsource}
@@ -99,34 +99,34 @@ xpho vdd vdd 0 hold_high port_probe rsource=1e12 drive_outp=1 drive_outn=1
 xphs vdd vdd 0 hold_high port_probe rsource=1e12 drive_sense=1
 
 * secondary: the same with its own feedback and a 1 kohm source
-xsdi vdd vdd 0 0 port_probe rsource=1000 rf_length=5.74 cf_side=60 cin_side=100 drive_inp=1 drive_inn=-1
-xsdo vdd vdd 0 0 port_probe rsource=1000 rf_length=5.74 cf_side=60 cin_side=100 drive_outp=1 drive_outn=-1
-xsci vdd vdd 0 0 port_probe rsource=1000 rf_length=5.74 cf_side=60 cin_side=100 drive_inp=1 drive_inn=1
-xsco vdd vdd 0 0 port_probe rsource=1000 rf_length=5.74 cf_side=60 cin_side=100 drive_outp=1 drive_outn=1
-xscs vdd vdd 0 0 port_probe rsource=1000 rf_length=5.74 cf_side=60 cin_side=100 drive_sense=1
-xsdio vdd vdd 0 0 port_probe rsource=1e12 rf_length=5.74 cf_side=60 cin_side=100 drive_inp=1 drive_inn=-1
-xsdoo vdd vdd 0 0 port_probe rsource=1e12 rf_length=5.74 cf_side=60 cin_side=100 drive_outp=1 drive_outn=-1
-xsdhi vdd vdd 0 hold_high port_probe rsource=1e12 rf_length=5.74 cf_side=60 cin_side=100 drive_inp=1 drive_inn=-1
-xsdho vdd vdd 0 hold_high port_probe rsource=1e12 rf_length=5.74 cf_side=60 cin_side=100 drive_outp=1 drive_outn=-1
-xshi vdd vdd 0 hold_high port_probe rsource=1e12 rf_length=5.74 cf_side=60 cin_side=100 drive_inp=1 drive_inn=1
-xsho vdd vdd 0 hold_high port_probe rsource=1e12 rf_length=5.74 cf_side=60 cin_side=100 drive_outp=1 drive_outn=1
-xshs vdd vdd 0 hold_high port_probe rsource=1e12 rf_length=5.74 cf_side=60 cin_side=100 drive_sense=1
+xsdi vdd vdd 0 0 port_probe rsource=1000 rf_length=5.74 cf_side=31 cin_side=100 drive_inp=1 drive_inn=-1
+xsdo vdd vdd 0 0 port_probe rsource=1000 rf_length=5.74 cf_side=31 cin_side=100 drive_outp=1 drive_outn=-1
+xsci vdd vdd 0 0 port_probe rsource=1000 rf_length=5.74 cf_side=31 cin_side=100 drive_inp=1 drive_inn=1
+xsco vdd vdd 0 0 port_probe rsource=1000 rf_length=5.74 cf_side=31 cin_side=100 drive_outp=1 drive_outn=1
+xscs vdd vdd 0 0 port_probe rsource=1000 rf_length=5.74 cf_side=31 cin_side=100 drive_sense=1
+xsdio vdd vdd 0 0 port_probe rsource=1e12 rf_length=5.74 cf_side=31 cin_side=100 drive_inp=1 drive_inn=-1
+xsdoo vdd vdd 0 0 port_probe rsource=1e12 rf_length=5.74 cf_side=31 cin_side=100 drive_outp=1 drive_outn=-1
+xsdhi vdd vdd 0 hold_high port_probe rsource=1e12 rf_length=5.74 cf_side=31 cin_side=100 drive_inp=1 drive_inn=-1
+xsdho vdd vdd 0 hold_high port_probe rsource=1e12 rf_length=5.74 cf_side=31 cin_side=100 drive_outp=1 drive_outn=-1
+xshi vdd vdd 0 hold_high port_probe rsource=1e12 rf_length=5.74 cf_side=31 cin_side=100 drive_inp=1 drive_inn=1
+xsho vdd vdd 0 hold_high port_probe rsource=1e12 rf_length=5.74 cf_side=31 cin_side=100 drive_outp=1 drive_outn=1
+xshs vdd vdd 0 hold_high port_probe rsource=1e12 rf_length=5.74 cf_side=31 cin_side=100 drive_sense=1
 
 * input impedance and supply power
 xpz zp_p zp_n vdd_primary vdd 0 0 closed_loop rsource=250
-xsz zs_p zs_n vdd vdd 0 0 closed_loop rsource=1000 rf_length=5.74 cf_side=60 cin_side=100
+xsz zs_p zs_n vdd vdd 0 0 closed_loop rsource=1000 rf_length=5.74 cf_side=31 cin_side=100
 
 * transimpedance from a current drive alone, for the test-mode derivation
 xpt zt_p zt_n vdd vdd 0 0 closed_loop rsource=1e12
-xst zts_p zts_n vdd vdd 0 0 closed_loop rsource=1e12 rf_length=5.74 cf_side=60 cin_side=100
+xst zts_p zts_n vdd vdd 0 0 closed_loop rsource=1e12 rf_length=5.74 cf_side=31 cin_side=100
 
 * test-mode input impedance
 xpf vdd vdd 0 hold_high forced_input
-xsf vdd vdd 0 hold_high forced_input rf_length=5.74 cf_side=60 cin_side=100
+xsf vdd vdd 0 hold_high forced_input rf_length=5.74 cf_side=31 cin_side=100
 
 * input-referred noise
 xpn vdd vdd 0 noise_source
-xsn vdd vdd 0 noise_source rf_length=5.74 cf_side=60 cin_side=100
+xsn vdd vdd 0 noise_source rf_length=5.74 cf_side=31 cin_side=100
 
 .control
 set num_threads=1
@@ -161,7 +161,7 @@ define dmloop(y11, y12, y21, y22, ys) -y12*(y21-y12)/((y11+ys)*(y22+yload)-y12*y
 let loop_po = dmloop(-i(v.xpdio.vinp), -i(v.xpdoo.vinp), -i(v.xpdio.voutp), -i(v.xpdoo.voutp), 0)
 let loop_so = dmloop(-i(v.xsdio.vinp), -i(v.xsdoo.vinp), -i(v.xsdio.voutp), -i(v.xsdoo.voutp), 0)
 
-* hold high with open inputs: the shunt is out, the blocker capacitor stays
+* hold high with open inputs, the shunt switched out
 let loop_pho = dmloop(-i(v.xpdhi.vinp), -i(v.xpdho.vinp), -i(v.xpdhi.voutp), -i(v.xpdho.voutp), 0)
 let loop_sho = dmloop(-i(v.xsdhi.vinp), -i(v.xsdho.vinp), -i(v.xsdhi.voutp), -i(v.xsdho.voutp), 0)
 

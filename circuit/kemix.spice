@@ -28,8 +28,8 @@ xgm rf gmo gmo vcm ibias_gm vdd vss gm_cell
 * baseband TIAs
 xtiapi bbp0 bbp2 bbpi_p bbpi_n hold vcm ibias_tia0 vdd vss tia
 xtiapq bbp1 bbp3 bbpq_p bbpq_n hold vcm ibias_tia1 vdd vss tia
-xtiasi bbs0 bbs2 bbsi_p bbsi_n hold vcm ibias_tia2 vdd vss tia rf_length=5.74 cf_side=60 cin_side=100
-xtiasq bbs1 bbs3 bbsq_p bbsq_n hold vcm ibias_tia3 vdd vss tia rf_length=5.74 cf_side=60 cin_side=100
+xtiasi bbs0 bbs2 bbsi_p bbsi_n hold vcm ibias_tia2 vdd vss tia rf_length=5.74 cf_side=31 cin_side=100
+xtiasq bbs1 bbs3 bbsq_p bbsq_n hold vcm ibias_tia3 vdd vss tia rf_length=5.74 cf_side=31 cin_side=100
 
 xbias ibias_tia0 ibias_tia1 ibias_tia2 ibias_tia3 ibias_gm vcm vdd vss bias
 .ends kemix

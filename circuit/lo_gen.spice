@@ -26,14 +26,13 @@ XMPC y c vdd vdd sky130_fd_pr__pfet_01v8 w={wp} l=0.15 ad={0.29*wp} as={0.29*wp}
 
 * one phase and its switch driver
 * The input rise sets the rising edge and fall the falling edge. A switch conducts only once
-* its gate passes vcm plus its threshold (about 1.0 V, 62% of the supply at ss), so the
-* rising edge is made fast and pulses overlap at vdd/2. The sizes favour ss, where S11 is
-* short: at ff adjacent switches conduct together for about 35 ps, which costs 0.1 to
-* 0.3 dB of gain there.
+* its gate passes vcm plus its threshold (1.37 V, 85% of the supply at ss), so the
+* rising edge is made fast and pulses may overlap at vdd/2 at ff. The sizes leave 10 ps
+* between one switch turning off and the next turning on at ff.
 .subckt lo_phase rise fall holdb forceb lo vdd vss
 XAND rise fall holdb x vdd vss lo_nand3 wn=5 wp=5 $ wider stack brings the rise in at ss, 15 um stack area for matching
-XOR x forceb y vdd vss lo_nand2 wn=4 wp=5 $ drives the 19 um first driver, sets the ff overlap
-XDRA y z vdd vss lo_inv wn=5 wp=14 $ drives the 138 um last stage; its pull-down sets the rise and the ss pulse width
+XOR x forceb y vdd vss lo_nand2 wn=4 wp=4 $ drives the 18 um first driver, sets the ff gap
+XDRA y z vdd vss lo_inv wn=4 wp=14 $ drives the 138 um last stage, rises faster than it falls
 XDRB z lo vdd vss lo_inv wn=18 wp=120 $ wide pfet gives a 43 ps rise (20 to 80%) into the 290 fF gate and wire at ss
 .ends lo_phase
 

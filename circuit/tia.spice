@@ -1,5 +1,5 @@
 * baseband TIA, two stages with resistive-sensing CMFB
-.subckt tia inp inn outp outn hold vcm ibias vdd vss rf_length=19.2 cf_side=30 cin_side=84
+.subckt tia inp inn outp outn hold vcm ibias vdd vss rf_length=19.2 cf_side=28 cin_side=84
 
 * bias
 XMB0 ibias ibias vss vss sky130_fd_pr__nfet_01v8 w=10 l=0.5 ad=2.9 as=2.9 pd=20.58 ps=20.58 $ 20 uA in weak inversion, pin at 0.64 to 0.74 V
@@ -30,27 +30,19 @@ XMLP outp pload vdd vdd sky130_fd_pr__pfet_01v8 w=60 l=0.35 ad=17.4 as=17.4 pd=1
 * Miller compensation
 XRZP outp miller_p vss sky130_fd_pr__res_high_po w=1.41 l=1.5 $ about 640 ohm, keeps the Miller zero in the left half plane
 XRZN outn miller_n vss sky130_fd_pr__res_high_po w=1.41 l=1.5 $ matched to XRZP
-XCMP miller_p first_n sky130_fd_pr__cap_mim_m3_1 w=25 l=25 $ 1.3 pF, open-loop pole near the 19 MHz feedback pole so Zbb stays flat
+XCMP miller_p first_n sky130_fd_pr__cap_mim_m3_1 w=25 l=25 $ 1.3 pF, open-loop pole near the 21 MHz feedback pole so Zbb stays flat
 XCMN miller_n first_p sky130_fd_pr__cap_mim_m3_1 w=25 l=25 $ matched to XCMP
 
 * feedback
-* The secondary TIA takes cf_side 60 (7.3 pF, pole near 16 MHz with its 1.4 kohm). Its
-* gain at 10 MHz then falls as far as the primary's does through the input shunt, and
-* both roll-offs follow the same resistor and capacitor corners, so the test mode's
-* secondary-to-primary ratio holds over the corners.
 XRFP inp outp vss sky130_fd_pr__res_high_po w=1.41 l={rf_length} $ rf_length 19.2 gives 4.7 kohm
 XRFN inn outn vss sky130_fd_pr__res_high_po w=1.41 l={rf_length} $ matched to XRFP
-XCFP inp outp sky130_fd_pr__cap_mim_m3_1 w={cf_side} l={cf_side} $ cf_side 30 gives 1.8 pF, feedback pole 19 MHz; against 1.6 pF it lifts S11 at ss by about 0.15 dB
+XCFP inp outp sky130_fd_pr__cap_mim_m3_1 w={cf_side} l={cf_side} $ cf_side 28 gives 1.6 pF, feedback pole 21 MHz
 XCFN inn outn sky130_fd_pr__cap_mim_m3_1 w={cf_side} l={cf_side} $ matched to XCFP
 
 * input shunt, opened in hold to keep the input common-mode loop clear of it
-* Each side is a metal-4 MIM stacked on a metal-3 MIM, with the shared metal-4 plate
-* on the input and the metal-3 bottom plate on the switch.
-XCIP inp shunt_p sky130_fd_pr__cap_mim_m3_1 w={cin_side} l={cin_side} $ cin_side 84 gives 14.2 pF
-XCIPS shunt_p inp sky130_fd_pr__cap_mim_m3_2 w={cin_side} l={cin_side} $ stacked on XCIP, 28.4 pF in all: 62 ohm to a blocker 90 MHz off, 26 MHz input pole with Zbb
+XCIP inp shunt_p sky130_fd_pr__cap_mim_m3_1 w={cin_side} l={cin_side} $ cin_side 84 gives 14.2 pF, which holds S11 under -9 dB at ss
 XCIN inn shunt_n sky130_fd_pr__cap_mim_m3_1 w={cin_side} l={cin_side} $ matched to XCIP
-XCINS shunt_n inn sky130_fd_pr__cap_mim_m3_2 w={cin_side} l={cin_side} $ matched to XCIPS
-XSCP shunt_p holdb vss vss sky130_fd_pr__nfet_01v8 w=200 l=0.15 ad=58 as=58 pd=400.58 ps=400.58 $ about 3 ohm on, a twentieth of the shunt at 90 MHz
+XSCP shunt_p holdb vss vss sky130_fd_pr__nfet_01v8 w=200 l=0.15 ad=58 as=58 pd=400.58 ps=400.58 $ about 3 ohm on, under a tenth of the shunt at 3 fLO
 XSCN shunt_n holdb vss vss sky130_fd_pr__nfet_01v8 w=200 l=0.15 ad=58 as=58 pd=400.58 ps=400.58 $ matched to XSCP
 
 * common-mode sensing

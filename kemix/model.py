@@ -25,12 +25,14 @@ def parameters(folder, flo, vdd, temperature):
     blocks = noise_bench.blocks_from_runs(folder, temperature, offset)
     g_rf, c_rf = model_blocks.rf_node_admittance(folder)
     c_gmo = model_blocks.gmo_capacitance(folder, blocks.gm(model_blocks.RF_HZ), blocks.gm_rout)
-    c_in_primary, c_in_secondary = model_blocks.tia_input_capacitance(folder)
+    (c_in_primary, g_in_primary), (c_in_secondary, g_in_secondary) = \
+        model_blocks.tia_input_capacitance(folder)
     total, _, _ = noise.noise_matrices(blocks, order=301)
     return {
         "flo_hz": flo, "rs_ohm": RS, "rsw_ohm": blocks.rsw, "g_rf_s": g_rf, "c_rf_f": c_rf,
         "gm_rout_ohm": blocks.gm_rout, "c_gmo_f": c_gmo, "c_in_primary_f": c_in_primary,
-        "c_in_secondary_f": c_in_secondary, "gm_test_s": blocks.gm(1e6).real,
+        "c_in_secondary_f": c_in_secondary, "g_in_primary_s": g_in_primary,
+        "g_in_secondary_s": g_in_secondary, "gm_test_s": blocks.gm(1e6).real,
         "zd_primary": blocks.zd_primary, "zc_primary": blocks.zc_primary,
         "zt_primary": blocks.zt_primary, "zd_secondary": blocks.zd_secondary,
         "zc_secondary": blocks.zc_secondary, "zt_secondary": blocks.zt_secondary,

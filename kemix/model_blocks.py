@@ -29,10 +29,8 @@ SETTLE_PERIODS = 2
 HOLD_RELEASE_S = 3.05e-9
 TEST_HZ = testmode.TONE_HZ
 RF_HZ = 410e6
-DESIGN_RSW = 10.0
-SWITCH_ON_VOLTS = 1.0          # vcm (0.46 V) plus the switch's threshold with body effect
+SWITCH_ON_VOLTS = 0.9          # vcm (0.46 V) plus the switch threshold at tt, body at vcm
 RAMP_SHARE = 0.8
-DESIGN_ROUT = 324.0
 # above the seed of any sample signoff draws, so no copy shares a receiver's sequence
 BLOCK_SEED_OFFSET = 100003
 # Newton's own tolerance on a node voltage (ngspice's default reltol and vntol)
@@ -191,7 +189,7 @@ def run(env, flo, folder=None, analyses=ANALYSES):
     if unknown or not analyses:
         raise waves.MeasurementError(f"no such analyses: {', '.join(unknown) or 'none named'}")
     if "blocks" in analyses:
-        deck = noise_bench.block_deck(env, DESIGN_RSW, DESIGN_ROUT)
+        deck = noise_bench.block_deck(env, noise_bench.DESIGN_RSW, noise_bench.DESIGN_ROUT)
         spice.run(own_seed(deck, block_seed(env["header"])), "blocks", folder)
     spice.run(receiver_deck(env, flo, ["op", f"print all > {HOLD_OP}"]), "hold", folder)
     hold = os.path.join(folder, HOLD_OP)
@@ -309,8 +307,10 @@ def gmo_capacitance(folder, gm, rout):
 
 
 def tia_input_capacitance(folder, flo=noise_bench.FLO):
-    """Each TIA's input capacitance at the LO (primary, secondary), from one input's
-    impedance with the pair driven differentially."""
+    """Each TIA input's capacitance and conductance at the LO (primary, then secondary),
+    from one input's impedance with the pair driven differentially. The conductance is
+    the shunt capacitor's series switch, which the model scales as the square of
+    frequency."""
     row = waves.row_at(os.path.join(folder, "switch.dat"), flo, ["v(tdp)", "v(sdp)"])
     values = []
     for node in ("v(tdp)", "v(sdp)"):
@@ -318,5 +318,8 @@ def tia_input_capacitance(folder, flo=noise_bench.FLO):
         capacitance = admittance.imag / (2 * math.pi * flo)
         if not 0 < capacitance < 200e-12:
             raise waves.MeasurementError(f"TIA input capacitance at {node} reads {capacitance:.3g} F")
-        values.append(capacitance)
+        # a lossless input reads a rounding error either side of zero
+        if not -1e-9 < admittance.real < 1.0:
+            raise waves.MeasurementError(f"TIA input conductance at {node} reads {admittance.real:.3g} S")
+        values.append((capacitance, max(admittance.real, 0.0)))
     return tuple(values)

@@ -14,6 +14,9 @@ import numpy as np
 from kemix import decks, noise, spice, waves
 from kemix.report import figure, note
 
+# the TIA copies' source resistances take the switch and the Gm cell as designed at tt
+DESIGN_RSW = 8.25
+DESIGN_ROUT = 322.0
 FLO = 400e6
 FIF = 10e6
 RS = 50.0
@@ -109,9 +112,7 @@ def block_values(env, design_rsw, design_rout):
 def main():
     env = spice.environment()
     folder = env["folder"]
-    design_rsw = 10.0
-    design_rout = 324.0
-    deck = block_deck(env, design_rsw, design_rout)
+    deck = block_deck(env, DESIGN_RSW, DESIGN_ROUT)
     spice.run(deck, "blocks", folder)
     delay = lo_offset(env)
     blocks = blocks_from_runs(folder, env["temp"], delay)

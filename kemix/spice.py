@@ -85,12 +85,28 @@ def run(deck_text, name, folder):
     return text
 
 
+def subckt_defaults(cell):
+    """The default parameter assignments on a cell's .subckt line in circuit/CELL.spice."""
+    with open(os.path.join(ROOT, "circuit", f"{cell}.spice")) as handle:
+        text = handle.read().replace("\n+", " ")
+    for line in text.splitlines():
+        fields = line.split()
+        if len(fields) > 1 and fields[0].lower() == ".subckt" and fields[1].lower() == cell:
+            return dict(field.split("=", 1) for field in fields[2:] if "=" in field)
+    raise MeasurementError(f"no .subckt {cell} in circuit/{cell}.spice")
+
+
 def instance_parameters(instance):
-    """The parameter assignments that circuit/kemix.spice passes to one instance."""
+    """Every parameter of one instance in circuit/kemix.spice: its cell's defaults with
+    the instance's own assignments over them, so that a copy of the cell in a bench
+    never falls back on defaults of its own."""
     with open(os.path.join(ROOT, "circuit", "kemix.spice")) as handle:
         text = handle.read().replace("\n+", " ")
     for line in text.splitlines():
         fields = line.split()
         if fields and fields[0].lower() == instance.lower():
-            return " ".join(field for field in fields if "=" in field)
+            cell = [field for field in fields if "=" not in field][-1].lower()
+            parameters = subckt_defaults(cell)
+            parameters.update(field.split("=", 1) for field in fields if "=" in field)
+            return " ".join(f"{name}={value}" for name, value in parameters.items())
     raise MeasurementError(f"no instance {instance} in circuit/kemix.spice")

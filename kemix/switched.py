@@ -1,7 +1,8 @@
 """Periodic steady state of the ideal 4-phase switched network at the RF input.
 
 The antenna (EMF through Rs) drives the RF node, which carries C_rf and four primary
-switches of resistance Rsw, each on for an exact quarter of the LO period. Each baseband
+switches of resistance Rsw, each on for a window centred on its quarter of the LO period
+(the whole quarter, or the share that the drawn core's gates conduct). Each baseband
 node is a TIA input: its real input resistance in parallel with its input capacitance.
 The Gm cell is an ideal transconductor from the RF node into gmo (Rout, C_gmo), which
 four secondary switches, delayed by the secondary offset, steer into the secondary
@@ -28,11 +29,18 @@ class Network:
     r_secondary: float = 125.0
     c_secondary: float = 23e-12
     delay_cycles: float = 0.0         # secondary offset as a fraction of the LO period
+    conduction_primary: float = 1.0   # share of its quarter in which a switch conducts
+    conduction_secondary: float = 1.0
 
 
-def conducting(phase):
-    """Index of the switch that conducts at a phase, in periods."""
-    return int(math.floor((phase % 1.0) * 4)) % 4
+def conducting(phase, conduction=1.0):
+    """Index of the switch that conducts at a phase, in periods, or None between the
+    windows when each conducts for only a centred share of its quarter."""
+    quarter = (phase % 1.0) * 4
+    index = int(math.floor(quarter)) % 4
+    if abs(quarter - math.floor(quarter) - 0.5) > conduction / 2:
+        return None
+    return index
 
 
 def simulate(network, flo=400e6, frf=410e6, steps_per_period=400, settle_periods=40):
@@ -69,7 +77,12 @@ def simulate(network, flo=400e6, frf=410e6, steps_per_period=400, settle_periods
         key = (primary, secondary)
         if key not in cache:
             matrix = base.copy()
-            for a, b in ((0, 1 + primary), (5, 6 + secondary)):
+            closed = []
+            if primary is not None:
+                closed.append((0, 1 + primary))
+            if secondary is not None:
+                closed.append((5, 6 + secondary))
+            for a, b in closed:
                 matrix[a, a] += switch
                 matrix[b, b] += switch
                 matrix[a, b] -= switch
@@ -86,8 +99,9 @@ def simulate(network, flo=400e6, frf=410e6, steps_per_period=400, settle_periods
     for index in range(1, total + 1):
         time = index * step
         phase = time * flo
-        primary = conducting(phase - 0.5 / steps_per_period)
-        secondary = conducting(phase - network.delay_cycles - 0.5 / steps_per_period)
+        primary = conducting(phase - 0.5 / steps_per_period, network.conduction_primary)
+        secondary = conducting(phase - network.delay_cycles - 0.5 / steps_per_period,
+                               network.conduction_secondary)
         source = np.zeros(count)
         source[0] = math.cos(2 * math.pi * frf * time) / network.rs
         voltage = solver(primary, secondary) @ (source + capacitance / step * voltage)
@@ -95,8 +109,10 @@ def simulate(network, flo=400e6, frf=410e6, steps_per_period=400, settle_periods
             row = index - start - 1
             times[row] = time
             rf_samples[row] = voltage[0]
-            currents[row, primary] = switch * (voltage[0] - voltage[1 + primary])
-            currents[row, 4 + secondary] = switch * (voltage[5] - voltage[6 + secondary])
+            if primary is not None:
+                currents[row, primary] = switch * (voltage[0] - voltage[1 + primary])
+            if secondary is not None:
+                currents[row, 4 + secondary] = switch * (voltage[5] - voltage[6 + secondary])
 
     span = measure_periods / flo
     kernel = np.exp(-2j * math.pi * fif * times)

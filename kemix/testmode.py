@@ -26,17 +26,19 @@ class Design:
     """Fixed design constants of the derivation (never values simulated at the corner)."""
 
     rs: float = 50.0                   # antenna source resistance
-    rsw: float = 10.0                  # switch on-resistance as designed
-    c_rf: float = 1.0e-12              # RF node: primary quad, Gm gates, wiring
-    c_primary: float = 27.5e-12        # primary TIA input capacitance as seen at the IF
-    zbb_secondary: float = 86.2        # secondary TIA input resistance, normal operation
-    c_secondary: float = 43e-12        # secondary TIA input: shunt MIM and pair gate
-    gm_rout: float = 324.0             # Gm cell output resistance
-    c_gmo: float = 0.7e-12             # gmo: secondary quad, Gm drains, wiring
+    rsw: float = 8.25                  # switch on-resistance, body at vcm
+    c_rf: float = 1.36e-12             # RF node: primary quad, Gm gates and clamps, wiring
+    c_primary: float = 9.8e-12         # primary TIA input capacitance as seen at the IF
+    zbb_secondary: float = 104.0       # secondary TIA input resistance, normal operation
+    c_secondary: float = 23e-12        # secondary TIA input: shunt MIM and pair gate
+    gm_rout: float = 322.0             # Gm cell output resistance
+    c_gmo: float = 0.76e-12            # gmo: secondary quad, Gm drains, wiring
     gm_ratio: float = 1.0              # |Gm(410 MHz)| / |Gm(1 MHz)|
-    delay: float = 220e-12             # secondary offset
-    zt_ratio_primary: float = 0.823    # |Zt(10 MHz) / Zt(1 MHz)|, primary TIA
-    zt_ratio_secondary: float = 0.782  # the same, secondary TIA
+    delay: float = 231e-12             # secondary offset
+    zt_ratio_primary: float = 0.900    # |Zt(10 MHz) / Zt(1 MHz)|, primary TIA
+    zt_ratio_secondary: float = 1.007  # the same, secondary TIA
+    conduction_primary: float = 0.908  # share of a quarter in which a primary switch conducts
+    conduction_secondary: float = 0.865  # the same, secondary switches
 
 
 def primary_phase(open_voltage, port_voltage, output, design):
@@ -64,7 +66,8 @@ def normal_currents(zbb, design):
         rs=design.rs, rsw=design.rsw, c_rf=design.c_rf, r_primary=zbb,
         c_primary=design.c_primary, gm=1.0, r_out=design.gm_rout, c_gmo=design.c_gmo,
         r_secondary=design.zbb_secondary, c_secondary=design.c_secondary,
-        delay_cycles=design.delay * LO_HZ)
+        delay_cycles=design.delay * LO_HZ, conduction_primary=design.conduction_primary,
+        conduction_secondary=design.conduction_secondary)
     primary, secondary, _ = switched.simulate(network, flo=LO_HZ, frf=LO_HZ + IF_HZ)
     return primary, secondary
 

@@ -375,8 +375,8 @@ set switches {}
 for {set i 0} {$i < 4} {incr i} {
     set x [expr {1.0 + $i * $slice}]
     set x [nand ph $x [list rise$i fall$i holdb$i] x$i 5 5]
-    set x [nand ph $x [list x$i forceb$i] y$i 4 5]
-    set x [inv ph $x y$i z$i 5 14]
+    set x [nand ph $x [list x$i forceb$i] y$i 4 4]
+    set x [inv ph $x y$i z$i 4 14]
     set x [inv ph $x z$i lo$i 4.5 20 4 6]
     foreach net [list x$i y$i z$i] {track ph 0 [list $net]}
     foreach role {rise fall holdb forceb} {

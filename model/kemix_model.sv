@@ -71,7 +71,7 @@ module kemix_model (
     endfunction
 
     // parameters from the block simulations
-    real sample_rate, flo, rs, rsw, g_rf, c_rf, gm_rout, c_gmo, c_in_p, c_in_s;
+    real sample_rate, flo, rs, rsw, g_rf, c_rf, gm_rout, c_gmo, c_in_p, c_in_s, g_in_p, g_in_s;
     complex_t zd_p, zc_p, zt_p, zd_s, zc_s, zt_s, gm_1, gm_3, gm_5;
     real gm_test;
     real edges [8][4];                 // per phase: conduction starts, full, falls, stops (cycles)
@@ -94,6 +94,7 @@ module kemix_model (
     // parameter file
     string required [] = '{"sample_rate_hz", "seed", "flo_hz", "rs_ohm", "rsw_ohm", "g_rf_s",
                            "c_rf_f", "gm_rout_ohm", "c_gmo_f", "c_in_primary_f", "c_in_secondary_f",
+                           "g_in_primary_s", "g_in_secondary_s",
                            "gm_test_s", "zd_primary", "zc_primary", "zt_primary", "zd_secondary",
                            "zc_secondary", "zt_secondary", "gm_1", "gm_3", "gm_5", "noise"};
 
@@ -127,6 +128,8 @@ module kemix_model (
                 "c_gmo_f":        c_gmo = a;
                 "c_in_primary_f": c_in_p = a;
                 "c_in_secondary_f": c_in_s = a;
+                "g_in_primary_s": g_in_p = a;
+                "g_in_secondary_s": g_in_s = a;
                 "gm_test_s":      gm_test = a;
                 "zd_primary":     zd_p = cplx(a, b);
                 "zc_primary":     zc_p = cplx(a, b);
@@ -224,12 +227,13 @@ module kemix_model (
     // a node that four switches of the path connect to the baseband nodes. Unknowns: the
     // node voltage at each harmonic m fLO + fIF, then each baseband node's voltage at each
     // harmonic. A baseband node is the TIA's input: its IF impedance matrix at the IF, its
-    // input capacitance at the harmonics. Returns the node voltages and the IF currents.
+    // input capacitance and conductance at the harmonics. Returns the node voltages and the IF currents.
     task automatic solve_network(input bit secondary, input complex_t source [GRID],
                                  input complex_t source_y [GRID], input real fif,
                                  output complex_t node [GRID], output complex_t currents [4]);
         real g = 1.0 / rsw;
         real c_in = secondary ? c_in_s : c_in_p;
+        real g_in = secondary ? g_in_s : g_in_p;
         int first = secondary ? 4 : 0;
         complex_t z_same = node_impedance(secondary, 1'b1);
         complex_t z_other = node_impedance(secondary, 1'b0);
@@ -273,9 +277,11 @@ module kemix_model (
                     matrix[row][GRID * (partner + 1) + n] =
                         csub(matrix[row][GRID * (partner + 1) + n], y_other);
                 end else begin
+                    // the shunt's series switch: a loss that grows as the square of frequency
                     real w = 2.0 * PI * ((n - centre) * flo + fif);
+                    real ratio = w / (2.0 * PI * flo);
                     matrix[row][GRID * (l + 1) + n] =
-                        csub(matrix[row][GRID * (l + 1) + n], cplx(0.0, w * c_in));
+                        csub(matrix[row][GRID * (l + 1) + n], cplx(g_in * ratio * ratio, w * c_in));
                 end
             end
 

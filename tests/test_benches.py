@@ -64,10 +64,18 @@ def test_blocks_from_runs_needs_every_file(tmp_path):
 
 
 def test_instance_parameters_of_the_top_level():
-    assert spice.instance_parameters("xtiapi") == ""
-    assert "rf_length=" in spice.instance_parameters("xtiasi")
+    defaults = spice.subckt_defaults("tia")
+    assert set(defaults) == {"rf_length", "cf_side", "cin_side"}
+    primary = dict(field.split("=") for field in spice.instance_parameters("xtiapi").split())
+    secondary = dict(field.split("=") for field in spice.instance_parameters("xtiasi").split())
+    # the primary instance passes nothing, so it carries the cell's defaults
+    assert primary == defaults
+    # the secondary's own assignments win over the defaults
+    assert set(secondary) == set(defaults)
+    assert float(secondary["rf_length"]) < float(defaults["rf_length"])
     with pytest.raises(waves.MeasurementError):
         spice.instance_parameters("xnone")
+    assert spice.subckt_defaults("core") == {}
 
 
 def test_deck_from_bench_replaces_the_circuit(monkeypatch):

@@ -21,7 +21,8 @@ def ideal_windows(delay=0.0, rise=0.0):
 def values(**changes):
     base = {
         "flo_hz": FLO, "rs_ohm": 50.0, "rsw_ohm": 10.0, "g_rf_s": 0.0, "c_rf_f": 0.0,
-        "gm_rout_ohm": 320.0, "c_gmo_f": 0.0, "c_in_primary_f": 1e-9, "c_in_secondary_f": 1e-9, "gm_test_s": -0.05,
+        "gm_rout_ohm": 320.0, "c_gmo_f": 0.0, "c_in_primary_f": 1e-9, "c_in_secondary_f": 1e-9,
+        "g_in_primary_s": 0.0, "g_in_secondary_s": 0.0, "gm_test_s": -0.05,
         "zd_primary": complex(220.0, 0.0), "zc_primary": complex(220.0, 0.0),
         "zt_primary": complex(-4000.0, 0.0), "zd_secondary": complex(100.0, 0.0),
         "zc_secondary": complex(100.0, 0.0), "zt_secondary": complex(-1500.0, 0.0),

@@ -1,7 +1,7 @@
 import numpy as np
 import pytest
 
-from kemix import model_blocks, waves
+from kemix import model_blocks, noise_bench, waves
 
 FLO = 400e6
 VDD = 1.8
@@ -34,19 +34,21 @@ def test_crossings_interpolate_both_edges():
 
 
 def test_windows_give_the_conduction_trapezoid():
-    # a gate ramping 0 to VDD over 100 ps crosses the 1.0 V turn-on level at 55.6 ps
+    # a gate ramping 0 to VDD over 100 ps crosses the turn-on level at von / VDD of the ramp
     edges = {phase: (0.30 + 0.625 * index, 0.40 + 0.625 * index, 0.80 + 0.625 * index, 0.90 + 0.625 * index)
              for index, phase in enumerate(model_blocks.PHASES[:4])}
     edges.update({phase: (0.45 + 0.625 * index, 0.55 + 0.625 * index, 0.95 + 0.625 * index, 1.05 + 0.625 * index)
                   for index, phase in enumerate(model_blocks.PHASES[4:])})
     table = gate_table(edges)
     result = model_blocks.windows(table, FLO, VDD)
-    # conduction runs from 55.6 ps into the rise to 44.4 ps into the fall, 0.489 ns, and
-    # reaches full conductance with the gate at VDD, 44.4 ps after it starts
+    # with von at 0.9 V of 1.8 V, conduction runs from 50 ps into the rise to 50 ps into
+    # the fall, 0.5 ns, and reaches full conductance with the gate at VDD, 50 ps after it
+    # starts (the straight ramp through von and von + 80% of the overdrive)
+    assert model_blocks.SWITCH_ON_VOLTS == pytest.approx(0.9)
     for start, full, ending, stop in result.values():
-        assert stop - start == pytest.approx(0.4889e-9 * FLO, abs=2e-3)
-        assert full - start == pytest.approx(0.0444e-9 * FLO, abs=2e-3)
-        assert stop - ending == pytest.approx(0.0444e-9 * FLO, abs=2e-3)
+        assert stop - start == pytest.approx(0.5e-9 * FLO, abs=2e-3)
+        assert full - start == pytest.approx(0.05e-9 * FLO, abs=2e-3)
+        assert stop - ending == pytest.approx(0.05e-9 * FLO, abs=2e-3)
     # the secondary set lags by 0.15 ns, 0.06 cycles
     assert result["s0"][0] - result["p0"][0] == pytest.approx(0.06, abs=1e-3)
     assert result["p90"][0] - result["p0"][0] == pytest.approx(0.25, abs=1e-3)
@@ -91,8 +93,18 @@ def test_tia_input_capacitance_from_impedance(tmp_path):
              {10e6: [1 / (1j * omega * 30e-12), 1 / (1j * omega * 42e-12)], 205e6: [1j, 1j],
               FLO: [1 / (1j * omega * 15e-12), 1 / (1e-3 + 1j * omega * 21e-12)]})
     primary, secondary = model_blocks.tia_input_capacitance(str(tmp_path), FLO)
-    assert primary == pytest.approx(15e-12, rel=1e-6)
-    assert secondary == pytest.approx(21e-12, rel=1e-6)
+    assert primary[0] == pytest.approx(15e-12, rel=1e-6)
+    assert primary[1] == pytest.approx(0.0, abs=1e-12)
+    assert secondary[0] == pytest.approx(21e-12, rel=1e-6)
+    assert secondary[1] == pytest.approx(1e-3, rel=1e-6)
+
+
+def test_negative_tia_input_conductance_fails(tmp_path):
+    omega = 2 * np.pi * FLO
+    write_ac(tmp_path / "switch.dat", ["v(tdp)", "v(sdp)"],
+             {FLO: [1 / (1j * omega * 15e-12), 1 / (-1e-3 + 1j * omega * 21e-12)]})
+    with pytest.raises(waves.MeasurementError):
+        model_blocks.tia_input_capacitance(str(tmp_path), FLO)
 
 
 def test_inductive_tia_input_fails(tmp_path):
@@ -266,7 +278,7 @@ def test_receiver_decks_of_a_sample(monkeypatch, tmp_path):
     assert ".options klu\n" in receiver and ".nodeset v(rf)=4.6e-01 v(xdut.vcm)=4.6e-01" in receiver
     assert "op\nprint all > hold_op.txt" in hold
     assert "tran 5p 1.305e-08 0 20p" in receiver and "wrdata tm_s270.dat" in receiver
-    assert "tia_copies source=240.0" in runs[0][1] and "xdut" not in runs[0][1]
+    assert f"tia_copies source={4 * (50 + noise_bench.DESIGN_RSW)}" in runs[0][1] and "xdut" not in runs[0][1]
     # the block copies draw from a seed of their own, read before the header's
     blocks = runs[0][1].splitlines()
     assert blocks[1] == f".option seed={7 + model_blocks.BLOCK_SEED_OFFSET}"

@@ -55,3 +55,44 @@ def test_matched_input_halves_the_rf_node(large_capacitor):
 def test_whole_if_period_required():
     with pytest.raises(ValueError):
         switched.simulate(switched.Network(), flo=400e6, frf=413e6)
+
+
+def resistive(primary, secondary=None):
+    network = switched.Network(c_rf=0.0, c_primary=0.0, r_primary=200.0, c_gmo=0.0,
+                               c_secondary=0.0, r_secondary=100.0, conduction_primary=primary,
+                               conduction_secondary=primary if secondary is None else secondary)
+    return switched.simulate(network, steps_per_period=400, settle_periods=2)
+
+
+def test_narrow_window_scales_the_fundamental():
+    # with no capacitance each switch passes EMF / (Rs + Rsw + R) while it conducts, so
+    # the IF current follows the window's fundamental, sin(w pi / 4) against sin(pi / 4)
+    full, full_secondary, _ = resistive(1.0)
+    narrow, narrow_secondary, _ = resistive(0.8)
+    expected = math.sin(0.8 * math.pi / 4) / math.sin(math.pi / 4)
+    assert abs(narrow[0]) / abs(full[0]) == pytest.approx(expected, rel=0.002)
+    assert abs(full[0]) == pytest.approx(FUNDAMENTAL / 260.0, rel=0.002)
+    assert abs(narrow_secondary[2]) / abs(full_secondary[2]) == pytest.approx(expected, rel=0.002)
+
+
+def test_each_quad_has_its_own_window():
+    full, full_secondary, _ = resistive(1.0)
+    primary, secondary, _ = resistive(1.0, 0.7)
+    assert abs(primary[0]) == pytest.approx(abs(full[0]), rel=1e-9)
+    expected = math.sin(0.7 * math.pi / 4) / math.sin(math.pi / 4)
+    assert abs(secondary[1]) / abs(full_secondary[1]) == pytest.approx(expected, rel=0.002)
+
+
+def test_narrow_window_stays_centred():
+    full, _, _ = resistive(1.0)
+    narrow, _, _ = resistive(0.6)
+    assert math.degrees(np.angle(narrow[1] / full[1])) == pytest.approx(0, abs=0.5)
+
+
+def test_conducting_between_windows():
+    assert switched.conducting(0.125, 0.8) == 0
+    assert switched.conducting(0.01, 0.8) is None
+    assert switched.conducting(0.24, 0.8) is None
+    assert switched.conducting(0.26, 1.0) == 1
+    assert switched.conducting(0.76, 0.9) is None
+    assert switched.conducting(0.80, 0.9) == 3
