@@ -26,9 +26,10 @@ XMPC y c vdd vdd sky130_fd_pr__pfet_01v8 w={wp} l=0.15 ad={0.29*wp} as={0.29*wp}
 
 * one phase and its switch driver
 * The input rise sets the rising edge and fall the falling edge. A switch conducts only once
-* its gate passes vcm plus its threshold (1.37 V, 85% of the supply at ss), so the
-* rising edge is made fast and pulses may overlap at vdd/2 at ff. The sizes leave 10 ps
-* between one switch turning off and the next turning on at ff.
+* its gate passes vcm plus its threshold, so the rising edge is made fast and pulses may
+* overlap at vdd/2 at ff. The sizes were set for a 10 ps gap at that level at ff with the
+* switch body on vss. With the body on vcm the level falls to about 1.0 V at ss and 0.8 V
+* at ff, and adjacent primary switches at ff conduct together for about 15 ps.
 .subckt lo_phase rise fall holdb forceb lo vdd vss
 XAND rise fall holdb x vdd vss lo_nand3 wn=5 wp=5 $ wider stack brings the rise in at ss, 15 um stack area for matching
 XOR x forceb y vdd vss lo_nand2 wn=4 wp=4 $ drives the 18 um first driver, sets the ff gap

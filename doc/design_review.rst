@@ -35,6 +35,12 @@ see the project's decks, netlists or seed rule. It found the .nodeset from hold,
 lo_offset and noise-bench stops, the time-averaged gmo offset, one BLAS thread and the
 margin of the worst hrr sample sound.
 
+A review of the built design, by reading its circuits, benches, configurations and layout
+script with short device runs, gave cases 43 to 45 of this table (its findings on the RF
+port, the switch body and the test-mode ratio). The changes made for them (architecture
+notes, "Switch body on vcm" to "Model input conductance") had a seventh reading of the
+same kind, by a reader given only the specification and the changed plan.
+
 .. list-table::
    :header-rows: 1
    :widths: 4 30 8 30 28
@@ -414,3 +420,39 @@ margin of the worst hrr sample sound.
        within 0.0001 dB; the shift is 0.001 dB against the testmode_ratio limit of
        0.5 dB.
      - ac_reading_difference_db and testmode_ratio at every corner
+   * - 43
+     - A review of the built design found that the S11 margin at ss (-9.36 dB at the
+       bare port, input impedance 68.6 - 38.1j ohm) would not survive a real RF pad: by
+       hand, 0.29 to 0.8 pF of pad capacitance gives -9.05 to -8.50 dB, and no bench had
+       a pad or a bond wire.
+     - high
+     - The switch body on vcm (case 44) and the Gm gate clamps' cost counted, and a
+       receiver bench with the kit's analog ESD pad cell and a 1 nH bond wire. The
+       bare-port aim of -10 dB is not reached at ss; the attempts are in the note on S11
+       at ss.
+     - s11_pad (receiver_pad bench) and s11 at every corner; the LO sweep's own S11 row
+       at ss (`make sweep`)
+   * - 44
+     - The same review found the switches' isolated p-well tapped to vss in the layout
+       and the schematic, so the switches carried 0.46 V of back bias: 12.9 ohm on at ss
+       against the 10 ohm that the derivation and the noise bench assumed.
+     - medium
+     - The p-well is the core's body port, held at vcm through 100 kohm with 5 pF to vss,
+       in the schematic and in the layout. The derivation and the noise bench take the
+       on-resistance at tt (8.25 ohm). The lower turn-on level makes adjacent primary
+       switches conduct together for about 15 ps at ff (the architecture notes, "Switch
+       body on vcm").
+     - switch_ron printed at every corner; vcm_ripple_mv in the receiver bench; lvs of
+       signoff/core.toml with the body label
+   * - 45
+     - The same review found that the testmode_ratio miss at ss had an untried fix at its
+       cause: the primary TIA's Zt(10 MHz)/Zt(1 MHz) moves from 0.848 to 0.936 over the
+       corners against a tt constant, while the secondary TIA's holds at 0.999 to 1.000.
+     - high
+     - Tried: secondary feedback matched to the primary's roll-off, which held the TIAs'
+       ratio within 0.1 dB over the corners but moved the RF-tone ratio's step from tt to
+       ss only from 1.65 to 0.99 dB. The cause at ss is the switches' conduction, which
+       covers 78% of each quarter at ss against 91% at tt and which the test mode, with
+       the LO stopped, cannot see. The derivation now carries the conduction at tt. The
+       row stays unmet at ss and ff (the note on the test-mode ratio).
+     - testmode_ratio at every corner; tests/test_switched.py for the conduction windows

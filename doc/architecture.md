@@ -14,7 +14,9 @@ bias argument, the six-stage delay chains, phases placed by pulse centres, the d
 start and pulse widths, and the drawn core) were reviewed again, and the findings are in
 the same table from case 20 on. The servo trim and vcm changes at the end of this page had
 a review of their own (cases 24 to 26), and so did the split of the hrr sample's decks
-and the other cuts of CI time (cases 35 to 42).
+and the other cuts of CI time (cases 35 to 42). The switch body, the Gm gate clamps, the
+pad bench, the derivation's conduction windows and the model's input conductance were
+reviewed the same way (from case 46 on).
 
 ## Changes to the plan
 
@@ -123,7 +125,8 @@ The core (lo_gen and both switch quads) is drawn by one Magic script from the ki
 device generators and loses its schematic wire estimates. Every row that simulates the
 core (the whole-receiver rows, lo_offset and lo_timing) is judged on its extracted
 netlist, capacitance only. The eight LO lines carry 32.1 to 32.2 fF each, the RF node and
-gmo about 116 fF, and the divider outputs 40.6 to 42.0 fF.
+gmo about 116 fF, and the divider outputs 40.6 to 42.0 fF. The quads' p-wells are the core's body
+port, labelled on met1 where the two quads' tap strips meet at the axis.
 
 ### Test-mode derivation
 
@@ -145,16 +148,18 @@ delayed windows. The IF switch currents of that network, times the per-phase
 transimpedances and transfers read in test mode, give each phase's contribution (cs) and
 each pair's gain.
 
-The fixed design constants are Rs = 50 ohm, Rsw = 10 ohm, the RF node's 1.0 pF, the
-primary TIA's input capacitance as seen at the IF (14.5 pF), the secondary TIA's input
-resistance (113 ohm) and capacitance (23 pF), the Gm cell's Rout (324 ohm) and gmo
-capacitance (0.7 pF), the Gm ratio between 410 MHz and 1 MHz (1.0), the secondary
-delay (220 ps), and each TIA's transimpedance at 10 MHz over 1 MHz (0.885 primary,
-0.999 secondary). They come from the blocks' own simulations at tt with the bias
-block's current, never from a run at the corner being judged. The TIA figures are
-tia_loop's at tt (the input capacitance and resistance from zbb_ohm and zbb_deg, the
-ratios from zt_ratio, run `--out build/analog/tl4_tt`), and Rout is the noise bench's
-at tt (run `--out build/analog/nz1_tt`).
+The fixed design constants are Rs = 50 ohm, Rsw = 8.25 ohm, the RF node's 1.36 pF, the
+primary TIA's input capacitance as seen at the IF (9.8 pF), the secondary TIA's input
+resistance (104 ohm) and capacitance (23 pF), the Gm cell's Rout (322 ohm) and gmo
+capacitance (0.76 pF), the Gm ratio between 410 MHz and 1 MHz (1.0), the secondary
+offset (231 ps), each TIA's transimpedance at 10 MHz over 1 MHz (0.900 primary, 1.007
+secondary), and the share of its quarter in which a switch conducts (0.908 primary,
+0.865 secondary, "Conduction windows in the derivation" below). They come from the
+blocks' own simulations at tt with the bias block's current, never from a run at the
+corner being judged. The TIA figures are tia_loop's at tt (the input capacitance and
+resistance from zbb_ohm and zbb_deg, the ratios from zt_ratio), Rsw is switch_ron's at
+tt, and the RF node, gmo, Rout, the offset and the conduction shares are the model's
+parameters at tt (the crosscheck bench's wanted.params).
 
 ### Noise figure definition
 
@@ -326,6 +331,65 @@ because the fault moves the offset at tt from 25.0 to 18.0 degrees, still inside
 The testmode bench also runs the nine forced states as .ac analyses and prints the
 largest difference of the derived cs magnitudes from the transient's
 (ac_reading_difference_db), at tt, ss and ff.
+
+### Switch body on vcm
+
+Each switch quad sits in an isolated p-well inside a deep n-well tied to vdd. The p-well
+is the core's body port, and the top level holds it at vcm through 100 kohm with 5 pF of
+MIM to vss. With the p-well on vss the switches carried 0.46 V of back bias, so their
+on-resistance at ss was 12.9 ohm against 10.5 ohm on vcm (switch_ron prints 8.25, 10.46
+and 7.94 ohm at tt, ss and ff). The filter is there because the LO edges reach the
+p-well through the switches' gate-to-body capacitance. Tied straight to vcm, vcm carried
+9.3 mV peak to peak at ss, and vcm is the reference of the TIAs' common-mode loops and the
+servo. With the filter it carries 0.1 to 0.3 mV (vcm_ripple_mv in the receiver bench).
+
+The body tie also lowers the switches' turn-on level, to about 0.9 V at tt, 1.0 V at ss
+and 0.8 V at ff. The phase slices were sized for a 10 ps gap at that level at ff with the
+body on vss. With the body on vcm, adjacent primary switches at ff conduct together for
+14 to 16 ps at 0.8 V (7 to 9 ps at 0.9 V) on the receiver's LO transient at 400 MHz, the
+secondary ones keep a gap of 0.5 to 3.6 ps, and at tt the primary gap is 6 to 11 ps. The
+plan asks for no overlap at any corner, so this is a departure from it. We kept it
+because the rows that the overlap could move are met at ff with margin (gain, S11, image
+rejection and the noise estimate), and because reopening the gap narrows the pulses at
+ss again, where S11 and the test mode are short. A faster rising path that widened the
+ss pulses further (S11 at ss -10.6 dB) made adjacent switches conduct together for about
+35 ps at ff and 10 ps at tt, and was not kept (the note on S11 at ss).
+
+### Gm cell gate clamps
+
+The Gm cell's gates follow the RF pin through 4 pF and are biased through 1 Mohm, so only
+the gate oxide stopped a charged-device discharge there. Each gate has an off nfet to vss
+and an off pfet to vdd, 10/0.5 um, behind the pad's own ESD protection. They add 22 fF to
+the cell's input. The note on the clamps gives why not the kit's diodes and why 0.5 um.
+
+### RF port with a pad
+
+The receiver_pad bench puts the kit's analog ESD pad cell and a 1 nH bond wire between
+the antenna's DC block and rf, and reads S11 on the board side of the wire (own row
+s11_pad, at most -9 dB at every corner). The kit's pad netlist gives its diodes' area
+and perimeter in layout units, so the bench sets each of the ten diodes to 50 um2 and
+102 um, which gives 0.40, 0.43 and 0.36 pF at tt, ss and ff.
+
+### Conduction windows in the derivation
+
+A switch conducts only while its gate is above vcm plus its threshold, which covers
+about 91% of each quarter at tt, 78% at ss and 93% at ff on the primary quad (86%, 70%
+and 91% on the secondary). The voltage-driven primary path loses more of its current to
+a narrow window than the Gm cell's current-driven secondary path, so the
+secondary-to-primary ratio rises as the windows narrow, by about 1.1 dB from tt to ss in
+the derivation's own network. The derivation's switches now conduct for the tt share of
+each quarter, centred on it. The test mode cannot see the share at other corners,
+because the LO is stopped while it reads, so the row stays short where the share differs
+most from tt.
+
+### Model input conductance
+
+The model's TIA inputs at the LO harmonics were a capacitance. The shunt MIM sits behind
+its 3 ohm hold switch, so the input also has a conductance that grows as the square of
+frequency, and the model now takes both from one input's admittance at fLO. Without it,
+and with the noise bench's TIA copies taking every parameter of the cell (the primary
+copy had fallen back on stale defaults of its own), the model read the secondary pairs
+about 0.5 dB under the transistors at tt.
 
 ### CPU time
 

@@ -1,5 +1,17 @@
 # Blocker linearity of the baseband
 
+The receiver keeps the TIAs of the first design (a 14.2 pF shunt at each primary input,
+20 pF at each secondary one), so the stretch row oob_iip3 stays unmet on the primary path
+(0.97 dBm against +5 dBm at tt). The stacked shunts described below met it on both paths
+(+6.97 and +13.82 dBm) but were not kept, for three reasons found once they were run with
+the switch body on vcm and the model's TIA copies corrected: S11 at ss fell from -9.72 to
+-9.55 dB at the bare port, the LO sweep's S11 at ss and 500 MHz from -9.01 to -8.86 dB
+(against -9 dB), and the model read the secondary pairs 0.5 dB under the transistors at
+every corner (model_agreement 0.53 dB at tt, against 0.5 dB). The iip3 bench keeps the
+blocker swing at the TIA inputs as a printed figure. Those runs were made on scratch
+copies of the project at the integration of the two changes and are not kept; the
+figures of the design as kept are in the README.
+
 The iip3 bench puts two -20 dBm blockers at 490 and 570 MHz on the antenna with a 400 MHz
 LO, so they reach the baseband 90 and 170 MHz from the LO, and their third-order product
 lands on the wanted side at 10 MHz. Neither TIA has loop gain left at those offsets, so
@@ -107,12 +119,11 @@ passes the primary TIA's own sizes, /tmp/wA/tree, `signoff sim signoff/kemix.tom
 project's own noise deck still gives its primary TIA copies a 1.6 pF feedback capacitor
 and cin_side 72, and reads 3.65, 3.88 and 3.51 dB (build/wA/final_noise).
 
-## Open
+## The noise deck's TIA copies
 
-The noise deck's TIA copies (bench/noise_blocks.sp) restate the primary TIA's sizes as
-their own defaults (cf_side 28, cin_side 72), so the primary copies there carry a 1.6 pF
-feedback capacitor and a shunt smaller than the receiver's. The model of crosscheck is
-built from the same deck: model_agreement reads 0.27, 0.60 and 0.32 dB at tt, ss and ff
-with it (build/wA/final_crosscheck_ttss, build/wA/final_crosscheck_ff) and 0.44 dB at ss
-when the copies take the TIA's own sizes (the scratch copy, build/cc_ss2). The benches
-gm_loop, gm_trim and bias_startup still give their secondary TIA cf_side 31.
+The noise deck's TIA copies (bench/noise_blocks.sp) restated the primary TIA's sizes as
+their own defaults (cf_side 28, cin_side 72), so the primary copies there carried a
+smaller shunt than the receiver's. The copies now take every parameter of the cell from
+the top level and the TIA's own .subckt line (kemix.spice.instance_parameters), and the
+benches gm_loop, gm_trim and bias_startup give the secondary TIA the top level's
+parameters.

@@ -16,7 +16,7 @@ The four phase slices and four switches of one quad are the cell core_half. It i
 
 ## Rows and gates
 
-Every row has a vss rail at the bottom, the nfets with their diffusion tops aligned, a routing channel, the pfets with their bottoms aligned and a vdd rail at the top. Both rails sit on continuous taps. Every device is one finger of 0.15 um length with its gate contact facing the channel. A wide device is drawn as parallel fingers, which LVS merges. For example the 18/120 um switch driver is four nfets of 4.5 um and six pfets of 20 um, and the 5/14 um first driver is one nfet and one pfet.
+Every row has a vss rail at the bottom, the nfets with their diffusion tops aligned, a routing channel, the pfets with their bottoms aligned and a vdd rail at the top. Both rails sit on continuous taps. Every device is one finger of 0.15 um length with its gate contact facing the channel. A wide device is drawn as parallel fingers, which LVS merges. For example the 18/120 um switch driver is four nfets of 4.5 um and six pfets of 20 um, and the 4/14 um first driver is one nfet and one pfet.
 
 | Layer | Use |
 |---|---|
