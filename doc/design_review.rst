@@ -39,7 +39,13 @@ A review of the built design, by reading its circuits, benches, configurations a
 script with short device runs, gave cases 43 to 45 of this table (its findings on the RF
 port, the switch body and the test-mode ratio). The changes made for them (architecture
 notes, "Switch body on vcm" to "Model input conductance") had a seventh reading of the
-same kind, by a reader given only the specification and the changed plan.
+same kind, by a reader given only the specification and the changed plan (cases 46 to
+52). That reader worked an ideal switched network and small decks of its own on the
+plan's figures, and found sound the clamps' leakage (under 50 pA at ff), the pad diodes'
+scaling (0.40, 0.44 and 0.36 pF), the body node's impedance and its coupling of the RF
+(about 4% of the RF voltage), the body's bias at power-up and power-down, and the LO
+ripple on vcm. It did not simulate a discharge, the p-well's resistance, the real LO
+waveforms or the derivation's code.
 
 .. list-table::
    :header-rows: 1
@@ -456,3 +462,69 @@ same kind, by a reader given only the specification and the changed plan.
        the LO stopped, cannot see. The derivation now carries the conduction at tt. The
        row stays unmet at ss and ff (the note on the test-mode ratio).
      - testmode_ratio at every corner; tests/test_switched.py for the conduction windows
+   * - 46
+     - The derivation's fixed tt conduction shares (0.908 primary, 0.865 secondary)
+       leave about 0.83 dB of error in the secondary-to-primary ratio at ss, where the
+       shares are 0.776 and 0.697. Narrow primary windows leave the RF node unloaded in
+       the gaps, so the Gm cell sees more signal: about 8 dB per unit of primary share
+       on the reader's own network.
+     - high
+     - No change in this work. The row stays unmet at ss and ff and stands on the
+       pending list. The fix is in the phase slices (a share that holds within about
+       0.025 over the corners), not in the derivation, whose constants stay those of tt.
+     - testmode_ratio at every corner; the note on the test-mode ratio, attempt 12
+   * - 47
+     - Other constants of the derivation move with the corner: the secondary offset
+       (231 ps at tt, 162 to 417 ps over the corners moves the ratio by +0.39 to
+       -0.32 dB), the primary TIA's roll-off (0.900 at tt, -0.53 dB at ss and +0.38 dB
+       at ff if it follows its feedback pole), the shunt MIMs (-0.11 dB) and Rsw (8.25
+       against 10.46 ohm at ss, +0.27 dB, partly seen by the forced readings).
+     - medium
+     - No change. The secondary TIA matched to the primary's roll-off was tried (the
+       note on the test-mode ratio, attempt 11) and held the TIAs' ratio within 0.1 dB,
+       but was not kept for S11 and the model's agreement. A TIA pair with the same
+       feedback time constant and poles at 40 MHz or above is the next step named there.
+     - testmode_ratio at every corner
+   * - 48
+     - The 14 to 16 ps of conduction overlap at ff departs from the plan's rule but
+       meets the specification: on the reader's ideal network it costs 0.015 dB of gain,
+       moves S11 by 0.09 dB and image rejection with a 1 ps skew by 0.2 dB. The stronger
+       rising path that was rejected for 35 ps of overlap costs about 0.09 dB and would
+       help S11 and the test mode at ss.
+     - low
+     - The architecture notes record the departure and its reason. Replacing the rule
+       by a bound (for example at most 40 ps at ff) and taking the stronger rising path
+       again is left for the work on the phase slices.
+     - conversion_gain, s11 and function_corners at ff; the gaps in the note on the
+       switch body
+   * - 49
+     - The model's input conductance scaled as the square of frequency overstates the
+       shunt's conductance and capacitance at 3 fLO by 9% and at 5 fLO by 27% for 3 ohm
+       and 14.2 pF at tt (ωRC 0.32 and 0.54), more at ss.
+     - medium
+     - No change in this work; the note on the model's agreement states the range where
+       the square law holds. A series R and C from the fLO admittance is the next step.
+     - model_agreement at every corner; hrr3 and hrr5
+   * - 50
+     - The Gm gate clamps are unproven against a charged-device discharge: only their
+       drain junctions clamp, the 4 pF passes about 0.1 to 0.2 A for a 5 to 10 V,
+       200 ps edge (10 to 20 mA per um of a 10 um drain), and no core rail clamp is named.
+     - medium
+     - No change; the note on the clamps says that no discharge was simulated. A pulse
+       bench with the kit's junction models and a core rail clamp belong with the drawn
+       Gm cell.
+     - not covered
+   * - 51
+     - The pad bench leaves out the pad's 60.8 um metal-5 plate, about 0.15 pF, which
+       moves S11 by up to 0.37 dB at ss and 500 MHz.
+     - low
+     - No change in this work; recorded here and in the note on S11 at ss.
+     - s11_pad at every corner (without the plate)
+   * - 52
+     - With the body on vcm a switch's drain-to-body junction starts to conduct at an RF
+       swing of about 0.45 V at 85 C (0.9 V with the body on vss), about +3 dBm in band,
+       and the body filter takes about 4.5 us to settle to 1 mV from a supply ramp.
+     - low
+     - No change. No row bounds a signal of that size; the benches start from an
+       operating point.
+     - not covered

@@ -31,66 +31,68 @@ forces one switch at a time with the LO stopped, so every path's gain can be rea
 
 The core (lo_gen and both switch quads) is drawn, and CI judges every row that simulates
 it on the core's extracted netlist (capacitance only); the TIAs, the Gm cell and the bias
-block are schematics. The table gives the worst value at each corner, the extracted
-figure first and the schematic one after the slash where both were run. NF is an
-estimate from .ac and .noise on time-invariant block equivalents, because ngspice has no
-periodic noise analysis. The margin is the worst corner's distance from the limit.
+block are schematics. The table gives the worst value at each corner from run C, the CI
+of the design as it stands. NF is an estimate from .ac and .noise on time-invariant block
+equivalents, because ngspice has no periodic noise analysis. The margin is the worst
+corner's distance from the limit.
 
 | Row | Limit | tt | ss | ff | Margin | Run |
 |---|---|---|---|---|---|---|
-| conversion_gain (dB, worst pair) | at least 24 | 29.30 / 29.35 | 27.96 / 28.41 | 29.11 / 29.22 | 3.96 dB | N, S |
-| s11 at 410 MHz (dB) | at most -9 | -12.68 / -13.02 | -9.36 / -10.78 | -13.01 / -13.08 | 0.36 dB | N, S |
-| power (mW) | at most 50 at tt | 30.1 / 28.3 | 19.3 / 17.9 | 45.7 / 43.5 | 19.9 mW | N, S |
-| function_typical, image rejection (dB, worst path) | at least 30 at tt | 47.76 / 39.74 | | | 17.8 dB | N, S |
-| function_corners, image rejection (dB, worst path) | at least 25 | 47.76 / 39.74 | 35.20 / 39.55 | 40.14 / 50.15 | 10.2 dB | N, S |
-| nf_dsb, estimate (dB) | at most 6 | 3.53 / 3.48 | 3.71 / 3.69 | 3.41 / 3.37 | 2.29 dB | N, S |
-| nf_typical, estimate (dB, stretch) | at most 4 at tt | 3.53 / 3.48 | | | 0.47 dB | N, S |
-| lo_offset, 300 to 500 MHz (deg) | 15 to 75 | 24.5 to 41.0 | 35.1 to 59.5 | 19.3 to 32.3 | 4.3 deg (ff, 300 MHz) | N, L |
-| lo_timing, sigma of the eight pulse centres (deg, 20 samples) | at most 0.6666 | 0.19 to 0.37 | | | 0.30 deg | N |
-| testmode_ratio (dB, I / Q) | at most 0.5 | 0.27 / 0.32 | 1.81 / 1.94 | 0.06 / 0.17 | unmet at ss | N |
-| tia_stability, least phase margin (deg) | at least 45 | 66.3 | 67.2 | 66.2 | 21.2 deg | N |
-| cmfb_stability, least phase margin (deg) | at least 45 | 55.0 | 55.6 | 54.7 | 9.7 deg | N |
-| servo_stability, least phase margin (deg) | at least 45 | 68.4 | 64.8 | 73.0 | 19.8 deg | N |
-| bias_startup, slowest start after the ramp (us) | at most 10 | 0.39 | 0.61 | 0.26 | 9.4 us | N |
-| gm_trim_offset, gmo in hold with 12 mV either way on the Gm NMOS (mV, own row) | at most 10 | 3.2 | 5.3 | 1.1 | 4.7 mV | N |
-| testmode_imbalance_gmo, Gm cell imbalanced by -12 / +12 mV (mV, own row) | at most 30 | | 21.5 / 19.7 | 24.1 / 22.8 | 5.9 mV | N |
-| testmode_imbalance_headroom, the same (V, own row) | at least 0.2 | | 0.425 / 0.417 | 0.426 / 0.423 | 0.22 V | N |
-| oob_iip3 (dBm, stretch, primary / secondary path) | at least 5 at tt | 0.97 / 8.27 | | | unmet (primary) | N |
-| hrr3 after the equalizer (dB, model, 20 samples) | at least 60 | 79.2 | 89.9 | 70.7 | 10.7 dB | H |
-| hrr5 after the equalizer (dB, model, 20 samples) | at least 60 | 88.3 | 89.1 | 87.3 | 27.3 dB | H |
-| model_agreement, worst pair (dB) | at most 0.5 | 0.310 | 0.356 | 0.211 | 0.14 dB | N |
-| model_offset at 300 MHz (deg, model, own row) | 15 to 75 | 25.0 | 35.2 | 19.8 | 4.8 deg | N |
-| sequencer_bench, sequencer_reset (failures, unknown outputs) | 0 | 0, 0 | | | | N |
-| flow_violations, flow_slack_slow, flow_slack_fast | 0, at least 0, at least 0 | 0, 0.459 ns, 0.106 ns | | | 0.106 ns | N |
+| conversion_gain (dB, worst pair) | at least 24 | 29.36 | 28.21 | 29.14 | 4.21 dB | C |
+| s11 at 410 MHz (dB, bare port) | at most -9 | -12.51 | -9.72 | -12.73 | 0.72 dB | C |
+| s11_pad, behind the kit's analog ESD pad and 1 nH (dB, own row) | at most -9 | -12.45 | -9.65 | -12.77 | 0.65 dB | C |
+| power (mW) | at most 50 at tt | 30.2 | | | 19.8 mW | C |
+| function_typical, image rejection (dB, worst path) | at least 30 at tt | 47.58 | | | 17.6 dB | C |
+| function_corners, image rejection (dB, worst path) | at least 25 | 47.58 | 34.83 | 39.96 | 9.8 dB | C |
+| nf_dsb, estimate (dB) | at most 6 | 3.57 | 3.74 | 3.46 | 2.26 dB | C |
+| nf_typical, estimate (dB, stretch) | at most 4 at tt | 3.57 | | | 0.43 dB | C |
+| lo_offset, 300 to 500 MHz (deg) | 15 to 75 | 24.5 to 41.0 | 35.1 to 59.5 | 19.3 to 32.3 | 4.3 deg (ff, 300 MHz) | C |
+| lo_timing, sigma of the eight pulse centres (deg, 20 samples) | at most 0.6666 | 0.21 to 0.38 | | | 0.29 deg | C |
+| testmode_ratio (dB, I / Q) | at most 0.5 | 0.09 / 0.04 | 1.43 / 1.58 | 0.60 / 0.49 | unmet at ss and ff | C |
+| tia_stability, least phase margin (deg) | at least 45 | 62.9 | 66.0 | 61.6 | 16.6 deg | C |
+| cmfb_stability, least phase margin (deg) | at least 45 | 55.0 | 55.6 | 54.7 | 9.7 deg | C |
+| servo_stability, least phase margin (deg) | at least 45 | 68.4 | 64.8 | 73.0 | 19.8 deg | C |
+| bias_startup, slowest start after the ramp (us) | at most 10 | 0.39 | 0.61 | 0.26 | 9.4 us | C |
+| gm_trim_offset, gmo in hold with 12 mV either way on the Gm NMOS (mV, own row) | at most 10 | 3.2 | 5.3 | 1.1 | 4.7 mV | C |
+| testmode_imbalance_gmo, Gm cell imbalanced by 12 mV either way (mV, own row) | at most 30 | | 21.9 | 24.0 | 6.0 mV | C |
+| testmode_imbalance_headroom, the same (V, own row) | at least 0.2 | | 0.416 | 0.423 | 0.22 V | C |
+| switch_ron, one switch on at vcm (ohm, printed) | none | 8.25 | 10.46 | 7.94 | | C |
+| oob_iip3 (dBm, stretch, primary / secondary path) | at least 5 at tt | 0.80 / 9.73 | | | unmet (primary) | C |
+| hrr3 after the equalizer (dB, model, 20 samples) | at least 60 | 82.4 | 90.6 | 77.8 | 17.8 dB | C |
+| hrr5 after the equalizer (dB, model, 20 samples) | at least 60 | 86.3 | 87.7 | 85.6 | 25.6 dB | C |
+| model_agreement, worst pair (dB) | at most 0.5 | 0.370 | 0.422 | 0.299 | 0.08 dB | C |
+| model_offset at 300 MHz (deg, model, own row) | 15 to 75 | 25.1 | 35.1 | 19.8 | 4.8 deg | C |
+| sequencer_bench, sequencer_reset (failures, unknown outputs) | 0 | 0, 0 | | | | C |
+| flow_violations, flow_slack_slow, flow_slack_fast | 0, at least 0, at least 0 | 0, 0.459 ns, 0.106 ns | | | 0.106 ns | C |
 
 Runs:
-- N: the CI of commit 4811b6a on a clean clone beside the project (`bash .ci/run`,
-  empty HOME), `signoff run signoff/kemix.toml` whole (build/signoff/kemix of that clone).
-  Each run's cells.spice holds the core as extracted by Magic, while signoff's values
-  table and verdict lines call these runs "on the schematic"; the other three blocks are
-  schematics. Every row read the same figures as the CI of 9728d05 within their printed
-  precision, except testmode_imbalance_gmo at ss (21.6 / 19.8 mV before) and the hrr
-  rows; the note on CI time gives both figures and the causes.
-- H: the hrr bench alone on commit 060fbe5, whose block copies draw from a seed of their
-  own: `signoff sim -j 6 signoff/kemix.toml hrr --corner tt,ss,ff --samples 20 --out
-  build/final/hrr`. The rest of the design is that of run N.
-- S: commit 9e35491 with the core's schematic, which carries no wire estimates once the
-  core is drawn: `signoff sim signoff/kemix.toml receiver --schematic --corner tt,ss,ff
-  --out build/sch/rx` and `noise --schematic ... --out build/sch/noise`.
-- L: `signoff run signoff/core.toml` in the CI of run N (build/signoff/core), the drawn
-  core alone, which reads the same lo_offset figures.
-- In run H, HRR on the primary path alone read 8.2 to 8.3 dB (3rd) and 14.3 to 14.4 dB
-  (5th) at tt, and the equalizer changed the wanted tone's SNR by -9.0 to -6.0 dB for
-  HRR3 and -1.7 to -1.3 dB for HRR5 at tt (printed stretch rows, now at every corner:
-  at ss -0.3 to +0.6 dB and +0.2 to +0.6 dB, at ff -14.0 to -10.7 dB and -1.9 to -1.5 dB).
-  In run N the test mode's .ac readings agreed with the transient's within 0.110, 0.172
-  and 0.070 dB at tt, ss and ff (ac_reading_difference_db).
+- C: the CI of commit da12b39 on a clean clone beside the project (`bash .ci/run`, empty
+  HOME), `signoff run` whole on signoff/kemix.toml and signoff/core.toml (build/signoff
+  of that clone). Each run's cells.spice holds the core as extracted by Magic, while
+  signoff's values table and verdict lines call these runs "on the schematic"; the other
+  three blocks are schematics. In run C, HRR on the primary path alone read 8.7 to 8.8 dB
+  (3rd) and 14.3 to 14.5 dB (5th) at tt, and the equalizer changed the wanted tone's SNR
+  by -5.9 to -4.3 dB for HRR3 and -2.9 to -2.4 dB for HRR5 at tt (printed stretch rows,
+  at ss -0.4 to +0.6 dB and -1.0 to -0.4 dB, at ff -10.0 to -7.8 dB and -3.0 to -2.6 dB).
+  The test mode's .ac readings agreed with the transient's within 0.116, 0.186 and 0.066
+  dB at tt, ss and ff (ac_reading_difference_db), vcm carried 0.20, 0.25 and 0.12 mV of
+  LO ripple (vcm_ripple_mv), and the blockers of the iip3 bench swung the primary TIA
+  inputs by 121 mV and the secondary ones by 138 mV peak to peak, differential
+  (tia_input_swing_mv).
+- S: `signoff sim -j 5 bench/sweep.toml receiver_sweep --corner ss --out
+  build/final/sweep_ss` on commit 8c92285, the design of run C: S11 at ss reads -10.20,
+  -9.98, -9.72, -9.39 and -9.01 dB at 300, 350, 400, 450 and 500 MHz LO (own row
+  sweep_s11, at most -9 dB).
 
-The drawn core's lo_offset row holds only on the extracted netlist: its schematic, with
-no wiring, reads 13.5 degrees at ff and 300 MHz, because the six-stage delay chains are
-sized for the drawn wiring. The crossed supply and temperature corners are run by hand
-from bench/crossed.toml and recorded in the crossed-corner note. The open items, with
-their reasons, are on signoff/pending.
+The previous design, whose figures the CI of 4811b6a gave (run N of the earlier README),
+had its switches' body on vss. Tying it to vcm took the switch on-resistance at ss from
+12.9 to 10.5 ohm and S11 at ss from -9.36 to -9.72 dB, and it makes adjacent primary
+switches conduct together for 14 to 16 ps at ff (the architecture notes, "Switch body on
+vcm"). The drawn core's lo_offset row holds only on the extracted netlist: its schematic,
+with no wiring, reads 13.5 degrees at ff and 300 MHz, because the six-stage delay chains
+are sized for the drawn wiring. The crossed supply and temperature corners are run by
+hand from bench/crossed.toml and recorded in the crossed-corner note. The open items,
+with their reasons, are on signoff/pending.
 
 ## Set-up
 
@@ -138,11 +140,10 @@ The project needs the `signoff` command, which judges the benches against the lo
 rows in signoff/kemix.limits.toml. Its last line is the verdict, and only SIGNOFF PASS is
 signed off. SIGNOFF OPEN means every failing item stands on signoff/pending with its
 reason, which CI prints in full. There are two configurations: signoff/kemix.toml holds
-every locked row and the project's own rows (the servo trim's reach, the test mode
-with a Gm cell imbalance, the secondary offset that the model carries, and printed
-stretch rows for HRR on the primary path alone and the equalizer's change of SNR), with
-the core taken
-from its layout, and signoff/core.toml holds the drawn core alone (DRC in Magic and
+every locked row and the project's own rows (S11 behind the RF pad and bond wire, the
+servo trim's reach, the test mode with a Gm cell imbalance, the secondary offset that the
+model carries, and printed rows for the switch on-resistance, HRR on the primary path
+alone and the equalizer's change of SNR), with the core taken from its layout, and signoff/core.toml holds the drawn core alone (DRC in Magic and
 KLayout, LVS, extraction, and its lo_offset row). `make test` builds the core before
 either runs. The planted faults are the TIA's hold-loop compensation left out
 (cmfb_stability), the delay chain on s four stages short in schematic and layout
@@ -157,14 +158,10 @@ receiver started from that point for the test-mode states by .ac and the LO tran
 hrr, crosscheck and model_lo benches build it with `make model`, which `make test` runs
 first. The datasheet is doc/datasheet.md, with plots written by doc/plots.py.
 
-On a clean clone of commit 4811b6a, with little else running (a two-sample hrr check for
-half a minute), `bash .ci/run` spent 1255 s (21 minutes) and 138 CPU minutes in `make
-test` on this machine's 8 cores: about 5 minutes for the model, the core, pytest and
-signoff/core.toml with its two layout faults, 15 minutes for the rows of
-signoff/kemix.toml and 1 minute for its three faults. On a 2-core machine that is about
-70 minutes of work for each core, an estimate that was not run. The clean-clone CI of
-0ef65a8, the last change to code, spent 1237 s (21 minutes) and 136 CPU minutes in
-`make test`, and every value in its values table equalled that of run N, or of run H
-for the hrr rows. The CI of 9728d05 had taken 95 minutes;
-the note on CI time gives what was cut and the figures before and after, and the
-architecture notes the CPU table of every bench.
+Run C, the clean-clone CI of da12b39, spent 1882 s (31 minutes) and 175 CPU minutes in
+`make test` on this machine's 8 cores, but it shared them for about a quarter of an hour
+with six other ngspice processes and a design review's decks: its hrr samples' receiver
+decks took 2.4 times as long per Newton iteration as in the CI of 4811b6a, with the same
+iteration counts. The bench that this design adds, receiver_pad, is three receiver
+transients. The CI of 9728d05 had taken 95 minutes; the note on CI time gives what was
+cut, and the architecture notes the CPU table of every bench.

@@ -38,7 +38,7 @@ cell and the bias block are schematics.
 
 | Pin | Direction | Description |
 |---|---|---|
-| rf | input | antenna, 50 ohm, DC-blocked off chip; sits at vcm through 200 kohm |
+| rf | input | antenna, 50 ohm, DC-blocked off chip; sits at vcm through 200 kohm; meant for the kit's analog ESD pad (sky130_ef_io__analog_esd_pad) |
 | clk | input | LO clock at twice the LO frequency (600 MHz to 1 GHz), CMOS levels |
 | hold | input | test mode: stops the divider, holds every normal phase low, sets the TIAs' test-mode common-mode loop |
 | force0 .. force7 | input | test mode: closes one switch (p0, p90, p180, p270, s0, s90, s180, s270); at most one high |
@@ -47,6 +47,10 @@ cell and the bias block are schematics.
 | bbsi_p, bbsi_n | output | secondary path, I pair (s0 and s180) |
 | bbsq_p, bbsq_n | output | secondary path, Q pair (s90 and s270) |
 | vdd, vss | supply | 1.62 to 1.98 V |
+
+The switch quads sit in isolated p-wells held at vcm through an on-chip 100 kohm and
+5 pF filter, and the Gm cell's two gates, which follow the RF pin through 4 pF, carry off
+MOS clamps to either rail behind the pad's ESD diodes.
 
 The test sequencer (rtl/test_sequencer.sv) drives hold and force0 to force7 from its own
 clock (tclk, 8 MHz): hold rises, 8 cycles settle, then each switch is forced for 24 cycles
@@ -75,44 +79,45 @@ margin is the worst corner's distance from the limit.
 
 | Row | Limit | tt | ss | ff | Margin | Source | Run |
 |---|---|---|---|---|---|---|---|
-| conversion_gain, worst pair (dB) | at least 24 | 29.30 | 27.96 | 29.11 | 3.96 dB | E | N |
-| s11 at 410 MHz (dB) | at most -9 | -12.68 | -9.36 | -13.01 | 0.36 dB | E | N |
-| power (mW) | at most 50 at tt | 30.1 | 19.3 | 45.7 | 19.9 mW | E | N |
-| function_typical, image rejection (dB) | at least 30 at tt | 47.8 | | | 17.8 dB | E | N |
-| function_corners, image rejection (dB) | at least 25 | 47.8 | 35.2 | 40.1 | 10.2 dB | E | N |
-| nf_dsb, estimate (dB) | at most 6 | 3.53 | 3.71 | 3.41 | 2.29 dB | E | N |
-| nf_typical, estimate (dB, stretch) | at most 4 at tt | 3.53 | | | 0.47 dB | E | N |
-| lo_offset, 300 to 500 MHz (deg) | 15 to 75 | 24.5 to 41.0 | 35.1 to 59.5 | 19.3 to 32.3 | 4.3 deg | E | N |
-| lo_timing, sigma of the eight phases (deg, 20 samples) | at most 0.6666 | 0.19 to 0.37 | | | 0.30 deg | E | N |
-| hrr3 after the equalizer (dB, 20 samples) | at least 60 | 79.2 | 89.9 | 70.7 | 10.7 dB | M | H |
-| hrr5 after the equalizer (dB, 20 samples) | at least 60 | 88.3 | 89.1 | 87.3 | 27.3 dB | M | H |
-| testmode_ratio (dB, I / Q) | at most 0.5 | 0.27 / 0.32 | 1.81 / 1.94 | 0.06 / 0.17 | unmet at ss | E | N |
-| model_agreement, worst pair (dB) | at most 0.5 | 0.310 | 0.356 | 0.211 | 0.14 dB | M against E | N |
-| tia_stability, least phase margin (deg) | at least 45 | 66.3 | 67.2 | 66.2 | 21.2 deg | schematic TIA | N |
-| cmfb_stability, least phase margin (deg) | at least 45 | 55.0 | 55.6 | 54.7 | 9.7 deg | schematic TIA | N |
-| servo_stability, least phase margin (deg) | at least 45 | 68.4 | 64.8 | 73.0 | 19.8 deg | schematic Gm cell | N |
-| bias_startup, slowest start (us) | at most 10 | 0.39 | 0.61 | 0.26 | 9.4 us | schematic bias | N |
-| oob_iip3, primary / secondary (dBm, stretch) | at least 5 at tt | 0.97 / 8.27 | | | unmet (primary) | E | N |
-| sequencer_bench, failures | 0 | 0 | | | | L | N |
-| sequencer_reset, unknown outputs | 0 | 0 | | | | L | N |
-| flow_violations | 0 | 0 | | | | L | N |
-| flow_slack_slow (ns) | at least 0 | 0.459 | | | 0.459 ns | L | N |
-| flow_slack_fast (ns) | at least 0 | 0.106 | | | 0.106 ns | L | N |
-| gm_trim_offset (mV, own row) | at most 10 | 3.2 | 5.3 | 1.1 | 4.7 mV | schematic Gm cell | N |
-| testmode_imbalance_gmo, -12 / +12 mV (mV, own row) | at most 30 | | 21.5 / 19.7 | 24.1 / 22.8 | 5.9 mV | E | N |
-| testmode_imbalance_headroom (V, own row) | at least 0.2 | | 0.425 / 0.417 | 0.426 / 0.423 | 0.22 V | E | N |
-| model_offset at 300 MHz (deg, own row) | 15 to 75 | 25.0 | 35.2 | 19.8 | 4.8 deg | M from E | N |
+| conversion_gain, worst pair (dB) | at least 24 | 29.36 | 28.21 | 29.14 | 4.21 dB | E | C |
+| s11 at 410 MHz, bare port (dB) | at most -9 | -12.51 | -9.72 | -12.73 | 0.72 dB | E | C |
+| s11_pad, behind the analog ESD pad and 1 nH (dB, own row) | at most -9 | -12.45 | -9.65 | -12.77 | 0.65 dB | E | C |
+| power (mW) | at most 50 at tt | 30.2 | | | 19.8 mW | E | C |
+| function_typical, image rejection (dB) | at least 30 at tt | 47.6 | | | 17.6 dB | E | C |
+| function_corners, image rejection (dB) | at least 25 | 47.6 | 34.8 | 40.0 | 9.8 dB | E | C |
+| nf_dsb, estimate (dB) | at most 6 | 3.57 | 3.74 | 3.46 | 2.26 dB | E | C |
+| nf_typical, estimate (dB, stretch) | at most 4 at tt | 3.57 | | | 0.43 dB | E | C |
+| lo_offset, 300 to 500 MHz (deg) | 15 to 75 | 24.5 to 41.0 | 35.1 to 59.5 | 19.3 to 32.3 | 4.3 deg | E | C |
+| lo_timing, sigma of the eight phases (deg, 20 samples) | at most 0.6666 | 0.21 to 0.38 | | | 0.29 deg | E | C |
+| hrr3 after the equalizer (dB, 20 samples) | at least 60 | 82.4 | 90.6 | 77.8 | 17.8 dB | M | C |
+| hrr5 after the equalizer (dB, 20 samples) | at least 60 | 86.3 | 87.7 | 85.6 | 25.6 dB | M | C |
+| testmode_ratio (dB, I / Q) | at most 0.5 | 0.09 / 0.04 | 1.43 / 1.58 | 0.60 / 0.49 | unmet at ss and ff | E | C |
+| model_agreement, worst pair (dB) | at most 0.5 | 0.370 | 0.422 | 0.299 | 0.08 dB | M against E | C |
+| tia_stability, least phase margin (deg) | at least 45 | 62.9 | 66.0 | 61.6 | 16.6 deg | schematic TIA | C |
+| cmfb_stability, least phase margin (deg) | at least 45 | 55.0 | 55.6 | 54.7 | 9.7 deg | schematic TIA | C |
+| servo_stability, least phase margin (deg) | at least 45 | 68.4 | 64.8 | 73.0 | 19.8 deg | schematic Gm cell | C |
+| bias_startup, slowest start (us) | at most 10 | 0.39 | 0.61 | 0.26 | 9.4 us | schematic bias | C |
+| oob_iip3, primary / secondary (dBm, stretch) | at least 5 at tt | 0.80 / 9.73 | | | unmet (primary) | E | C |
+| sequencer_bench, failures | 0 | 0 | | | | L | C |
+| sequencer_reset, unknown outputs | 0 | 0 | | | | L | C |
+| flow_violations | 0 | 0 | | | | L | C |
+| flow_slack_slow (ns) | at least 0 | 0.459 | | | 0.459 ns | L | C |
+| flow_slack_fast (ns) | at least 0 | 0.106 | | | 0.106 ns | L | C |
+| gm_trim_offset (mV, own row) | at most 10 | 3.2 | 5.3 | 1.1 | 4.7 mV | schematic Gm cell | C |
+| testmode_imbalance_gmo, either sign (mV, own row) | at most 30 | | 21.9 | 24.0 | 6.0 mV | E | C |
+| testmode_imbalance_headroom (V, own row) | at least 0.2 | | 0.416 | 0.423 | 0.22 V | E | C |
+| model_offset at 300 MHz (deg, own row) | 15 to 75 | 25.1 | 35.1 | 19.8 | 4.8 deg | M from E | C |
+| switch_ron, one switch on at vcm (ohm, printed) | none | 8.25 | 10.46 | 7.94 | | schematic switch | C |
 
-Run N is the CI of commit 4811b6a on a clean clone (`bash .ci/run`, `signoff run
-signoff/kemix.toml` whole, build/signoff/kemix). Run H is the hrr bench alone on commit
-060fbe5, whose block copies draw their mismatch from a seed of their own (`signoff sim
--j 6 signoff/kemix.toml hrr --corner tt,ss,ff --samples 20 --out build/final/hrr`). In
-run H, HRR on the primary path alone read 8.2 to 8.3 dB for the 3rd harmonic and 14.3
-to 14.4 dB for the 5th at tt, and the equalizer changed the wanted tone's SNR by -9.0 to
--6.0 dB for HRR3 and -1.7 to -1.3 dB for HRR5 at tt, -0.3 to +0.6 dB and +0.2 to +0.6 dB
-at ss, and -14.0 to -10.7 dB and -1.9 to -1.5 dB at ff. In run N the test mode's readings
-by .ac of each forced state agreed with the transient's within 0.110, 0.172 and 0.070 dB
-at tt, ss and ff.
+Run C is the CI of commit da12b39 on a clean clone (`bash .ci/run`, `signoff run
+signoff/kemix.toml` whole, build/signoff/kemix). In run C, HRR on the primary path alone
+read 8.7 to 8.8 dB for the 3rd harmonic and 14.3 to 14.5 dB for the 5th at tt, and the
+equalizer changed the wanted tone's SNR by -5.9 to -4.3 dB for HRR3 and -2.9 to -2.4 dB
+for HRR5 at tt, -0.4 to +0.6 dB and -1.0 to -0.4 dB at ss, and -10.0 to -7.8 dB and -3.0
+to -2.6 dB at ff. The test mode's readings by .ac of each forced state agreed with the
+transient's within 0.116, 0.186 and 0.066 dB at tt, ss and ff. The S11 behind the pad
+leaves out the pad's metal-5 plate, about 0.15 pF, which can move it by a few tenths of
+a decibel either way (the note on S11 at ss).
 
 Each figure can be read again with one command, which writes its runs under build/:
 
@@ -120,6 +125,8 @@ Each figure can be read again with one command, which writes its runs under buil
 |---|---|---|
 | every row, as CI judges them | `make test` | build/signoff/kemix, build/signoff/core |
 | conversion_gain, s11, power, image rejection | `make bench BENCH=receiver` | build/sheet/receiver |
+| s11_pad | `make bench BENCH=receiver_pad` | build/sheet/receiver_pad |
+| switch_ron | `make bench BENCH=switch_ron` | build/sheet/switch_ron |
 | the same at tt, with the outputs as CSV and a plot | `make typical` | build/signoff/kemix.sim.receiver, build/typical |
 | nf_dsb, nf_typical | `make bench BENCH=noise` | build/sheet/noise |
 | lo_offset | `make bench BENCH=lo_offset` | build/sheet/lo_offset |
@@ -140,27 +147,28 @@ Each figure can be read again with one command, which writes its runs under buil
 ## Curves
 
 Gain of the worst pair and S11 against the LO frequency, with the RF tone 10 MHz above
-the LO (extracted core, `make sweep`, build/sheet/sweep). S11 at ss misses -9 dB above
-450 MHz (-8.99 dB at 450 MHz, -8.65 dB at 500 MHz); the specification judges it with a
-400 MHz LO only.
+the LO (extracted core, `make sweep`, build/sheet/sweep, on the design of run C). S11 at
+ss reads -9.01 dB at 500 MHz, the band's worst, against the -9 dB of the project's own
+row; the specification judges S11 with a 400 MHz LO only.
 
 ![Gain and S11 against LO frequency](lo_sweep.png)
 
 The noise figure at each corner, an estimate from .noise on time-invariant block
 equivalents with both paths combined by the model's noise-only weights, and the primary
-path alone (build/sheet/noise).
+path alone (`signoff sim -j 3 bench/sweep.toml noise --corner tt,ss,ff --out
+build/sheet/noise`, on the design of run C).
 
 ![NF against corner](noise_figure.png)
 
 The spread of each LO phase's position over 20 mismatch samples of the extracted core at
-tt, against the bound of 2 degrees at 3 sigma (build/sheet/lo_timing).
+tt, against the bound of 2 degrees at 3 sigma (run C, its values and netlist headings
+copied into build/runC).
 
 ![LO phase sigma](lo_phase_sigma.png)
 
 HRR3 and HRR5 over the 20 mismatch samples at each corner, after the equalizer, and on
-the primary path alone (model, run H).
+the primary path alone (model, run C, copied into build/runC).
 
 ![HRR before and after the equalizer](hrr.png)
 
 The plots are written by doc/plots.py from the runs' values.csv.
-

@@ -2,12 +2,13 @@
 
 The receiver keeps the TIAs of the first design (a 14.2 pF shunt at each primary input,
 20 pF at each secondary one), so the stretch row oob_iip3 stays unmet on the primary path
-(0.97 dBm against +5 dBm at tt). The stacked shunts described below met it on both paths
-(+6.97 and +13.82 dBm) but were not kept, for three reasons found once they were run with
-the switch body on vcm and the model's TIA copies corrected: S11 at ss fell from -9.72 to
--9.55 dB at the bare port, the LO sweep's S11 at ss and 500 MHz from -9.01 to -8.86 dB
-(against -9 dB), and the model read the secondary pairs 0.5 dB under the transistors at
-every corner (model_agreement 0.53 dB at tt, against 0.5 dB). The iip3 bench keeps the
+(0.80 dBm against +5 dBm at tt in the README's run C, 9.73 dBm on the secondary path). The stacked shunts described below met it on both paths
+(+6.97 and +13.82 dBm) but were not kept. Run with the switch body on vcm, they took S11
+at ss from -9.72 to -9.55 dB at the bare port and the LO sweep's S11 at ss and 500 MHz
+from -9.01 to -8.86 dB, against -9 dB. The model then also read their secondary pairs
+0.5 dB under the transistors (model_agreement 0.53 dB at tt), but that was before the
+model's TIA inputs carried their conductance, and the stacked shunts were not run again
+with it. The iip3 bench keeps the
 blocker swing at the TIA inputs as a printed figure. Those runs were made on scratch
 copies of the project at the integration of the two changes and are not kept; the
 figures of the design as kept are in the README.

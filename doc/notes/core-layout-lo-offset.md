@@ -30,24 +30,23 @@ A negative gap is an overlap at vdd/2, which the phase slice allows because a sw
 
 The offsets of the old phase slice were 1 to 3 degrees lower (build/layout2/v4_tt, v4_ss, v4_ff, 18.63 to 56.93 degrees). The extracted core behind these runs is the same netlist as the final layout's (`signoff extract signoff/core.toml core`). The schematic alone, which now carries no wiring, reads 13.50 to 13.52 degrees at ff and 300 MHz (`signoff sim signoff/core.toml lo_offset --corner ff --at flo=3e8 --schematic --out build/layout2/sch_ff300`), below the limit, because the chain is sized for the drawn wiring. The row is therefore met only where the core's layout is simulated. At the crossed corner ff_hv_cold (ff, 1.98 V, -40 C) the extracted core reads 17.30 degrees at 300 MHz, and at ss_lv_hot (ss, 1.62 V, 85 C) 55.40 degrees at 500 MHz (a copy of the crossed-corner configuration with the core's layout, runs build/layout2/crossed_ffhc300 and crossed_sslh500).
 
-## With the body at vcm and the faster rising path
+## With the body at vcm
 
-The switches' body moved to vcm and the phase slice's NAND2 pfets and first-driver nfet
-grew from 4 to 5 um (the note on S11 at ss). The chains are untouched. `signoff run
-signoff/core.toml` on that layout (build/signoff/core, extracted layout) reads:
+The switches' body moved to vcm (the note on the switch body); the phase slices and
+chains are untouched. `signoff run -j 3 signoff/core.toml` on that layout
+(build/signoff/core, extracted layout) reads:
 
 | Corner | 300 MHz | 400 MHz | 500 MHz |
 |---|---|---|---|
-| tt | 24.42 to 24.50 | 32.57 to 32.71 | 40.71 to 40.94 |
-| ss | 35.06 to 35.27 | 46.85 to 47.15 | 58.74 to 59.41 |
-| ff | 19.29 to 19.32 | 25.72 to 25.78 | 32.14 to 32.24 |
+| tt | 24.47 to 24.55 | 32.64 to 32.77 | 40.80 to 41.01 |
+| ss | 35.12 to 35.32 | 46.92 to 47.23 | 58.46 to 59.50 |
+| ff | 19.32 to 19.35 | 25.75 to 25.81 | 32.19 to 32.28 |
 
-The offsets moved by less than 0.2 degrees, and the ends sit 21% and 29% inside their
-limits as before. The primary pulses are now 79.3 to 85.6 degrees wide at vdd/2 at ss
-(were 69.3 to 79.9) and 92.3 to 93.6 degrees at tt and ff, where adjacent primary pulses
-overlap at vdd/2 by 28 to 34 ps. The switch threshold with the body at vcm is near vdd/2
-at tt and below it at ff, so those switches now conduct together briefly; the S11 note
-gives what that costs.
+The offsets moved by less than 0.1 degrees at 300 MHz. The least, 19.32 degrees at ff
+and 300 MHz, sits 4.3 degrees above the 15 degree limit, and the largest, 59.50 degrees
+at ss and 500 MHz, 15.5 degrees below 75. The pulses at vdd/2 are unchanged, but the switches now
+turn on at a lower gate voltage, so at ff adjacent primary switches conduct together for
+14 to 16 ps; the note on the switch body gives the gaps at the turn-on level.
 
 ## Attempts
 

@@ -29,3 +29,26 @@ The remaining error is the secondary path reading 0.3 dB low at every corner. Th
 reads each TIA's input as a capacitance at every LO harmonic, in one drive mode, and the
 RF node's admittance at 410 MHz for all harmonics, so the harmonic re-radiation is only
 approximate.
+
+## The switch body on vcm and the TIA copies
+
+Two changes together took the secondary error past the limit. The noise deck's primary
+TIA copies had been built with stale defaults of their own (a 10.4 pF shunt instead of
+the receiver's 14.2 pF), and once they took the cell's own parameters the model's input
+capacitance for the primary TIA rose from 11.6 to 15.2 pF at tt, which alone took
+0.19 dB off the model's secondary gain. With the switch body on vcm as well, the
+crosscheck bench read 0.533 dB at tt (secondary I and Q 0.51 and 0.53 dB under the
+transistors), 0.518 dB at ss and 0.472 dB at ff, on a scratch copy of the design as kept.
+
+| # | Model | Worst pair error | Run |
+|---|---|---|---|
+| 6 | As 5, with the TIA copies' parameters corrected and the body on vcm (switch turn-on level 0.9 V) | tt 0.533, ss 0.518, ff 0.472 dB, every one the secondary path low | crosscheck at tt, ss and ff on a scratch copy of the integration, not kept |
+| 7 | As 6, with each TIA input's conductance at the harmonics | tt 0.370, ss 0.422, ff 0.299 dB (every pair low, secondary most) | the README's run C; the same figures within 0.01 dB from the records of attempt 6 through the rebuilt model, offline |
+
+The shunt MIM at each TIA input sits behind its 3 ohm hold switch, so at the LO
+harmonics the input is lossy as well as capacitive. Attempt 7 reads the real part of one
+input's admittance at fLO (7.2 mS on a primary input and 12.0 mS on a secondary one at tt) beside its capacitance and
+scales it with the square of frequency, which holds for a series RC while its time
+constant is small against the harmonic's period (0.11 at fLO, 0.32 at 3 fLO, 0.54 at
+5 fLO for 14.2 pF and 3 ohm, where the square law reads 1.3 times high). The error is
+now spread over both paths rather than carried by the secondary alone.

@@ -24,7 +24,8 @@ of them.
 | 12 | Attempt 10 with 100 um switches instead of 125 um | -9.49 extracted, input impedance 67.9 - 37.4j ohm, not kept | hand copy of run build/wB/rx_body_ss with the switch fingers at 4.2 um (scratch) |
 | 13 | Attempt 10's deck with the core's body on vss, as a check | -9.36, input impedance 68.6 - 38.1j ohm, the figure of attempt 9 | hand copy of run build/wB/rx_body_ss (scratch) |
 | 14 | Attempt 10 with the primary slices' NAND2 pfets at 5 um and first driver at 5/12 um | -11.06 extracted; tt -12.67, ff -12.25, but adjacent switches overlap by 54 ps at ff, not kept | hand copies of runs build/wB/rx_body_ss and rx_body_ttff (scratch) |
-| 15 | NAND2 pfets at 5 um and first driver at 5/14 um in every slice, drawn; body through its own 100 kohm and 5 pF filter; Gm gate clamps; kept | -10.62 extracted, input impedance 56.6 - 32.1j ohm; ff -12.56 | `receiver --corner ss --out build/wB/rx_d2_ss`, `--corner ff --out build/wB/rx_d2_ff`; final figures in the table below |
+| 15 | NAND2 pfets at 5 um and first driver at 5/14 um in every slice, drawn; body through its own 100 kohm and 5 pF filter; Gm gate clamps | -10.62 extracted, input impedance 56.6 - 32.1j ohm; ff -12.56; not kept, because adjacent switches conduct together for about 35 ps at ff and 10 ps at tt | `receiver --corner ss --out build/wB/rx_d2_ss`, `--corner ff --out build/wB/rx_d2_ff` |
+| 16 | Attempt 15 with the phase slices of attempt 9, kept | -9.72 extracted; tt -12.51, ff -12.73 | the README's run C |
 
 ## Why ss is short
 
@@ -52,18 +53,16 @@ The switches' body was the second. The p-wells were tapped to vss, so the switch
 -9.72 dB (attempt 10). The note on the switch body has the on-resistance at each corner
 and what the body couples into.
 
-The third was the phase slice's rising path. At ss the primary pulses were 76 to 81
-degrees wide at vdd/2 and 73 to 78 degrees at the switch threshold (about 1.0 V), so for
-about 13 degrees of every quarter the antenna saw the RF node's capacitance alone. A 5 um
-NAND2 pfet and a 5 um first-driver nfet (were 4 um) bring the rising edge in, and S11 at
-ss reads -10.62 dB (attempt 15). The same change widens the pulses at ff, where the switch
-threshold is only about 0.8 V with the body at vcm, so adjacent switches there now conduct
-together for about 35 ps at 400 MHz (the body tie alone had closed the ff gap to zero;
-both figures from hand copies of the lo_offset deck at ff that print the gaps at 0.8 V).
-At tt the overlap is about 10 ps at 0.9 V, from the shift of the gap at vdd/2 in the
-lo_offset runs of build/signoff/core. That costs 0.1 dB of gain on the primary path and
-0.3 dB on the secondary, and 0.2 dB of S11 at ff, and image rejection at ff stays at 39.7
-dB. The noise estimate takes its windows from ideal switches and does not see the overlap.
+A third, the phase slice's rising path, was tried and not kept. At ss the primary pulses
+were 76 to 81 degrees wide at vdd/2 and 73 to 78 degrees at the switch threshold (about
+1.0 V), so for about 13 degrees of every quarter the antenna saw the RF node's
+capacitance alone. A 5 um NAND2 pfet and a 5 um first-driver nfet (were 4 um) bring the
+rising edge in, and S11 at ss read -10.62 dB (attempt 15). The same change widens the
+pulses at ff, where the switch threshold is only about 0.8 V with the body at vcm, so
+adjacent switches there conducted together for about 35 ps at 400 MHz, and at tt for
+about 10 ps at 0.9 V. The plan asks for no overlap, and the body tie alone already leaves
+the primary switches at ff conducting together for 14 to 16 ps at 0.8 V (the
+architecture notes, "Switch body on vcm"), so the slices of attempt 9 are kept.
 
 What did not pay: the Gm cell's input is not the large part of the RF node's capacitance
 in normal operation (its coupling capacitors at 2 pF gained 0.04 dB, attempt 11), and
@@ -73,43 +72,46 @@ minimises |S11| for its reactance, so only the reactance could buy more.
 
 ## Final figures
 
-The drawn core of attempt 15 (core extracted, the other blocks schematic), S11 at 410 MHz
-with a 400 MHz LO. The bare port is the locked row s11, the pad column the row s11_pad:
-the kit's analog ESD pad and a 1 nH bond wire between the antenna's DC block and rf, read
-on the board side of the bond wire.
+The design as kept is attempt 16: the switch body on vcm through its filter, the Gm gate
+clamps and the phase slices of attempt 9 (core extracted, the other blocks schematic),
+S11 at 410 MHz with a 400 MHz LO. The bare port is the locked row s11, the pad column the
+row s11_pad: the kit's analog ESD pad and a 1 nH bond wire between the antenna's DC block
+and rf, read on the board side of the bond wire.
 
-| Corner | S11, bare port (dB) | S11 behind the pad (dB) | Runs |
-|---|---|---|---|
-| tt | -12.72 | -12.65 | build/wB/final/rx_tt, build/wB/final/pad_ttss |
-| ss | -10.62 | -10.54 | build/wB/rx_d2_ss, build/wB/final/pad_ttss |
-| ff | -12.56 | -12.59 | build/wB/rx_d2_ff, build/wB/final/pad_ff |
+| Corner | S11, bare port (dB) | S11 behind the pad (dB) |
+|---|---|---|
+| tt | -12.51 | -12.45 |
+| ss | -9.72 | -9.65 |
+| ff | -12.73 | -12.77 |
 
-The pad's ten ESD diodes add 0.40, 0.43 and 0.36 pF at tt, ss and ff, and the bond wire
-2.6 ohm of reactance at 410 MHz. At ss the pad costs 0.08 dB, because the added shunt
-capacitance and the bond wire's inductance nearly cancel at an input of 57 - 32j ohm.
+Both columns come from the README's run C (receiver and
+receiver_pad). The pad's ten ESD diodes add 0.40, 0.43 and 0.36 pF at tt, ss and ff, and
+the bond wire 2.6 ohm of reactance at 410 MHz, so the two nearly cancel at these input
+impedances. The kit's pad netlist has no capacitance for the pad's 60.8 um metal-5
+plate, and the bench adds none; a design review put it near 0.15 pF, which moves S11 by
+up to 0.37 dB at ss and 500 MHz, either way with the port's phase. The -10 dB aim at the
+bare port is not reached at ss. Attempt 15 reached it,
+but only with pulses that make adjacent switches conduct together at tt and ff.
 
 ## Above 400 MHz at ss
 
 The specification judges S11 with a 400 MHz LO, and the LO sweep's S11 row (own row
 sweep_s11 in bench/sweep.toml, at most -9 dB from 300 to 500 MHz) covers the band. Before
 these changes the sweep on the drawn core (`make sweep`, build/sheet/sweep) read S11 at ss
-of -9.91, -9.65, -9.36, -8.99 and -8.65 dB at 300, 350, 400, 450 and 500 MHz. With the
-body at vcm alone it read -9.04 dB at 500 MHz (build/wB/sw_body_ss500). With attempt 15 it
-reads:
+of -9.91, -9.65, -9.36, -8.99 and -8.65 dB at 300, 350, 400, 450 and 500 MHz. The design
+as kept reads, at ss (`signoff sim -j 5 bench/sweep.toml receiver_sweep --corner ss --out
+build/final/sweep_ss`, extracted core):
 
-| LO (MHz) | S11 at ss (dB) | Worst gain (dB) | Image rejection, primary / secondary (dB) | Run |
-|---|---|---|---|---|
-| 300 | -10.83 | 28.58 | 52.4 / 42.7 | build/wB/final/sweep_ss |
-| 350 | -10.76 | 28.54 | 46.7 / 38.1 | build/wB/final/sweep_ss |
-| 400 | -10.62 | 28.49 | 41.1 / 33.8 | build/wB/final/sweep_ss |
-| 450 | -10.49 | 28.39 | 34.2 / 28.4 | build/wB/final/sweep_ss |
-| 500 | -10.37 | 28.15 | 25.9 / 22.5 | build/wB/sw_d2_ss500 |
+| LO (MHz) | S11 at ss (dB) | Worst gain (dB) | Image rejection, worst path (dB) |
+|---|---|---|---|
+| 300 | -10.20 | 28.40 | 43.2 |
+| 350 | -9.98 | 28.31 | 38.8 |
+| 400 | -9.72 | 28.21 | 34.8 |
+| 450 | -9.39 | 28.00 | 30.3 |
+| 500 | -9.01 | 27.49 | 23.7 |
 
-The runs are `signoff sim bench/sweep.toml receiver_sweep --corner ss --at flo=...` on the
-extracted core, at ss only, the corner that missed. The row sweep_s11 is met at ss over
-the band with 1.37 dB to spare.
-
-Image rejection at ss and 500 MHz is 25.9 dB on the primary path (23.7 dB before) and
-22.5 dB on the secondary (25.9 dB before). The specification bounds image rejection at
-400 MHz only, where it is 33.8 dB at ss; the secondary path at 500 MHz is worth a look
-when the delay chains are next touched.
+The row sweep_s11 is met at ss over the band, with 0.01 dB to spare at 500 MHz. Attempt 15
+read -10.37 dB there (build/wB/sw_d2_ss500). At tt and ff the same design reads -12.31 to
+-12.51 dB and -12.34 to -12.76 dB over the band (`make sweep`, build/sheet/sweep, whose
+ss runs repeat the table above to the last digit). Image rejection at ss and 500 MHz is
+23.7 dB on its worst path; the specification bounds image rejection at 400 MHz only.

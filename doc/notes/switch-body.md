@@ -44,3 +44,21 @@ so no simulation here includes it. From the kit's junction model (0.39 fF/um2 at
 bias) and the two wells' 1,100 um2, it is about 0.4 pF at 1.2 V of reverse bias. Against
 the 5 pF on the body node, about 7% of any supply noise reaches the body, and the filter
 keeps it off vcm.
+
+## Turn-on level and the gap at ff
+
+The body tie lowers each switch's turn-on level (vcm plus its threshold) to about 0.9 V
+at tt, 1.0 V at ss and 0.8 V at ff. The phase slices were sized for a 10 ps gap between
+one switch turning off and the next turning on at ff with the body on vss. Read on the
+receiver's LO gates at 400 MHz (crosscheck's lo.dat in the README's run C, extracted core), the gaps with the
+body on vcm are:
+
+| Corner | Turn-on level (V) | Primary gaps (ps) | Secondary gaps (ps) |
+|---|---|---|---|
+| tt | 0.9 | 6.3 to 10.8 | 33.0 to 39.6 |
+| ss | 1.0 | 91.1 to 105.7 | 140.2 to 154.1 |
+| ff | 0.8 | -16.0 to -13.6 | 0.5 to 3.6 |
+| ff | 0.9 | -8.6 to -6.2 | 7.9 to 10.8 |
+
+A negative gap is an overlap, so at ff adjacent primary switches conduct together for
+14 to 16 ps of every quarter. The architecture notes give why this is kept.

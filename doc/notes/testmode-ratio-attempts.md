@@ -90,7 +90,9 @@ derivation that is told the width; fixed TIA constants cannot do it.
 | # | What was tried | Error (I / Q) | Run |
 |---|---|---|---|
 | 10 | The records of run N with the TIA constants taken at ss instead of tt | ss 1.63 / 1.77 dB (from 1.81 / 1.94) | offline, `kemix.testmode.derive` on build/signoff/kemix/spec/testmode of run N's clone |
-| 11 | Stacked primary shunt (28.4 pF) and 1.8 pF feedback for blocker linearity, secondary feedback 7.3 pF so that its 10 MHz roll-off matches the primary's over the corners, constants taken again from tia_loop at tt (27.5 pF, 86.2 ohm, 43 pF, 0.823, 0.782) | tt 1.11 / 1.16 dB, ss 2.00 / 2.10 dB, ff 1.34 / 1.45 dB | `signoff sim signoff/kemix.toml testmode --corner tt,ss,ff -j 3 --out build/wA/tm_1`, repeated as build/wA/final_testmode with the same figures |
+| 11 | Stacked primary shunt (28.4 pF) and 1.8 pF feedback for blocker linearity, secondary feedback 7.3 pF so that its 10 MHz roll-off matches the primary's over the corners, constants taken again from tia_loop at tt (27.5 pF, 86.2 ohm, 43 pF, 0.823, 0.782); not kept | tt 1.11 / 1.16 dB, ss 2.00 / 2.10 dB, ff 1.34 / 1.45 dB | `signoff sim signoff/kemix.toml testmode --corner tt,ss,ff -j 3 --out build/wA/tm_1`, repeated as build/wA/final_testmode with the same figures |
+| 12 | The TIAs of attempt 9, the switch body on vcm, and a derivation whose switches conduct for the tt share of each quarter (0.908 primary, 0.865 secondary), every constant taken again at tt | tt 0.09 / 0.04 dB, ss 1.43 / 1.58 dB, ff 0.60 / 0.49 dB | the README's run C |
+| 13 | Attempt 12 with the stronger rising path of the S11 note's attempt 15 (NAND2 pfets and first-driver nfet at 5 um), the conduction shares taken again at tt (0.971 primary, 0.926 secondary); not kept | tt 0.09 / 0.16 dB, ss 1.29 / 1.51 dB, ff 0.23 / 0.11 dB | `signoff sim signoff/kemix.toml crosscheck testmode --corner tt,ss,ff` on a scratch copy of the project with those slices drawn, derived offline; the folder was not kept |
 
 The primary TIA's Zt(10 MHz)/Zt(1 MHz) now reads 0.734, 0.823 and 0.882 at ss, tt and
 ff and the secondary's 0.704, 0.782 and 0.848 (tia_loop, build/wA/tl_p2), so their
@@ -110,3 +112,38 @@ tone at tt. The ideal network puts +0.72 dB on the ratio for the 82 degree condu
 tt, so a derivation whose network carries the drawn core's conduction width at tt would
 leave about 0.4 dB at tt; what is left at ss is the difference in conduction width
 between the corners.
+
+## Attempt 12: conduction windows in the derivation
+
+Attempt 11 was not kept: its stacked shunts cost S11 at ss and the model's agreement
+(the note on blocker linearity), and its matched roll-off moved the RF-tone ratio's step
+from tt to ss by only 0.66 dB. The receiver keeps the TIAs of attempt 9.
+
+With the switch body on vcm, the turn-on level falls and the switches conduct longer at
+every corner. On the receiver's LO gates, with a 0.9 V turn-on level and each ramp taken
+as a step through its midpoint, the primary switches conduct for 0.908, 0.776 and 0.934
+of each quarter at tt, ss and ff, and the secondary ones for 0.865, 0.697 and 0.909. The
+derivation's network now gives each switch a window of the tt share, centred on its
+quarter (tests/test_switched.py checks the window's fundamental against sin(w pi / 4)
+and its centre), and every other constant is taken again at tt: Rsw 8.25 ohm (body on
+vcm), the RF node 1.36 pF and gmo 0.76 pF with the Gm gate clamps, Rout 322 ohm and the
+offset 231 ps. The TIA constants are those of attempt 9.
+
+The error at tt falls to 0.09 / 0.04 dB, but ss reads 1.43 / 1.58 dB and ff 0.60 /
+0.49 dB. With the ss shares put into the derivation at ss, the ss error would be 0.72 /
+0.87 dB, and with the ff shares at ff, the ff error 0.32 / 0.21 dB (offline, the same
+records), so the share accounts for about half of the step to ss and of the error at ff.
+What is left was not taken apart. The candidates are the shape of the windows (the ramps
+at 1.62 V are longer than a step through their midpoints allows for) and the primary
+pulses' 14 to 16 ps of overlap at ff, which the network has no way to model. The row is out of reach for a derivation with
+fixed constants while the switches conduct for 78% of a quarter at ss and 93% at ff: the
+predicted ratio moves by about 0.6 dB for every 0.1 of share, and the test mode reads
+with the LO stopped. What would meet it is a phase slice whose edges are fast enough that every switch
+conducts for nearly its whole quarter at ss while adjacent switches keep a gap at ff, so
+that the share barely moves over the corners.
+
+Attempt 13 widened the pulses at every corner: the primary shares read 0.971, 0.862 and
+0.985 at tt, ss and ff, so the step from tt to ss shrank only from 0.132 to 0.109, and
+the ss error from 1.58 to 1.51 dB. Adjacent primary switches then conducted together for
+26 to 31 ps at tt and 40 to 43 ps at ff. The share's spread, not its level, is what the
+row needs to shrink.
