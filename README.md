@@ -117,7 +117,7 @@ by the target itself; the CPU times of every bench are in the architecture notes
 |---|---|---|
 | `make typical` | runs the whole receiver at tt (800 MHz clock, -50 dBm at 410 MHz) and writes build/typical/outputs.csv (uniform 10 ps step, the eight outputs and the four differential pairs) and outputs.png (the measured window shaded, each path's gain and image rejection) | 4.3 minutes |
 | `make testmode` | runs the test mode at tt with the sequencer in d_cosim, prints the eight readings and the derived cs magnitudes, then the RF-tone check | 6.8 minutes |
-| `make test` | the pytest suite, then `signoff run` whole on each configuration in signoff/ | 21 minutes, 138 CPU minutes |
+| `make test` | the pytest suite, then `signoff run` whole on each configuration in signoff/ | 26 minutes, 166 CPU minutes |
 | `make pytest` | the pytest suite alone | 15 seconds |
 | `make bench BENCH=noise` | one bench at tt, ss and ff (CORNERS_RUN, SAMPLES=20 for a sampled row) into build/sheet/BENCH, as the datasheet's figures are read | one bench's runs |
 | `make hrr CORNER=ss` | runs the hrr bench with 20 mismatch samples at one corner (tt, ss or ff) and prints HRR3 and HRR5 before and after the equalizer for each | about 2 minutes, 13 CPU minutes |
@@ -158,10 +158,11 @@ receiver started from that point for the test-mode states by .ac and the LO tran
 hrr, crosscheck and model_lo benches build it with `make model`, which `make test` runs
 first. The datasheet is doc/datasheet.md, with plots written by doc/plots.py.
 
-Run C, the clean-clone CI of da12b39, spent 1882 s (31 minutes) and 175 CPU minutes in
-`make test` on this machine's 8 cores, but it shared them for about a quarter of an hour
-with six other ngspice processes and a design review's decks: its hrr samples' receiver
-decks took 2.4 times as long per Newton iteration as in the CI of 4811b6a, with the same
-iteration counts. The bench that this design adds, receiver_pad, is three receiver
-transients. The CI of 9728d05 had taken 95 minutes; the note on CI time gives what was
-cut, and the architecture notes the CPU table of every bench.
+The clean-clone CI of 4f8542e (the design of run C with its documents), with nothing
+else running, spent 1562 s (26 minutes) and 166 CPU minutes (161.7 user, 4.4 system) in
+`make test` on this machine's 8 cores, and every one of the 512 values in its values
+table equalled run C's. Run C itself spent 1882 s, because it shared the cores for about
+a quarter of an hour with six other ngspice processes. The bench that this design adds,
+receiver_pad, is three receiver transients (751 CPU seconds). The CI of 9728d05 had taken
+95 minutes; the note on CI time gives what was cut, and the architecture notes the CPU
+table of every bench.

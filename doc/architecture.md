@@ -395,36 +395,36 @@ about 0.5 dB under the transistors at tt.
 
 Every ngspice deck ends its control block with `rusage all`, and `python3 -m
 kemix.cpu_table build/signoff/kemix` sums the logs of a signoff run. The table below is
-the clean-clone CI of 4811b6a (`bash .ci/run`, every check of both configurations), CPU
+the clean-clone CI of 4f8542e (`bash .ci/run`, every check of both configurations), CPU
 seconds of ngspice with all 8 cores busy. Reading the circuit is the netlist's loading,
 expansion and parsing; operating points include each analysis's own, and a .noise
 analysis with its operating point.
 
 | Bench | Fault | Runs | ngspice processes | Reading | Operating points | Analyses | In all |
 |---|---|---|---|---|---|---|---|
-| hrr | | 60 | 240 | 546 | 481 | 1002 | 2030 |
-| lo_timing | | 20 | 20 | 39 | 25 | 920 | 983 |
-| testmode | | 3 | 12 | 31 | 23 | 902 | 955 |
-| receiver | | 3 | 3 | 10 | 10 | 754 | 773 |
-| crosscheck | | 3 | 12 | 27 | 23 | 687 | 736 |
-| lo_offset | | 9 | 9 | 25 | 15 | 539 | 578 |
-| testmode_imbalance | | 4 | 4 | 11 | 5 | 311 | 328 |
-| iip3 | | 1 | 1 | 4 | 4 | 259 | 266 |
-| bias_startup | | 6 | 6 | 5 | 0 | 125 | 130 |
-| tia_loop | | 3 | 3 | 18 | 67 | 24 | 109 |
-| noise | | 3 | 6 | 14 | 14 | 72 | 100 |
-| model_lo | | 3 | 9 | 21 | 15 | 36 | 73 |
-| gm_loop, gm_trim | | 6 | 6 | 3 | 4 | 3 | 9 |
-| tia_loop | tia_hold_compensation | 3 | 3 | 17 | 70 | 24 | 112 |
-| model_lo | delay_chain_short_model | 3 | 9 | 20 | 14 | 35 | 70 |
-| lo_offset (signoff/core.toml) | | 9 | 9 | 21 | 10 | 399 | 430 |
-| lo_offset (signoff/core.toml) | delay_chain_short | 9 | 9 | 20 | 12 | 511 | 543 |
-| all | | 148 | 361 | 833 | 792 | 6600 | 8225 |
+| hrr | | 60 | 240 | 555 | 495 | 1060 | 2110 |
+| lo_timing | | 20 | 20 | 45 | 29 | 1154 | 1229 |
+| testmode | | 3 | 12 | 26 | 21 | 985 | 1033 |
+| crosscheck | | 3 | 12 | 25 | 19 | 796 | 840 |
+| receiver_pad | | 3 | 3 | 8 | 9 | 734 | 751 |
+| receiver | | 3 | 3 | 10 | 7 | 717 | 734 |
+| lo_offset | | 9 | 9 | 17 | 13 | 486 | 517 |
+| testmode_imbalance | | 4 | 4 | 10 | 5 | 413 | 428 |
+| iip3 | | 1 | 1 | 3 | 4 | 249 | 256 |
+| bias_startup | | 6 | 6 | 5 | 0 | 139 | 144 |
+| tia_loop | | 3 | 3 | 21 | 87 | 32 | 141 |
+| model_lo | | 3 | 9 | 24 | 21 | 49 | 93 |
+| noise | | 3 | 6 | 11 | 11 | 50 | 72 |
+| gm_loop, gm_trim, switch_ron | | 9 | 9 | 4 | 3 | 3 | 10 |
+| tia_loop | tia_hold_compensation | 3 | 3 | 21 | 96 | 29 | 145 |
+| model_lo | delay_chain_short_model | 3 | 9 | 19 | 14 | 36 | 69 |
+| lo_offset (signoff/core.toml) | | 9 | 9 | 26 | 21 | 650 | 697 |
+| lo_offset (signoff/core.toml) | delay_chain_short | 9 | 9 | 20 | 15 | 445 | 480 |
+| all | | 154 | 367 | 852 | 870 | 8025 | 9747 |
 
-An hrr sample costs 31 to 36 s of ngspice on average at each corner (41.5 s at worst,
-at ss), against 5.3 to 6.3 CPU minutes before its decks were split; the receiver's
-transient in the receiver bench, the testmode bench's RF-tone check and crosscheck is now
-the largest single cost (ten runs of 190 to 270 s). The whole of `make test` took 1255 s,
-and the shell's `times` gave 138 CPU minutes (134.3 user and 4.2 system), of which the
-ngspice logs account for 137. The causes, the cuts and what
-was tried are in the note on CI time.
+An hrr sample costs about 35 s of ngspice on average. The receiver's transient (the
+receiver and receiver_pad benches, the testmode bench's RF-tone check and crosscheck at
+each corner, and iip3) is the largest single cost, thirteen runs of 190 to 270 s. The
+whole of `make test` took 1562 s, and the shell's `times` gave 166 CPU minutes (161.7
+user and 4.4 system), of which the ngspice logs account for 162. The causes, the cuts
+and what was tried are in the note on CI time.
