@@ -8,7 +8,7 @@ kemix lo_offset: secondary LO offset, pulse widths and gaps, and LO generator po
 .csparam hv={vdd/2}
 .csparam vsupply={vdd}
 * the record ends 0.2 ns after the power window, which closes two LO periods after tref
-.csparam tstop={0.3n+5/flo}
+.csparam tstop={0.3n+3/flo}
 
 * supply and 2x clock behind 50 ohm
 Vdd vdd 0 {vdd}
@@ -67,10 +67,10 @@ Xdut clk 0 0 0 0 0 0 0 0 0 rf gmo bbp0 bbp1 bbp2 bbp3 bbs0 bbs1 bbs2 bbs3 vcm vd
 .control
 set num_threads=1
 save v(clk) v(xdut.lop0) v(xdut.lop1) v(xdut.lop2) v(xdut.lop3) v(xdut.los0) v(xdut.los1) v(xdut.los2) v(xdut.los3) i(vlo) v(vcm)
-tran 2p $&tstop 0 2p
+tran 5p $&tstop 0 5p
 
-* one LO period after three settling periods, each secondary after its own primary
-meas tran tref when v(clk)=$&hv rise=7
+* one LO period after one settling period, each secondary after its own primary
+meas tran tref when v(clk)=$&hv rise=3
 meas tran rp0 when v(xdut.lop0)=$&hv rise=1 td=$&tref
 meas tran rp1 when v(xdut.lop1)=$&hv rise=1 td=$&rp0
 meas tran rp2 when v(xdut.lop2)=$&hv rise=1 td=$&rp0

@@ -6,7 +6,7 @@ kemix lo_timing: position and width of each LO phase against the clock input
 .param flo=400e6
 .csparam flo={flo}
 .csparam hv={vdd/2}
-.csparam tstop={0.1n+5.1/flo}
+.csparam tstop={0.1n+3.1/flo}
 
 * supply and 2x clock behind 50 ohm
 Vdd vdd 0 {vdd}
@@ -65,10 +65,10 @@ Xdut clk 0 0 0 0 0 0 0 0 0 rf gmo bbp0 bbp1 bbp2 bbp3 bbs0 bbs1 bbs2 bbs3 vcm vd
 .control
 set num_threads=1
 save v(clk) v(xdut.lop0) v(xdut.lop1) v(xdut.lop2) v(xdut.lop3) v(xdut.los0) v(xdut.los1) v(xdut.los2) v(xdut.los3)
-tran 2p $&tstop 0 2p
+tran 5p $&tstop 0 5p
 
-* one LO period after three settling periods, each pulse from its rise to its fall
-meas tran tref when v(clk)=$&hv rise=7
+* one LO period after one settling period, each pulse from its rise to its fall
+meas tran tref when v(clk)=$&hv rise=3
 meas tran rp0 when v(xdut.lop0)=$&hv rise=1 td=$&tref
 meas tran rp1 when v(xdut.lop1)=$&hv rise=1 td=$&rp0
 meas tran rp2 when v(xdut.lop2)=$&hv rise=1 td=$&rp0

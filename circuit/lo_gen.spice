@@ -24,25 +24,33 @@ XMPB y b vdd vdd sky130_fd_pr__pfet_01v8 w={wp} l=0.15 ad={0.29*wp} as={0.29*wp}
 XMPC y c vdd vdd sky130_fd_pr__pfet_01v8 w={wp} l=0.15 ad={0.29*wp} as={0.29*wp} pd={2*wp+0.58} ps={2*wp+0.58} $ size from instance
 .ends lo_nand3
 
+* latch keeper, off while its latch is transparent
+.subckt lo_keeper a nclk pclk y vdd vss
+XMN1 y nclk n1 vss sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 ad=0.145 as=0.145 pd=1.58 ps=1.58 $ holds the state only
+XMN2 n1 a vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 ad=0.145 as=0.145 pd=1.58 ps=1.58 $ holds the state only
+XMP1 y pclk p1 vdd sky130_fd_pr__pfet_01v8 w=0.7 l=0.15 ad=0.203 as=0.203 pd=1.98 ps=1.98 $ holds the state only
+XMP2 p1 a vdd vdd sky130_fd_pr__pfet_01v8 w=0.7 l=0.15 ad=0.203 as=0.203 pd=1.98 ps=1.98 $ holds the state only
+.ends lo_keeper
+
 * one phase and its switch driver
 * The input rise sets the rising edge and fall the falling edge. A switch conducts only once
 * its gate passes vcm plus its threshold, so the rising edge is made fast and pulses may
-* overlap at vdd/2 at ff. The sizes were set for a 10 ps gap at that level at ff with the
-* switch body on vss. With the body on vcm the level falls to about 1.0 V at ss and 0.8 V
-* at ff, and adjacent primary switches at ff conduct together for about 15 ps.
+* overlap at vdd/2 at ff. The NAND2 and first driver sizes balance the two edges so that
+* the pulses keep their width at ss and ff while the divider latches change.
 .subckt lo_phase rise fall holdb forceb lo vdd vss
 XAND rise fall holdb x vdd vss lo_nand3 wn=5 wp=5 $ wider stack brings the rise in at ss, 15 um stack area for matching
-XOR x forceb y vdd vss lo_nand2 wn=4 wp=4 $ drives the 18 um first driver, sets the ff gap
-XDRA y z vdd vss lo_inv wn=4 wp=14 $ drives the 138 um last stage, rises faster than it falls
+XOR x forceb y vdd vss lo_nand2 wn=5 wp=6 $ pfet sets the rising edge, width-neutral with XDRA
+XDRA y z vdd vss lo_inv wn=5 wp=20 $ drives the 138 um last stage, rises faster than it falls
 XDRB z lo vdd vss lo_inv wn=18 wp=120 $ wide pfet gives a 43 ps rise (20 to 80%) into the 290 fF gate and wire at ss
 .ends lo_phase
 
-* two stages of the secondary delay, three to a chain
-* Six stages, not eight: on the drawn core each stage node carries about 3 fF of wiring and
-* each chain output about 20 fF, and eight stages missed 75 degrees at ss and 500 MHz.
+* two stages of the secondary delay, four to a chain
+* Eight stages of 5/10 um give about the delay that six of 2.5/5 um gave with their wiring
+* (about 3 fF a stage node and 20 fF at the chain output on the drawn core), with half
+* the threshold spread a stage and a sharper edge into the secondary phase slices.
 .subckt lo_delay a y vdd vss
-X1 a n1 vdd vss lo_inv wn=2.5 wp=5 $ 2.5/5 um puts six stages and their wiring near 220 ps at tt
-X2 n1 y vdd vss lo_inv wn=2.5 wp=5 $ 2.5/5 um puts six stages and their wiring near 220 ps at tt
+X1 a n1 vdd vss lo_inv wn=5 wp=10 $ 5/10 um for matching, delay set by the stage count
+X2 n1 y vdd vss lo_inv wn=5 wp=10 $ 5/10 um for matching, delay set by the stage count
 .ends lo_delay
 
 .subckt lo_gen clk hold force0 force1 force2 force3 force4 force5 force6 force7
@@ -61,46 +69,50 @@ XIF7 force7 forceb7 vdd vss lo_inv wn=1 wp=2 $ static level, off the timing path
 
 * clock buffer
 XCB1 clk clkx vdd vss lo_inv wn=4 wp=9 $ light load on clk, balanced edges
-XCB2 clkx clkt vdd vss lo_inv wn=4 wp=9 $ balanced edges into the gate
+XCB2 clkx clkt vdd vss lo_inv wn=8 wp=18 $ drives the 28 um clock gate
 
 * clock gate and split
 * ckb takes one stage more than ck. The cross-coupled pair pulls the two crossings together,
-* and the stage sizes leave p90 within 1.2 degrees of quadrature at every corner.
-XGT clkt holdb ckg vdd vss lo_nand2 wn=6 wp=8 $ wider pfet evens the duty cycle
-XKP ckg ck vdd vss lo_inv wn=3 wp=7 $ drives both latches, sized for skew
-XKA ckg ckn vdd vss lo_inv wn=3 wp=7 $ extra stage for ckb, sized for skew
-XKB ckn ckb vdd vss lo_inv wn=5 wp=11 $ drives both latches, sized for skew
-XKX1 ck ckb vdd vss lo_inv wn=1.5 wp=3.5 $ a third of the drivers
-XKX2 ckb ck vdd vss lo_inv wn=1.5 wp=3.5 $ a third of the drivers
+* and the stage sizes leave p90 within 0.9 degree of quadrature at 400 MHz and 1.3 degrees
+* at 500 MHz at every corner.
+XGT clkt holdb ckg vdd vss lo_nand2 wn=12 wp=16 $ wider pfet evens the duty cycle
+XKP ckg ck vdd vss lo_inv wn=6 wp=14 $ drives both latches, sized for skew
+XKA ckg ckn vdd vss lo_inv wn=6 wp=14 $ extra stage for ckb, sized for skew
+XKB ckn ckb vdd vss lo_inv wn=10 wp=22 $ drives both latches, sized for skew
+XKX1 ck ckb vdd vss lo_inv wn=3 wp=7 $ a third of the drivers
+XKX2 ckb ck vdd vss lo_inv wn=3 wp=7 $ a third of the drivers
 
 * master latch, transparent while ckb is high
-XM1 m ckb m1 vss sky130_fd_pr__nfet_01v8 w=3 l=0.15 ad=0.87 as=0.87 pd=6.58 ps=6.58 $ 60 ps into 50 fF, 0.45 um2
-XM2 m1 s vss vss sky130_fd_pr__nfet_01v8 w=3 l=0.15 ad=0.87 as=0.87 pd=6.58 ps=6.58 $ 60 ps into 50 fF, 0.45 um2
-XM3 m ck m2 vdd sky130_fd_pr__pfet_01v8 w=8 l=0.15 ad=2.32 as=2.32 pd=16.58 ps=16.58 $ near the nfet pair's drive
-XM4 m2 s vdd vdd sky130_fd_pr__pfet_01v8 w=8 l=0.15 ad=2.32 as=2.32 pd=16.58 ps=16.58 $ near the nfet pair's drive
-XM5 mb ckb m3 vss sky130_fd_pr__nfet_01v8 w=3 l=0.15 ad=0.87 as=0.87 pd=6.58 ps=6.58 $ 60 ps into 50 fF, 0.45 um2
-XM6 m3 sb vss vss sky130_fd_pr__nfet_01v8 w=3 l=0.15 ad=0.87 as=0.87 pd=6.58 ps=6.58 $ 60 ps into 50 fF, 0.45 um2
-XM7 mb ck m4 vdd sky130_fd_pr__pfet_01v8 w=8 l=0.15 ad=2.32 as=2.32 pd=16.58 ps=16.58 $ near the nfet pair's drive
-XM8 m4 sb vdd vdd sky130_fd_pr__pfet_01v8 w=8 l=0.15 ad=2.32 as=2.32 pd=16.58 ps=16.58 $ near the nfet pair's drive
-XMK1 m mb vdd vss lo_inv wn=0.5 wp=0.7 $ weak, the clocked side wins
-XMK2 mb m vdd vss lo_inv wn=0.5 wp=0.7 $ weak, the clocked side wins
+* Each keeper is clocked off while its latch is transparent, so it never fights an edge.
+* A plain cross-coupled keeper slowed every rise at ss and added its own large threshold
+* spread to the phase positions.
+XM1 m ckb m1 vss sky130_fd_pr__nfet_01v8 w=9 l=0.15 ad=2.61 as=2.61 pd=18.58 ps=18.58 $ fast fall into 130 fF at ss, sets the pulse width with the pfets
+XM2 m1 s vss vss sky130_fd_pr__nfet_01v8 w=9 l=0.15 ad=2.61 as=2.61 pd=18.58 ps=18.58 $ fast fall into 130 fF at ss, sets the pulse width with the pfets
+XM3 m ck m2 vdd sky130_fd_pr__pfet_01v8 w=21 l=0.15 ad=6.09 as=6.09 pd=42.58 ps=42.58 $ slow rise at ss set the phase spread, so wide
+XM4 m2 s vdd vdd sky130_fd_pr__pfet_01v8 w=21 l=0.15 ad=6.09 as=6.09 pd=42.58 ps=42.58 $ slow rise at ss set the phase spread, so wide
+XM5 mb ckb m3 vss sky130_fd_pr__nfet_01v8 w=9 l=0.15 ad=2.61 as=2.61 pd=18.58 ps=18.58 $ fast fall into 130 fF at ss, sets the pulse width with the pfets
+XM6 m3 sb vss vss sky130_fd_pr__nfet_01v8 w=9 l=0.15 ad=2.61 as=2.61 pd=18.58 ps=18.58 $ fast fall into 130 fF at ss, sets the pulse width with the pfets
+XM7 mb ck m4 vdd sky130_fd_pr__pfet_01v8 w=21 l=0.15 ad=6.09 as=6.09 pd=42.58 ps=42.58 $ slow rise at ss set the phase spread, so wide
+XM8 m4 sb vdd vdd sky130_fd_pr__pfet_01v8 w=21 l=0.15 ad=6.09 as=6.09 pd=42.58 ps=42.58 $ slow rise at ss set the phase spread, so wide
+XMK1 m ck ckb mb vdd vss lo_keeper
+XMK2 mb ck ckb m vdd vss lo_keeper
 
 * slave latch, transparent while ck is high
-XS1 s ck s1 vss sky130_fd_pr__nfet_01v8 w=3 l=0.15 ad=0.87 as=0.87 pd=6.58 ps=6.58 $ 60 ps into 50 fF, 0.45 um2
-XS2 s1 mb vss vss sky130_fd_pr__nfet_01v8 w=3 l=0.15 ad=0.87 as=0.87 pd=6.58 ps=6.58 $ 60 ps into 50 fF, 0.45 um2
-XS3 s ckb s2 vdd sky130_fd_pr__pfet_01v8 w=8 l=0.15 ad=2.32 as=2.32 pd=16.58 ps=16.58 $ near the nfet pair's drive
-XS4 s2 mb vdd vdd sky130_fd_pr__pfet_01v8 w=8 l=0.15 ad=2.32 as=2.32 pd=16.58 ps=16.58 $ near the nfet pair's drive
-XS5 sb ck s3 vss sky130_fd_pr__nfet_01v8 w=3 l=0.15 ad=0.87 as=0.87 pd=6.58 ps=6.58 $ 60 ps into 50 fF, 0.45 um2
-XS6 s3 m vss vss sky130_fd_pr__nfet_01v8 w=3 l=0.15 ad=0.87 as=0.87 pd=6.58 ps=6.58 $ 60 ps into 50 fF, 0.45 um2
-XS7 sb ckb s4 vdd sky130_fd_pr__pfet_01v8 w=8 l=0.15 ad=2.32 as=2.32 pd=16.58 ps=16.58 $ near the nfet pair's drive
-XS8 s4 m vdd vdd sky130_fd_pr__pfet_01v8 w=8 l=0.15 ad=2.32 as=2.32 pd=16.58 ps=16.58 $ near the nfet pair's drive
-XSK1 s sb vdd vss lo_inv wn=0.5 wp=0.7 $ weak, the clocked side wins
-XSK2 sb s vdd vss lo_inv wn=0.5 wp=0.7 $ weak, the clocked side wins
+XS1 s ck s1 vss sky130_fd_pr__nfet_01v8 w=9 l=0.15 ad=2.61 as=2.61 pd=18.58 ps=18.58 $ fast fall into 130 fF at ss, sets the pulse width with the pfets
+XS2 s1 mb vss vss sky130_fd_pr__nfet_01v8 w=9 l=0.15 ad=2.61 as=2.61 pd=18.58 ps=18.58 $ fast fall into 130 fF at ss, sets the pulse width with the pfets
+XS3 s ckb s2 vdd sky130_fd_pr__pfet_01v8 w=21 l=0.15 ad=6.09 as=6.09 pd=42.58 ps=42.58 $ slow rise at ss set the phase spread, so wide
+XS4 s2 mb vdd vdd sky130_fd_pr__pfet_01v8 w=21 l=0.15 ad=6.09 as=6.09 pd=42.58 ps=42.58 $ slow rise at ss set the phase spread, so wide
+XS5 sb ck s3 vss sky130_fd_pr__nfet_01v8 w=9 l=0.15 ad=2.61 as=2.61 pd=18.58 ps=18.58 $ fast fall into 130 fF at ss, sets the pulse width with the pfets
+XS6 s3 m vss vss sky130_fd_pr__nfet_01v8 w=9 l=0.15 ad=2.61 as=2.61 pd=18.58 ps=18.58 $ fast fall into 130 fF at ss, sets the pulse width with the pfets
+XS7 sb ckb s4 vdd sky130_fd_pr__pfet_01v8 w=21 l=0.15 ad=6.09 as=6.09 pd=42.58 ps=42.58 $ slow rise at ss set the phase spread, so wide
+XS8 s4 m vdd vdd sky130_fd_pr__pfet_01v8 w=21 l=0.15 ad=6.09 as=6.09 pd=42.58 ps=42.58 $ slow rise at ss set the phase spread, so wide
+XSK1 s ckb ck sb vdd vss lo_keeper
+XSK2 sb ckb ck s vdd vss lo_keeper
 
 * divider start
 * Hold clears s while the slave is opaque and the master follows it, so that the first
 * clock edge after hold falls sets s and lop0 comes first.
-XST s hold vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ new, several times the 0.7 um keeper
+XST s hold vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ overpowers the keeper's 0.7 um pfet stack
 XSTD sb vss vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ new, always off, gives sb the load of XST
 
 * primary phases
@@ -109,37 +121,41 @@ XP1 mb s holdb forceb1 lop1 vdd vss lo_phase
 XP2 sb mb holdb forceb2 lop2 vdd vss lo_phase
 XP3 m sb holdb forceb3 lop3 vdd vss lo_phase
 
-* secondary delay, about 227 ps at tt on the drawn core
+* secondary delay, about 238 ps at tt on the drawn core
 XDS1 s sd1 vdd vss lo_delay
 XDS2 sd1 sd2 vdd vss lo_delay
-XDS3 sd2 sd vdd vss lo_delay
+XDS3 sd2 sd3 vdd vss lo_delay
+XDS4 sd3 sd vdd vss lo_delay
 XDSB1 sb sbd1 vdd vss lo_delay
 XDSB2 sbd1 sbd2 vdd vss lo_delay
-XDSB3 sbd2 sbd vdd vss lo_delay
+XDSB3 sbd2 sbd3 vdd vss lo_delay
+XDSB4 sbd3 sbd vdd vss lo_delay
 XDM1 m md1 vdd vss lo_delay
 XDM2 md1 md2 vdd vss lo_delay
-XDM3 md2 md vdd vss lo_delay
+XDM3 md2 md3 vdd vss lo_delay
+XDM4 md3 md vdd vss lo_delay
 XDMB1 mb mbd1 vdd vss lo_delay
 XDMB2 mbd1 mbd2 vdd vss lo_delay
-XDMB3 mbd2 mbd vdd vss lo_delay
+XDMB3 mbd2 mbd3 vdd vss lo_delay
+XDMB4 mbd3 mbd vdd vss lo_delay
 
 * dummies at both ends of each delay chain, shorted to their rails
-XDUN1 vss vss vss vss sky130_fd_pr__nfet_01v8 w=2.5 l=0.15 ad=0.725 as=0.725 pd=5.58 ps=5.58 $ same size as a delay stage
-XDUN2 vss vss vss vss sky130_fd_pr__nfet_01v8 w=2.5 l=0.15 ad=0.725 as=0.725 pd=5.58 ps=5.58 $ same size as a delay stage
-XDUN3 vss vss vss vss sky130_fd_pr__nfet_01v8 w=2.5 l=0.15 ad=0.725 as=0.725 pd=5.58 ps=5.58 $ same size as a delay stage
-XDUN4 vss vss vss vss sky130_fd_pr__nfet_01v8 w=2.5 l=0.15 ad=0.725 as=0.725 pd=5.58 ps=5.58 $ same size as a delay stage
-XDUN5 vss vss vss vss sky130_fd_pr__nfet_01v8 w=2.5 l=0.15 ad=0.725 as=0.725 pd=5.58 ps=5.58 $ same size as a delay stage
-XDUN6 vss vss vss vss sky130_fd_pr__nfet_01v8 w=2.5 l=0.15 ad=0.725 as=0.725 pd=5.58 ps=5.58 $ same size as a delay stage
-XDUN7 vss vss vss vss sky130_fd_pr__nfet_01v8 w=2.5 l=0.15 ad=0.725 as=0.725 pd=5.58 ps=5.58 $ same size as a delay stage
-XDUN8 vss vss vss vss sky130_fd_pr__nfet_01v8 w=2.5 l=0.15 ad=0.725 as=0.725 pd=5.58 ps=5.58 $ same size as a delay stage
-XDUP1 vdd vdd vdd vdd sky130_fd_pr__pfet_01v8 w=5 l=0.15 ad=1.45 as=1.45 pd=10.58 ps=10.58 $ same size as a delay stage
-XDUP2 vdd vdd vdd vdd sky130_fd_pr__pfet_01v8 w=5 l=0.15 ad=1.45 as=1.45 pd=10.58 ps=10.58 $ same size as a delay stage
-XDUP3 vdd vdd vdd vdd sky130_fd_pr__pfet_01v8 w=5 l=0.15 ad=1.45 as=1.45 pd=10.58 ps=10.58 $ same size as a delay stage
-XDUP4 vdd vdd vdd vdd sky130_fd_pr__pfet_01v8 w=5 l=0.15 ad=1.45 as=1.45 pd=10.58 ps=10.58 $ same size as a delay stage
-XDUP5 vdd vdd vdd vdd sky130_fd_pr__pfet_01v8 w=5 l=0.15 ad=1.45 as=1.45 pd=10.58 ps=10.58 $ same size as a delay stage
-XDUP6 vdd vdd vdd vdd sky130_fd_pr__pfet_01v8 w=5 l=0.15 ad=1.45 as=1.45 pd=10.58 ps=10.58 $ same size as a delay stage
-XDUP7 vdd vdd vdd vdd sky130_fd_pr__pfet_01v8 w=5 l=0.15 ad=1.45 as=1.45 pd=10.58 ps=10.58 $ same size as a delay stage
-XDUP8 vdd vdd vdd vdd sky130_fd_pr__pfet_01v8 w=5 l=0.15 ad=1.45 as=1.45 pd=10.58 ps=10.58 $ same size as a delay stage
+XDUN1 vss vss vss vss sky130_fd_pr__nfet_01v8 w=5 l=0.15 ad=1.45 as=1.45 pd=10.58 ps=10.58 $ same size as a delay stage
+XDUN2 vss vss vss vss sky130_fd_pr__nfet_01v8 w=5 l=0.15 ad=1.45 as=1.45 pd=10.58 ps=10.58 $ same size as a delay stage
+XDUN3 vss vss vss vss sky130_fd_pr__nfet_01v8 w=5 l=0.15 ad=1.45 as=1.45 pd=10.58 ps=10.58 $ same size as a delay stage
+XDUN4 vss vss vss vss sky130_fd_pr__nfet_01v8 w=5 l=0.15 ad=1.45 as=1.45 pd=10.58 ps=10.58 $ same size as a delay stage
+XDUN5 vss vss vss vss sky130_fd_pr__nfet_01v8 w=5 l=0.15 ad=1.45 as=1.45 pd=10.58 ps=10.58 $ same size as a delay stage
+XDUN6 vss vss vss vss sky130_fd_pr__nfet_01v8 w=5 l=0.15 ad=1.45 as=1.45 pd=10.58 ps=10.58 $ same size as a delay stage
+XDUN7 vss vss vss vss sky130_fd_pr__nfet_01v8 w=5 l=0.15 ad=1.45 as=1.45 pd=10.58 ps=10.58 $ same size as a delay stage
+XDUN8 vss vss vss vss sky130_fd_pr__nfet_01v8 w=5 l=0.15 ad=1.45 as=1.45 pd=10.58 ps=10.58 $ same size as a delay stage
+XDUP1 vdd vdd vdd vdd sky130_fd_pr__pfet_01v8 w=10 l=0.15 ad=2.9 as=2.9 pd=20.58 ps=20.58 $ same size as a delay stage
+XDUP2 vdd vdd vdd vdd sky130_fd_pr__pfet_01v8 w=10 l=0.15 ad=2.9 as=2.9 pd=20.58 ps=20.58 $ same size as a delay stage
+XDUP3 vdd vdd vdd vdd sky130_fd_pr__pfet_01v8 w=10 l=0.15 ad=2.9 as=2.9 pd=20.58 ps=20.58 $ same size as a delay stage
+XDUP4 vdd vdd vdd vdd sky130_fd_pr__pfet_01v8 w=10 l=0.15 ad=2.9 as=2.9 pd=20.58 ps=20.58 $ same size as a delay stage
+XDUP5 vdd vdd vdd vdd sky130_fd_pr__pfet_01v8 w=10 l=0.15 ad=2.9 as=2.9 pd=20.58 ps=20.58 $ same size as a delay stage
+XDUP6 vdd vdd vdd vdd sky130_fd_pr__pfet_01v8 w=10 l=0.15 ad=2.9 as=2.9 pd=20.58 ps=20.58 $ same size as a delay stage
+XDUP7 vdd vdd vdd vdd sky130_fd_pr__pfet_01v8 w=10 l=0.15 ad=2.9 as=2.9 pd=20.58 ps=20.58 $ same size as a delay stage
+XDUP8 vdd vdd vdd vdd sky130_fd_pr__pfet_01v8 w=10 l=0.15 ad=2.9 as=2.9 pd=20.58 ps=20.58 $ same size as a delay stage
 
 * secondary phases
 XQ0 sd md holdb forceb4 los0 vdd vss lo_phase

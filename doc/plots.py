@@ -136,20 +136,29 @@ def plot_hrr(args):
     return finish(figure, title, args.out, "hrr.png")
 
 
+# the lo_timing rows' points: the deck's default 400 MHz LO at tt, and 500 MHz at each corner
+LO_TIMING_POINTS = (("tt", {}, "tt, 400 MHz"), ("tt", {"flo": 500e6}, "tt, 500 MHz"),
+                    ("ss", {"flo": 500e6}, "ss, 500 MHz"), ("ff", {"flo": 500e6}, "ff, 500 MHz"))
+
+
 def plot_lo_timing(args):
-    sigma = datasheet.phase_sigma(args.lo_timing, args.lo_timing_config, "tt", args.samples)
     figure, axes = new_figure()
     places = range(len(datasheet.PHASES))
-    colours = ["tab:blue" if phase.startswith("p") else "tab:orange" for phase in datasheet.PHASES]
-    axes.bar(places, [sigma[phase] for phase in datasheet.PHASES], color=colours, width=0.6)
+    width = 0.8 / len(LO_TIMING_POINTS)
+    colours = ["tab:gray", COLOURS["tt"], COLOURS["ss"], COLOURS["ff"]]
+    for index, ((corner, conditions, label), colour) in enumerate(zip(LO_TIMING_POINTS, colours)):
+        sigma = datasheet.phase_sigma(args.lo_timing, args.lo_timing_config, corner, args.samples,
+                                      **conditions)
+        axes.bar([place + (index - 1.5) * width for place in places],
+                 [sigma[phase] for phase in datasheet.PHASES], color=colour, width=width, label=label)
     limit_line(axes, PHASE_SIGMA_MAX_DEG, "limit 0.6666 deg (3 sigma 2 deg)")
-    axes.set_xticks(list(places), [f"{phase[0]}{phase[1:]}" for phase in datasheet.PHASES])
-    axes.set_ylim(0, 0.8)
+    axes.set_xticks(list(places), list(datasheet.PHASES))
+    axes.set_ylim(0, 1.0)
     axes.set_xlabel("LO phase (p primary, s secondary, nominal deg)")
     axes.set_ylabel("sigma of pulse centre (deg)")
     axes.grid(alpha=0.3, axis="y")
-    axes.legend(fontsize=7, loc="upper right")
-    title = (f"{args.samples} mismatch samples at tt, 400 MHz LO, "
+    axes.legend(fontsize=6, loc="upper left", ncol=3)
+    title = (f"{args.samples} mismatch samples at each point, "
              f"{source(args.lo_timing, args.lo_timing_config)}")
     return finish(figure, title, args.out, "lo_phase_sigma.png")
 

@@ -225,18 +225,27 @@ def per_sample(path, config, figures, corners, samples):
     return table
 
 
-def phase_sigma(path, config, corner, samples):
-    """{phase: sigma of its pulse centre in degrees} from the lo_timing rows' statistic."""
+def phase_sigma(path, config, corner, samples, **conditions):
+    """{phase: sigma of its pulse centre in degrees} from the lo_timing rows' statistic at
+    corner and conditions (none for the deck's default LO, flo=500e6 for 500 MHz). Rows on
+    one figure may hold it at different LO frequencies, so every row is searched."""
     values = read_values(path)
     table = {}
     for phase in PHASES:
         figure = f"lo_timing.{phase}_deg"
-        found = [value for value in of_figure(values, rows_for(config, figure), figure, path)
-                 if value.corner == corner and value.statistic == "sigma"]
+        rows = rows_for(config, figure)
+        found = []
+        for row in rows:
+            found = [value for value in values if value.row == row and value.statistic == "sigma"
+                     and value.at(corner, **conditions)]
+            if found:
+                break
+        point = _point(corner, conditions)
         if len(found) != 1:
-            raise DatasheetError(f"{path}: {len(found)} sigma values of {figure} at {corner}, expected 1")
+            raise DatasheetError(f"{path}: {len(found)} sigma values of {figure} at {point}, expected 1")
         if found[0].count != samples:
-            raise DatasheetError(f"{path}: the sigma of {figure} is over {found[0].count} samples, expected {samples}")
+            raise DatasheetError(f"{path}: the sigma of {figure} at {point} is over {found[0].count} "
+                                 f"samples, expected {samples}")
         table[phase] = found[0].value
     return table
 

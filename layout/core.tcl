@@ -268,10 +268,26 @@ proc nand {row x0 inputs out wn wp} {
     gate $row $x0 $out $columns
 }
 # latch half: data on both stacks at the rail side, clocks next to the output
-proc clocked {row x0 data nclock pclock out wn wp} {
-    gate $row $x0 $out [list \
+# With two fingers the second pair is mirrored, so that the jumper between the
+# stacked devices never crosses a rail strip.
+proc clocked {row x0 data nclock pclock out wn wp {nf 1}} {
+    set columns [list \
         [dict create n [list $wn rail j1 $data] p [list $wp rail j1 $data]] \
         [dict create n [list $wn j1 y $nclock] p [list $wp j1 y $pclock]]]
+    if {$nf == 2} {
+        lappend columns \
+            [dict create n [list $wn y j1 $nclock] p [list $wp y j1 $pclock]] \
+            [dict create n [list $wn j1 rail $data] p [list $wp j1 rail $data]]
+    }
+    gate $row $x0 $out $columns
+}
+# two-input NAND with two fingers a device, mirrored as in clocked
+proc nand2x2 {row x0 near far out wn wp} {
+    gate $row $x0 $out [list \
+        [dict create n [list $wn rail j1 $far] p [list $wp rail y $far]] \
+        [dict create n [list $wn j1 y $near] p [list $wp rail y $near]] \
+        [dict create n [list $wn y j1 $near] p [list $wp y rail $near]] \
+        [dict create n [list $wn j1 rail $far] p [list $wp y rail $far]]]
 }
 proc dummy {row x0 wn wp} {
     gate $row $x0 "" [list [dict create n [list $wn rail rail vss] p [list $wp rail rail vdd]]]
@@ -375,8 +391,8 @@ set switches {}
 for {set i 0} {$i < 4} {incr i} {
     set x [expr {1.0 + $i * $slice}]
     set x [nand ph $x [list rise$i fall$i holdb$i] x$i 5 5]
-    set x [nand ph $x [list x$i forceb$i] y$i 4 4]
-    set x [inv ph $x y$i z$i 4 14]
+    set x [nand ph $x [list x$i forceb$i] y$i 5 6]
+    set x [inv ph $x y$i z$i 5 20]
     set x [inv ph $x z$i lo$i 4.5 20 4 6]
     foreach net [list x$i y$i z$i] {track ph 0 [list $net]}
     foreach role {rise fall holdb forceb} {
@@ -508,48 +524,50 @@ set right [mirror 0]
 
 # Left end of the delay chains. Further right shortens the chain output tracks, which
 # load the weak last stage, and lengthens the divider output tracks.
-set dlx0 60
+set dlx0 72
 
 # delay row: the four chains alone, so that each stage node is a short lane and column
-row dl [expr {$gy0 + 0.7 * $gtracks + 0.6}] 2.5 5 1
+row dl [expr {$gy0 + 0.7 * $gtracks + 0.6}] 5 10 1
 set chains {sb s m mb}
 set x $dlx0
 foreach start $chains {
-    set x [dummy dl $x 2.5 5]
+    set x [dummy dl $x 5 10]
     set net $start
-    for {set k 1} {$k <= 6} {incr k} {
-        set next [expr {$k < 6 ? "${start}_$k" : "${start}d"}]
-        set x [inv dl $x $net $next 2.5 5]
+    for {set k 1} {$k <= 8} {incr k} {
+        set next [expr {$k < 8 ? "${start}_$k" : "${start}d"}]
+        set x [inv dl $x $net $next 5 10]
         if {$k > 1} {track dl 0 [list $net]}
         set net $next
     }
-    set x [dummy dl $x 2.5 5]
+    set x [dummy dl $x 5 10]
 }
 rails dl 0 $right
 
 # upper row: test-mode inputs, clock path and divider
-row up [expr {$R(dl,top) + 0.6}] 6 8 15
+row up [expr {$R(dl,top) + 0.6}] 6 11 15
 set x 0.5
 for {set i 0} {$i < 4} {incr i} {set x [inv up $x force$i forceb$i 1 2]}
 set x [inv up $x hold holdb 1 2]
 set x [inv up $x clk clkx 4 4.5 1 2]
-set x [inv up $x clkx clkt 4 4.5 1 2]
-set x [nand up $x {clkt holdb} ckg 6 8]
-set x [inv up $x ckg ck 3 7]
-set x [inv up $x ckg ckn 3 7]
-set x [inv up $x ckn ckb 5 5.5 1 2]
-set x [inv up $x ck ckb 1.5 3.5]
-set x [inv up $x ckb ck 1.5 3.5]
-set x [clocked up $x s ckb/L ck/H m 3 8]
-set x [clocked up $x sb ckb/L ck/H mb 3 8]
-set x [clocked up $x mb ck/L ckb/H s 3 8]
-set x [clocked up $x m ck/L ckb/H sb 3 8]
-set x [inv up $x m mb 0.5 0.7]
-set x [inv up $x mb m 0.5 0.7]
-set x [inv up $x s sb 0.5 0.7]
+set x [inv up $x clkx clkt 4 6 2 3]
+set x [nand2x2 up $x clkt holdb ckg 6 8]
+set x [inv up $x ckg ck 6 7 1 2]
+set x [inv up $x ckg ckn 6 7 1 2]
+set x [inv up $x ckn ckb 5 5.5 2 4]
+set x [inv up $x ck ckb 3 7]
+set x [inv up $x ckb ck 3 7]
+set x [clocked up $x s ckb/L ck/H m 4.5 10.5 2]
+set x [clocked up $x sb ckb/L ck/H mb 4.5 10.5 2]
+set x [clocked up $x mb ck/L ckb/H s 4.5 10.5 2]
+set x [clocked up $x m ck/L ckb/H sb 4.5 10.5 2]
+set x [clocked up $x m ck/L ckb/H mb 0.5 0.7]
+set x [clocked up $x mb ck/L ckb/H m 0.5 0.7]
+set x [clocked up $x s ckb/L ck/H sb 0.5 0.7]
 set x [nfet up $x vss sb 1]
 set x [nfet up $x hold s 1]
-set x [inv up $x sb s 0.5 0.7]
+set x [clocked up $x sb ckb/L ck/H s 0.5 0.7]
+# the secondary test-mode inputs sit past the delay chains' risers
+set x 138
 for {set i 4} {$i < 8} {incr i} {set x [inv up $x force$i forceb$i 1 2]}
 
 # upper row channel, the divider outputs two pitches apart in the global channel's order

@@ -120,6 +120,18 @@ def test_phase_sigma():
         datasheet.phase_sigma(case("lo_timing_values.csv"), "signoff/kemix.toml", "tt", 200)
 
 
+def test_phase_sigma_at_500_mhz():
+    # the 500 MHz rows judge the same figures; each corner and frequency keeps its own
+    slow = datasheet.phase_sigma(case("lo_timing_values.csv"), "signoff/kemix.toml", "ss", 20, flo=500e6)
+    assert slow["p0"] == 0.35 and slow["s270"] == 0.42
+    typical = datasheet.phase_sigma(case("lo_timing_values.csv"), "signoff/kemix.toml", "tt", 20, flo=500e6)
+    assert typical["p0"] == 0.15 and typical["s270"] == 0.22
+    with pytest.raises(datasheet.DatasheetError, match="0 sigma values of lo_timing.p0_deg at ss flo=4e\\+08"):
+        datasheet.phase_sigma(case("lo_timing_values.csv"), "signoff/kemix.toml", "ss", 20, flo=400e6)
+    with pytest.raises(datasheet.DatasheetError, match="0 sigma values of lo_timing.p0_deg at ss, expected 1"):
+        datasheet.phase_sigma(case("lo_timing_values.csv"), "signoff/kemix.toml", "ss", 20)
+
+
 def test_netlist_origin_from_cells(tmp_path):
     cells = datasheet.library_cells(SWEEP_CONFIG)
     assert cells == ["core", "gm_cell", "tia", "bias"]
@@ -155,6 +167,16 @@ def test_hrr_plot_written(tmp_path):
     assert status == 0
     size = (tmp_path / "hrr.png").stat().st_size
     assert 2000 < size < 60000
+
+
+def test_lo_timing_plot_written(tmp_path):
+    plots = load_plots()
+    folder = signoff_folder(tmp_path, {"tt": "noise_run_cells.spice"})
+    shutil.copy(case("lo_timing_values.csv"), folder / "spec" / "values.csv")
+    status = plots.main(["--only", "lo_timing", "--out", str(tmp_path),
+                         "--lo-timing", str(folder / "spec" / "values.csv")])
+    assert status == 0
+    assert 2000 < (tmp_path / "lo_phase_sigma.png").stat().st_size < 60000
 
 
 def test_plot_of_missing_file_fails(tmp_path, capsys):
