@@ -45,9 +45,9 @@ XDRB z lo vdd vss lo_inv wn=18 wp=120 $ wide pfet gives a 43 ps rise (20 to 80%)
 .ends lo_phase
 
 * two stages of the secondary delay, four to a chain
-* Eight stages of 5/10 um give about the delay that six of 2.5/5 um gave with their wiring
-* (about 3 fF a stage node and 20 fF at the chain output on the drawn core), with half
-* the threshold spread a stage and a sharper edge into the secondary phase slices.
+* Eight stages of 5/10 um give about the delay that six of 2.5/5 um gave with the drawn
+* wiring (now about 5.5 fF a stage node and 27 fF at the chain output), with half the
+* threshold spread a stage and a sharper edge into the secondary phase slices.
 .subckt lo_delay a y vdd vss
 X1 a n1 vdd vss lo_inv wn=5 wp=10 $ 5/10 um for matching, delay set by the stage count
 X2 n1 y vdd vss lo_inv wn=5 wp=10 $ 5/10 um for matching, delay set by the stage count

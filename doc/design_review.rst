@@ -196,8 +196,9 @@ waveforms or the derivation's code.
        15 degree limit, so the planted fault is caught by 0.7 degree, and not at all if
        extraction adds over 5% to the chain.
      - low
-     - The planted fault takes four stages out of one chain (9.5 degrees at ff).
-     - lo_offset; the fault is not built yet and stands on the pending list
+     - The planted fault takes six stages out of one chain of eight (13.64 degrees at
+       ff and 300 MHz on the drawn core).
+     - lo_offset on the drawn core (signoff/core.toml, fault delay_chain_short)
    * - 19
      - The servo's normal-operation load on gmo was taken as 800 ohm. Through the
        commutating switches gmo sees one secondary TIA input at a time, whose common-mode
@@ -234,9 +235,9 @@ waveforms or the derivation's code.
        give a shorter offset than the locked ff corner (a bare six-stage chain is 11%
        faster there), and the low end's margin is about 11%, not 24%.
      - low
-     - The crossed corners are run outside CI. The drawn core reads 17.3 degrees at 300 MHz
-       at fast transistors, 1.98 V and -40 C, 15% inside the limit; the architecture notes
-       state that margin.
+     - The crossed corners are run outside CI. The drawn core reads 17.97 degrees at 300
+       MHz at fast transistors, 1.98 V and -40 C, 20% inside the limit (the crossed-corner
+       note).
      - lo_offset at the crossed corner ff_hv_cold (bench/crossed.toml, recorded in the
        crossed-corner note)
    * - 23
@@ -528,3 +529,9 @@ waveforms or the derivation's code.
      - No change. No row bounds a signal of that size; the benches start from an
        operating point.
      - not covered
+   * - 53
+     - The phase spread was budgeted at 400 MHz and tt only. At ss and 500 MHz the
+       divider gave phase sigmas of 0.58 to 1.22 degree, against 0.6666.
+     - high
+     - Clocked keepers, larger latch and clock split, 5/10 um chains.
+     - lo_timing_500_p0 to lo_timing_500_s270

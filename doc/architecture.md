@@ -83,18 +83,18 @@ built.
 
 ### Secondary delay from plain inverters
 
-Each of the four delay chains is six inverters of 2.5/5 um, built as three two-stage
-sections, where the plan had eight. The chain is sized on the drawn core, because there
-each stage node carries about 3.3 fF of wiring and each chain output about 22 fF, which
-adds about half of the schematic's delay. Eight stages of any practical size could not
-reach the centre of the 139 to 417 ps window on the extracted layout. With six, the
-extracted core reads 18.6 to 56.9 degrees over the locked corners and 300 to 500 MHz,
-about 24% inside both limits, and the chain's delay at ss is about 1.85 times its delay
-at ff. The chain is faster cold at 1.98 V, so fast transistors at 1.98 V and -40 C give
-17.3 degrees at 300 MHz, 15% inside the limit (the crossed-corner note). The
-schematic alone, which carries no wiring once the core is drawn, reads 13.5 degrees at ff
-and 300 MHz, so the lo_offset row holds only where the layout is simulated. The record of
-the attempts is in the note on lo_offset on the drawn core.
+Each of the four delay chains is eight inverters of 5/10 um, built as four two-stage
+sections, as the plan has it. On the drawn core each stage node carries about 5.5 fF and
+each chain output about 27 fF, and the 5/10 um stages are sized so that this wiring adds
+little to the delay. An earlier cut used six stages of 2.5/5 um, whose
+wiring added about half of the schematic's delay. The wider stages halve each stage's
+threshold spread and give the secondary phase slices sharper edges, which the LO timing
+at ss and 500 MHz needed ("LO timing over the whole band" below). The extracted core
+reads 21.3 to 62.0 degrees over the locked corners and 300 to 500 MHz, and the schematic
+alone 16.97 degrees at ff and 300 MHz, so the row is judged on the extracted core. Fast
+transistors at 1.98 V and -40 C give the shortest delay, 17.97 degrees at 300 MHz, 20%
+inside the limit (the crossed-corner note). The record of the earlier attempts is in the
+note on lo_offset on the drawn core.
 
 ### Phase position by pulse centre
 
@@ -124,8 +124,9 @@ with 1.98 V at -40 C.
 The core (lo_gen and both switch quads) is drawn by one Magic script from the kit's
 device generators and loses its schematic wire estimates. Every row that simulates the
 core (the whole-receiver rows, lo_offset and lo_timing) is judged on its extracted
-netlist, capacitance only. The eight LO lines carry 32.1 to 32.2 fF each, the RF node and
-gmo about 116 fF, and the divider outputs 40.6 to 42.0 fF. The quads' p-wells are the core's body
+netlist, capacitance only. In run D's extracted netlist the eight LO lines carry 57.9 to
+58.0 fF each to every other net, the RF node and gmo about 116 fF, and the divider outputs
+57.6 to 60.2 fF. The quads' p-wells are the core's body
 port, labelled on met1 where the two quads' tap strips meet at the axis.
 
 ### Test-mode derivation
@@ -152,9 +153,9 @@ The fixed design constants are Rs = 50 ohm, Rsw = 8.25 ohm, the RF node's 1.36 p
 primary TIA's input capacitance as seen at the IF (9.8 pF), the secondary TIA's input
 resistance (104 ohm) and capacitance (23 pF), the Gm cell's Rout (322 ohm) and gmo
 capacitance (0.76 pF), the Gm ratio between 410 MHz and 1 MHz (1.0), the secondary
-offset (231 ps), each TIA's transimpedance at 10 MHz over 1 MHz (0.900 primary, 1.007
-secondary), and the share of its quarter in which a switch conducts (0.908 primary,
-0.865 secondary, "Conduction windows in the derivation" below). They come from the
+offset (242 ps), each TIA's transimpedance at 10 MHz over 1 MHz (0.900 primary, 1.007
+secondary), and the share of its quarter in which a switch conducts (0.923 primary,
+0.905 secondary, "Conduction windows in the derivation" below). They come from the
 blocks' own simulations at tt with the bias block's current, never from a run at the
 corner being judged. The TIA figures are tia_loop's at tt (the input capacitance and
 resistance from zbb_ohm and zbb_deg, the ratios from zt_ratio), Rsw is switch_ron's at
@@ -345,13 +346,14 @@ servo. With the filter it carries 0.1 to 0.3 mV (vcm_ripple_mv in the receiver b
 
 The body tie also lowers the switches' turn-on level, to about 0.9 V at tt, 1.0 V at ss
 and 0.8 V at ff. The phase slices were sized for a 10 ps gap at that level at ff with the
-body on vss. With the body on vcm, adjacent primary switches at ff conduct together for
-14 to 16 ps at 0.8 V (7 to 9 ps at 0.9 V) on the receiver's LO transient at 400 MHz, the
-secondary ones keep a gap of 0.5 to 3.6 ps, and at tt the primary gap is 6 to 11 ps. The
+body on vss. With the body on vcm and the divider of the LO timing change, adjacent
+primary switches at ff conduct together for 10 to 19 ps at 0.8 V (3 to 12 ps at 0.9 V) on
+the receiver's LO transient at 400 MHz, the secondary ones for 3 to 13 ps, and at tt the
+gaps at 0.9 V are 1 to 14 ps (primary) and 9 to 24 ps (secondary), run D. The
 plan asks for no overlap at any corner, so this is a departure from it. We kept it
 because the rows that the overlap could move are met at ff with margin (gain, S11, image
 rejection and the noise estimate), and because reopening the gap narrows the pulses at
-ss again, where S11 and the test mode are short. A faster rising path that widened the
+ss again, where the test mode is short. A faster rising path that widened the
 ss pulses further (S11 at ss -10.6 dB) made adjacent switches conduct together for about
 35 ps at ff and 10 ps at tt, and was not kept (the note on S11 at ss).
 
@@ -373,11 +375,12 @@ and perimeter in layout units, so the bench sets each of the ten diodes to 50 um
 ### Conduction windows in the derivation
 
 A switch conducts only while its gate is above vcm plus its threshold, which covers
-about 91% of each quarter at tt, 78% at ss and 93% at ff on the primary quad (86%, 70%
-and 91% on the secondary). The voltage-driven primary path loses more of its current to
+about 92% of each quarter at tt, 85% at ss and 94% at ff on the primary quad (91%, 83%
+and 93% on the secondary, at a 0.9 V turn-on level on the receiver's LO gates at 400 MHz
+in run D). The voltage-driven primary path loses more of its current to
 a narrow window than the Gm cell's current-driven secondary path, so the
-secondary-to-primary ratio rises as the windows narrow, by about 1.1 dB from tt to ss in
-the derivation's own network. The derivation's switches now conduct for the tt share of
+secondary-to-primary ratio rises as the windows narrow, by about 1.1 dB for the earlier
+divider's step from tt to ss (0.91 to 0.78 of a quarter) in the derivation's own network. The derivation's switches now conduct for the tt share of
 each quarter, centred on it. The test mode cannot see the share at other corners,
 because the LO is stopped while it reads, so the row stays short where the share differs
 most from tt.
@@ -391,40 +394,62 @@ and with the noise bench's TIA copies taking every parameter of the cell (the pr
 copy had fallen back on stale defaults of its own), the model read the secondary pairs
 about 0.5 dB under the transistors at tt.
 
+### LO timing over the whole band
+
+The plan budgets each phase's spread at 400 MHz, but the LO timing row binds from 300 to
+500 MHz at every corner, and ss at 500 MHz is the hardest case. There the divider and the
+phase slices run the 1 GHz clock close to their speed limit, and each picosecond of edge
+spread is 0.18 degree. The earlier divider missed the row at ss and 500 MHz on every phase
+(sigmas of 0.58 to 1.22 degree). Its largest contributors were the 8 um latch pfets and
+the cross-coupled 0.5/0.7 um keepers, which fought every latch edge and carried a
+threshold sigma of about 44 mV.
+
+Each keeper is now a clocked inverter that is off while its latch is transparent, so it
+only holds the state with the latch opaque and the clock stopped. The latch devices are
+9 um (nfet) and 21 um (pfet), and the clock gate and split are twice their earlier size
+to drive them. The latch nfets narrow the pulses and the pfets widen them, more at ff
+than at ss, so the two were scaled together to widen ss while ff stays where it was. The
+NAND2 and first driver of each phase slice grew as a pair (5/6 and 5/20 um), which moves
+both edges of a pulse and leaves its width. The rows lo_timing_500_p0 to
+lo_timing_500_s270 hold the figure at 500 MHz at tt, ss and ff. The attempts are in the
+note on LO timing at 500 MHz.
+
 ### CPU time
 
 Every ngspice deck ends its control block with `rusage all`, and `python3 -m
 kemix.cpu_table build/signoff/kemix` sums the logs of a signoff run. The table below is
-the clean-clone CI of 4f8542e (`bash .ci/run`, every check of both configurations), CPU
-seconds of ngspice with all 8 cores busy. Reading the circuit is the netlist's loading,
-expansion and parsing; operating points include each analysis's own, and a .noise
-analysis with its operating point.
+run D (the clean-clone CI of bcd8f7d, `bash .ci/run`, every check of both
+configurations), CPU seconds of ngspice with all 8 cores busy, on a host that ran the
+unchanged benches at about half the speed of the earlier runs (the README). Reading the
+circuit is the netlist's loading, expansion and parsing; operating points include each
+analysis's own, and a .noise analysis with its operating point.
 
 | Bench | Fault | Runs | ngspice processes | Reading | Operating points | Analyses | In all |
 |---|---|---|---|---|---|---|---|
-| hrr | | 60 | 240 | 555 | 495 | 1060 | 2110 |
-| lo_timing | | 20 | 20 | 45 | 29 | 1154 | 1229 |
-| testmode | | 3 | 12 | 26 | 21 | 985 | 1033 |
-| crosscheck | | 3 | 12 | 25 | 19 | 796 | 840 |
-| receiver_pad | | 3 | 3 | 8 | 9 | 734 | 751 |
-| receiver | | 3 | 3 | 10 | 7 | 717 | 734 |
-| lo_offset | | 9 | 9 | 17 | 13 | 486 | 517 |
-| testmode_imbalance | | 4 | 4 | 10 | 5 | 413 | 428 |
-| iip3 | | 1 | 1 | 3 | 4 | 249 | 256 |
-| bias_startup | | 6 | 6 | 5 | 0 | 139 | 144 |
-| tia_loop | | 3 | 3 | 21 | 87 | 32 | 141 |
-| model_lo | | 3 | 9 | 24 | 21 | 49 | 93 |
-| noise | | 3 | 6 | 11 | 11 | 50 | 72 |
-| gm_loop, gm_trim, switch_ron | | 9 | 9 | 4 | 3 | 3 | 10 |
-| tia_loop | tia_hold_compensation | 3 | 3 | 21 | 96 | 29 | 145 |
-| model_lo | delay_chain_short_model | 3 | 9 | 19 | 14 | 36 | 69 |
-| lo_offset (signoff/core.toml) | | 9 | 9 | 26 | 21 | 650 | 697 |
-| lo_offset (signoff/core.toml) | delay_chain_short | 9 | 9 | 20 | 15 | 445 | 480 |
-| all | | 154 | 367 | 852 | 870 | 8025 | 9747 |
+| hrr | | 60 | 240 | 899 | 1126 | 2620 | 4644 |
+| lo_timing | | 80 | 80 | 271 | 230 | 2503 | 3003 |
+| testmode | | 3 | 12 | 54 | 50 | 2190 | 2293 |
+| crosscheck | | 3 | 12 | 44 | 55 | 1700 | 1799 |
+| receiver | | 3 | 3 | 15 | 17 | 1680 | 1711 |
+| receiver_pad | | 3 | 3 | 11 | 11 | 1532 | 1554 |
+| testmode_imbalance | | 4 | 4 | 14 | 12 | 762 | 788 |
+| iip3 | | 1 | 1 | 6 | 6 | 570 | 582 |
+| lo_offset | | 9 | 9 | 33 | 39 | 397 | 469 |
+| bias_startup | | 6 | 6 | 7 | 1 | 283 | 291 |
+| tia_loop | | 3 | 3 | 36 | 172 | 63 | 270 |
+| noise | | 3 | 6 | 21 | 29 | 128 | 178 |
+| model_lo | | 3 | 9 | 29 | 33 | 73 | 135 |
+| gm_loop, gm_trim, switch_ron | | 9 | 9 | 6 | 7 | 5 | 18 |
+| tia_loop | tia_hold_compensation | 3 | 3 | 33 | 172 | 62 | 266 |
+| model_lo | delay_chain_short_model | 3 | 9 | 33 | 42 | 86 | 161 |
+| lo_offset (signoff/core.toml) | | 9 | 9 | 41 | 40 | 410 | 490 |
+| lo_offset (signoff/core.toml) | delay_chain_short | 9 | 9 | 32 | 34 | 334 | 400 |
+| all | | 214 | 427 | 1583 | 2073 | 15396 | 19052 |
 
-An hrr sample costs about 35 s of ngspice on average. The receiver's transient (the
-receiver and receiver_pad benches, the testmode bench's RF-tone check and crosscheck at
-each corner, and iip3) is the largest single cost, thirteen runs of 190 to 270 s. The
-whole of `make test` took 1562 s, and the shell's `times` gave 166 CPU minutes (161.7
-user and 4.4 system), of which the ngspice logs account for 162. The causes, the cuts
-and what was tried are in the note on CI time.
+An hrr sample costs about 77 s of ngspice on average, and a lo_timing sample 25 to 46 s
+(ff at 500 MHz to tt at 400 MHz). The receiver's transient (the receiver and
+receiver_pad benches, the testmode bench's RF-tone check and crosscheck at each corner,
+and iip3) is the largest single cost, thirteen runs of 490 to 580 s. The whole of `make
+test` took 2949 s, and the shell's `times` gave 319 CPU minutes (313.8 user and 6.4
+system), of which the ngspice logs account for 318. The causes, the cuts and what was
+tried are in the note on CI time.

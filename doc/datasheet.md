@@ -24,7 +24,7 @@ the RF port and no RF source.
                      bbpi_p/n       bbpq_p/n           bbsi_p/n       bbsq_p/n
 
  clk (2 fLO) -> lo_gen: clock gate, divide-by-2 (cleared by hold), AND gating, drivers -> lop0..lop3
-                        four matched 6-inverter delays, AND, drivers -> los0..los3
+                        four matched 8-inverter delays, AND, drivers -> los0..los3
  test_sequencer (tclk) -> hold, force0..force7 -> lo_gen and the TIAs
  bias: beta multiplier with start-up -> 20 uA to each TIA and the Gm cell, vcm
 ```
@@ -32,7 +32,7 @@ the RF port and no RF source.
 The core (lo_gen and both switch quads) is drawn; its layout is below. The TIAs, the Gm
 cell and the bias block are schematics.
 
-![Drawn core: lo_gen and both switch quads, 160 x 112 um](core_layout.png)
+![Drawn core: lo_gen and both switch quads, 160 x 123 um](core_layout.png)
 
 ## Pins
 
@@ -79,43 +79,44 @@ margin is the worst corner's distance from the limit.
 
 | Row | Limit | tt | ss | ff | Margin | Source | Run |
 |---|---|---|---|---|---|---|---|
-| conversion_gain, worst pair (dB) | at least 24 | 29.36 | 28.21 | 29.14 | 4.21 dB | E | C |
-| s11 at 410 MHz, bare port (dB) | at most -9 | -12.51 | -9.72 | -12.73 | 0.72 dB | E | C |
-| s11_pad, behind the analog ESD pad and 1 nH (dB, own row) | at most -9 | -12.45 | -9.65 | -12.77 | 0.65 dB | E | C |
-| power (mW) | at most 50 at tt | 30.2 | | | 19.8 mW | E | C |
-| function_typical, image rejection (dB) | at least 30 at tt | 47.6 | | | 17.6 dB | E | C |
-| function_corners, image rejection (dB) | at least 25 | 47.6 | 34.8 | 40.0 | 9.8 dB | E | C |
-| nf_dsb, estimate (dB) | at most 6 | 3.57 | 3.74 | 3.46 | 2.26 dB | E | C |
-| nf_typical, estimate (dB, stretch) | at most 4 at tt | 3.57 | | | 0.43 dB | E | C |
-| lo_offset, 300 to 500 MHz (deg) | 15 to 75 | 24.5 to 41.0 | 35.1 to 59.5 | 19.3 to 32.3 | 4.3 deg | E | C |
-| lo_timing, sigma of the eight phases (deg, 20 samples) | at most 0.6666 | 0.21 to 0.38 | | | 0.29 deg | E | C |
-| hrr3 after the equalizer (dB, 20 samples) | at least 60 | 82.4 | 90.6 | 77.8 | 17.8 dB | M | C |
-| hrr5 after the equalizer (dB, 20 samples) | at least 60 | 86.3 | 87.7 | 85.6 | 25.6 dB | M | C |
-| testmode_ratio (dB, I / Q) | at most 0.5 | 0.09 / 0.04 | 1.43 / 1.58 | 0.60 / 0.49 | unmet at ss and ff | E | C |
-| model_agreement, worst pair (dB) | at most 0.5 | 0.370 | 0.422 | 0.299 | 0.08 dB | M against E | C |
-| tia_stability, least phase margin (deg) | at least 45 | 62.9 | 66.0 | 61.6 | 16.6 deg | schematic TIA | C |
-| cmfb_stability, least phase margin (deg) | at least 45 | 55.0 | 55.6 | 54.7 | 9.7 deg | schematic TIA | C |
-| servo_stability, least phase margin (deg) | at least 45 | 68.4 | 64.8 | 73.0 | 19.8 deg | schematic Gm cell | C |
-| bias_startup, slowest start (us) | at most 10 | 0.39 | 0.61 | 0.26 | 9.4 us | schematic bias | C |
-| oob_iip3, primary / secondary (dBm, stretch) | at least 5 at tt | 0.80 / 9.73 | | | unmet (primary) | E | C |
-| sequencer_bench, failures | 0 | 0 | | | | L | C |
-| sequencer_reset, unknown outputs | 0 | 0 | | | | L | C |
-| flow_violations | 0 | 0 | | | | L | C |
-| flow_slack_slow (ns) | at least 0 | 0.459 | | | 0.459 ns | L | C |
-| flow_slack_fast (ns) | at least 0 | 0.106 | | | 0.106 ns | L | C |
-| gm_trim_offset (mV, own row) | at most 10 | 3.2 | 5.3 | 1.1 | 4.7 mV | schematic Gm cell | C |
-| testmode_imbalance_gmo, either sign (mV, own row) | at most 30 | | 21.9 | 24.0 | 6.0 mV | E | C |
-| testmode_imbalance_headroom (V, own row) | at least 0.2 | | 0.416 | 0.423 | 0.22 V | E | C |
-| model_offset at 300 MHz (deg, own row) | 15 to 75 | 25.1 | 35.1 | 19.8 | 4.8 deg | M from E | C |
-| switch_ron, one switch on at vcm (ohm, printed) | none | 8.25 | 10.46 | 7.94 | | schematic switch | C |
+| conversion_gain, worst pair (dB) | at least 24 | 29.39 | 28.48 | 29.15 | 4.48 dB | E | D |
+| s11 at 410 MHz, bare port (dB) | at most -9 | -12.57 | -10.49 | -12.73 | 1.49 dB | E | D |
+| s11_pad, behind the analog ESD pad and 1 nH (dB, own row) | at most -9 | -12.51 | -10.40 | -12.78 | 1.40 dB | E | D |
+| power (mW) | at most 50 at tt | 32.5 | | | 17.5 mW | E | D |
+| function_typical, image rejection (dB) | at least 30 at tt | 47.0 | | | 17.0 dB | E | D |
+| function_corners, image rejection (dB) | at least 25 | 47.0 | 37.7 | 44.3 | 12.7 dB | E | D |
+| nf_dsb, estimate (dB) | at most 6 | 3.57 | 3.74 | 3.46 | 2.26 dB | E | D |
+| nf_typical, estimate (dB, stretch) | at most 4 at tt | 3.57 | | | 0.43 dB | E | D |
+| lo_offset, 300 to 500 MHz (deg) | 15 to 75 | 25.7 to 43.0 | 36.9 to 62.0 | 21.3 to 35.6 | 6.3 deg | E | D |
+| lo_timing, sigma of the eight phases, 400 MHz LO (deg, 20 samples) | at most 0.6666 | 0.11 to 0.18 | | | 0.49 deg | E | D |
+| lo_timing_500, the same with a 500 MHz LO (deg, 20 samples, own rows) | at most 0.6666 | 0.14 to 0.22 | 0.33 to 0.45 | 0.09 to 0.15 | 0.21 deg | E | D |
+| hrr3 after the equalizer (dB, 20 samples) | at least 60 | 83.1 | 88.5 | 79.3 | 19.3 dB | M | D |
+| hrr5 after the equalizer (dB, 20 samples) | at least 60 | 86.7 | 86.0 | 85.4 | 25.4 dB | M | D |
+| testmode_ratio (dB, I / Q) | at most 0.5 | 0.00 / 0.05 | 1.27 / 1.16 | 0.555 / 0.501 | unmet at ss and ff | E | D |
+| model_agreement, worst pair (dB) | at most 0.5 | 0.369 | 0.449 | 0.283 | 0.05 dB | M against E | D |
+| tia_stability, least phase margin (deg) | at least 45 | 62.9 | 65.9 | 61.6 | 16.6 deg | schematic TIA | D |
+| cmfb_stability, least phase margin (deg) | at least 45 | 55.0 | 55.6 | 54.7 | 9.7 deg | schematic TIA | D |
+| servo_stability, least phase margin (deg) | at least 45 | 68.4 | 64.8 | 73.0 | 19.8 deg | schematic Gm cell | D |
+| bias_startup, slowest start (us) | at most 10 | 0.39 | 0.61 | 0.26 | 9.4 us | schematic bias | D |
+| oob_iip3, primary / secondary (dBm, stretch) | at least 5 at tt | 0.76 / 9.93 | | | unmet (primary) | E | D |
+| sequencer_bench, failures | 0 | 0 | | | | L | D |
+| sequencer_reset, unknown outputs | 0 | 0 | | | | L | D |
+| flow_violations | 0 | 0 | | | | L | D |
+| flow_slack_slow (ns) | at least 0 | 0.459 | | | 0.459 ns | L | D |
+| flow_slack_fast (ns) | at least 0 | 0.106 | | | 0.106 ns | L | D |
+| gm_trim_offset (mV, own row) | at most 10 | 3.2 | 5.3 | 1.1 | 4.7 mV | schematic Gm cell | D |
+| testmode_imbalance_gmo, either sign (mV, own row) | at most 30 | | 22.0 | 24.0 | 6.0 mV | E | D |
+| testmode_imbalance_headroom (V, own row) | at least 0.2 | | 0.416 | 0.423 | 0.22 V | E | D |
+| model_offset at 300 MHz (deg, own row) | 15 to 75 | 26.1 | 37.3 | 21.8 | 6.8 deg | M from E | D |
+| switch_ron, one switch on at vcm (ohm, printed) | none | 8.25 | 10.46 | 7.94 | | schematic switch | D |
 
-Run C is the CI of commit da12b39 on a clean clone (`bash .ci/run`, `signoff run
-signoff/kemix.toml` whole, build/signoff/kemix). In run C, HRR on the primary path alone
-read 8.7 to 8.8 dB for the 3rd harmonic and 14.3 to 14.5 dB for the 5th at tt, and the
-equalizer changed the wanted tone's SNR by -5.9 to -4.3 dB for HRR3 and -2.9 to -2.4 dB
-for HRR5 at tt, -0.4 to +0.6 dB and -1.0 to -0.4 dB at ss, and -10.0 to -7.8 dB and -3.0
-to -2.6 dB at ff. The test mode's readings by .ac of each forced state agreed with the
-transient's within 0.116, 0.186 and 0.066 dB at tt, ss and ff. The S11 behind the pad
+Run D is the CI of commit bcd8f7d on a clean clone (`bash .ci/run`, `signoff run
+signoff/kemix.toml` whole, build/signoff/kemix). In run D, HRR on the primary path alone
+read 8.9 dB for the 3rd harmonic and 14.1 to 14.2 dB for the 5th at tt, and the equalizer
+changed the wanted tone's SNR by -5.9 to -4.3 dB for HRR3 and -2.8 to -2.3 dB for HRR5
+at tt, -1.3 to -0.5 dB and -4.0 to -3.0 dB at ss, and -8.4 to -6.8 dB and -2.7 to -2.3
+dB at ff. The test mode's readings by .ac of each forced state agreed with the
+transient's within 0.116, 0.187 and 0.067 dB at tt, ss and ff. The S11 behind the pad
 leaves out the pad's metal-5 plate, about 0.15 pF, which can move it by a few tenths of
 a decibel either way (the note on S11 at ss).
 
@@ -131,6 +132,7 @@ Each figure can be read again with one command, which writes its runs under buil
 | nf_dsb, nf_typical | `make bench BENCH=noise` | build/sheet/noise |
 | lo_offset | `make bench BENCH=lo_offset` | build/sheet/lo_offset |
 | lo_timing | `make bench BENCH=lo_timing CORNERS_RUN=tt SAMPLES=20` | build/sheet/lo_timing |
+| lo_timing_500 | `signoff sim signoff/kemix.toml lo_timing --corner tt,ss,ff --at flo=500000000.0 --samples 20 --out build/sheet/lo_timing_500` | build/sheet/lo_timing_500 |
 | hrr3, hrr5 and the printed HRR rows | `make hrr CORNER=tt` (ss, ff) | build/hrr/tt (ss, ff) |
 | testmode_ratio | `make bench BENCH=testmode` | build/sheet/testmode |
 | model_agreement | `make bench BENCH=crosscheck` | build/sheet/crosscheck |
@@ -147,27 +149,28 @@ Each figure can be read again with one command, which writes its runs under buil
 ## Curves
 
 Gain of the worst pair and S11 against the LO frequency, with the RF tone 10 MHz above
-the LO (extracted core, `make sweep`, build/sheet/sweep, on the design of run C). S11 at
-ss reads -9.01 dB at 500 MHz, the band's worst, against the -9 dB of the project's own
-row; the specification judges S11 with a 400 MHz LO only.
+the LO (extracted core, `signoff sim -j 7 bench/sweep.toml receiver_sweep --corner
+tt,ss,ff --out build/sheet/sweep`, on the design of run D). S11 at ss reads -9.90 dB at
+500 MHz, the band's worst, against the -9 dB of the project's own row; the specification
+judges S11 with a 400 MHz LO only.
 
 ![Gain and S11 against LO frequency](lo_sweep.png)
 
 The noise figure at each corner, an estimate from .noise on time-invariant block
 equivalents with both paths combined by the model's noise-only weights, and the primary
-path alone (`signoff sim -j 3 bench/sweep.toml noise --corner tt,ss,ff --out
-build/sheet/noise`, on the design of run C).
+path alone (`signoff sim -j 1 bench/sweep.toml noise --corner tt,ss,ff --out
+build/sheet/noise`, on the design of run D).
 
 ![NF against corner](noise_figure.png)
 
-The spread of each LO phase's position over 20 mismatch samples of the extracted core at
-tt, against the bound of 2 degrees at 3 sigma (run C, its values and netlist headings
-copied into build/runC).
+The spread of each LO phase's position over 20 mismatch samples of the extracted core,
+against the bound of 2 degrees at 3 sigma, with a 400 MHz LO at tt and a 500 MHz LO at
+each corner (run D, its values and netlist headings copied into build/runD).
 
 ![LO phase sigma](lo_phase_sigma.png)
 
 HRR3 and HRR5 over the 20 mismatch samples at each corner, after the equalizer, and on
-the primary path alone (model, run C, copied into build/runC).
+the primary path alone (model, run D, copied into build/runD).
 
 ![HRR before and after the equalizer](hrr.png)
 

@@ -37,6 +37,7 @@ come from the new draws.
 | receiver, iip3, and the RF-tone transients in testmode and crosscheck | 21772 time points at the 10 ps maximum step, about 3.8 iterations each, most of the time in device evaluation | KLU, which shortens the factor time only | 220 to 189 at tt |
 | tia_loop | Two .ac runs of one point each repeated the main sweep's operating point of 28 TIA and bias copies | The 10 MHz and 1 MHz values come from the main sweep, so four operating points run instead of six | 39.9 to 35.0 at tt, 50.9 to 41.7 at ss |
 | lo_offset | The transient ran 0.6 LO periods past the window it measures | It ends 0.2 ns after the supply-current window. The time points before the end do not depend on the stop time | 9.5% fewer time points |
+| lo_timing and lo_offset | The lo_timing rows at 500 MHz add 60 runs, and both decks settled for three LO periods before the reference edge at a 2 ps maximum step | One LO period of settling and a 5 ps maximum step. Over 20 samples at ss and 500 MHz the shorter settling moved each sample's centres by about 0.003 degree and no sigma by more, and the 5 ps step moved each sample's centres together by 0.005 to 0.05 degree, with a spread between samples of at most 0.003 degree. lo_offset at ff and 300 MHz moved from 21.23 to 21.29 degrees | lo_timing 123 to about 32 at ss and 500 MHz |
 
 In run N the ngspice logs add up to 137 CPU minutes and the shell's `times` for the
 whole of `make test` to 138. The two clocks agree on a smaller run (tia_loop at tt and ss:
@@ -47,8 +48,19 @@ a half between them.
 The receiver transient is the largest cost left: ten runs in CI (the receiver bench, the
 RF-tone check of the testmode bench and the transistor side of crosscheck at each corner,
 and iip3 at tt), each 190 to 270 s. Each bench needs its own run, because signoff keeps
-every bench's results to itself. After it come the lo_timing samples and the lo_offset
-runs, whose 2 ps step is what their figures need.
+every bench's results to itself. After it come the lo_timing samples at 400 and 500 MHz and the
+lo_offset runs.
+
+## Run D on a slower host
+
+The README's run D (the CI of bcd8f7d) took 2949 s and 319 CPU minutes, over the aim of
+30 minutes. The benches that the LO timing change leaves alone took 1.8 to 2.0 times
+their CPU seconds of the CI of 4f8542e (tia_loop 270 against 141 s, bias_startup 291
+against 144 s, gm_loop, gm_trim and switch_ron 18 against 10 s), and those with a
+receiver transient 2.1 to 2.3 times, so the host ran at about half the earlier speed.
+The change itself added 60 lo_timing runs (1822 CPU seconds in run D) and took the 20
+runs at tt and 400 MHz from 61 s each to 45.5 s, on the slower host, and the 27 lo_offset
+runs from 1694 to 1359 s in all. No further cut was made for the host's speed.
 
 ## The same-receiver check
 
@@ -76,7 +88,6 @@ samples differ by 50 to 100 times it.
 | The model's LO transient at a 40 ps maximum step | 4% fewer time points, and the windows moved by about 12 ps |
 | A .nodeset of only some nodes of the receiver (bias, TIAs and Gm cell, or every node but the core's) | ngspice fell back to gmin stepping and took four to five times as long |
 | Other convergence settings for the receiver's hold point (itl1, gminfactor, gminsteps, source stepping) | plain Newton still failed from nothing. Source stepping found a slightly different point (block results moved by 4.5e-5) |
-| lo_offset at a 5 ps maximum step | offset_deg moved from 24.473 to 24.498 and from 32.640 to 32.675 deg at tt |
 | KLU in lo_offset | the same figures, about 1 s saved of a 45 s run, most of which is device evaluation |
 | lo_timing stopped 0.5 LO periods earlier | the same figures at tt, but the last crossing it measures comes within 0.04 LO periods of that stop at ss, so the crossed corners could lose a measure |
 

@@ -68,7 +68,7 @@ We then simulated one chain alone, with the kit's devices and the extracted load
 
 ## Change of architecture
 
-Each delay chain now has six inverters instead of the plan's eight. This is a change to the design's architecture, made because on the drawn core the wiring of each stage node and of each chain output adds about half of the schematic's delay, and eight stages of any practical size missed the centre of the window. The chain is built from three two-stage sections (lo_delay), so a section can still be taken out as a whole and the output keeps its polarity.
+Each delay chain then had six inverters instead of the plan's eight. This was a change to the design's architecture, made because on the drawn core the wiring of each stage node and of each chain output added about half of the schematic's delay, and eight stages of the sizes tried then missed the centre of the window. The chain is built from three two-stage sections (lo_delay), so a section can still be taken out as a whole and the output keeps its polarity. The chains have since gone back to eight stages, of 5/10 um, whose wider devices carry the wiring with little extra delay (the note on LO timing at 500 MHz).
 
 ## Divider at ss
 

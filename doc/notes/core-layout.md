@@ -1,6 +1,6 @@
 # Core layout
 
-The drawn core holds the LO generator and both switch quads in one Magic layout of 160 by 112.2 um. `make core` runs layout/core.tcl, which takes every transistor from the PDK's device generator (one generator call per device size, then placed copies) and wires them with painted boxes and vias. It writes build/core/core.gds and the .mag files beside it. `make core-png` renders the GDS to doc/core_layout.png.
+The drawn core holds the LO generator and both switch quads in one Magic layout of 160 by 122.7 um. `make core` runs layout/core.tcl, which takes every transistor from the PDK's device generator (one generator call per device size, then placed copies) and wires them with painted boxes and vias. It writes build/core/core.gds and the .mag files beside it. `make core-png` renders the GDS to doc/core_layout.png.
 
 ## Floorplan
 
@@ -35,15 +35,15 @@ The taller row lengthens every phase input riser by 12.7 um, and the LO lanes ke
 
 ## Divider start
 
-XST (1 um nfet from s to vss, gate on hold) and its load dummy XSTD (1 um nfet on sb with gate, source and body on vss) sit in the upper row between the two keepers of the slave latch, in the order XSK2, XSTD, XST, XSK1. Each is an nfet without a pfet, so its output lane runs up through the whole channel. XSTD's gate is tied to its source strip. The hold input reaches XST on a track of its own (the upper row's fifteenth), from the hold inverter's input column, where the hold riser to the top edge now starts.
+XST (1 um nfet from s to vss, gate on hold) and its load dummy XSTD (1 um nfet on sb with gate, source and body on vss) sit in the upper row between the two keepers of the slave latch, in the order XSK1, XSTD, XST, XSK2. Each is an nfet without a pfet, so its output lane runs up through the whole channel. XSTD's gate is tied to its source strip. The hold input reaches XST on a track of its own (the upper row's fifteenth), from the hold inverter's input column, where the hold riser to the top edge now starts.
 
 The divider outputs leave the upper row from the start devices' lanes, s from XST and sb from XSTD. The last lane of s (XSK1) sits over the phase riser of m, which the riser check reports.
 
 ## Delay row
 
-The chains have a row to themselves so that the channel between the nfets and pfets holds a single track. Each stage then drives a 2.4 um output lane and the next stage's 1.3 um input column, 3.3 fF in all. The chains run left to right in the order sb, s, m, mb from x = 60 um, with a dummy column (a 2.5 um nfet and a 5 um pfet, every terminal on its own rail) at both ends of every chain. The dummies are XDUN1 to XDUN8 and XDUP1 to XDUP8 in lo_gen.spice. A chain takes its input from the global channel on a met4 riser at its first input column and sends its output back down from its last lane.
+The chains have a row to themselves so that the channel between the nfets and pfets holds a single track. Each stage then drives its output lane and the next stage's input column, 5.4 to 5.6 fF in all with the 5/10 um stages. The chains run left to right in the order sb, s, m, mb from x = 72 um, with a dummy column (a 5 um nfet and a 10 um pfet, every terminal on its own rail) at both ends of every chain. The dummies are XDUN1 to XDUN8 and XDUP1 to XDUP8 in lo_gen.spice. A chain takes its input from the global channel on a met4 riser at its first input column and sends its output back down from its last lane.
 
-The chains' place sets two track lengths against each other. Further right the chain outputs, which load the weak last stage, get shorter and the divider outputs longer. At x = 60 um the divider outputs span 107 um and the chain outputs 76 um.
+The chains' place sets two track lengths against each other. Further right the chain outputs, which load the weak last stage, get shorter and the divider outputs longer. The secondary test-mode inputs (force4 to force7) sit in the upper row at x = 138 um, past the chains' risers.
 
 ## Switches
 
@@ -57,41 +57,35 @@ Each driver's output lane runs straight down onto the top gate bar of its own sw
 
 The divider outputs s, sb, m and mb all run over one span in the global channel, and so do the chain outputs sd, sbd, md and mbd. In the upper row the four divider tracks are widened to one span as well. Within each group the tracks sit two pitches apart, and a vss shield lies above each group, so every track has a neighbour at the same distance on both sides (holdb below s is static). The shields reach the vss straps at the sides of the core.
 
-Wiring capacitance, from `signoff extract signoff/core.toml core` on the layout of run build/layout3/x (extracted layout, capacitance only, total to every other net):
+Wiring capacitance of the core as now drawn, from the extracted netlist of the README's run D (capacitance only, total to every other net):
 
 | Nets | Wiring |
 |---|---|
-| lop0 to lop3, los0 to los3 | 58.01, 57.94, 57.94, 57.95 fF, each primary line equal to its secondary line |
-| rf, gmo | 115.70 fF each |
+| lop0 to lop3, los0 to los3 | 57.98, 57.92, 57.92, 57.95 fF, each primary line equal to its secondary line |
+| rf, gmo | 115.71 fF each |
 | bbp0 to bbp3, bbs0 to bbs3 | 30.33 to 30.37 fF, each primary equal to its secondary |
-| s, sb, m, mb | 47.44, 47.12, 46.51, 45.89 fF |
-| sd, sbd, md, mbd | 26.27, 26.71, 26.70, 26.64 fF |
-| delay stage nodes | 3.32 to 3.36 fF |
-| phase slice nodes x, y, z | 8.14, 5.49, 11.98 to 12.03 fF |
-| holdb, hold, ck, ckb | 60.23, 10.42, 18.30, 19.27 fF |
+| s, sb, m, mb | 60.21, 58.69, 58.03, 57.58 fF |
+| sd, sbd, md, mbd | 26.73, 27.03, 27.17, 27.51 fF |
+| delay stage nodes | 5.44 to 5.64 fF |
+| phase slice nodes x, y, z | 8.21, 7.10, 13.81 to 13.86 fF |
+| holdb, hold, ck, ckb | 63.77, 13.08, 37.98, 41.89 fF |
 
-The LO lines differ by 0.07 fF (0.1%). They carry 26 fF more than with the old slice, nearly all of it in the 20 um strips of the larger last driver. The divider outputs spread over 1.55 fF (3.3%) and carry about 5.5 fF more than before, from the longer phase risers and the start devices' lanes. What is left of the spread comes from the latch itself, where each output's lane and input columns sit beside those of its complement. The divider still toggles at ss with a 1 GHz clock (run build/layout3/off_ss). It stopped once its outputs carried about 52 fF with their tracks one pitch apart.
+The LO lines differ by 0.06 fF (0.1%). The divider outputs spread over 2.6 fF (4.5%), because the wider latch and the clocked keepers put more lanes and columns beside s than beside its complement. With the earlier 3/8 um latch the divider stopped at ss with a 1 GHz clock once its outputs carried about 52 fF with their tracks one pitch apart. The 9/21 um latch drives about 60 fF, and the divider toggles at ss with a 1 GHz clock in every lo_timing sample of run D.
 
 ## Checks
 
 | Check | Result | Command |
 |---|---|---|
-| DRC, Magic full rules and the PDK's KLayout deck | no errors | `signoff run signoff/core.toml --only drc,lvs --out build/layout3/x` |
+| DRC, Magic full rules and the PDK's KLayout deck | no errors | `signoff run signoff/core.toml` in the README's run D |
 | LVS against circuit/core.spice | match | the same run |
-| lo_offset, extracted layout | 19.32 to 59.51 degrees, inside 15 to 75 at every corner and frequency | `signoff sim signoff/core.toml lo_offset --corner C -j 2 --out build/layout3/off_C` (see the lo_offset attempts on the drawn core) |
-| lo_timing, extracted core of the old phase slice with the other blocks' schematics, 20 mismatch samples at tt | sigma 0.15 to 0.29 degree, against 0.6666 | `signoff sim build/layout2/kemix_core.toml lo_timing --corner tt --samples 20 -j 2 --out build/layout2/timing20` |
-
-The lo_timing row has not been rerun on the core with the resized phase slice and the divider start. The run above uses a copy of signoff/kemix.toml with a [[cell]] entry that gives the core its layout (build/core/{cell}.gds). Its sigmas, in degrees:
-
-| p0 | p90 | p180 | p270 | s0 | s90 | s180 | s270 |
-|---|---|---|---|---|---|---|---|
-| 0.146 | 0.244 | 0.213 | 0.279 | 0.219 | 0.226 | 0.258 | 0.288 |
+| lo_offset, extracted layout | 21.29 to 61.96 degrees, inside 15 to 75 at every corner and frequency | the same run |
+| lo_timing, extracted core with the other blocks' schematics, 20 mismatch samples | sigma 0.11 to 0.18 degree at tt and 400 MHz, 0.14 to 0.22, 0.33 to 0.45 and 0.09 to 0.15 degree at tt, ss and ff and 500 MHz, against 0.6666 | `signoff run signoff/kemix.toml` in run D |
 
 ## Planted faults
 
 | Patch | What it breaks | Result on a patched copy |
 |---|---|---|
 | tests/faults/layout_missing_via.patch | leaves out the via that lands los1 on its switch's gate bar | `make core` builds, and lvs fails with the switch gate and the los1 driver on two nets (run build/layout3/via_x in the copy) |
-| tests/faults/delay_chain_short.patch | keeps only XDS1 of the chain on s, in lo_gen.spice and in layout/core.tcl alike, and leaves the four stages' place empty | drc and lvs pass (build/layout3/fault_x in the copy), and lo_offset on the extracted layout reads 13.92 degrees for s0 and 14.12 for s90 at ff and 300 MHz, below 15 (build/layout3/fault_off in the copy, `--corner tt,ss,ff -j 2`) |
+| tests/faults/delay_chain_short.patch | keeps only XDS1 of the chain on s, in lo_gen.spice and in layout/core.tcl alike, and leaves the six missing stages' place empty | drc and lvs pass on a patched copy (`signoff run signoff/core.toml --only drc,lvs` there), and lo_offset on the extracted layout reads 13.64 degrees for s0 at ff and 300 MHz, below 15 (the faults check of run D's signoff/core.toml) |
 
-The short chain is caught at ff and 300 MHz only, by 1.1 degrees. Its other 34 values stay inside 15 to 75 degrees, because the pulse centre of los0 and los1 moves by half the four missing stages' delay. At ss and 500 MHz it also narrows the secondary pulses to 22.3 degrees.
+The short chain is caught at ff and 300 MHz, by 1.4 degrees, and at ss and 500 MHz, where los1 no longer rises within the measured period and the run gives no value.

@@ -19,28 +19,30 @@ The configuration has no mismatch rows, so lo_timing runs its nominal sample onl
 
 ## LO generator
 
-All figures are from the schematic with the earlier delay chains of eight 2/4 um stages (the drawn core now has six of 2.5/5 um, and these crossings have not been rerun with them), made by `signoff sim bench/crossed.toml lo_offset lo_timing --samples 0 --out build/lo/crossed`. lo_offset runs at 300, 400 and 500 MHz and lo_timing at 400 MHz. An offset is taken between the centres of a secondary pulse and its primary, and a gap from a pulse's falling crossing to the next phase's rising crossing in the same set (negative would be an overlap). The worst value is over the four phases and, for lo_offset, the three frequencies.
+The figures are from the drawn core's extracted netlist with the divider of the LO timing change, made by `signoff sim -j 1 bench/crossed.toml lo_offset lo_timing --samples 0 --out build/lo/crossed` on the design of the README's run D. The same command on the design of run C (a scratch copy, `-j 6`, folder not kept) gave the figures in the last column. lo_offset runs at 300, 400 and 500 MHz and lo_timing at 400 MHz. An offset is taken between the centres of a secondary pulse and its primary, and a gap from a pulse's falling crossing at vdd/2 to the next phase's rising crossing in the same set (negative is an overlap). The worst value is over the four phases and, for lo_offset, the three frequencies.
 
-| Crossing | Bench | Figure | Limit | Worst | Result | Run |
+| Crossing | Bench | Figure | Limit | Run D design | Result | Run C design |
 |---|---|---|---|---|---|---|
-| ss_hv_cold | lo_offset | offset_deg | 15 to 75 deg | 21.88 to 36.50 | pass | build/lo/crossed |
-| ss_hv_cold | lo_offset | gap_primary_ps | at least 0 | 35.9 | pass | build/lo/crossed |
-| ss_hv_cold | lo_offset | gap_secondary_ps | at least 0 | 48.4 | pass | build/lo/crossed |
-| ss_hv_cold | lo_timing | gap_min_deg | at least 0 | 5.2 | pass | build/lo/crossed |
-| ss_lv_hot | lo_offset | offset_deg | 15 to 75 deg | 32.49 to 54.23 | pass | build/lo/crossed |
-| ss_lv_hot | lo_offset | gap_primary_ps | at least 0 | 40.0 | pass | build/lo/crossed |
-| ss_lv_hot | lo_offset | gap_secondary_ps | at least 0 | 57.3 | pass | build/lo/crossed |
-| ss_lv_hot | lo_timing | gap_min_deg | at least 0 | 5.9 | pass | build/lo/crossed |
-| ff_lv_hot | lo_offset | offset_deg | 15 to 75 deg | 24.14 to 40.29 | pass | build/lo/crossed |
-| ff_lv_hot | lo_offset | gap_primary_ps | at least 0 | 28.2 | pass | build/lo/crossed |
-| ff_lv_hot | lo_offset | gap_secondary_ps | at least 0 | 42.3 | pass | build/lo/crossed |
-| ff_lv_hot | lo_timing | gap_min_deg | at least 0 | 4.1 | pass | build/lo/crossed |
-| ff_hv_cold | lo_offset | offset_deg | 15 to 75 deg | 16.96 to 28.28 | pass | build/lo/crossed |
-| ff_hv_cold | lo_offset | gap_primary_ps | at least 0 | 28.7 | pass | build/lo/crossed |
-| ff_hv_cold | lo_offset | gap_secondary_ps | at least 0 | 38.8 | pass | build/lo/crossed |
-| ff_hv_cold | lo_timing | gap_min_deg | at least 0 | 4.2 | pass | build/lo/crossed |
+| ss_hv_cold | lo_offset | offset_deg | 15 to 75 deg | 24.63 to 41.25 | pass | 23.21 to 38.90 |
+| ss_hv_cold | lo_offset | gap_primary_ps | at least 0 | 5.1 | pass | 22.1 |
+| ss_hv_cold | lo_offset | gap_secondary_ps | at least 0 | 12.5 | pass | 48.0 |
+| ss_hv_cold | lo_timing | gap_min_deg | at least 0 | 0.89 | pass | 3.48 |
+| ss_lv_hot | lo_offset | offset_deg | 15 to 75 deg | 35.47 to 59.57 | pass | 34.21 to 57.50 |
+| ss_lv_hot | lo_offset | gap_primary_ps | at least 0 | -3.6 | miss | -19.4 |
+| ss_lv_hot | lo_offset | gap_secondary_ps | at least 0 | 6.1 | pass | 5.8 |
+| ss_lv_hot | lo_timing | gap_min_deg | at least 0 | -0.41 | miss | -1.90 |
+| ff_lv_hot | lo_offset | offset_deg | 15 to 75 deg | 27.59 to 46.27 | pass | 25.24 to 42.28 |
+| ff_lv_hot | lo_offset | gap_primary_ps | at least 0 | -5.1 | miss | -1.7 |
+| ff_lv_hot | lo_offset | gap_secondary_ps | at least 0 | 3.3 | pass | 23.9 |
+| ff_lv_hot | lo_timing | gap_min_deg | at least 0 | -0.57 | miss | 0.05 |
+| ff_hv_cold | lo_offset | offset_deg | 15 to 75 deg | 17.97 to 30.08 | pass | 18.09 to 30.22 |
+| ff_hv_cold | lo_offset | gap_primary_ps | at least 0 | 11.0 | pass | 9.8 |
+| ff_hv_cold | lo_offset | gap_secondary_ps | at least 0 | 15.5 | pass | 33.2 |
+| ff_hv_cold | lo_timing | gap_min_deg | at least 0 | 1.70 | pass | 1.63 |
 
-The low end of the offset now comes from ff_hv_cold at 300 MHz (16.96 degrees, 13% above the limit), lower than the locked ff corner's 18.54 degrees (build/lo/offset3). Cold, fast transistors at the high supply make the shortest chain delay, and the chain has nothing in it that follows temperature the other way. The high end stays with ss: 54.23 degrees at ss_lv_hot against 54.75 at the locked ss corner, both at 500 MHz. The narrowest primary pulse at the crossings is 81.1 degrees (ss_lv_hot, 500 MHz) and the narrowest secondary pulse 78.0 degrees, both wider than at the locked ss corner (75.2 and 71.0).
+The offset stays inside 15 to 75 degrees at every crossing. Its low end comes from ff_hv_cold at 300 MHz (17.97 degrees, 20% above the limit), below the locked ff corner's 21.29 degrees, because cold, fast transistors at the high supply make the shortest chain delay. Its high end comes from ss_lv_hot at 500 MHz (59.57 degrees).
+
+The gap rows hold adjacent pulses apart at vdd/2, which is stricter than the switches need: at 1.62 V and 85 C vdd/2 is 0.81 V, near the switches' turn-on level, and the architecture notes ("Switch body on vcm") accept conduction overlaps at ff. Both designs miss the primary gap at the low-supply, hot crossings. The stronger divider narrowed the miss at ss_lv_hot from 19.4 to 3.6 ps and widened it at ff_lv_hot from 1.7 to 5.1 ps, where the secondary gap also fell from 23.9 to 3.3 ps. These rows stay on the pending list.
 
 If a later change to the delay chain loses the margin at ff_hv_cold, the remedy from the LO timing plan applies: take part of the delay from an inverter loaded by a res_high_po and cap_mim_m3_1 section, whose spread over the corners is smaller than a plain inverter's.
 
@@ -70,11 +72,7 @@ own in signoff/kemix.toml: a crossing needs passives opposite to the transistors
 row's `at` cannot set on a locked corner, and a corner added there would rerun every
 locked row. The crossings stay in bench/crossed.toml, run by hand.
 
-The noise bench was not run at the crossings. The LO figures above are from the schematic
-with the eight-stage chain; on the drawn core with the final six-stage chain the crossings
-ff_hv_cold and ss_lv_hot read 17.30 degrees at 300 MHz and 55.40 degrees at 500 MHz
-(runs build/layout2/crossed_ffhc300 and crossed_sslh500, before the phase slice was
-resized).
+The noise bench was not run at the crossings.
 
 ## The Gm cell's servo trim after the trim change
 

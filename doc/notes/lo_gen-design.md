@@ -1,6 +1,6 @@
 # LO generator and switch quads
 
-The core holds the LO generator (lo_gen) and two identical switch quads. The 2x clock passes two buffer inverters and a NAND2 clock gate, and is then split into ck and ckb. ckb takes one inverter more than ck, and a cross-coupled inverter pair pulls the two crossings together. A static master-slave divide-by-2 follows. Each latch is a pair of clocked inverters with a weak cross-coupled keeper, so both outputs are driven and the state holds with the clock stopped. The slave outputs s and sb move on the rising clock edge and the master outputs m and mb on the falling edge, which gives four 50% signals a quarter LO period apart.
+The core holds the LO generator (lo_gen) and two identical switch quads. The 2x clock passes two buffer inverters and a NAND2 clock gate, and is then split into ck and ckb. ckb takes one inverter more than ck, and a cross-coupled inverter pair pulls the two crossings together. A static master-slave divide-by-2 follows. Each latch is a pair of clocked inverters with a keeper on each output that is clocked off while the latch is transparent, so both outputs are driven, no keeper fights a latch edge, and the state holds with the clock stopped. The slave outputs s and sb move on the rising clock edge and the master outputs m and mb on the falling edge, which gives four 50% signals a quarter LO period apart.
 
 Each phase is a NAND3 of two of these signals and not-hold, a NAND2 that ORs in the phase's force line, and a two-inverter switch driver.
 
@@ -11,7 +11,7 @@ Each phase is a NAND3 of two of these signals and not-hold, a NAND2 that ORs in 
 | lop2 (p180) | sb | mb |
 | lop3 (p270) | m | sb |
 
-The secondary phases los0 to los3 use the same gates on copies of s, sb, m and mb delayed by four identical chains of eight inverters (2/4 um, about 28 ps a stage at tt). The rising edge of every phase goes through the NAND3 nfet stack and the falling edge through its parallel pfets, and the gates are sized so that the fall is quicker. Adjacent pulses therefore leave a small gap instead of overlapping.
+The secondary phases los0 to los3 use the same gates on copies of s, sb, m and mb delayed by four identical chains of eight inverters (5/10 um, about 30 ps a stage at tt with the drawn wiring). The rising edge of every phase goes through the NAND3 nfet stack and the falling edge through its parallel pfets, and the gates are sized so that the fall is quicker. Adjacent pulses therefore leave a small gap instead of overlapping.
 
 With hold high the clock gate holds ck low and ckb high, so the master stays transparent, the slave holds, and every normal phase is low. A force line then turns on exactly its own switch (force0 to force3 for lop0 to lop3, force4 to force7 for los0 to los3). hold and every force line pass their own input inverter first.
 
@@ -59,7 +59,7 @@ The figures are from the schematic with the earlier delay chains of eight 2/4 um
 
 The offset limit of 15 to 75 degrees leaves at least 23% margin at the locked corners. The crossed corners leave less at the low end, 16.96 degrees at ff with 1.98 V and -40 C (see the crossed corner notes). The even phases (p0, p180) are about 2 degrees wider than the odd ones at tt and 3 degrees at ss. p0 and p180 rise from the slave outputs and fall from the master's, and p90 and p270 the other way round, so the two latches' unequal delays show up as this width difference. The centres stay within 0.31 degree of quadrature, but the fundamental of the I pair's pulses comes out about 2% (tt) to 3% (ss) stronger than the Q pair's. From that alone the image rejection would be about 41 dB at tt and 37 dB at ss, an estimate from the widths that the receiver bench has not been checked against. The switch gate edges (66 / 50 ps rise and fall at tt, 81 / 55 ps at ss, 10 to 90%) were measured with the earlier bench, which held the switch terminals at an ideal 0.5 V, and have not been rerun with the new loads.
 
-With the six stages of 2.5/5 um that the drawn core now uses, the schematic alone gives offsets of 16.92 to 28.23 degrees at tt, 23.97 to 40.02 at ss and 13.50 to 22.53 at ff (the same command, run on a copy of the project, its run folder copied to build/lo/offset6). It misses 15 degrees at ff and 300 MHz, because the schematic carries no wiring on the stage nodes, which on the drawn core adds about half of the chain's delay. The extracted core meets the limit (see the notes on lo_offset on the drawn core), so the offset row must be judged on the extracted core.
+With the six stages of 2.5/5 um of the earlier drawn core, the schematic alone gave offsets of 16.92 to 28.23 degrees at tt, 23.97 to 40.02 at ss and 13.50 to 22.53 at ff (the same command, run on a copy of the project, its run folder copied to build/lo/offset6). It missed 15 degrees at ff and 300 MHz, because the schematic carries no wiring on the stage nodes, which on that drawn core added about half of the chain's delay. The eight stages of 5/10 um that the core now uses are described in the note on LO timing at 500 MHz.
 
 Over 20 mismatch samples at tt (`signoff sim signoff/kemix.toml lo_timing --corner tt --samples 20 --out build/lo/timing20`) the centres have sigmas of 0.11 to 0.16 degree for the primary phases and 0.16 to 0.21 degree for the secondary ones, against 0.6666 degree. The widths spread more, 0.25 to 0.31 degree (primary) and 0.38 to 0.49 degree (secondary), because the rising and falling edges of a pulse pass different gates and devices.
 
@@ -82,6 +82,6 @@ Every centre stays below a third of the 0.6666 degree limit, and the largest, s9
 
 ## Delay chain fault
 
-The planted fault for the delay chain takes XDS2 and XDS3 out of the LO generator, so the chain on s keeps two of its six stages and sd arrives four stages early. los0 rises from sd and los1 falls from it, so each of their centres moves by half of the four stages' delay. On a patched copy of the project, `signoff sim signoff/kemix.toml lo_offset --corner tt,ss,ff` (schematic, run folder copied to build/lo/fault6) reads los0 and los1 below 15 degrees at tt and 300 MHz (11.77) and at ff and 300 and 400 MHz (9.38 and 12.51). The clean schematic reads 16.92, 13.50 and 18.01 there (build/lo/offset6), so only tt and 300 MHz and ff and 400 MHz turn from a pass into a miss. ss passes with the fault (16.72 at 300 MHz, least). The fault also makes los0 overlap los3 by 41 to 50 ps at every corner (gap_secondary_ps from -41.0 to -50.2 ps), which no locked row reads.
+The planted fault keeps only XDS1 of the four two-stage sections of the chain on s, in the schematic and the layout, so sd arrives six inverter delays early. los0 rises from sd and los1 falls from it, so each of their centres moves by half of those six stages' delay. On the drawn core (`signoff run signoff/core.toml --only faults`) los0 reads 13.64 degrees at ff and 300 MHz against 15, where the clean core reads 21.29, and at ss and 500 MHz los1 no longer rises within the measured period, so that run gives no value.
 
-With the earlier eight-stage chain the same four stages were caught at ff and 300 MHz only, by 0.65 degree (14.35 against 15).
+An earlier fault on the six-stage chain took two sections out and left two stages. On the schematic it read los0 and los1 below 15 degrees at tt and 300 MHz (11.77) and at ff and 300 and 400 MHz (9.38 and 12.51), and made los0 overlap los3 by 41 to 50 ps at every corner.

@@ -2,7 +2,11 @@
 
 ## Ratioed divider latch
 
-The first divider used latches with clocked nfet stacks pulling one side of a cross-coupled inverter pair low. The falling output was fast, but the rising one had to wait for the weak keeper pfet and lagged by 150 ps at tt. The 25% pulses then lost 87 ps to a gap, and clock to p0 took 500 ps. Each latch is now a pair of clocked inverters with a weak keeper, so both outputs are driven and the lag is under 20 ps at tt (about 45 ps at ss).
+The first divider used latches with clocked nfet stacks pulling one side of a cross-coupled inverter pair low. The falling output was fast, but the rising one had to wait for the weak keeper pfet and lagged by 150 ps at tt. The 25% pulses then lost 87 ps to a gap, and clock to p0 took 500 ps. Each latch became a pair of clocked inverters with a weak keeper, so both outputs are driven and the lag fell under 20 ps at tt (about 45 ps at ss).
+
+## Keepers and phase spread at ss and 500 MHz
+
+The weak cross-coupled keepers fought every latch edge, and with the 3/8 um latch the phase positions spread by up to 1.22 degrees (sigma) at ss with a 500 MHz LO. The keepers are now clocked off while their latch is transparent, and the latch and clock split are larger (the note on LO timing at 500 MHz).
 
 ## Overlap after the AND gates
 
@@ -10,7 +14,7 @@ With the driven latch, adjacent pulses overlapped by about 60 ps. The falling ed
 
 ## Quadrature of the odd phases
 
-A pass gate first made ckb from the gated clock, to match the inverter that makes ck. It did not track, and p90 came 5 degrees late at tt and 10 degrees late at ss, enough to cost the image rejection. ckb now takes an extra inverter, a cross-coupled pair pulls the ck and ckb crossings together, and the stage sizes were set for equal skew. p90 now sits 90.7, 91.2 and 90.0 degrees after p0 at tt, ss and ff.
+A pass gate first made ckb from the gated clock, to match the inverter that makes ck. It did not track, and p90 came 5 degrees late at tt and 10 degrees late at ss, enough to cost the image rejection. ckb now takes an extra inverter, a cross-coupled pair pulls the ck and ckb crossings together, and the stage sizes were set for equal skew. With the divider of the LO timing change, p90 sits 90.73, 90.83 and 90.51 degrees after p0 at tt, ss and ff with a 400 MHz LO, and up to 91.29 degrees at ss and 500 MHz (pulse centres from the lo_offset runs of the README's run D).
 
 ## Phase crossings measured in the wrong period
 

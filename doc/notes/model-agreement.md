@@ -52,3 +52,8 @@ scales it with the square of frequency, which holds for a series RC while its ti
 constant is small against the harmonic's period (0.11 at fLO, 0.32 at 3 fLO, 0.54 at
 5 fLO for 14.2 pF and 3 ohm, where the square law reads 1.3 times high). The error is
 now spread over both paths rather than carried by the secondary alone.
+
+With the divider of the LO timing change (the note on LO timing at 500 MHz), whose LO
+windows the model takes from the extracted core as before, the README's run D reads
+0.369, 0.449 and 0.283 dB at tt, ss and ff, against 0.370, 0.422 and 0.299 dB for
+attempt 7. The margin at ss is 0.05 dB.

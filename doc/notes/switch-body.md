@@ -50,15 +50,18 @@ keeps it off vcm.
 The body tie lowers each switch's turn-on level (vcm plus its threshold) to about 0.9 V
 at tt, 1.0 V at ss and 0.8 V at ff. The phase slices were sized for a 10 ps gap between
 one switch turning off and the next turning on at ff with the body on vss. Read on the
-receiver's LO gates at 400 MHz (crosscheck's lo.dat in the README's run C, extracted core), the gaps with the
-body on vcm are:
+receiver's LO gates at 400 MHz (crosscheck's lo.dat in the README's run D, extracted core,
+with the divider of the LO timing change), the gaps with the body on vcm are:
 
 | Corner | Turn-on level (V) | Primary gaps (ps) | Secondary gaps (ps) |
 |---|---|---|---|
-| tt | 0.9 | 6.3 to 10.8 | 33.0 to 39.6 |
-| ss | 1.0 | 91.1 to 105.7 | 140.2 to 154.1 |
-| ff | 0.8 | -16.0 to -13.6 | 0.5 to 3.6 |
-| ff | 0.9 | -8.6 to -6.2 | 7.9 to 10.8 |
+| tt | 0.9 | 0.9 to 13.7 | 9.2 to 23.7 |
+| ss | 1.0 | 49.8 to 65.4 | 64.2 to 80.6 |
+| ff | 0.8 | -18.8 to -9.9 | -13.1 to -2.6 |
+| ff | 0.9 | -12.1 to -3.1 | -6.4 to 3.9 |
 
-A negative gap is an overlap, so at ff adjacent primary switches conduct together for
-14 to 16 ps of every quarter. The architecture notes give why this is kept.
+A negative gap is an overlap, so at ff adjacent switches conduct together for up to 19 ps
+of every quarter on the primary quad and 13 ps on the secondary one. With the earlier
+divider (run C) the ff figures at 0.8 V were -16.0 to -13.6 ps and 0.5 to 3.6 ps, and ss
+read 91.1 to 105.7 ps and 140.2 to 154.1 ps. The architecture notes give why the overlap
+is kept.

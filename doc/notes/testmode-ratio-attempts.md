@@ -147,3 +147,13 @@ Attempt 13 widened the pulses at every corner: the primary shares read 0.971, 0.
 the ss error from 1.58 to 1.51 dB. Adjacent primary switches then conducted together for
 26 to 31 ps at tt and 40 to 43 ps at ff. The share's spread, not its level, is what the
 row needs to shrink.
+
+## After the LO timing change
+
+The divider of the LO timing change (the note on LO timing at 500 MHz) was not an attempt
+at this row, but it narrowed the share's spread. On the receiver's LO gates at 400 MHz in
+the README's run D the primary shares read 0.923, 0.849 and 0.943 at tt, ss and ff and
+the secondary ones 0.905, 0.825 and 0.934, so the step from tt to ss fell from 0.132 to
+0.074. With the derivation's constants taken again at tt (offset 242 ps, shares 0.923 and
+0.905), the row reads tt 0.00 / 0.05 dB, ss 1.27 / 1.16 dB and ff 0.555 / 0.501 dB,
+against 0.09 / 0.04, 1.43 / 1.58 and 0.60 / 0.49 dB in run C. It stays unmet at ss and ff.
