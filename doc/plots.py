@@ -137,19 +137,19 @@ def plot_hrr(args):
 
 
 # the lo_timing rows' points: the deck's default 400 MHz LO at tt, and 500 MHz at each corner
-LO_TIMING_POINTS = (("tt", {}, "tt, 400 MHz"), ("tt", {"flo": 500e6}, "tt, 500 MHz"),
-                    ("ss", {"flo": 500e6}, "ss, 500 MHz"), ("ff", {"flo": 500e6}, "ff, 500 MHz"))
+LO_TIMING_POINTS = (("tt", {}, "tt, 400 MHz", "tab:gray"),
+                    *((corner, {"flo": 500e6}, f"{corner}, 500 MHz", COLOURS[corner]) for corner in CORNERS))
 
 
 def plot_lo_timing(args):
     figure, axes = new_figure()
     places = range(len(datasheet.PHASES))
     width = 0.8 / len(LO_TIMING_POINTS)
-    colours = ["tab:gray", COLOURS["tt"], COLOURS["ss"], COLOURS["ff"]]
-    for index, ((corner, conditions, label), colour) in enumerate(zip(LO_TIMING_POINTS, colours)):
+    for index, (corner, conditions, label, colour) in enumerate(LO_TIMING_POINTS):
         sigma = datasheet.phase_sigma(args.lo_timing, args.lo_timing_config, corner, args.samples,
                                       **conditions)
-        axes.bar([place + (index - 1.5) * width for place in places],
+        shift = (index - (len(LO_TIMING_POINTS) - 1) / 2) * width
+        axes.bar([place + shift for place in places],
                  [sigma[phase] for phase in datasheet.PHASES], color=colour, width=width, label=label)
     limit_line(axes, PHASE_SIGMA_MAX_DEG, "limit 0.6666 deg (3 sigma 2 deg)")
     axes.set_xticks(list(places), list(datasheet.PHASES))

@@ -254,8 +254,24 @@ proc inv {row x0 in out wn wp {nn 1} {np 1}} {
     }
     gate $row $x0 $out $columns
 }
+# A second finger of every device, in mirrored column order with each device's ends
+# swapped, so that the jumper between stacked devices never crosses a rail strip.
+proc mirrored {columns} {
+    set twin {}
+    foreach column [lreverse $columns] {
+        set flipped {}
+        foreach {side device} $column {
+            if {$device ne "-"} {
+                set device [lreplace $device 1 2 [lindex $device 2] [lindex $device 1]]
+            }
+            lappend flipped $side $device
+        }
+        lappend twin $flipped
+    }
+    return [concat $columns $twin]
+}
 # inputs listed from the output side, as in the schematic
-proc nand {row x0 inputs out wn wp} {
+proc nand {row x0 inputs out wn wp {nf 1}} {
     set columns {}
     set order [lreverse $inputs]
     set last [expr {[llength $order] - 1}]
@@ -265,29 +281,16 @@ proc nand {row x0 inputs out wn wp} {
         lappend columns [dict create n [list $wn $left $right [lindex $order $k]] \
             p [list $wp rail y [lindex $order $k]]]
     }
+    if {$nf == 2} {set columns [mirrored $columns]}
     gate $row $x0 $out $columns
 }
 # latch half: data on both stacks at the rail side, clocks next to the output
-# With two fingers the second pair is mirrored, so that the jumper between the
-# stacked devices never crosses a rail strip.
 proc clocked {row x0 data nclock pclock out wn wp {nf 1}} {
     set columns [list \
         [dict create n [list $wn rail j1 $data] p [list $wp rail j1 $data]] \
         [dict create n [list $wn j1 y $nclock] p [list $wp j1 y $pclock]]]
-    if {$nf == 2} {
-        lappend columns \
-            [dict create n [list $wn y j1 $nclock] p [list $wp y j1 $pclock]] \
-            [dict create n [list $wn j1 rail $data] p [list $wp j1 rail $data]]
-    }
+    if {$nf == 2} {set columns [mirrored $columns]}
     gate $row $x0 $out $columns
-}
-# two-input NAND with two fingers a device, mirrored as in clocked
-proc nand2x2 {row x0 near far out wn wp} {
-    gate $row $x0 $out [list \
-        [dict create n [list $wn rail j1 $far] p [list $wp rail y $far]] \
-        [dict create n [list $wn j1 y $near] p [list $wp rail y $near]] \
-        [dict create n [list $wn y j1 $near] p [list $wp y rail $near]] \
-        [dict create n [list $wn j1 rail $far] p [list $wp y rail $far]]]
 }
 proc dummy {row x0 wn wp} {
     gate $row $x0 "" [list [dict create n [list $wn rail rail vss] p [list $wp rail rail vdd]]]
@@ -550,7 +553,7 @@ for {set i 0} {$i < 4} {incr i} {set x [inv up $x force$i forceb$i 1 2]}
 set x [inv up $x hold holdb 1 2]
 set x [inv up $x clk clkx 4 4.5 1 2]
 set x [inv up $x clkx clkt 4 6 2 3]
-set x [nand2x2 up $x clkt holdb ckg 6 8]
+set x [nand up $x {clkt holdb} ckg 6 8 2]
 set x [inv up $x ckg ck 6 7 1 2]
 set x [inv up $x ckg ckn 6 7 1 2]
 set x [inv up $x ckn ckb 5 5.5 2 4]
