@@ -36,9 +36,9 @@ rbs3 bbs3 vcm 250
 .control
 set num_threads=1
 save v(xcore.lop0) v(xcore.los0)
-* The third rising edges after hold come at 9.3 to 10.2 ns over the corners, so the run
+* The third rising edges after hold come at 10.5 to 12.5 ns over the corners, so the run
 * stops most of an LO period after the latest.
-tran 2p 12n 0 5p
+tran 2p 14.5n 0 5p
 meas tran primary when v(xcore.lop0)={{threshold}} rise=3 td=3.05n
 meas tran secondary when v(xcore.los0)={{threshold}} rise=3 td=3.05n
 print secondary - primary

@@ -24,13 +24,14 @@ XMPB y b vdd vdd sky130_fd_pr__pfet_01v8 w={wp} l=0.15 ad={0.29*wp} as={0.29*wp}
 XMPC y c vdd vdd sky130_fd_pr__pfet_01v8 w={wp} l=0.15 ad={0.29*wp} as={0.29*wp} pd={2*wp+0.58} ps={2*wp+0.58} $ size from instance
 .ends lo_nand3
 
-* latch keeper, off while its latch is transparent
-.subckt lo_keeper a nclk pclk y vdd vss
-XMN1 y nclk n1 vss sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 ad=0.145 as=0.145 pd=1.58 ps=1.58 $ holds the state only
-XMN2 n1 a vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 ad=0.145 as=0.145 pd=1.58 ps=1.58 $ holds the state only
-XMP1 y pclk p1 vdd sky130_fd_pr__pfet_01v8 w=0.7 l=0.15 ad=0.203 as=0.203 pd=1.98 ps=1.98 $ holds the state only
-XMP2 p1 a vdd vdd sky130_fd_pr__pfet_01v8 w=0.7 l=0.15 ad=0.203 as=0.203 pd=1.98 ps=1.98 $ holds the state only
-.ends lo_keeper
+* clocked inverter: y is not a while nclk is high and pclk low, and floats otherwise;
+* a next to the rails, the clocks next to the output
+.subckt lo_clocked a nclk pclk y vdd vss wn=0.5 wp=0.7
+XMN1 y nclk n1 vss sky130_fd_pr__nfet_01v8 w={wn} l=0.15 ad={0.29*wn} as={0.29*wn} pd={2*wn+0.58} ps={2*wn+0.58} $ size from instance
+XMN2 n1 a vss vss sky130_fd_pr__nfet_01v8 w={wn} l=0.15 ad={0.29*wn} as={0.29*wn} pd={2*wn+0.58} ps={2*wn+0.58} $ size from instance
+XMP1 y pclk p1 vdd sky130_fd_pr__pfet_01v8 w={wp} l=0.15 ad={0.29*wp} as={0.29*wp} pd={2*wp+0.58} ps={2*wp+0.58} $ size from instance
+XMP2 p1 a vdd vdd sky130_fd_pr__pfet_01v8 w={wp} l=0.15 ad={0.29*wp} as={0.29*wp} pd={2*wp+0.58} ps={2*wp+0.58} $ size from instance
+.ends lo_clocked
 
 * one phase and its switch driver
 * The input rise sets the rising edge and fall the falling edge. A switch conducts only once
@@ -57,7 +58,7 @@ X2 n1 y vdd vss lo_inv wn=5 wp=10 $ 5/10 um for matching, delay set by the stage
 + lop0 lop1 lop2 lop3 los0 los1 los2 los3 vdd vss
 
 * control inputs
-XIH hold holdb vdd vss lo_inv wn=1 wp=2 $ static level, off the timing path
+XIH hold holdb vdd vss lo_inv wn=4 wp=8 $ drives the phase slices' 80 um of gate and the hold resets, high before the first clock pulse
 XIF0 force0 forceb0 vdd vss lo_inv wn=1 wp=2 $ static level, off the timing path
 XIF1 force1 forceb1 vdd vss lo_inv wn=1 wp=2 $ static level, off the timing path
 XIF2 force2 forceb2 vdd vss lo_inv wn=1 wp=2 $ static level, off the timing path
@@ -71,11 +72,39 @@ XIF7 force7 forceb7 vdd vss lo_inv wn=1 wp=2 $ static level, off the timing path
 XCB1 clk clkx vdd vss lo_inv wn=4 wp=9 $ light load on clk, balanced edges
 XCB2 clkx clkt vdd vss lo_inv wn=8 wp=18 $ drives the 28 um clock gate
 
+* hold synchronizer
+* hold comes from another clock domain and may fall at any point of the clock period. Its
+* fall reaches the clock gate through four latches, two flip-flops, so en rises just after
+* the clock falls, and the gate never passes part of a clock pulse. A runt would half
+* switch the slave and can leave both rails of the divider high, a state that the divider
+* keeps. Hold's rise resets every latch at once, which stops the clock within a fraction
+* of a period and leaves nothing in the latches that could pass after hold falls. The
+* latches take their clock from a buffer of their own, which leaves clkt's load and edges
+* as they were.
+XCS1 clk sx vdd vss lo_inv wn=2 wp=4 $ fanout of 3
+XCS2 sx st vdd vss lo_inv wn=2 wp=4 $ fanout of 2
+XY1 hold st sx h1 vdd vss lo_clocked wn=1 wp=2 $ latch 1, follows hold while st is high
+XYI1 h1 g1 vdd vss lo_inv wn=1 wp=2 $ keeper's inverter
+XYK1 g1 sx st h1 vdd vss lo_clocked wn=1 wp=2 $ holds latch 1 while st is low
+XY2 h1 sx st h2 vdd vss lo_clocked wn=1 wp=2 $ latch 2, follows latch 1 while st is low
+XYI2 h2 g2 vdd vss lo_inv wn=1 wp=2 $ keeper's inverter
+XYK2 g2 st sx h2 vdd vss lo_clocked wn=1 wp=2 $ holds latch 2 while st is high
+XY3 h2 st sx h3 vdd vss lo_clocked wn=1 wp=2 $ latch 3
+XYI3 h3 g3 vdd vss lo_inv wn=1 wp=2 $ keeper's inverter
+XYK3 g3 sx st h3 vdd vss lo_clocked wn=1 wp=2 $ holds latch 3
+XY4 h3 sx st h4 vdd vss lo_clocked wn=1 wp=2 $ latch 4
+XEN h4 en vdd vss lo_inv wn=2 wp=4 $ keeper's inverter, drives the clock gate's 28 um
+XYK4 en st sx h4 vdd vss lo_clocked wn=1 wp=2 $ holds latch 4
+XYR1 h1 hold vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ overpowers the latch's 2 um pfet stacks
+XYR2 h2 holdb vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ overpowers the latch's 1 um nfet stacks
+XYR3 h3 hold vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ overpowers the latch's 2 um pfet stacks
+XYR4 h4 holdb vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ overpowers the latch's 1 um nfet stacks
+
 * clock gate and split
 * ckb takes one stage more than ck. The cross-coupled pair pulls the two crossings together,
 * and the stage sizes leave p90 within 0.9 degree of quadrature at 400 MHz and 1.3 degrees
 * at 500 MHz at every corner.
-XGT clkt holdb ckg vdd vss lo_nand2 wn=12 wp=16 $ wider pfet evens the duty cycle
+XGT clkt en ckg vdd vss lo_nand2 wn=12 wp=16 $ wider pfet evens the duty cycle
 XKP ckg ck vdd vss lo_inv wn=6 wp=14 $ drives both latches, sized for skew
 XKA ckg ckn vdd vss lo_inv wn=6 wp=14 $ extra stage for ckb, sized for skew
 XKB ckn ckb vdd vss lo_inv wn=10 wp=22 $ drives both latches, sized for skew
@@ -94,8 +123,8 @@ XM5 mb ckb m3 vss sky130_fd_pr__nfet_01v8 w=9 l=0.15 ad=2.61 as=2.61 pd=18.58 ps
 XM6 m3 sb vss vss sky130_fd_pr__nfet_01v8 w=9 l=0.15 ad=2.61 as=2.61 pd=18.58 ps=18.58 $ fast fall into 130 fF at ss, sets the pulse width with the pfets
 XM7 mb ck m4 vdd sky130_fd_pr__pfet_01v8 w=21 l=0.15 ad=6.09 as=6.09 pd=42.58 ps=42.58 $ slow rise at ss set the phase spread, so wide
 XM8 m4 sb vdd vdd sky130_fd_pr__pfet_01v8 w=21 l=0.15 ad=6.09 as=6.09 pd=42.58 ps=42.58 $ slow rise at ss set the phase spread, so wide
-XMK1 m ck ckb mb vdd vss lo_keeper
-XMK2 mb ck ckb m vdd vss lo_keeper
+XMK1 m ck ckb mb vdd vss lo_clocked wn=0.5 wp=0.7 $ holds the state only
+XMK2 mb ck ckb m vdd vss lo_clocked wn=0.5 wp=0.7 $ holds the state only
 
 * slave latch, transparent while ck is high
 XS1 s ck s1 vss sky130_fd_pr__nfet_01v8 w=9 l=0.15 ad=2.61 as=2.61 pd=18.58 ps=18.58 $ fast fall into 130 fF at ss, sets the pulse width with the pfets
@@ -106,14 +135,17 @@ XS5 sb ck s3 vss sky130_fd_pr__nfet_01v8 w=9 l=0.15 ad=2.61 as=2.61 pd=18.58 ps=
 XS6 s3 m vss vss sky130_fd_pr__nfet_01v8 w=9 l=0.15 ad=2.61 as=2.61 pd=18.58 ps=18.58 $ fast fall into 130 fF at ss, sets the pulse width with the pfets
 XS7 sb ckb s4 vdd sky130_fd_pr__pfet_01v8 w=21 l=0.15 ad=6.09 as=6.09 pd=42.58 ps=42.58 $ slow rise at ss set the phase spread, so wide
 XS8 s4 m vdd vdd sky130_fd_pr__pfet_01v8 w=21 l=0.15 ad=6.09 as=6.09 pd=42.58 ps=42.58 $ slow rise at ss set the phase spread, so wide
-XSK1 s ckb ck sb vdd vss lo_keeper
-XSK2 sb ckb ck s vdd vss lo_keeper
+XSK1 s ckb ck sb vdd vss lo_clocked wn=0.5 wp=0.7 $ holds the state only
+XSK2 sb ckb ck s vdd vss lo_clocked wn=0.5 wp=0.7 $ holds the state only
 
 * divider start
-* Hold clears s while the slave is opaque and the master follows it, so that the first
-* clock edge after hold falls sets s and lop0 comes first.
+* Hold clears s and sets sb while the slave is opaque, and the master follows them, so that
+* the first clock pulse after hold falls sets s and ends lop3, and lop0 follows. The
+* keepers alone took several nanoseconds to set sb at ss.
 XST s hold vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ overpowers the keeper's 0.7 um pfet stack
-XSTD sb vss vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ new, always off, gives sb the load of XST
+XSTP sb holdb vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ overpowers the keeper's 0.5 um nfet stack
+XSTD sb vss vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ always off, gives sb the load of XST
+XSTPD s vdd vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ always off, gives s the load of XSTP
 
 * primary phases
 XP0 s m holdb forceb0 lop0 vdd vss lo_phase

@@ -535,3 +535,9 @@ waveforms or the derivation's code.
      - high
      - Clocked keepers, larger latch and clock split, 5/10 um chains.
      - lo_timing_500_p0 to lo_timing_500_s270
+   * - 54
+     - hold, asynchronous to clk, gated the clock directly. A release during a clock pulse
+       passed a runt that left the divider stopped: 7 of 20 samples at ss, 400 MHz.
+     - high
+     - Two-flip-flop hold synchronizer, hold also sets sb.
+     - lo_start

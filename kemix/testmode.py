@@ -34,11 +34,11 @@ class Design:
     gm_rout: float = 322.0             # Gm cell output resistance
     c_gmo: float = 0.76e-12            # gmo: secondary quad, Gm drains, wiring
     gm_ratio: float = 1.0              # |Gm(410 MHz)| / |Gm(1 MHz)|
-    delay: float = 242e-12             # secondary offset
+    delay: float = 243e-12             # secondary offset
     zt_ratio_primary: float = 0.900    # |Zt(10 MHz) / Zt(1 MHz)|, primary TIA
     zt_ratio_secondary: float = 1.007  # the same, secondary TIA
     conduction_primary: float = 0.923  # share of a quarter in which a primary switch conducts
-    conduction_secondary: float = 0.905  # the same, secondary switches
+    conduction_secondary: float = 0.907  # the same, secondary switches
 
 
 def primary_phase(open_voltage, port_voltage, output, design):

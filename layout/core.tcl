@@ -229,7 +229,7 @@ proc gate {name x0 out columns} {
     }
 
     # output bars and the lane between them
-    # A gate with nfets only runs its lane up through the whole channel.
+    # A gate with devices on one side only runs its lane through the whole channel.
     if {$out ne ""} {
         foreach {side xs vy} $ybar {lappend ystrips($side) $xs; set vyy($side) $vy}
         foreach side {n p} {
@@ -238,6 +238,7 @@ proc gate {name x0 out columns} {
             rect m2 $xa [expr {$vyy($side) - 0.13}] [expr {$lane + 0.14}] [expr {$vyy($side) + 0.13}]
         }
         if {![info exists vyy(p)]} {set vyy(p) [expr {$R($name,pg) - 0.3}]}
+        if {![info exists vyy(n)]} {set vyy(n) [expr {$R($name,ng) + 0.3}]}
         rect m2 [expr {$lane - 0.14}] [expr {$vyy(n) - 0.13}] [expr {$lane + 0.14}] [expr {$vyy(p) + 0.13}]
         lappend PIN($name,$out) [list out $lane]
     }
@@ -285,18 +286,15 @@ proc nand {row x0 inputs out wn wp {nf 1}} {
     gate $row $x0 $out $columns
 }
 # latch half: data on both stacks at the rail side, clocks next to the output
-proc clocked {row x0 data nclock pclock out wn wp {nf 1}} {
+proc clocked {row x0 data nclock pclock out wn wp {nf 1} {more {}}} {
     set columns [list \
         [dict create n [list $wn rail j1 $data] p [list $wp rail j1 $data]] \
         [dict create n [list $wn j1 y $nclock] p [list $wp j1 y $pclock]]]
     if {$nf == 2} {set columns [mirrored $columns]}
-    gate $row $x0 $out $columns
+    gate $row $x0 $out [concat $columns $more]
 }
 proc dummy {row x0 wn wp} {
     gate $row $x0 "" [list [dict create n [list $wn rail rail vss] p [list $wp rail rail vdd]]]
-}
-proc nfet {row x0 g out wn} {
-    gate $row $x0 $out [list [dict create n [list $wn rail y $g] p -]]
 }
 
 # channel wiring: every pin under the given keys lands on track k
@@ -550,10 +548,28 @@ rails dl 0 $right
 row up [expr {$R(dl,top) + 0.6}] 6 11 15
 set x 0.5
 for {set i 0} {$i < 4} {incr i} {set x [inv up $x force$i forceb$i 1 2]}
-set x [inv up $x hold holdb 1 2]
+set x [inv up $x hold holdb 4 8]
 set x [inv up $x clk clkx 4 4.5 1 2]
 set x [inv up $x clkx clkt 4 6 2 3]
-set x [nand up $x {clkt holdb} ckg 6 8 2]
+# hold synchronizer and its clock buffer: each clock reaches its nfets on a lower track
+# (/L) than its pfets (/H), and each latch carries its hold reset as a third column
+set low [list [dict create n {1 rail y hold} p -]]
+set high [list [dict create n - p {4 rail y holdb}]]
+set x [inv up $x clk sx 2 4]
+set x [inv up $x sx st 2 4]
+set x [clocked up $x hold st/L sx/H h1 1 2 1 $low]
+set x [inv up $x h1 g1 1 2]
+set x [clocked up $x g1 sx/L st/H h1 1 2]
+set x [clocked up $x h1 sx/L st/H h2 1 2 1 $high]
+set x [inv up $x h2 g2 1 2]
+set x [clocked up $x g2 st/L sx/H h2 1 2]
+set x [clocked up $x h2 st/L sx/H h3 1 2 1 $low]
+set x [inv up $x h3 g3 1 2]
+set x [clocked up $x g3 sx/L st/H h3 1 2]
+set x [clocked up $x h3 sx/L st/H h4 1 2 1 $high]
+set x [inv up $x h4 en 2 4]
+set x [clocked up $x en st/L sx/H h4 1 2]
+set x [nand up $x {clkt en} ckg 6 8 2]
 set x [inv up $x ckg ck 6 7 1 2]
 set x [inv up $x ckg ckn 6 7 1 2]
 set x [inv up $x ckn ckb 5 5.5 2 4]
@@ -566,8 +582,9 @@ set x [clocked up $x m ck/L ckb/H sb 4.5 10.5 2]
 set x [clocked up $x m ck/L ckb/H mb 0.5 0.7]
 set x [clocked up $x mb ck/L ckb/H m 0.5 0.7]
 set x [clocked up $x s ckb/L ck/H sb 0.5 0.7]
-set x [nfet up $x vss sb 1]
-set x [nfet up $x hold s 1]
+# divider start: hold clears s and sets sb, each with a dummy of the other's device
+set x [gate up $x sb [list [dict create n {1 rail y vss} p {2 rail y holdb}]]]
+set x [gate up $x s [list [dict create n {1 rail y hold} p {2 rail y vdd}]]]
 set x [clocked up $x sb ckb/L ck/H s 0.5 0.7]
 # the secondary test-mode inputs sit past the delay chains' risers
 set x 138
@@ -576,6 +593,12 @@ for {set i 4} {$i < 8} {incr i} {set x [inv up $x force$i forceb$i 1 2]}
 # upper row channel, the divider outputs two pitches apart in the global channel's order
 foreach net {clkx clkt ckg ckn} {track up 0 [list $net]}
 track up 1 {holdb}
+track up 2 {st st/L}
+track up 3 {sx sx/L}
+track up 4 {st st/H}
+track up 5 {sx sx/H}
+foreach net {h1 g1 h2 g2 h3 g3 h4 en} k {7 9 11 13 7 9 11 13} {track up $k [list $net]}
+track up 13 {clk}
 track up 2 {ck ck/L}
 track up 3 {ckb ckb/L}
 track up 4 {ck ck/H}
@@ -588,9 +611,9 @@ balance up {6 8 10 12}
 track up 14 {hold}
 
 # risers down to the global channel
-# s goes down from the start device's lane, because its last lane sits over the phase
-# riser of m.
-foreach net {holdb s sb m mb} k {1 6 8 10 12} pick {end end-1 end end end} {
+# s goes down from the start device's lane and mb from its latch's lane, because their
+# keepers' lanes sit over the phase risers of forceb6 and sbd.
+foreach net {holdb s sb m mb} k {1 6 8 10 12} pick {end end-1 end end end-1} {
     set lane [lindex [lsearch -inline -all -index 0 $PIN(up,$net) out] $pick 1]
     riser $net $lane $R(up,t$k) $G($net)
 }
@@ -610,10 +633,11 @@ foreach start $chains {
 # inputs up to the top edge
 set ytop [expr {$R(up,top) + 2.0}]
 foreach net {clk hold force0 force1 force2 force3 force4 force5 force6 force7} {
-    if {$net eq "hold"} {
-        # hold also reaches the divider start device, on its own track
-        set x [lindex [lindex $PIN(up,hold) 0] 1]
-        riser $net $x $R(up,t14) $ytop 0
+    if {$net in {clk hold}} {
+        # clk and hold reach several gates, each on its own track
+        set k [expr {$net eq "hold" ? 14 : 13}]
+        set x [lindex [lindex $PIN(up,$net) 0] 1]
+        riser $net $x $R(up,t$k) $ytop 0
     } else {
         set x [stack up [onlypin up $net] 13]
         riser $net $x $R(up,t13) $ytop 0

@@ -21,7 +21,8 @@ forces one switch at a time with the LO stopped, so every path's gain can be rea
                         tia I          tia Q              tia I          tia Q
                      bbpi_p/n       bbpq_p/n           bbsi_p/n       bbsq_p/n
 
- clk (2 fLO) -> lo_gen: clock gate, divide-by-2 (cleared by hold), AND gating, drivers -> lop0..lop3
+ clk (2 fLO) -> lo_gen: clock gate (hold through a 2-flop synchronizer), divide-by-2 (cleared by hold),
+                        AND gating, drivers -> lop0..lop3
                         four matched 8-inverter delays, AND, drivers -> los0..los3
  test_sequencer (tclk) -> hold, force0..force7 -> lo_gen and the TIAs
  bias: beta multiplier with start-up -> 20 uA to each TIA and the Gm cell, vcm

@@ -108,16 +108,52 @@ crossing.
 ### Divider start and pulse width
 
 The whole-receiver decks started the divider with initial conditions on its inner nets,
-which the drawn core's flat netlist names differently. hold now also sets the divider to
-a known state (a small NMOS on s to vss gated by hold, with a matched dummy on sb), so a
-bench holds hold high for the first few nanoseconds and lop0 is the first pulse after it
-falls, and the phase order after test mode is known. On the drawn core the pulses at ss
+which the drawn core's flat netlist names differently. hold also sets the divider to a
+known state (an NMOS on s to vss gated by hold and a PMOS on sb to vdd gated by its
+complement, each rail with a dummy of the other's device), so a bench holds hold high for
+the first few nanoseconds, lop0 is the first pulse after the divider's first clock
+pulse, and the phase order after test mode is known. On the drawn core the pulses at ss
 were only 66 degrees wide at vdd/2 at 400 MHz (gap 109 ps), against 83 degrees at ff,
 because the phase slice falls faster than it rises by design and the gap grows with the
 delay. While no switch conducts, the antenna sees only the RF node's capacitance, and S11
 at ss fell to -7.5 dB on the extracted core. The phase slice is resized for wider pulses
-at ss with no two adjacent switches conducting at once at ff and at fast transistors
-with 1.98 V at -40 C.
+at ss. The overlap of adjacent switches at ff that the switch body on vcm brought is
+described under "Switch body on vcm".
+
+### Hold synchronizer
+
+hold comes from the test sequencer's 8 MHz domain, so it can fall anywhere in the LO
+clock's period. The plan gates the divider's clock with hold directly, and the clock gate
+took hold's complement from the inverter that also enables the eight phase slices. At ss
+that 1/2 um inverter took about 1.7 ns to rise into 108 um of gate and often crossed the
+gate's threshold during a clock pulse, so the gate passed a runt. A runt half switches
+the slave, and the divider can then settle with s and sb both high and m and mb both low,
+a state that the latches write again every period, so the LO never starts. With hold
+falling 1.0 to 1.1 ns into an 800 MHz clock, 7 of 20 mismatch samples at ss never started
+(the note on the divider's start from hold).
+
+The clock gate now takes its enable, en, from a two-flip-flop synchronizer. Its four
+latches run on a clock buffer of their own (two 2/4 um inverters from clk), so clkt keeps
+its load and edges, and each latch is a clocked inverter with a clocked keeper. hold's
+fall passes the first latch while the clock is high and reaches en just after a falling
+clock edge, 1.5 to 2.5 clock periods after the release, so en moves only while the clock
+is low and every clock pulse reaches the divider whole. A latch that catches hold on its
+edge has a further clock period to settle before en can move. hold's rise resets all
+four latches at once through small devices on their outputs, which stops the clock within
+a fraction of a period, and because each latch then holds its reset value, nothing left
+in the latches can reach en after hold falls again. The phase slices take their enable
+from a 4/8 um inverter, which is high before the divider's first clock pulse. The keepers
+alone took about 1.5 ns to set sb at ss, so hold sets sb through its own PMOS as well as
+clearing s, and 2 clock periods of hold clear the divider at every corner.
+
+After a release lop3 and los3 are high from the slices' enable until the first clock
+pulse, and lop0 comes next. The lo_start bench releases hold three times in one run, 0.57,
+0.90 and 0.23 clock periods after a rising crossing of the clock input, with hold high
+for 2 clock periods between, and counts the releases after which the primary phases rise
+in the order 0, 1, 2 and the secondary ones 0, 1, after at most one pulse of phase 3. The
+row lo_start asks for all three at tt, ss and ff with a 400 and a 500 MHz LO, over 20
+samples each. The lo_timing and lo_offset decks still start the divider from initial
+conditions.
 
 ### Drawn core
 
@@ -153,9 +189,9 @@ The fixed design constants are Rs = 50 ohm, Rsw = 8.25 ohm, the RF node's 1.36 p
 primary TIA's input capacitance as seen at the IF (9.8 pF), the secondary TIA's input
 resistance (104 ohm) and capacitance (23 pF), the Gm cell's Rout (322 ohm) and gmo
 capacitance (0.76 pF), the Gm ratio between 410 MHz and 1 MHz (1.0), the secondary
-offset (242 ps), each TIA's transimpedance at 10 MHz over 1 MHz (0.900 primary, 1.007
+offset (243 ps), each TIA's transimpedance at 10 MHz over 1 MHz (0.900 primary, 1.007
 secondary), and the share of its quarter in which a switch conducts (0.923 primary,
-0.905 secondary, "Conduction windows in the derivation" below). They come from the
+0.907 secondary, "Conduction windows in the derivation" below). They come from the
 blocks' own simulations at tt with the bias block's current, never from a run at the
 corner being judged. The TIA figures are tia_loop's at tt (the input capacitance and
 resistance from zbb_ohm and zbb_deg, the ratios from zt_ratio), Rsw is switch_ron's at

@@ -23,7 +23,8 @@ the RF port and no RF source.
                         tia I          tia Q              tia I          tia Q
                      bbpi_p/n       bbpq_p/n           bbsi_p/n       bbsq_p/n
 
- clk (2 fLO) -> lo_gen: clock gate, divide-by-2 (cleared by hold), AND gating, drivers -> lop0..lop3
+ clk (2 fLO) -> lo_gen: clock gate (hold through a 2-flop synchronizer), divide-by-2 (cleared by hold),
+                        AND gating, drivers -> lop0..lop3
                         four matched 8-inverter delays, AND, drivers -> los0..los3
  test_sequencer (tclk) -> hold, force0..force7 -> lo_gen and the TIAs
  bias: beta multiplier with start-up -> 20 uA to each TIA and the Gm cell, vcm
@@ -40,7 +41,7 @@ cell and the bias block are schematics.
 |---|---|---|
 | rf | input | antenna, 50 ohm, DC-blocked off chip; sits at vcm through 200 kohm; meant for the kit's analog ESD pad (sky130_ef_io__analog_esd_pad) |
 | clk | input | LO clock at twice the LO frequency (600 MHz to 1 GHz), CMOS levels |
-| hold | input | test mode: stops the divider, holds every normal phase low, sets the TIAs' test-mode common-mode loop |
+| hold | input | test mode: stops the divider, holds every normal phase low, sets the TIAs' test-mode common-mode loop; asynchronous to clk |
 | force0 .. force7 | input | test mode: closes one switch (p0, p90, p180, p270, s0, s90, s180, s270); at most one high |
 | bbpi_p, bbpi_n | output | primary path, I pair (switches p0 and p180) |
 | bbpq_p, bbpq_n | output | primary path, Q pair (p90 and p270) |
@@ -51,6 +52,13 @@ cell and the bias block are schematics.
 The switch quads sit in isolated p-wells held at vcm through an on-chip 100 kohm and
 5 pF filter, and the Gm cell's two gates, which follow the RF pin through 4 pF, carry off
 MOS clamps to either rail behind the pad's ESD diodes.
+
+hold may rise and fall at any point of the clk period, and must stay high for at least 2
+clk periods. Its rise stops the divider's clock within a fraction of a period. After it
+falls, a two-flip-flop synchronizer opens the clock gate on a falling clk edge, so every
+clock pulse reaches the divider whole. lop3 and los3 are high from hold's fall until the
+divider's first clock pulse, and lop0 follows. The first lop0 pulse came at most START_MAX ns after
+hold fell at 400 and 500 MHz over every corner and sample (lo_start, run E).
 
 The test sequencer (rtl/test_sequencer.sv) drives hold and force0 to force7 from its own
 clock (tclk, 8 MHz): hold rises, 8 cycles settle, then each switch is forced for 24 cycles

@@ -1,6 +1,6 @@
 # LO generator and switch quads
 
-The core holds the LO generator (lo_gen) and two identical switch quads. The 2x clock passes two buffer inverters and a NAND2 clock gate, and is then split into ck and ckb. ckb takes one inverter more than ck, and a cross-coupled inverter pair pulls the two crossings together. A static master-slave divide-by-2 follows. Each latch is a pair of clocked inverters with a keeper on each output that is clocked off while the latch is transparent, so both outputs are driven, no keeper fights a latch edge, and the state holds with the clock stopped. The slave outputs s and sb move on the rising clock edge and the master outputs m and mb on the falling edge, which gives four 50% signals a quarter LO period apart.
+The core holds the LO generator (lo_gen) and two identical switch quads. The 2x clock passes two buffer inverters and a NAND2 clock gate, whose enable comes from hold through a two-flip-flop synchronizer on a clock buffer of its own, and is then split into ck and ckb. ckb takes one inverter more than ck, and a cross-coupled inverter pair pulls the two crossings together. A static master-slave divide-by-2 follows. Each latch is a pair of clocked inverters with a keeper on each output that is clocked off while the latch is transparent, so both outputs are driven, no keeper fights a latch edge, and the state holds with the clock stopped. The slave outputs s and sb move on the rising clock edge and the master outputs m and mb on the falling edge, which gives four 50% signals a quarter LO period apart.
 
 Each phase is a NAND3 of two of these signals and not-hold, a NAND2 that ORs in the phase's force line, and a two-inverter switch driver.
 
@@ -13,7 +13,7 @@ Each phase is a NAND3 of two of these signals and not-hold, a NAND2 that ORs in 
 
 The secondary phases los0 to los3 use the same gates on copies of s, sb, m and mb delayed by four identical chains of eight inverters (5/10 um, about 30 ps a stage at tt with the drawn wiring). The rising edge of every phase goes through the NAND3 nfet stack and the falling edge through its parallel pfets, and the gates are sized so that the fall is quicker. Adjacent pulses therefore leave a small gap instead of overlapping.
 
-With hold high the clock gate holds ck low and ckb high, so the master stays transparent, the slave holds, and every normal phase is low. A force line then turns on exactly its own switch (force0 to force3 for lop0 to lop3, force4 to force7 for los0 to los3). hold and every force line pass their own input inverter first.
+With hold high the clock gate holds ck low and ckb high, so the master stays transparent, the slave holds, hold clears s and sets sb, and every normal phase is low. A force line then turns on exactly its own switch (force0 to force3 for lop0 to lop3, force4 to force7 for los0 to los3). hold and every force line pass their own input inverter first. hold's rise resets the synchronizer at once, and its fall opens the clock gate on a falling clock edge 1.5 to 2.5 clock periods later (the note on the divider's start from hold).
 
 Each switch is an nfet_01v8 of 125 um by 0.15 um with its body at vss (deep n-well once drawn), about 9.9 ohm at tt, 15 ohm at ss and 8.9 ohm at ff with a 0.5 V source and drain. With all four off, the quad loads its in node with about 0.34 pF.
 
@@ -37,9 +37,11 @@ A bench must start the divider so that lop0 follows the first rising clock edge.
 
 Above core, prefix the path with the instances that lead to it (for example v(xtop.xcore.xlo.s) for a core named xcore inside a kemix named xtop).
 
+The receiver decks start it from hold instead: hold high for at least 2 clock periods with the clock running, then low. lop3 is then high until the divider's first clock pulse, and lop0 follows.
+
 ## Benches
 
-lo_timing and lo_offset drive the core from a 2x clock through 50 ohm with 50 ps edges, and load it as the receiver does. The bias cell supplies vcm and the Gm cell's current, and the Gm cell drives gmo from the RF node, which is tied to vcm through the top level's 200 kohm rbias and to a 50 ohm antenna through the board's DC block. Each baseband node carries a TIA's input shunt capacitor to vss (cap_mim_m3_1, 10.4 pF primary and 20 pF secondary) and 120 ohm, half of the TIA's Zbb, to its pair's midpoint. The midpoints reach vcm through 200 kohm only, as the TIAs' inputs do in the receiver. The LO generator draws its supply through its own probe, so lo_power_mw leaves out the bias and Gm cells.
+lo_timing and lo_offset drive the core from a 2x clock through 50 ohm with 50 ps edges, and load it as the receiver does. The bias cell supplies vcm and the Gm cell's current, and the Gm cell drives gmo from the RF node, which is tied to vcm through the top level's 200 kohm rbias and to a 50 ohm antenna through the board's DC block. Each baseband node carries a TIA's input shunt capacitor to vss (cap_mim_m3_1, 10.4 pF primary and 20 pF secondary) and 120 ohm, half of the TIA's Zbb, to its pair's midpoint. The midpoints reach vcm through 200 kohm only, as the TIAs' inputs do in the receiver. The LO generator draws its supply through its own probe, so lo_power_mw leaves out the bias and Gm cells. lo_start holds the same circuit and releases hold three times in one run (the note on the divider's start from hold).
 
 A phase is placed by the centre of its pulse, the mean of its rising and falling vdd/2 crossings at the switch gate. The phase of a 25% pulse's fundamental and harmonics follows the centre, and the falling edge has its own delay and mismatch. Positions are taken against the clock input's rising crossing, in degrees of the LO. Both benches also print each pulse's width between its two crossings and the least gap from a falling crossing to the next phase's rising crossing in the same set (negative for an overlap). A measure that fails voids the run, because every measure feeds a figure.
 
