@@ -61,8 +61,10 @@ XCbs3 bbs3 0 sky130_fd_pr__cap_mim_m3_1 w=100 l=100
 * hold and force low
 Xdut clk 0 0 0 0 0 0 0 0 0 rf gmo bbp0 bbp1 bbp2 bbp3 bbs0 bbs1 bbs2 bbs3 vcm vddlo 0 core
 
-* divider start, so that lop0 follows the first clock edge
+* divider start, so that lop0 follows the first clock edge, and the hold synchronizer's
+* latches as hold low leaves them, so that the clock gate is open from the first edge
 .ic v(xdut.xlo.s)=0 v(xdut.xlo.sb)={vdd} v(xdut.xlo.m)={vdd} v(xdut.xlo.mb)=0
++ v(xdut.xlo.h1)={vdd} v(xdut.xlo.h2)=0 v(xdut.xlo.h3)={vdd} v(xdut.xlo.h4)=0
 
 .control
 set num_threads=1

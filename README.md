@@ -146,7 +146,8 @@ signed off. SIGNOFF OPEN means every failing item stands on signoff/pending with
 reason, which CI prints in full. There are two configurations: signoff/kemix.toml holds
 every locked row and the project's own rows (S11 behind the RF pad and bond wire, the
 servo trim's reach, the test mode with a Gm cell imbalance, the secondary offset that the
-model carries, and printed rows for the switch on-resistance, HRR on the primary path
+model carries, LO timing at 500 MHz at every corner, the LO's start from every release of
+hold, and printed rows for the switch on-resistance, HRR on the primary path
 alone and the equalizer's change of SNR), with the core taken from its layout, and signoff/core.toml holds the drawn core alone (DRC in Magic and
 KLayout, LVS, extraction, and its lo_offset row). `make test` builds the core before
 either runs. The planted faults are the TIA's hold-loop compensation left out

@@ -16,7 +16,8 @@ the same table from case 20 on. The servo trim and vcm changes at the end of thi
 a review of their own (cases 24 to 26), and so did the split of the hrr sample's decks
 and the other cuts of CI time (cases 35 to 42). The switch body, the Gm gate clamps, the
 pad bench, the derivation's conduction windows and the model's input conductance were
-reviewed the same way (from case 46 on).
+reviewed the same way (from case 46 on), and so was the hold synchronizer (case 54, and
+the note on the divider's start from hold).
 
 ## Changes to the plan
 
@@ -136,8 +137,10 @@ The clock gate now takes its enable, en, from a two-flip-flop synchronizer. Its 
 latches run on a clock buffer of their own (two 2/4 um inverters from clk), so clkt keeps
 its load and edges, and each latch is a clocked inverter with a clocked keeper. hold's
 fall passes the first latch while the clock is high and reaches en just after a falling
-clock edge, 1.5 to 2.5 clock periods after the release, so en moves only while the clock
-is low and every clock pulse reaches the divider whole. A latch that catches hold on its
+clock edge, 1 to 2 clock periods after the release, and the first clock pulse follows
+half a period later. Both clock buffers are two inverters from clk, so st falls with
+clkt, and en moves only after the last latch and its inverter have switched, while the
+clock is low. Every clock pulse therefore reaches the divider whole. A latch that catches hold on its
 edge has a further clock period to settle before en can move. hold's rise resets all
 four latches at once through small devices on their outputs, which stops the clock within
 a fraction of a period, and because each latch then holds its reset value, nothing left
@@ -153,7 +156,9 @@ for 2 clock periods between, and counts the releases after which the primary pha
 in the order 0, 1, 2 and the secondary ones 0, 1, after at most one pulse of phase 3. The
 row lo_start asks for all three at tt, ss and ff with a 400 and a 500 MHz LO, over 20
 samples each. The lo_timing and lo_offset decks still start the divider from initial
-conditions.
+conditions, which also set the synchronizer's latches as hold low leaves them. Without
+those, the operating point left the clock gate shut in some samples, and at ff and 500 MHz
+five of 20 samples started a clock period late, 180 degrees off.
 
 ### Drawn core
 

@@ -58,7 +58,10 @@ clk periods. Its rise stops the divider's clock within a fraction of a period. A
 falls, a two-flip-flop synchronizer opens the clock gate on a falling clk edge, so every
 clock pulse reaches the divider whole. lop3 and los3 are high from hold's fall until the
 divider's first clock pulse, and lop0 follows. The first lop0 pulse came at most START_MAX ns after
-hold fell at 400 and 500 MHz over every corner and sample (lo_start, run E).
+hold fell at 400 and 500 MHz over every corner and sample (lo_start, run E), and 4.92 ns
+at 300 MHz (by hand, the note on the divider's start from hold). The divider's state at
+power-up is not defined, so hold must be high once, for at least 2 clk periods, before
+the LO is first used. The test sequencer raises hold only while test_en is high.
 
 The test sequencer (rtl/test_sequencer.sv) drives hold and force0 to force7 from its own
 clock (tclk, 8 MHz): hold rises, 8 cycles settle, then each switch is forced for 24 cycles

@@ -13,7 +13,7 @@ Each phase is a NAND3 of two of these signals and not-hold, a NAND2 that ORs in 
 
 The secondary phases los0 to los3 use the same gates on copies of s, sb, m and mb delayed by four identical chains of eight inverters (5/10 um, about 30 ps a stage at tt with the drawn wiring). The rising edge of every phase goes through the NAND3 nfet stack and the falling edge through its parallel pfets, and the gates are sized so that the fall is quicker. Adjacent pulses therefore leave a small gap instead of overlapping.
 
-With hold high the clock gate holds ck low and ckb high, so the master stays transparent, the slave holds, hold clears s and sets sb, and every normal phase is low. A force line then turns on exactly its own switch (force0 to force3 for lop0 to lop3, force4 to force7 for los0 to los3). hold and every force line pass their own input inverter first. hold's rise resets the synchronizer at once, and its fall opens the clock gate on a falling clock edge 1.5 to 2.5 clock periods later (the note on the divider's start from hold).
+With hold high the clock gate holds ck low and ckb high, so the master stays transparent, the slave holds, hold clears s and sets sb, and every normal phase is low. A force line then turns on exactly its own switch (force0 to force3 for lop0 to lop3, force4 to force7 for los0 to los3). hold and every force line pass their own input inverter first. hold's rise resets the synchronizer at once, and its fall opens the clock gate on a falling clock edge 1 to 2 clock periods later, half a period before the first clock pulse (the note on the divider's start from hold).
 
 Each switch is an nfet_01v8 of 125 um by 0.15 um with its body at vss (deep n-well once drawn), about 9.9 ohm at tt, 15 ohm at ss and 8.9 ohm at ff with a 0.5 V source and drain. With all four off, the quad loads its in node with about 0.34 pF.
 
@@ -33,7 +33,10 @@ A bench must start the divider so that lop0 follows the first rising clock edge.
 
 ```
 .ic v(xdut.xlo.s)=0 v(xdut.xlo.sb)={vdd} v(xdut.xlo.m)={vdd} v(xdut.xlo.mb)=0
++ v(xdut.xlo.h1)={vdd} v(xdut.xlo.h2)=0 v(xdut.xlo.h3)={vdd} v(xdut.xlo.h4)=0
 ```
+
+The second line sets the hold synchronizer's latches as hold low leaves them, so that the clock gate is open from the first edge. With hold tied low they have no reset, and the operating point may leave the gate shut.
 
 Above core, prefix the path with the instances that lead to it (for example v(xtop.xcore.xlo.s) for a core named xcore inside a kemix named xtop).
 

@@ -39,8 +39,8 @@ The clock gate takes en from four latches, two flip-flops, on a clock buffer of 
 
 | Run | What | Result |
 |---|---|---|
-| The case of the fault | the scratch deck above on the design as kept, ss, 20 samples | NEW_CASE |
-| lo_start at 300 MHz | `signoff sim signoff/kemix.toml lo_start --corner tt,ss,ff --samples 20 --at flo=300e6`, by hand, not in CI | NEW_300 |
+| The case of the fault | the scratch deck above on the design as kept, ss, 20 samples | all 20 samples started |
+| lo_start at 300 MHz | `signoff sim signoff/kemix.toml lo_start --corner tt,ss,ff --samples 20 --at flo=300e6`, by hand, not in CI | all three releases started in all 60 runs; the latest first lop0 pulse came 4.92 ns after hold fell (ss) |
 | lo_start in CI | the README's run E | RUN_E |
 
 The bench costs about 45 s of CPU a run at 400 MHz and 8 cores busy, 90 CPU minutes for its 120 runs in CI (the architecture notes' CPU table).
