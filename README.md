@@ -32,71 +32,83 @@ forces one switch at a time with the LO stopped, so every path's gain can be rea
 
 The core (lo_gen and both switch quads) is drawn, and CI judges every row that simulates
 it on the core's extracted netlist (capacitance only); the TIAs, the Gm cell and the bias
-block are schematics. The table gives the worst value at each corner from run D, the CI
+block are schematics. The table gives the worst value at each corner from run E, the CI
 of the design as it stands. NF is an estimate from .ac and .noise on time-invariant block
 equivalents, because ngspice has no periodic noise analysis. The margin is the worst
 corner's distance from the limit.
 
 | Row | Limit | tt | ss | ff | Margin | Run |
 |---|---|---|---|---|---|---|
-| conversion_gain (dB, worst pair) | at least 24 | 29.39 | 28.48 | 29.15 | 4.48 dB | D |
-| s11 at 410 MHz (dB, bare port) | at most -9 | -12.57 | -10.49 | -12.73 | 1.49 dB | D |
-| s11_pad, behind the kit's analog ESD pad and 1 nH (dB, own row) | at most -9 | -12.51 | -10.40 | -12.78 | 1.40 dB | D |
-| power (mW) | at most 50 at tt | 32.5 | | | 17.5 mW | D |
-| function_typical, image rejection (dB, worst path) | at least 30 at tt | 46.97 | | | 17.0 dB | D |
-| function_corners, image rejection (dB, worst path) | at least 25 | 46.97 | 37.67 | 44.32 | 12.7 dB | D |
-| nf_dsb, estimate (dB) | at most 6 | 3.57 | 3.74 | 3.46 | 2.26 dB | D |
-| nf_typical, estimate (dB, stretch) | at most 4 at tt | 3.57 | | | 0.43 dB | D |
-| lo_offset, 300 to 500 MHz (deg) | 15 to 75 | 25.7 to 43.0 | 36.9 to 62.0 | 21.3 to 35.6 | 6.3 deg (ff, 300 MHz) | D |
-| lo_timing, sigma of the eight pulse centres, 400 MHz LO (deg, 20 samples) | at most 0.6666 | 0.11 to 0.18 | | | 0.49 deg | D |
-| lo_timing_500, the same with a 500 MHz LO (deg, 20 samples, own rows) | at most 0.6666 | 0.14 to 0.22 | 0.33 to 0.45 | 0.09 to 0.15 | 0.21 deg (ss, s180) | D |
-| testmode_ratio (dB, I / Q) | at most 0.5 | 0.00 / 0.05 | 1.27 / 1.16 | 0.555 / 0.501 | unmet at ss and ff | D |
-| tia_stability, least phase margin (deg) | at least 45 | 62.9 | 65.9 | 61.6 | 16.6 deg | D |
-| cmfb_stability, least phase margin (deg) | at least 45 | 55.0 | 55.6 | 54.7 | 9.7 deg | D |
-| servo_stability, least phase margin (deg) | at least 45 | 68.4 | 64.8 | 73.0 | 19.8 deg | D |
-| bias_startup, slowest start after the ramp (us) | at most 10 | 0.39 | 0.61 | 0.26 | 9.4 us | D |
-| gm_trim_offset, gmo in hold with 12 mV either way on the Gm NMOS (mV, own row) | at most 10 | 3.2 | 5.3 | 1.1 | 4.7 mV | D |
-| testmode_imbalance_gmo, Gm cell imbalanced by 12 mV either way (mV, own row) | at most 30 | | 22.0 | 24.0 | 6.0 mV | D |
-| testmode_imbalance_headroom, the same (V, own row) | at least 0.2 | | 0.416 | 0.423 | 0.22 V | D |
-| switch_ron, one switch on at vcm (ohm, printed) | none | 8.25 | 10.46 | 7.94 | | D |
-| oob_iip3 (dBm, stretch, primary / secondary path) | at least 5 at tt | 0.76 / 9.93 | | | unmet (primary) | D |
-| hrr3 after the equalizer (dB, model, 20 samples) | at least 60 | 83.1 | 88.5 | 79.3 | 19.3 dB | D |
-| hrr5 after the equalizer (dB, model, 20 samples) | at least 60 | 86.7 | 86.0 | 85.4 | 25.4 dB | D |
-| model_agreement, worst pair (dB) | at most 0.5 | 0.369 | 0.449 | 0.283 | 0.05 dB | D |
-| model_offset at 300 MHz (deg, model, own row) | 15 to 75 | 26.1 | 37.3 | 21.8 | 6.8 deg | D |
-| sequencer_bench, sequencer_reset (failures, unknown outputs) | 0 | 0, 0 | | | | D |
-| flow_violations, flow_slack_slow, flow_slack_fast | 0, at least 0, at least 0 | 0, 0.459 ns, 0.106 ns | | | 0.106 ns | D |
+| conversion_gain (dB, worst pair) | at least 24 | 29.38 | 28.50 | 29.14 | 4.50 dB | E |
+| s11 at 410 MHz (dB, bare port) | at most -9 | -12.57 | -10.50 | -12.73 | 1.50 dB | E |
+| s11_pad, behind the kit's analog ESD pad and 1 nH (dB, own row) | at most -9 | -12.51 | -10.42 | -12.78 | 1.42 dB | E |
+| power (mW) | at most 50 at tt | 32.8 | | | 17.2 mW | E |
+| function_typical, image rejection (dB, worst path) | at least 30 at tt | 45.98 | | | 16.0 dB | E |
+| function_corners, image rejection (dB, worst path) | at least 25 | 45.98 | 44.50 | 40.93 | 15.9 dB | E |
+| nf_dsb, estimate (dB) | at most 6 | 3.57 | 3.74 | 3.46 | 2.26 dB | E |
+| nf_typical, estimate (dB, stretch) | at most 4 at tt | 3.57 | | | 0.43 dB | E |
+| lo_offset, 300 to 500 MHz (deg) | 15 to 75 | 25.8 to 43.1 | 37.1 to 62.1 | 21.4 to 35.8 | 6.4 deg (ff, 300 MHz) | E |
+| lo_timing, sigma of the eight pulse centres, 400 MHz LO (deg, 20 samples) | at most 0.6666 | 0.13 to 0.18 | | | 0.48 deg | E |
+| lo_timing_500, the same with a 500 MHz LO (deg, 20 samples, own rows) | at most 0.6666 | 0.16 to 0.23 | 0.34 to 0.48 | 0.10 to 0.15 | 0.19 deg (ss, s90) | E |
+| lo_start, releases of hold after which the LO starts, of 3, 400 and 500 MHz (20 samples, own row) | all 3 | 3 | 3 | 3 | | E |
+| testmode_ratio (dB, I / Q) | at most 0.5 | 0.025 / 0.017 | 1.23 / 1.20 | 0.562 / 0.473 | unmet at ss and ff | E |
+| tia_stability, least phase margin (deg) | at least 45 | 62.9 | 65.9 | 61.6 | 16.6 deg | E |
+| cmfb_stability, least phase margin (deg) | at least 45 | 55.0 | 55.6 | 54.7 | 9.7 deg | E |
+| servo_stability, least phase margin (deg) | at least 45 | 68.4 | 64.8 | 73.0 | 19.8 deg | E |
+| bias_startup, slowest start after the ramp (us) | at most 10 | 0.39 | 0.61 | 0.26 | 9.4 us | E |
+| gm_trim_offset, gmo in hold with 12 mV either way on the Gm NMOS (mV, own row) | at most 10 | 3.2 | 5.3 | 1.1 | 4.7 mV | E |
+| testmode_imbalance_gmo, Gm cell imbalanced by 12 mV either way (mV, own row) | at most 30 | | 22.0 | 24.0 | 6.0 mV | E |
+| testmode_imbalance_headroom, the same (V, own row) | at least 0.2 | | 0.416 | 0.423 | 0.22 V | E |
+| switch_ron, one switch on at vcm (ohm, printed) | none | 8.25 | 10.46 | 7.94 | | E |
+| oob_iip3 (dBm, stretch, primary / secondary path) | at least 5 at tt | 0.77 / 10.13 | | | unmet (primary) | E |
+| hrr3 after the equalizer (dB, model, 20 samples) | at least 60 | 83.1 | 88.5 | 79.7 | 19.7 dB | E |
+| hrr5 after the equalizer (dB, model, 20 samples) | at least 60 | 86.8 | 85.7 | 86.3 | 25.7 dB | E |
+| model_agreement, worst pair (dB) | at most 0.5 | 0.370 | 0.472 | 0.288 | 0.03 dB | E |
+| model_offset at 300 MHz (deg, model, own row) | 15 to 75 | 26.1 | 37.2 | 21.9 | 6.9 deg | E |
+| sequencer_bench, sequencer_reset (failures, unknown outputs) | 0 | 0, 0 | | | | E |
+| flow_violations, flow_slack_slow, flow_slack_fast | 0, at least 0, at least 0 | 0, 0.459 ns, 0.106 ns | | | 0.106 ns | E |
 
 Runs:
-- D: the CI of commit bcd8f7d on a clean clone beside the project (`bash .ci/run`, empty
+- E: the CI of commit cadb5b9 on a clean clone beside the project (`bash .ci/run`, empty
   HOME), `signoff run` whole on signoff/kemix.toml and signoff/core.toml (build/signoff
   of that clone). Each run's cells.spice holds the core as extracted by Magic, while
   signoff's values table and verdict lines call these runs "on the schematic"; the other
-  three blocks are schematics. In run D, HRR on the primary path alone read 8.9 dB (3rd)
+  three blocks are schematics. In run E, HRR on the primary path alone read 8.9 dB (3rd)
   and 14.1 to 14.2 dB (5th) at tt, and the equalizer changed the wanted tone's SNR by
-  -5.9 to -4.3 dB for HRR3 and -2.8 to -2.3 dB for HRR5 at tt (printed stretch rows, at
-  ss -1.3 to -0.5 dB and -4.0 to -3.0 dB, at ff -8.4 to -6.8 dB and -2.7 to -2.3 dB).
+  -5.6 to -4.2 dB for HRR3 and -2.9 to -2.2 dB for HRR5 at tt (printed stretch rows, at
+  ss -1.4 to -0.4 dB and -4.5 to -3.0 dB, at ff -8.3 to -6.7 dB and -2.7 to -2.2 dB).
   The test mode's .ac readings agreed with the transient's within 0.116, 0.187 and 0.067
   dB at tt, ss and ff (ac_reading_difference_db), vcm carried 0.19, 0.26 and 0.12 mV of
   LO ripple (vcm_ripple_mv), and the blockers of the iip3 bench swung the primary TIA
-  inputs by 122 mV and the secondary ones by 138 mV peak to peak, differential
-  (tia_input_swing_mv).
+  inputs by 121 mV and the secondary ones by 138 mV peak to peak, differential
+  (tia_input_swing_mv). The first lop0 pulse came at most 3.90 ns after hold fell
+  (lo_start's start_delay_ns, ss and 400 MHz).
+- D: the CI of commit bcd8f7d, the design before the hold synchronizer, run the same way.
+  The notes and signoff/pending cite its figures where they say so.
 - S: `signoff sim -j 7 bench/sweep.toml receiver_sweep --corner tt,ss,ff --out
-  build/sheet/sweep` on commit bcd8f7d, the design of run D: S11 at ss reads -10.77,
-  -10.68, -10.48, -10.24 and -9.90 dB at 300, 350, 400, 450 and 500 MHz LO (own row
-  sweep_s11, at most -9 dB), and the worst pair's gain at ss 28.55 to 28.32 dB.
+  build/sheet/sweep` on commit bcd8f7d, the design of run D, not run again since: S11 at
+  ss reads -10.77, -10.68, -10.48, -10.24 and -9.90 dB at 300, 350, 400, 450 and 500 MHz
+  LO (own row sweep_s11, at most -9 dB), and the worst pair's gain at ss 28.55 to 28.32
+  dB.
 
-The previous LO generator, whose figures the CI of da12b39 gave (run C of the earlier
+The LO generator of run D cleared the divider through hold but gated its clock with hold
+directly. A release of hold during a clock pulse could leave the divider stopped, and
+with hold falling 1.0 to 1.1 ns into an 800 MHz clock 7 of 20 samples at ss never
+started; on that design the lo_start row fails at ss in all 40 samples (the note on the
+divider's start from hold). The hold synchronizer moved the other rows little: against
+run D, gain and S11 by at most 0.02 dB, power from 32.5 to 32.8 mW, lo_offset by up to
+0.2 degree, and the ranges of the LO timing sigmas by up to 0.03 degree. Image rejection,
+which follows the phases' small offsets from quadrature, moved from 46.97, 37.67 and 44.32 dB to 45.98, 44.50 and
+40.93 dB at tt, ss and ff, and model_agreement at ss from 0.449 to 0.472 dB. The
+LO generator before run D, whose figures the CI of da12b39 gave (run C of the earlier
 README), had cross-coupled latch keepers, 3/8 um latch devices and delay chains of six
-2.5/5 um inverters. It missed the LO timing row at ss with a 500 MHz LO, with sigmas of
-0.58 to 1.22 degree (the note on LO timing at 500 MHz). The stronger divider also widens
-the pulses at ss, which took S11 at ss from -9.72 to -10.49 dB and testmode_ratio at ss
-from 1.43 / 1.58 to 1.27 / 1.16 dB, and it raised the power at tt from 30.2 to 32.5 mW. At ff adjacent switches now conduct together for up
-to 19 ps of each quarter on the primary quad and 13 ps on the secondary one (the
-architecture notes, "Switch body on vcm"). The drawn core's lo_offset row is judged on
-the extracted netlist, and the schematic alone reads 16.97 degrees at ff and 300 MHz.
-The crossed supply and temperature corners are run by hand from bench/crossed.toml and
-recorded in the crossed-corner note. The open items, with their reasons, are on
+2.5/5 um inverters, and missed the LO timing row at ss with a 500 MHz LO (the note on LO
+timing at 500 MHz). At ff adjacent switches conduct together for up to 19 ps of each
+quarter on the primary quad and 13 ps on the secondary one (the architecture notes,
+"Switch body on vcm"). The drawn core's lo_offset row is judged on the extracted netlist,
+and the schematic alone reads 16.97 degrees at ff and 300 MHz. The crossed supply and
+temperature corners are run by hand from bench/crossed.toml and recorded in the
+crossed-corner note, on the design of run D. The open items, with their reasons, are on
 signoff/pending.
 
 ## Set-up
@@ -122,7 +134,7 @@ by the target itself; the CPU times of every bench are in the architecture notes
 |---|---|---|
 | `make typical` | runs the whole receiver at tt (800 MHz clock, -50 dBm at 410 MHz) and writes build/typical/outputs.csv (uniform 10 ps step, the eight outputs and the four differential pairs) and outputs.png (the measured window shaded, each path's gain and image rejection) | 4.3 minutes |
 | `make testmode` | runs the test mode at tt with the sequencer in d_cosim, prints the eight readings and the derived cs magnitudes, then the RF-tone check | 6.8 minutes |
-| `make test` | the pytest suite, then `signoff run` whole on each configuration in signoff/ | 49 minutes, 319 CPU minutes (run D) |
+| `make test` | the pytest suite, then `signoff run` whole on each configuration in signoff/ | 52 minutes, 365 CPU minutes (run E) |
 | `make pytest` | the pytest suite alone | 15 seconds |
 | `make bench BENCH=noise` | one bench at tt, ss and ff (CORNERS_RUN, SAMPLES=20 for a sampled row) into build/sheet/BENCH, as the datasheet's figures are read | one bench's runs |
 | `make hrr CORNER=ss` | runs the hrr bench with 20 mismatch samples at one corner (tt, ss or ff) and prints HRR3 and HRR5 before and after the equalizer for each | about 2 minutes, 13 CPU minutes |
@@ -163,15 +175,10 @@ receiver started from that point for the test-mode states by .ac and the LO tran
 hrr, crosscheck and model_lo benches build it with `make model`, which `make test` runs
 first. The datasheet is doc/datasheet.md, with plots written by doc/plots.py.
 
-Run D spent 2949 s (49 minutes) and 319 CPU minutes (313.8 user, 6.4 system) in `make
-test` on this machine's 8 cores, and so misses the aim of 30 minutes. One receiver run of
-the LO sweep shared the cores for its first seven minutes. The host was slower than for
-the earlier runs: the benches that this design leaves unchanged (tia_loop, bias_startup,
-gm_loop, gm_trim and switch_ron) took 1.8 to 2.0 times the CPU seconds they took in the
-clean-clone CI of 4f8542e, which spent 1562 s (26 minutes) and 166 CPU minutes on the
-design of run C, and the benches with a receiver transient took 2.1 to 2.3 times. The 60
-lo_timing runs that this design adds cost 1822 CPU seconds in run D. With one settling
-period and a 5 ps step, a lo_timing run at tt and 400 MHz took 45.5 s in run D against
-61 s in 4f8542e on the faster host, and the 27 lo_offset runs of both configurations and
-the fault took 1359 s against 1694 s. The CI of 9728d05 had taken 95 minutes; the note on
-CI time gives what was cut, and the architecture notes the CPU table of every bench.
+Run E spent 3140 s (52 minutes) and 365 CPU minutes (358.7 user, 6.5 system) in `make
+test` on this machine's 8 cores, and so misses the aim of 30 minutes. Of that, the 120
+lo_start runs that the hold synchronizer brings cost 5415 CPU seconds (90 minutes), and
+the benches that run D also ran took 16172 CPU seconds against 19052 in run D, whose host
+was slower. Run D spent 2949 s and 319 CPU minutes. The CI of 9728d05 had taken 95
+minutes; the note on CI time gives what was cut, and the architecture notes the CPU table
+of every bench.

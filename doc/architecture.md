@@ -165,9 +165,9 @@ five of 20 samples started a clock period late, 180 degrees off.
 The core (lo_gen and both switch quads) is drawn by one Magic script from the kit's
 device generators and loses its schematic wire estimates. Every row that simulates the
 core (the whole-receiver rows, lo_offset and lo_timing) is judged on its extracted
-netlist, capacitance only. In run D's extracted netlist the eight LO lines carry 57.9 to
+netlist, capacitance only. In run E's extracted netlist the eight LO lines carry 57.9 to
 58.0 fF each to every other net, the RF node and gmo about 116 fF, and the divider outputs
-57.6 to 60.2 fF. The quads' p-wells are the core's body
+58.0 to 62.2 fF. The quads' p-wells are the core's body
 port, labelled on met1 where the two quads' tap strips meet at the axis.
 
 ### Test-mode derivation
@@ -459,38 +459,38 @@ note on LO timing at 500 MHz.
 
 Every ngspice deck ends its control block with `rusage all`, and `python3 -m
 kemix.cpu_table build/signoff/kemix` sums the logs of a signoff run. The table below is
-run D (the clean-clone CI of bcd8f7d, `bash .ci/run`, every check of both
-configurations), CPU seconds of ngspice with all 8 cores busy, on a host that ran the
-unchanged benches at about half the speed of the earlier runs (the README). Reading the
-circuit is the netlist's loading, expansion and parsing; operating points include each
-analysis's own, and a .noise analysis with its operating point.
+run E (the clean-clone CI of cadb5b9, `bash .ci/run`, every check of both
+configurations), CPU seconds of ngspice with all 8 cores busy. Reading the circuit is the
+netlist's loading, expansion and parsing; operating points include each analysis's own,
+and a .noise analysis with its operating point.
 
 | Bench | Fault | Runs | ngspice processes | Reading | Operating points | Analyses | In all |
 |---|---|---|---|---|---|---|---|
-| hrr | | 60 | 240 | 899 | 1126 | 2620 | 4644 |
-| lo_timing | | 80 | 80 | 271 | 230 | 2503 | 3003 |
-| testmode | | 3 | 12 | 54 | 50 | 2190 | 2293 |
-| crosscheck | | 3 | 12 | 44 | 55 | 1700 | 1799 |
-| receiver | | 3 | 3 | 15 | 17 | 1680 | 1711 |
-| receiver_pad | | 3 | 3 | 11 | 11 | 1532 | 1554 |
-| testmode_imbalance | | 4 | 4 | 14 | 12 | 762 | 788 |
-| iip3 | | 1 | 1 | 6 | 6 | 570 | 582 |
-| lo_offset | | 9 | 9 | 33 | 39 | 397 | 469 |
-| bias_startup | | 6 | 6 | 7 | 1 | 283 | 291 |
-| tia_loop | | 3 | 3 | 36 | 172 | 63 | 270 |
-| noise | | 3 | 6 | 21 | 29 | 128 | 178 |
-| model_lo | | 3 | 9 | 29 | 33 | 73 | 135 |
-| gm_loop, gm_trim, switch_ron | | 9 | 9 | 6 | 7 | 5 | 18 |
-| tia_loop | tia_hold_compensation | 3 | 3 | 33 | 172 | 62 | 266 |
-| model_lo | delay_chain_short_model | 3 | 9 | 33 | 42 | 86 | 161 |
-| lo_offset (signoff/core.toml) | | 9 | 9 | 41 | 40 | 410 | 490 |
-| lo_offset (signoff/core.toml) | delay_chain_short | 9 | 9 | 32 | 34 | 334 | 400 |
-| all | | 214 | 427 | 1583 | 2073 | 15396 | 19052 |
+| lo_start | | 120 | 120 | 381 | 257 | 4778 | 5415 |
+| hrr | | 60 | 240 | 753 | 855 | 2198 | 3806 |
+| lo_timing | | 80 | 80 | 232 | 279 | 2467 | 2978 |
+| testmode | | 3 | 12 | 41 | 43 | 1753 | 1837 |
+| receiver | | 3 | 3 | 11 | 15 | 1407 | 1433 |
+| crosscheck | | 3 | 12 | 34 | 39 | 1352 | 1425 |
+| receiver_pad | | 3 | 3 | 14 | 16 | 1274 | 1304 |
+| testmode_imbalance | | 4 | 4 | 18 | 15 | 699 | 732 |
+| iip3 | | 1 | 1 | 3 | 6 | 490 | 499 |
+| lo_offset | | 9 | 9 | 30 | 36 | 266 | 332 |
+| bias_startup | | 6 | 6 | 5 | 0 | 199 | 205 |
+| tia_loop | | 3 | 3 | 23 | 125 | 45 | 193 |
+| noise | | 3 | 6 | 16 | 23 | 129 | 168 |
+| model_lo | | 3 | 9 | 32 | 38 | 77 | 146 |
+| gm_loop, gm_trim, switch_ron | | 9 | 9 | 5 | 5 | 3 | 13 |
+| tia_loop | tia_hold_compensation | 3 | 3 | 24 | 140 | 53 | 218 |
+| model_lo | delay_chain_short_model | 3 | 9 | 26 | 29 | 72 | 127 |
+| lo_offset (signoff/core.toml) | | 9 | 9 | 35 | 48 | 332 | 415 |
+| lo_offset (signoff/core.toml) | delay_chain_short | 9 | 9 | 29 | 37 | 275 | 341 |
+| all | | 334 | 547 | 1712 | 2005 | 17870 | 21587 |
 
-An hrr sample costs about 77 s of ngspice on average, and a lo_timing sample 25 to 46 s
-(ff at 500 MHz to tt at 400 MHz). The receiver's transient (the receiver and
+A lo_start run costs about 45 s of ngspice on average, an hrr sample about 63 s, and a
+lo_timing sample 27 to 43 s of analysis. The receiver's transient (the receiver and
 receiver_pad benches, the testmode bench's RF-tone check and crosscheck at each corner,
-and iip3) is the largest single cost, thirteen runs of 490 to 580 s. The whole of `make
-test` took 2949 s, and the shell's `times` gave 319 CPU minutes (313.8 user and 6.4
-system), of which the ngspice logs account for 318. The causes, the cuts and what was
+and iip3) is the largest single run, thirteen runs of 415 to 495 s. The whole of `make
+test` took 3140 s, and the shell's `times` gave 365 CPU minutes (358.7 user and 6.5
+system), of which the ngspice logs account for 360. The causes, the cuts and what was
 tried are in the note on CI time.

@@ -57,7 +57,7 @@ hold may rise and fall at any point of the clk period, and must stay high for at
 clk periods. Its rise stops the divider's clock within a fraction of a period. After it
 falls, a two-flip-flop synchronizer opens the clock gate on a falling clk edge, so every
 clock pulse reaches the divider whole. lop3 and los3 are high from hold's fall until the
-divider's first clock pulse, and lop0 follows. The first lop0 pulse came at most START_MAX ns after
+divider's first clock pulse, and lop0 follows. The first lop0 pulse came at most 3.90 ns after
 hold fell at 400 and 500 MHz over every corner and sample (lo_start, run E), and 4.92 ns
 at 300 MHz (by hand, the note on the divider's start from hold). The divider's state at
 power-up is not defined, so hold must be high once, for at least 2 clk periods, before
@@ -90,44 +90,46 @@ margin is the worst corner's distance from the limit.
 
 | Row | Limit | tt | ss | ff | Margin | Source | Run |
 |---|---|---|---|---|---|---|---|
-| conversion_gain, worst pair (dB) | at least 24 | 29.39 | 28.48 | 29.15 | 4.48 dB | E | D |
-| s11 at 410 MHz, bare port (dB) | at most -9 | -12.57 | -10.49 | -12.73 | 1.49 dB | E | D |
-| s11_pad, behind the analog ESD pad and 1 nH (dB, own row) | at most -9 | -12.51 | -10.40 | -12.78 | 1.40 dB | E | D |
-| power (mW) | at most 50 at tt | 32.5 | | | 17.5 mW | E | D |
-| function_typical, image rejection (dB) | at least 30 at tt | 47.0 | | | 17.0 dB | E | D |
-| function_corners, image rejection (dB) | at least 25 | 47.0 | 37.7 | 44.3 | 12.7 dB | E | D |
-| nf_dsb, estimate (dB) | at most 6 | 3.57 | 3.74 | 3.46 | 2.26 dB | E | D |
-| nf_typical, estimate (dB, stretch) | at most 4 at tt | 3.57 | | | 0.43 dB | E | D |
-| lo_offset, 300 to 500 MHz (deg) | 15 to 75 | 25.7 to 43.0 | 36.9 to 62.0 | 21.3 to 35.6 | 6.3 deg | E | D |
-| lo_timing, sigma of the eight phases, 400 MHz LO (deg, 20 samples) | at most 0.6666 | 0.11 to 0.18 | | | 0.49 deg | E | D |
-| lo_timing_500, the same with a 500 MHz LO (deg, 20 samples, own rows) | at most 0.6666 | 0.14 to 0.22 | 0.33 to 0.45 | 0.09 to 0.15 | 0.21 deg | E | D |
-| hrr3 after the equalizer (dB, 20 samples) | at least 60 | 83.1 | 88.5 | 79.3 | 19.3 dB | M | D |
-| hrr5 after the equalizer (dB, 20 samples) | at least 60 | 86.7 | 86.0 | 85.4 | 25.4 dB | M | D |
-| testmode_ratio (dB, I / Q) | at most 0.5 | 0.00 / 0.05 | 1.27 / 1.16 | 0.555 / 0.501 | unmet at ss and ff | E | D |
-| model_agreement, worst pair (dB) | at most 0.5 | 0.369 | 0.449 | 0.283 | 0.05 dB | M against E | D |
-| tia_stability, least phase margin (deg) | at least 45 | 62.9 | 65.9 | 61.6 | 16.6 deg | schematic TIA | D |
-| cmfb_stability, least phase margin (deg) | at least 45 | 55.0 | 55.6 | 54.7 | 9.7 deg | schematic TIA | D |
-| servo_stability, least phase margin (deg) | at least 45 | 68.4 | 64.8 | 73.0 | 19.8 deg | schematic Gm cell | D |
-| bias_startup, slowest start (us) | at most 10 | 0.39 | 0.61 | 0.26 | 9.4 us | schematic bias | D |
-| oob_iip3, primary / secondary (dBm, stretch) | at least 5 at tt | 0.76 / 9.93 | | | unmet (primary) | E | D |
-| sequencer_bench, failures | 0 | 0 | | | | L | D |
-| sequencer_reset, unknown outputs | 0 | 0 | | | | L | D |
-| flow_violations | 0 | 0 | | | | L | D |
-| flow_slack_slow (ns) | at least 0 | 0.459 | | | 0.459 ns | L | D |
-| flow_slack_fast (ns) | at least 0 | 0.106 | | | 0.106 ns | L | D |
-| gm_trim_offset (mV, own row) | at most 10 | 3.2 | 5.3 | 1.1 | 4.7 mV | schematic Gm cell | D |
-| testmode_imbalance_gmo, either sign (mV, own row) | at most 30 | | 22.0 | 24.0 | 6.0 mV | E | D |
-| testmode_imbalance_headroom (V, own row) | at least 0.2 | | 0.416 | 0.423 | 0.22 V | E | D |
-| model_offset at 300 MHz (deg, own row) | 15 to 75 | 26.1 | 37.3 | 21.8 | 6.8 deg | M from E | D |
-| switch_ron, one switch on at vcm (ohm, printed) | none | 8.25 | 10.46 | 7.94 | | schematic switch | D |
+| conversion_gain, worst pair (dB) | at least 24 | 29.38 | 28.50 | 29.14 | 4.50 dB | E | E |
+| s11 at 410 MHz, bare port (dB) | at most -9 | -12.57 | -10.50 | -12.73 | 1.50 dB | E | E |
+| s11_pad, behind the analog ESD pad and 1 nH (dB, own row) | at most -9 | -12.51 | -10.42 | -12.78 | 1.42 dB | E | E |
+| power (mW) | at most 50 at tt | 32.8 | | | 17.2 mW | E | E |
+| function_typical, image rejection (dB) | at least 30 at tt | 46.0 | | | 16.0 dB | E | E |
+| function_corners, image rejection (dB) | at least 25 | 46.0 | 44.5 | 40.9 | 15.9 dB | E | E |
+| nf_dsb, estimate (dB) | at most 6 | 3.57 | 3.74 | 3.46 | 2.26 dB | E | E |
+| nf_typical, estimate (dB, stretch) | at most 4 at tt | 3.57 | | | 0.43 dB | E | E |
+| lo_offset, 300 to 500 MHz (deg) | 15 to 75 | 25.8 to 43.1 | 37.1 to 62.1 | 21.4 to 35.8 | 6.4 deg | E | E |
+| lo_timing, sigma of the eight phases, 400 MHz LO (deg, 20 samples) | at most 0.6666 | 0.13 to 0.18 | | | 0.48 deg | E | E |
+| lo_timing_500, the same with a 500 MHz LO (deg, 20 samples, own rows) | at most 0.6666 | 0.16 to 0.23 | 0.34 to 0.48 | 0.10 to 0.15 | 0.19 deg | E | E |
+| lo_start, releases of hold after which the LO starts, of 3, 400 and 500 MHz (20 samples, own row) | all 3 | 3 | 3 | 3 | | E | E |
+| hrr3 after the equalizer (dB, 20 samples) | at least 60 | 83.1 | 88.5 | 79.7 | 19.7 dB | M | E |
+| hrr5 after the equalizer (dB, 20 samples) | at least 60 | 86.8 | 85.7 | 86.3 | 25.7 dB | M | E |
+| testmode_ratio (dB, I / Q) | at most 0.5 | 0.025 / 0.017 | 1.23 / 1.20 | 0.562 / 0.473 | unmet at ss and ff | E | E |
+| model_agreement, worst pair (dB) | at most 0.5 | 0.370 | 0.472 | 0.288 | 0.03 dB | M against E | E |
+| tia_stability, least phase margin (deg) | at least 45 | 62.9 | 65.9 | 61.6 | 16.6 deg | schematic TIA | E |
+| cmfb_stability, least phase margin (deg) | at least 45 | 55.0 | 55.6 | 54.7 | 9.7 deg | schematic TIA | E |
+| servo_stability, least phase margin (deg) | at least 45 | 68.4 | 64.8 | 73.0 | 19.8 deg | schematic Gm cell | E |
+| bias_startup, slowest start (us) | at most 10 | 0.39 | 0.61 | 0.26 | 9.4 us | schematic bias | E |
+| oob_iip3, primary / secondary (dBm, stretch) | at least 5 at tt | 0.77 / 10.13 | | | unmet (primary) | E | E |
+| sequencer_bench, failures | 0 | 0 | | | | L | E |
+| sequencer_reset, unknown outputs | 0 | 0 | | | | L | E |
+| flow_violations | 0 | 0 | | | | L | E |
+| flow_slack_slow (ns) | at least 0 | 0.459 | | | 0.459 ns | L | E |
+| flow_slack_fast (ns) | at least 0 | 0.106 | | | 0.106 ns | L | E |
+| gm_trim_offset (mV, own row) | at most 10 | 3.2 | 5.3 | 1.1 | 4.7 mV | schematic Gm cell | E |
+| testmode_imbalance_gmo, either sign (mV, own row) | at most 30 | | 22.0 | 24.0 | 6.0 mV | E | E |
+| testmode_imbalance_headroom (V, own row) | at least 0.2 | | 0.416 | 0.423 | 0.22 V | E | E |
+| model_offset at 300 MHz (deg, own row) | 15 to 75 | 26.1 | 37.2 | 21.9 | 6.9 deg | M from E | E |
+| switch_ron, one switch on at vcm (ohm, printed) | none | 8.25 | 10.46 | 7.94 | | schematic switch | E |
 
-Run D is the CI of commit bcd8f7d on a clean clone (`bash .ci/run`, `signoff run
-signoff/kemix.toml` whole, build/signoff/kemix). In run D, HRR on the primary path alone
+Run E is the CI of commit cadb5b9 on a clean clone (`bash .ci/run`, `signoff run
+signoff/kemix.toml` whole, build/signoff/kemix). In run E, HRR on the primary path alone
 read 8.9 dB for the 3rd harmonic and 14.1 to 14.2 dB for the 5th at tt, and the equalizer
-changed the wanted tone's SNR by -5.9 to -4.3 dB for HRR3 and -2.8 to -2.3 dB for HRR5
-at tt, -1.3 to -0.5 dB and -4.0 to -3.0 dB at ss, and -8.4 to -6.8 dB and -2.7 to -2.3
+changed the wanted tone's SNR by -5.6 to -4.2 dB for HRR3 and -2.9 to -2.2 dB for HRR5
+at tt, -1.4 to -0.4 dB and -4.5 to -3.0 dB at ss, and -8.3 to -6.7 dB and -2.7 to -2.2
 dB at ff. The test mode's readings by .ac of each forced state agreed with the
-transient's within 0.116, 0.187 and 0.067 dB at tt, ss and ff. The S11 behind the pad
+transient's within 0.116, 0.187 and 0.067 dB at tt, ss and ff. Run D is the CI of commit
+bcd8f7d, the design before the hold synchronizer. The S11 behind the pad
 leaves out the pad's metal-5 plate, about 0.15 pF, which can move it by a few tenths of
 a decibel either way (the note on S11 at ss).
 
@@ -143,6 +145,7 @@ Each figure can be read again with one command, which writes its runs under buil
 | nf_dsb, nf_typical | `make bench BENCH=noise` | build/sheet/noise |
 | lo_offset | `make bench BENCH=lo_offset` | build/sheet/lo_offset |
 | lo_timing | `make bench BENCH=lo_timing CORNERS_RUN=tt SAMPLES=20` | build/sheet/lo_timing |
+| lo_start | `signoff sim signoff/kemix.toml lo_start --corner tt,ss,ff --at flo=400e6,500e6 --samples 20 --out build/sheet/lo_start` | build/sheet/lo_start |
 | lo_timing_500 | `signoff sim signoff/kemix.toml lo_timing --corner tt,ss,ff --at flo=500000000.0 --samples 20 --out build/sheet/lo_timing_500` | build/sheet/lo_timing_500 |
 | hrr3, hrr5 and the printed HRR rows | `make hrr CORNER=tt` (ss, ff) | build/hrr/tt (ss, ff) |
 | testmode_ratio | `make bench BENCH=testmode` | build/sheet/testmode |
@@ -161,7 +164,8 @@ Each figure can be read again with one command, which writes its runs under buil
 
 Gain of the worst pair and S11 against the LO frequency, with the RF tone 10 MHz above
 the LO (extracted core, `signoff sim -j 7 bench/sweep.toml receiver_sweep --corner
-tt,ss,ff --out build/sheet/sweep`, on the design of run D). S11 at ss reads -9.90 dB at
+tt,ss,ff --out build/sheet/sweep`, on the design of run D, before the hold synchronizer,
+not run again since). S11 at ss reads -9.90 dB at
 500 MHz, the band's worst, against the -9 dB of the project's own row; the specification
 judges S11 with a 400 MHz LO only.
 
@@ -170,18 +174,19 @@ judges S11 with a 400 MHz LO only.
 The noise figure at each corner, an estimate from .noise on time-invariant block
 equivalents with both paths combined by the model's noise-only weights, and the primary
 path alone (`signoff sim -j 1 bench/sweep.toml noise --corner tt,ss,ff --out
-build/sheet/noise`, on the design of run D).
+build/sheet/noise`, on the design of run D, before the hold synchronizer; run E gives the
+same nf_dsb to 0.01 dB).
 
 ![NF against corner](noise_figure.png)
 
 The spread of each LO phase's position over 20 mismatch samples of the extracted core,
 against the bound of 2 degrees at 3 sigma, with a 400 MHz LO at tt and a 500 MHz LO at
-each corner (run D, its values and netlist headings copied into build/runD).
+each corner (run E, its values and netlist headings copied into build/runE).
 
 ![LO phase sigma](lo_phase_sigma.png)
 
 HRR3 and HRR5 over the 20 mismatch samples at each corner, after the equalizer, and on
-the primary path alone (model, run D, copied into build/runD).
+the primary path alone (model, run E, copied into build/runE).
 
 ![HRR before and after the equalizer](hrr.png)
 

@@ -62,6 +62,10 @@ The change itself added 60 lo_timing runs (1822 CPU seconds in run D) and took t
 runs at tt and 400 MHz from 61 s each to 45.5 s, on the slower host, and the 27 lo_offset
 runs from 1694 to 1359 s in all. No further cut was made for the host's speed.
 
+## Run E: the hold synchronizer
+
+The README's run E (the CI of cadb5b9) took 3140 s and 365 CPU minutes. The lo_start bench, new with the hold synchronizer, is 120 runs of the extracted core (20 samples at tt, ss and ff with a 400 and a 500 MHz LO) and cost 5415 CPU seconds of them. Its cost is the simulated time: each release needs the synchronizer's latency of up to two and a half clock periods, one LO period to show three primary phases, and 2 clock periods of hold, and every step of it simulates the whole core. A 50 ps step against 20 ps and a looser truncation error (trtol 20) each saved less than 6%, so the bench releases hold three times per run instead of four: an earlier cut with four releases and 1.25 clock periods of hold cost 6733 CPU seconds over the same 120 points, and the bench as kept 5319 (both scratch runs with all 8 cores busy, folders not kept). The noise bench's LO transient now runs to 14.5 ns instead of 12 ns, because the synchronizer moves the third LO edges after hold to 10.5 to 12.5 ns. The benches that run D also ran took 16172 CPU seconds in run E against 19052 in run D.
+
 ## The same-receiver check
 
 The check that the receiver deck draws the same receiver as the hold deck first allowed

@@ -33,14 +33,33 @@ Each attempt was drawn, extracted and run with `signoff sim` on scratch folders 
 
 The two flip-flops are for the case that the first latch catches hold on its closing edge. With one flip-flop the latch has well under half a clock period to settle before en may move; with two it has a further clock period. Neither a 50 ps step against 20 ps nor a looser truncation error (trtol 20 against the default 7) changed the lo_start figures, and neither saved more than 6% of the CPU time, so the deck keeps a 20 ps step and the default.
 
+## lo_timing and lo_offset started from the operating point
+
+Both decks tie hold low and set the divider with initial conditions. With hold low the synchronizer's latches have no reset, so the operating point chose their state, and in some samples it left the clock gate shut until the first latch had passed hold through. In the CI of d8fb0e3 (stopped after 58 minutes, folder not kept), 5 of 20 samples at ff and 500 MHz put p0 at 312 instead of 132 degrees, a clock period late, and the spread of p0 at ss and 500 MHz grew to 3 degrees. The initial conditions now also set the latches as hold low leaves them. At ss and ff with a 500 MHz LO (`signoff sim signoff/kemix.toml lo_timing --corner ss,ff --samples 20 --at flo=500e6`, folder not kept) p0 then reads 131.76 to 132.34 degrees at ff, and every sigma is 0.10 to 0.48 degree.
+
+## Design review
+
+A reader given only the specification and the changed plan worked cases at ss and ff with small decks of its own on assumed cells, because the plan gives no latch sizes. Its findings, and what was done:
+
+| Finding | What was done |
+|---|---|
+| The lo_timing and lo_offset decks start from initial conditions while the synchronizer has no reset with hold low, so the operating point decides en | confirmed on the extracted core (the section above), and both decks now set the latches |
+| en's timing against the divider's clock is not budgeted | both clock buffers are two inverters from clk, so st falls with clkt; lo_start counts the starts but does not measure the first pulse's width |
+| The first latch settles slowly at ss (a time constant of 290 to 550 ps on the assumed cells), a window of about 3e-7 of a period per release in which the first pulse is cut | no change; no lo_start release is aimed at the latch's balance point |
+| hold's rise cuts the clock pulse in progress, and a hold shorter than 2 clock periods leaves the divider half cleared | the datasheet asks for 2 clock periods of hold; lo_start's third release follows a stop 0.24 clock periods after a rising clock crossing, inside a pulse |
+| Nothing clears the divider at power-up with hold low, and the sequencer keeps hold low in reset | no change in the circuit or the sequencer; the datasheet asks for hold once before the LO is first used |
+| Small reset devices lose to the latches with the clock stopped | the resets are 1 um nfets against 2 um pfet stacks and 4 um pfets against 1 um nfet stacks; lo_start runs with the clock running only |
+| The plan gave 1.5 to 2.5 clock periods from the release to en | corrected: en moves 1 to 2 clock periods after the release, and the first clock pulse follows half a period later |
+| lo_start's cost | kept at 20 samples at each corner and LO frequency; its cost is in the architecture notes' CPU table |
+
 ## Design as kept
 
-The clock gate takes en from four latches, two flip-flops, on a clock buffer of their own (XCS1 and XCS2, 2/4 um, from clk), so clkt's load and edges are unchanged. Each latch is a 1/2 um clocked inverter with a 1/2 um inverter and clocked keeper, and hold's rise resets all four through an nfet or pfet on each latch output. The phase slices and the resets take holdb from XIH, now 4/8 um. hold clears s through XST (1 um nfet) and sets sb through XSTP (2 um pfet), with a dummy of each on the other rail.
+The clock gate takes en from four latches, two flip-flops, on a clock buffer of their own (XCS1 and XCS2, 2/4 um, from clk), so clkt's load and edges are unchanged. Each latch is a 1/2 um clocked inverter with a 1/2 um inverter and clocked keeper (the last latch's inverter, XEN, is 2/4 um and drives the clock gate), and hold's rise resets all four through an nfet or pfet on each latch output. The phase slices and the resets take holdb from XIH, now 4/8 um. hold clears s through XST (1 um nfet) and sets sb through XSTP (2 um pfet), with a dummy of each on the other rail.
 
 | Run | What | Result |
 |---|---|---|
 | The case of the fault | the scratch deck above on the design as kept, ss, 20 samples | all 20 samples started |
 | lo_start at 300 MHz | `signoff sim signoff/kemix.toml lo_start --corner tt,ss,ff --samples 20 --at flo=300e6`, by hand, not in CI | all three releases started in all 60 runs; the latest first lop0 pulse came 4.92 ns after hold fell (ss) |
-| lo_start in CI | the README's run E | RUN_E |
+| lo_start in CI | the README's run E | all 120 runs started after all three releases; the latest first lop0 pulse came 3.90 ns after hold fell (ss, 400 MHz) |
 
-The bench costs about 45 s of CPU a run at 400 MHz and 8 cores busy, 90 CPU minutes for its 120 runs in CI (the architecture notes' CPU table).
+The bench costs about 45 s of ngspice a run with 8 cores busy, 5415 CPU seconds (90 minutes) for its 120 runs in run E (the architecture notes' CPU table).

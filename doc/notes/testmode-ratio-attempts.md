@@ -157,3 +157,9 @@ the secondary ones 0.905, 0.825 and 0.934, so the step from tt to ss fell from 0
 0.074. With the derivation's constants taken again at tt (offset 242 ps, shares 0.923 and
 0.905), the row reads tt 0.00 / 0.05 dB, ss 1.27 / 1.16 dB and ff 0.555 / 0.501 dB,
 against 0.09 / 0.04, 1.43 / 1.58 and 0.60 / 0.49 dB in run C. It stays unmet at ss and ff.
+
+The hold synchronizer (the note on the divider's start from hold) was not an attempt at
+this row either. The derivation's constants were taken again at tt by the same method,
+which gives 242.4 ps, 0.9225 and 0.9050 on the design of run D: offset 243 ps, shares
+0.923 and 0.907. The README's run E reads tt 0.025 / 0.017 dB, ss 1.23 / 1.20 dB and ff
+0.562 / 0.473 dB, so the row stays unmet at ss and, on the I pair, at ff.
