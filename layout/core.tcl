@@ -557,18 +557,14 @@ set low [list [dict create n {1 rail y hold} p -]]
 set high [list [dict create n - p {4 rail y holdb}]]
 set x [inv up $x clk sx 2 4]
 set x [inv up $x sx st 2 4]
-set x [clocked up $x hold st/L sx/H h1 1 2 1 $low]
-set x [inv up $x h1 g1 1 2]
-set x [clocked up $x g1 sx/L st/H h1 1 2]
-set x [clocked up $x h1 sx/L st/H h2 1 2 1 $high]
-set x [inv up $x h2 g2 1 2]
-set x [clocked up $x g2 st/L sx/H h2 1 2]
-set x [clocked up $x h2 st/L sx/H h3 1 2 1 $low]
-set x [inv up $x h3 g3 1 2]
-set x [clocked up $x g3 sx/L st/H h3 1 2]
-set x [clocked up $x h3 sx/L st/H h4 1 2 1 $high]
-set x [inv up $x h4 en 2 4]
-set x [clocked up $x en st/L sx/H h4 1 2]
+set data hold
+foreach k {1 2 3 4} on {st sx st sx} off {sx st sx st} reset [list $low $high $low $high] \
+        back {g1 g2 g3 en} wn {1 1 1 2} wp {2 2 2 4} {
+    set x [clocked up $x $data $on/L $off/H h$k 1 2 1 $reset]
+    set x [inv up $x h$k $back $wn $wp]
+    set x [clocked up $x $back $off/L $on/H h$k 1 2]
+    set data h$k
+}
 set x [nand up $x {clkt en} ckg 6 8 2]
 set x [inv up $x ckg ck 6 7 1 2]
 set x [inv up $x ckg ckn 6 7 1 2]
