@@ -146,7 +146,7 @@ four latches at once through small devices on their outputs, which stops the clo
 a fraction of a period, and because each latch then holds its reset value, nothing left
 in the latches can reach en after hold falls again. The phase slices take their enable
 from a 4/8 um inverter, which is high before the divider's first clock pulse. The keepers
-alone took about 1.5 ns to set sb at ss, so hold sets sb through its own PMOS as well as
+alone took several nanoseconds to set sb at ss, so hold sets sb through its own PMOS as well as
 clearing s, and 2 clock periods of hold clear the divider at every corner.
 
 After a release lop3 and los3 are high from the slices' enable until the first clock
