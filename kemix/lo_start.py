@@ -3,8 +3,6 @@
 import os
 import sys
 
-import numpy as np
-
 from kemix import waves
 from kemix.report import figure, note
 
@@ -19,23 +17,11 @@ PRIMARY_START = (0, 1, 2)
 SECONDARY_START = (0, 1)
 
 
-def crossings(time, value, level, rising):
-    """Times at which value crosses level in one direction, interpolated linearly."""
-    above = value > level
-    if rising:
-        index = np.flatnonzero(~above[:-1] & above[1:])
-    else:
-        index = np.flatnonzero(above[:-1] & ~above[1:])
-    t0, t1 = time[index], time[index + 1]
-    v0, v1 = value[index], value[index + 1]
-    return t0 + (level - v0) * (t1 - t0) / (v1 - v0)
-
-
 def releases(time, hold, level):
     """Each fall of hold, with the next rise or the end of the record."""
-    rises = crossings(time, hold, level, True)
+    rises, falls = waves.crossings(time, hold, level)
     windows = []
-    for fall in crossings(time, hold, level, False):
+    for fall in falls:
         later = rises[rises > fall]
         windows.append((float(fall), float(later[0]) if len(later) else float(time[-1])))
     return windows
@@ -46,7 +32,7 @@ def rise_order(time, outputs, level, start, stop):
     with the crossing times."""
     events = []
     for phase, value in enumerate(outputs):
-        events += [(float(t), phase) for t in crossings(time, value, level, True) if start < t <= stop]
+        events += [(float(t), phase) for t in waves.crossings(time, value, level)[0] if start < t <= stop]
     events.sort()
     return [phase for _, phase in events], [t for t, _ in events]
 

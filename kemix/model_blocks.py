@@ -221,18 +221,6 @@ def nominal_header(header_path, folder):
     return path
 
 
-def crossings(time, wave, level):
-    """Times at which wave rises through level and falls through it, interpolated."""
-    above = wave > level
-    edges = np.flatnonzero(above[1:] != above[:-1])
-    rises, falls = [], []
-    for index in edges:
-        fraction = (level - wave[index]) / (wave[index + 1] - wave[index])
-        instant = time[index] + fraction * (time[index + 1] - time[index])
-        (rises if above[index + 1] else falls).append(instant)
-    return np.array(rises), np.array(falls)
-
-
 def windows(table, flo, vdd, settle=SETTLE_PERIODS):
     """Each switch's conductance as a trapezoid, in LO cycles after the clock's rising
     crossing that starts the measured period: the gate's rise through SWITCH_ON_VOLTS
@@ -240,7 +228,7 @@ def windows(table, flo, vdd, settle=SETTLE_PERIODS):
     The triode conductance follows the gate overdrive, so each ramp is extended
     linearly from its crossings at the turn-on level and at RAMP_SHARE of the overdrive."""
     time = table["time"]
-    clock_rises, _ = crossings(time, table["v(clk)"], vdd / 2)
+    clock_rises, _ = waves.crossings(time, table["v(clk)"], vdd / 2)
     later = clock_rises[clock_rises > HOLD_RELEASE_S + settle / flo]
     if len(later) == 0:
         raise waves.MeasurementError("no clock edge after the settling periods")
@@ -249,7 +237,7 @@ def windows(table, flo, vdd, settle=SETTLE_PERIODS):
     result = {}
     for phase in PHASES:
         wave = table[GATES[phase]]
-        low_rises, low_falls = crossings(time, wave, SWITCH_ON_VOLTS)
+        low_rises, low_falls = waves.crossings(time, wave, SWITCH_ON_VOLTS)
         low_rises = low_rises[low_rises >= reference]
         if len(low_rises) == 0:
             raise waves.MeasurementError(f"{phase} does not rise after the reference edge")
@@ -258,7 +246,7 @@ def windows(table, flo, vdd, settle=SETTLE_PERIODS):
         if len(low_falls) == 0:
             raise waves.MeasurementError(f"{phase} does not fall after its rise")
         stop = low_falls[0]
-        high_rises, high_falls = crossings(time, wave, high)
+        high_rises, high_falls = waves.crossings(time, wave, high)
         high_rises = high_rises[(high_rises > start) & (high_rises < stop)]
         high_falls = high_falls[(high_falls > start) & (high_falls < stop)]
         if len(high_rises) == 0 or len(high_falls) == 0:

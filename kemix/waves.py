@@ -64,6 +64,18 @@ def row_at(path, frequency, required):
     return {name: complex(table[name][rows[0]]) for name in required}
 
 
+def crossings(time, wave, level):
+    """Times at which wave rises through level and falls through it, interpolated."""
+    above = wave > level
+    edges = np.flatnonzero(above[1:] != above[:-1])
+    rises, falls = [], []
+    for index in edges:
+        fraction = (level - wave[index]) / (wave[index + 1] - wave[index])
+        instant = time[index] + fraction * (time[index + 1] - time[index])
+        (rises if above[index + 1] else falls).append(instant)
+    return np.array(rises), np.array(falls)
+
+
 def window(time, start, stop):
     """Index mask of samples from start to stop, which must both lie in the record."""
     if start < time[0] - 1e-15 or stop > time[-1] + 1e-15 or stop <= start:

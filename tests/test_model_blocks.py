@@ -28,7 +28,7 @@ def gate_table(edges_ns, stop_ns=16.0, step_ps=1.0):
 def test_crossings_interpolate_both_edges():
     time = np.array([0.0, 1.0, 2.0, 3.0, 4.0])
     wave = np.array([0.0, 1.0, 1.0, 0.0, 0.0])
-    rises, falls = model_blocks.crossings(time, wave, 0.25)
+    rises, falls = waves.crossings(time, wave, 0.25)
     assert rises == pytest.approx([0.25])
     assert falls == pytest.approx([2.75])
 
