@@ -37,6 +37,10 @@ The two flip-flops are for the case that the first latch catches hold on its clo
 
 Both decks tie hold low and set the divider with initial conditions. With hold low the synchronizer's latches have no reset, so the operating point chose their state, and in some samples it left the clock gate shut until the first latch had passed hold through. In the CI of d8fb0e3 (stopped after 58 minutes, folder not kept), 5 of 20 samples at ff and 500 MHz put p0 at 312 instead of 132 degrees, a clock period late, and the spread of p0 at ss and 500 MHz grew to 3 degrees. The initial conditions now also set the latches as hold low leaves them. At ss and ff with a 500 MHz LO (`signoff sim signoff/kemix.toml lo_timing --corner ss,ff --samples 20 --at flo=500e6`, folder not kept) p0 then reads 131.76 to 132.34 degrees at ff, and every sigma is 0.10 to 0.48 degree.
 
+## The noise bench's LO run
+
+noise_lo.sp releases hold at 3.05 ns and measures the third rising edge of lop0 and los0 after it. With the synchronizer's latency those edges came at 10.5 to 12.5 ns (`signoff sim signoff/kemix.toml noise --corner tt,ss,ff` with a 16 ns run, folder not kept), and at ss the 12 ns run lost its measure and the bench failed. The run now stops at 14.5 ns.
+
 ## Design review
 
 A reader given only the specification and the changed plan worked cases at ss and ff with small decks of its own on assumed cells, because the plan gives no latch sizes. Its findings, and what was done:
