@@ -68,6 +68,13 @@ corner's distance from the limit.
 | sequencer_bench, sequencer_reset (failures, unknown outputs) | 0 | 0, 0 | | | | E |
 | flow_violations, flow_slack_slow, flow_slack_fast | 0, at least 0, at least 0 | 0, 0.459 ns, 0.106 ns | | | 0.106 ns | E |
 
+Image rejection depends on the duty cycle and edge shape of the clock at clk: the
+divider's I and Q phases change on opposite clock edges, so their spacing is the time the
+clock spends above the clock buffer's threshold, which need not be vdd/2. The image
+rejection rows were measured with the receiver bench's clock only, 0 to vdd with 50 ps
+linear edges, high for exactly half the period at vdd/2, through 50 ohm; the project's
+runs use no other clock shape.
+
 Runs:
 - E: the CI of commit cadb5b9 on a clean clone beside the project (`bash .ci/run`, empty
   HOME), `signoff run` whole on signoff/kemix.toml and signoff/core.toml (build/signoff

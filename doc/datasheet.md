@@ -40,7 +40,7 @@ cell and the bias block are schematics.
 | Pin | Direction | Description |
 |---|---|---|
 | rf | input | antenna, 50 ohm, DC-blocked off chip; sits at vcm through 200 kohm; meant for the kit's analog ESD pad (sky130_ef_io__analog_esd_pad) |
-| clk | input | LO clock at twice the LO frequency (600 MHz to 1 GHz), CMOS levels |
+| clk | input | LO clock at twice the LO frequency (600 MHz to 1 GHz), CMOS levels, 50% duty cycle; its shape sets part of the image rejection (Performance) |
 | hold | input | test mode: stops the divider, holds every normal phase low, sets the TIAs' test-mode common-mode loop; asynchronous to clk |
 | force0 .. force7 | input | test mode: closes one switch (p0, p90, p180, p270, s0, s90, s180, s270); at most one high |
 | bbpi_p, bbpi_n | output | primary path, I pair (switches p0 and p180) |
@@ -132,6 +132,12 @@ transient's within 0.116, 0.187 and 0.067 dB at tt, ss and ff. Run D is the CI o
 bcd8f7d, the design before the hold synchronizer. The S11 behind the pad
 leaves out the pad's metal-5 plate, about 0.15 pF, which can move it by a few tenths of
 a decibel either way (the note on S11 at ss).
+
+Image rejection depends on the duty cycle and edge shape of the clock at clk: the
+divider's I and Q phases change on opposite clock edges, so their spacing is the time the
+clock spends above the clock buffer's threshold, which need not be vdd/2. The image
+rejection rows were measured with one clock only, 0 to vdd with 50 ps linear edges, high
+for exactly half the period at vdd/2, through 50 ohm; no other clock shape was run.
 
 Each figure can be read again with one command, which writes its runs under build/:
 
